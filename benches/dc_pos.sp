@@ -1,0 +1,18 @@
+dc_pos modulator converting +0.15 V from enable
+.include cells/modulator.sp
+.include benches/modulator_harness.inc
+vin_source vin_drive 0 0.15
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save clk en bs xmod.x1p xmod.x1n xmod.x2p xmod.x2n
+tran 20n 1.1377m
+let x1p = v(xmod.x1p)
+let x1n = v(xmod.x1n)
+let x2p = v(xmod.x2p)
+let x2n = v(xmod.x2n)
+wrdata modulator.txt clk en bs x1p x1n x2p x2n
+.endc
+.end

@@ -1,0 +1,101 @@
+ota1 noise in its integrator, held in the charge-transfer phase
+
+* supplies
+vdd vdd_source 0 {vdd}
+rdd vdd_source vdd 0.5
+vddd vddd_source 0 {vddd}
+rddd vddd_source vddd 0.5
+
+* common modes and references through 1 kohm
+vcm_source vcm_drive 0 0.3
+rcm vcm_drive vcm 1k
+vcmo_source vcmo_drive 0 0.55
+rcmo vcmo_drive vcmo 1k
+vrefp_source refp_drive 0 0.45
+rrefp refp_drive refp 1k
+vrefn_source refn_drive 0 0.15
+rrefn refn_drive refn 1k
+rinp vcm_drive inp 1k
+rinn vcm_drive inn 1k
+
+* bias, 1 uA drawn out of ibias
+iibias ibias_drive 0 1u
+ribias ibias ibias_drive 1k
+xbias ibias vbp vbn vcmn ens ensb vdd 0 bias
+
+* logic levels held for p2 with the reference switches on selp, each through 100 ohm
+vhigh high 0 {vddd}
+vlow low 0 0
+rens high ens 100
+rensb low ensb 100
+rp1 low p1 100
+rp1d low p1d 100
+rp1db high p1db 100
+rp2 high p2 100
+rp2d high p2d 100
+rp2db low p2db 100
+rselp high selp 100
+rseln low seln 100
+rrst low rst 100
+rrstb high rstb 100
+
+* first integrator
+xsw1 inp inn refp refn vcm bp tp gp x1p bn tn gn x1n p1 p1d p2 selp seln rst rstb vdd 0 sw1
+xcaps1 bp tp gp x1p bn tn gn x1n 0 caps1
+
+* a 0 V source in series with the ota's inn input is the noise input, so the input-referred figure is
+* ota1's differential input noise with its integrator around it
+vnoise_in ogp gp dc 0 ac 1
+xota1 gn ogp x1p x1n vbp vbn vcmn vcmo p1d p1db p2d p2db vdd 0 ota1
+
+* next stage, the second integrator's switches and capacitors with its summing side held
+xsw2 x1p x1n refp refn vcm ap2 dp2 tp2 gp2 x2p an2 dn2 tn2 gn2 x2n p1 p1d p1db p2 p2d p2db selp seln rst rstb vdd 0 sw2
+xcaps2 ap2 dp2 tp2 gp2 x2p an2 dn2 tn2 gn2 x2n 0 caps2
+rx2p vcmo_drive x2p 1k
+rx2n vcmo_drive x2n 1k
+
+* capacitor-only nodes held without noise
+* the input pair draws tens of pA of gate current, which would move a node held through 1 Tohm by volts,
+* so each node is held through 1e15 H instead, a short at the operating point and above 6e15 ohm from 1 Hz
+* the summing nodes settle at vcm, and the cmfb control node at vcmn plus the output common-mode error,
+* which is where the switched capacitors leave it once the ph1 and ph2 charges balance
+vhold_cm hold_cm 0 0.3
+vhold_cmo hold_cmo 0 0.55
+bhold_ctl hold_ctl 0 v = v(vcmn) + (v(x1p) + v(x1n))/2 - v(vcmo)
+lhold_gp gp hold_cm 1e15
+lhold_gn gn hold_cm 1e15
+lhold_ctl xota1.vctl hold_ctl 1e15
+lhold_gp2 gp2 hold_cm 1e15
+lhold_gn2 gn2 hold_cm 1e15
+lhold_ap2 ap2 hold_cmo 1e15
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+optran 1 1 1 0 1u 0
+
+* operating point, no transient fallback
+op
+let vocm_v = (v(x1p) + v(x1n))/2
+let vdiff_v = v(x1p) - v(x1n)
+let vctl_v = v(xota1.vctl)
+let headroom_tail_v = abs(@n.xota1.xtail.nsg13_lv_pmos[vds]) - abs(@n.xota1.xtail.nsg13_lv_pmos[vdss])
+let headroom_tailcm_v = abs(@n.xota1.xtailcm.nsg13_lv_pmos[vds]) - abs(@n.xota1.xtailcm.nsg13_lv_pmos[vdss])
+let headroom_loadp_v = @n.xota1.xloadp.nsg13_lv_nmos[vds] - @n.xota1.xloadp.nsg13_lv_nmos[vdss]
+let headroom_loadn_v = @n.xota1.xloadn.nsg13_lv_nmos[vds] - @n.xota1.xloadn.nsg13_lv_nmos[vdss]
+let headroom_srcp_v = abs(@n.xota1.xsrcp.nsg13_lv_pmos[vds]) - abs(@n.xota1.xsrcp.nsg13_lv_pmos[vdss])
+let headroom_srcn_v = abs(@n.xota1.xsrcn.nsg13_lv_pmos[vds]) - abs(@n.xota1.xsrcn.nsg13_lv_pmos[vdss])
+let headroom_cmctl_v = @n.xota1.xcmctl.nsg13_lv_nmos[vds] - @n.xota1.xcmctl.nsg13_lv_nmos[vdss]
+let idd_ota_ua = 1e6*(abs(@n.xota1.xtail.nsg13_lv_pmos[ids]) + abs(@n.xota1.xtailcm.nsg13_lv_pmos[ids]) + abs(@n.xota1.xcmdio.nsg13_lv_pmos[ids]) + abs(@n.xota1.xsrcp.nsg13_lv_pmos[ids]) + abs(@n.xota1.xsrcn.nsg13_lv_pmos[ids]))
+wrdata op_point.txt vocm_v vdiff_v vctl_v headroom_tail_v headroom_tailcm_v headroom_loadp_v headroom_loadn_v headroom_srcp_v headroom_srcn_v headroom_cmctl_v idd_ota_ua
+
+* noise from 1 Hz to 100 MHz with every device's sources written out
+* the gate and junction leakage shot noise integrates on the held summing nodes without limit, which the clocked
+* integrator resets every period, so the estimate keeps these sources apart
+echo "note: noise figures are an estimate from .noise in the held p2 state plus kT/C at 85 C, not a transient figure"
+noise v(x1p, x1n) vnoise_in dec 10 1 100meg 1
+setplot noise1
+wrdata noise_density.txt all
+.endc
+.end

@@ -1,0 +1,14 @@
+offset modulator at 0 V for the mismatch run
+.include cells/modulator.sp
+.include benches/modulator_harness.inc
+vin_source vin_drive 0 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save clk en bs
+tran 20n 0.6377m
+wrdata modulator.txt clk en bs
+.endc
+.end

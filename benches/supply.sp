@@ -1,0 +1,16 @@
+supply modulator current while converting
+.include cells/modulator.sp
+.include benches/modulator_harness.inc
+vin_source vin_drive 0 0.15
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save clk en vdd#branch vddd#branch
+tran 20n 0.3877m
+let idd = -i(vdd)
+let iddd = -i(vddd)
+wrdata supply.txt clk en idd iddd
+.endc
+.end

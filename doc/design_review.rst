@@ -1,0 +1,112 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, against the requirements and the plan alone.
+Each entry below is a failing case that the review showed by hand arithmetic or a short run of the
+loop equations, with the fix taken into the plan and the bench or run of this project that covers
+it. No limit was eased for any of them. Entries DR1 to DR10 come from the first review and DR11 from a
+second reading of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR1
+     - With 50 kohm switches, Cs1 in series with the reference and summing-node switches makes a
+       200 ns pole in p2, and 0.1% settling then takes 1.38 us with an ideal OTA against the 1.0 us
+       settling row.
+     - blocking
+     - The p2 transfer and reference switches of sw1 are sized for 10 kohm or less at ss, -20 C,
+       1.08 V, a 40 ns pole. 50 kohm stays the row for every other switch.
+     - ota1_step drives its step through Cs1 and the sw1 switches. switches prints
+       ron_transfer_max_kohm apart from ron_max_kohm.
+   * - DR2
+     - Non-overlap and delayed phases built from chains of kit delay cells need about 860
+       MOSFETs, which makes one modulator clock 4 to 9 CPU-seconds and CI several times too long.
+     - blocking
+     - Non-overlap of at least 3 ns and delays of at least 2 ns at ff_hot come from kit gates
+       loaded by cap_cmim. The clock generator stays small (its count is in the README).
+     - clkgen_timing prints non-overlap and the p1d and p2d delays at ff_hot and ss_cold. The
+       README gives the device count of the flattened modulator.
+   * - DR3
+     - A reset that shorted Ci1 and Ci2 let each summing node follow its output to 0.55 V. At ss,
+       -20 C, 1.08 V the input pair's tail then needs about 1.10 V, the tail drops out and the OTAs
+       latch for about five clocks.
+     - serious
+     - During rst, with the OTAs biased, every summing node is tied to vcm and the two outputs of
+       each OTA are shorted together. Ci keeps its common-mode charge and is never shorted across.
+     - cm_start prints the summing-node common mode and the tail headroom of OTA1 at the end of the
+       first p2 after rst.
+   * - DR4
+     - The pair runs in weak inversion from a fixed 1 uA, so gm falls about 16% at 85 C while the
+       slow MIM is 10% larger. A 5 MHz GBW at tt becomes 3.8 MHz at ss_hot and the step takes about
+       0.94 us against the 1.0 us row.
+     - serious
+     - OTA1 is sized at ss_hot for 5 MHz GBW, 2 V/us slew into its load and 60 degrees of phase
+       margin at every corner.
+     - ota1_step at ss_hot prints slew and linear settling apart. ota1_loop prints GBW. supply at
+       tt.
+   * - DR5
+     - The noise budget left out OTA1's white noise sampled at the end of p2 and folded into the
+       band, about 5.8 uVrms, so the estimate read about 13 uVrms where the total was 14.5.
+     - serious
+     - Cc1 = 2 pF and an input pair of 250 um2 or more each. The estimate adds the folded term
+       from the white density of the same .noise run and the closed-loop bandwidth.
+     - noise at every corner prints the kT/C, in-band and folded terms. A pytest case checks the
+       folded term against its closed form.
+   * - DR6
+     - With a1 = c1 = a2 = 0.5, x2 reaches 2.3 and 4.8 reference units at 0.8 and 0.9 of full
+       scale, beyond the 0.35 V of output room at 1.08 V, and a model without output limits would
+       report clean conversion.
+     - serious
+     - The loop design scales c1 and a2 down (x2 peaks at 0.46 units at 0.8 FS with the designed
+       NTF). The input range is 0.8 FS. The model is to take each OTA's output limits from block
+       runs.
+     - transfer at tt with its 0.2 V steps. The overload recovery run belongs to the model and is
+       still pending.
+   * - DR7
+     - In the p2 state held for .ac and .noise, the summing nodes and the CMFB control node touch
+       only capacitors and gates. A control node pulled near 0 V rails both outputs, and .ac then
+       reads a high phase margin from a railed amplifier.
+     - serious
+     - Each such node is held at its settled voltage through about 1 Tohm in the bench. An
+       unsolved operating point fails the run. The loop benches print output common mode and every
+       current source's headroom, and fail when the amplifier is railed.
+     - ota1_loop and ota2_loop at every corner. A pytest case feeds the loop measurement a railed
+       operating point and expects a failure.
+   * - DR8
+     - A sinc3 at R = 128 has a gain of 2^21, so 22-bit words wrap at full scale, and a bitstream
+       frozen at 1 while en is low wraps too.
+     - serious
+     - Words wide enough for the gain, the filter held clear while the synchronised en is low, and
+       valid low until the filter has flushed. The word width now follows from R = 32 (DR11).
+     - sinc3_bench, still pending.
+   * - DR9
+     - About 300 MOSFETs cost 2 to 2.6 CPU-seconds a clock, so the plan's clock count took about
+       31 minutes on 8 cores and a fault aimed at a long bench doubled CI.
+     - serious
+     - model_agree compares one 128-cycle window. Faults are aimed at short benches. The per-clock
+       cost is measured and recorded.
+     - The README records the CPU cost of a 32-clock run and the whole CI time.
+   * - DR10
+     - The switches row was measured at the ends of each node's range, where a transmission gate
+       at x1 conducts best. Near 0.55 V at ss, -20 C, 1.08 V its resistance is about three times
+       the end value.
+     - minor
+     - Each switch is swept in 10 mV steps over its node's whole range and the largest
+       on-resistance is printed.
+     - switches at ss_cold.
+   * - DR11
+     - A sinc3 at R = 128 gives words at 2 kS/s, whose Nyquist frequency is the 1 kHz band edge.
+       A 900 Hz tone is 9.3 dB down and a 1.1 kHz tone folds onto 900 Hz only 5 dB below it, so no
+       later filter can repair the words. Every row passed, because the DC rows use bitstream means
+       and sndr is taken at full rate.
+     - serious
+     - R = 32: 17-bit words at 8 kS/s, 0.7 dB down at 1 kHz, valid from the fourth word after
+       enable. A sinc3_bench case is to check the amplitude of a 1 kHz tone.
+     - sinc3_bench, still pending with this rule in its pending reason.

@@ -1,0 +1,242 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from olive import noise as noise_estimate
+from olive.waves import MeasurementError, read_wrdata
+
+VOCM_TARGET_V = 0.55
+VOCM_WINDOW_V = 0.1
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasurementError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def complex_columns(columns, name):
+    return columns[f"{name}_re"] + 1j * columns[f"{name}_im"]
+
+
+def check_operating_point(point):
+    """Refuse a railed or starved operating point before any loop figure is taken from it."""
+    vocm = float(point["vocm_v"])
+    if not abs(vocm - VOCM_TARGET_V) <= VOCM_WINDOW_V:
+        raise MeasurementError(f"output common mode {vocm:.3f} V is not within {VOCM_WINDOW_V} V of {VOCM_TARGET_V} V")
+    for name, value in point.items():
+        if name.startswith("headroom_") and not value >= 0.0:
+            raise MeasurementError(f"{name} = {value:.3f} V: a current source is out of saturation")
+
+
+def read_point(path):
+    """The one row of an operating-point file; its first column is ngspice's scale and is dropped."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such data file")
+    names = path.read_text().split("\n", 1)[0].split()[1:]
+    if "vocm_v" not in names or not any(name.startswith("headroom_") for name in names):
+        raise MeasurementError(f"{path}: no vocm_v and headroom columns")
+    columns = read_wrdata(path, names)
+    if len(columns[names[0]]) != 1:
+        raise MeasurementError(f"{path}: {len(columns[names[0]])} rows where one operating point was expected")
+    return {name: float(values[0]) for name, values in columns.items()}
+
+
+def tian_loop_gain(voltage_run, current_run):
+    """Return ratio from Tian's double injection at one break point.
+
+    voltage_run and current_run hold (vy, i): the voltage on the amplifier side of the series source and the
+    current from the network side into the amplifier, with 1 V in series and then 1 A into the amplifier side.
+    """
+    vy1, i1 = voltage_run
+    vy2, i2 = current_run
+    inverse = i1 * vy2 - vy1 * i2
+    if np.any(inverse == 0):
+        raise MeasurementError("double injection gives a singular break point")
+    determinant = 1.0 / inverse
+    zy = (i2 + 1.0) * determinant
+    return (determinant - 1.0 - zy) / (1.0 + zy)
+
+
+def blackman_loop_gain(z_live, z_dead):
+    """Return ratio at a node whose loop is killed downstream: Z_live = Z_dead / (1 + T)."""
+    if np.any(z_live == 0):
+        raise MeasurementError("zero impedance at the probed node")
+    return z_dead / z_live - 1.0
+
+
+def crossing(frequency, magnitude, level=1.0):
+    """First frequency above the magnitude's peak where it falls through level, interpolated on log axes."""
+    peak = int(np.argmax(magnitude))
+    if not magnitude[peak] > level:
+        raise MeasurementError(f"magnitude peaks at {magnitude[peak]:.3g}, never above {level:g}")
+    below = np.nonzero(magnitude[peak:] < level)[0]
+    if len(below) == 0:
+        raise MeasurementError(f"magnitude never falls below {level:g}")
+    k = peak + int(below[0]) - 1
+    x0, x1 = np.log10(frequency[k]), np.log10(frequency[k + 1])
+    y0, y1 = np.log10(magnitude[k]), np.log10(magnitude[k + 1])
+    x = x0 + (np.log10(level) - y0) * (x1 - x0) / (y1 - y0)
+    return 10.0 ** x, k
+
+
+def phase_margin(frequency, loop_gain):
+    """Unity crossover and phase margin of a return ratio.
+
+    The phase at crossover is read as a lag between 0 and 360 degrees. The held bench leaks through gate and
+    switch currents below about 100 Hz, and the common-mode loop's plant carries a slow positive loop through the
+    integrating capacitors, so no low-frequency point is a safe phase reference.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    if len(frequency) < 2 or np.any(np.diff(frequency) <= 0):
+        raise MeasurementError("frequencies must rise")
+    crossover, k = crossing(frequency, np.abs(loop_gain))
+    t = (np.log10(crossover) - np.log10(frequency[k])) / (np.log10(frequency[k + 1]) - np.log10(frequency[k]))
+    step = np.angle(loop_gain[k + 1] / loop_gain[k])
+    phase = np.degrees(np.angle(loop_gain[k]) + t * step)
+    lag = np.mod(-phase, 360.0)
+    return crossover, 180.0 - lag
+
+
+def gain_bandwidth(frequency, gain):
+    """Largest gain-frequency product below the gain's unity crossing, the flat part of a single-pole roll-off."""
+    _, k = crossing(frequency, np.abs(gain))
+    return float(np.max(np.abs(gain[:k + 1]) * frequency[:k + 1]))
+
+
+def loop(folder):
+    point = read_point(folder / "op_point.txt")
+    check_operating_point(point)
+
+    names = ["frequency", "vy_re", "vy_im", "i_re", "i_im", "vout_re", "vout_im"]
+    voltage = read_wrdata(folder / "dm_voltage.txt", names)
+    current = read_wrdata(folder / "dm_current.txt", names[:5])
+    frequency = voltage["frequency"]
+    if len(current["frequency"]) != len(frequency) or np.any(current["frequency"] != frequency):
+        raise MeasurementError("the two differential runs have different frequencies")
+    vy1, i1 = complex_columns(voltage, "vy"), complex_columns(voltage, "i")
+    vy2, i2 = complex_columns(current, "vy"), complex_columns(current, "i")
+    loop_gain = tian_loop_gain((vy1, i1), (vy2, i2))
+    crossover, margin = phase_margin(frequency, loop_gain)
+
+    # the ota's own gain with its load, from the voltage run; its inputs carry -2 vy
+    gain = complex_columns(voltage, "vout") / (-2.0 * vy1)
+    gbw = gain_bandwidth(frequency, gain)
+
+    live = read_wrdata(folder / "cm_live.txt", ["frequency", "z_re", "z_im"])
+    dead = read_wrdata(folder / "cm_dead.txt", ["frequency", "z_re", "z_im"])
+    if len(live["frequency"]) != len(frequency) or len(dead["frequency"]) != len(frequency):
+        raise MeasurementError("the common-mode runs have different frequencies")
+    cm_gain = blackman_loop_gain(complex_columns(live, "z"), complex_columns(dead, "z"))
+    cm_crossover, cm_margin = phase_margin(frequency, cm_gain)
+
+    figures = {
+        "pm_deg": margin,
+        "ugf_mhz": crossover / 1e6,
+        "dc_gain_db": 20.0 * np.log10(abs(gain[0])),
+        "gbw_mhz": gbw / 1e6,
+        "cm_pm_deg": cm_margin,
+        "cm_ugf_mhz": cm_crossover / 1e6,
+        "loop_peak_db": 20.0 * np.log10(np.abs(loop_gain).max()),
+    }
+    figures.update({name: value for name, value in point.items() if name.startswith(("vocm", "headroom", "idd"))})
+    return figures
+
+
+def rising_edge(time, level, threshold=0.5):
+    above = level >= threshold
+    rises = np.nonzero(~above[:-1] & above[1:])[0]
+    if len(rises) != 1:
+        raise MeasurementError(f"{len(rises)} rising edges of p2 where one was expected")
+    k = rises[0]
+    return time[k] + (threshold - level[k]) * (time[k + 1] - time[k]) / (level[k + 1] - level[k])
+
+
+def settling(time, output, start, tolerance=1e-3, tail=50e-9):
+    """Settling of a step that starts at start: final value, settling time, slew time, linear time."""
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time must rise")
+    if not time[0] < start < time[-1] - 4 * tail:
+        raise MeasurementError(f"step start {start:g} s is not inside the record")
+    before = output[time < start]
+    if len(before) == 0:
+        raise MeasurementError("no samples before the step")
+    initial = before[-1]
+    final = float(np.mean(output[time >= time[-1] - tail]))
+    step = final - initial
+    if abs(step) < 1e-3:
+        raise MeasurementError(f"output step of {step * 1e3:.3f} mV is too small to settle")
+    after = time >= start
+    t, v = time[after], output[after]
+    error = np.abs(v - final)
+    outside = np.nonzero(error > tolerance * abs(step))[0]
+    settle = 0.0 if len(outside) == 0 else t[min(outside[-1] + 1, len(t) - 1)] - start
+    # the switch edge feeds through in the first nanoseconds, so the slew plateau is looked for after 20 ns
+    rate = np.abs(np.gradient(v, t))
+    rate[t < start + 20e-9] = 0.0
+    peak = int(np.argmax(rate))
+    fast = np.nonzero(rate[peak:] >= 0.9 * rate[peak])[0]
+    slew = t[peak + fast[-1]] - start
+    return final, step, settle, slew, settle - slew
+
+
+def step(folder):
+    columns = read_wrdata(folder / "step.txt", ["time", "x1_diff", "x1_cm", "p2_level"])
+    start = rising_edge(columns["time"], columns["p2_level"])
+    final, size, settle, slew, linear = settling(columns["time"], columns["x1_diff"], start)
+    return {
+        "settle_us": settle * 1e6,
+        "slew_us": slew * 1e6,
+        "linear_us": linear * 1e6,
+        "step_v": size,
+        "vocm_end_v": float(columns["x1_cm"][-1]),
+    }
+
+
+def noise(folder):
+    point = read_point(folder / "op_point.txt")
+    check_operating_point(point)
+    path = folder / "noise_density_names.txt"
+    header = noise_estimate.clean_density_file(folder / "noise_density.txt", path)
+    leakage, others = noise_estimate.source_columns(header)
+    if not leakage or not others:
+        raise MeasurementError(f"{path}: no device noise sources, so the contributions were not written")
+    columns = read_wrdata(path, ["frequency", "inoise_spectrum", "onoise_spectrum"] + leakage + others)
+    leakage_density = np.sqrt(sum(columns[name] ** 2 for name in leakage))
+    ota_density = np.sqrt(sum(columns[name] ** 2 for name in others))
+    deck = folder / "run.sp"
+    netlist = folder / "cells.spice"
+    for required in (deck, netlist):
+        if not required.is_file():
+            raise MeasurementError(f"{required}: no such file")
+    models = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2/libs.tech/ngspice/models")
+    factor = noise_estimate.cap_factor(deck.read_text(), models)
+    cs1 = noise_estimate.cs1_from_netlist(netlist.read_text(), factor)
+    print("note: estimate from .noise in the held p2 state plus kT/C at 85 C, not a transient figure")
+    figures = noise_estimate.estimate(columns["frequency"], columns["inoise_spectrum"], columns["onoise_spectrum"],
+                                      cs1, leakage_density, ota_density)
+    figures["vocm_v"] = point["vocm_v"]
+    return figures
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    commands = {"loop": loop, "step": step, "noise": noise}
+    if len(argv) != 1 or argv[0] not in commands:
+        raise SystemExit(f"usage: python3 -m olive.ota_post {'|'.join(commands)}")
+    try:
+        figures = commands[argv[0]](run_folder())
+    except MeasurementError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,214 @@
+import numpy as np
+import pytest
+
+from olive import clock_post
+from olive.clock_post import SIGNALS, MeasurementError, count_mosfets, measure, parse_subcircuits
+
+PERIOD = 3.90625e-6
+SUPPLY = 1.2
+EDGE = 1e-9
+NS = 1e-9
+
+
+def ramp_points(edges, start_level, length=EDGE):
+    """Breakpoints of a wave that starts at start_level and ramps at each edge time."""
+    level = start_level
+    points = [(0.0, level)]
+    for when in sorted(edges):
+        points.append((when, level))
+        level = SUPPLY - level
+        points.append((when + length, level))
+    points.append((10 * PERIOD, level))
+    return points
+
+
+def build(gap12=5 * NS, gap21=4 * NS, delay1=3 * NS, delay2=2.5 * NS, reset_edges=4, skip_p2d_fall=None):
+    clock = []
+    for k in range(10):
+        clock += [(k + 0.5) * PERIOD, (k + 1) * PERIOD]
+    p1, p2, p1d, p2d = [], [], [], []
+    selp, seln = [], []
+    for k in range(3, 10):
+        p1_fall = (k + 1) * PERIOD + NS
+        p2_rise = p1_fall + gap12
+        p2_fall = (k + 1.5) * PERIOD + NS
+        p1_rise = p2_fall + gap21
+        p1 += [p1_fall, p1_rise]
+        p2 += [p2_rise, p2_fall]
+        p1d += [p1_fall + delay1, p1_rise + 0.5 * NS]
+        if k != skip_p2d_fall:
+            p2d += [p2_rise + 0.5 * NS, p2_fall + delay2]
+        else:
+            p2d += [p2_rise + 0.5 * NS]
+        select = selp if k % 2 else seln
+        select += [p2_rise + 0.7 * NS, p2_fall + delay2 + 0.2 * NS]
+    waves = {
+        "v(clk)": ramp_points(clock, 0.0, 2 * NS),
+        "v(en)": ramp_points([3.3 * PERIOD], 0.0, 2 * NS),
+        "v(ens)": ramp_points([3.5 * PERIOD + NS], 0.0),
+        "v(rst)": ramp_points([(3.5 + reset_edges - 1) * PERIOD + NS], SUPPLY),
+        "v(p1)": ramp_points(p1, SUPPLY),
+        "v(p2)": ramp_points(p2, 0.0),
+        "v(p1d)": ramp_points(p1d, SUPPLY),
+        "v(p2d)": ramp_points(p2d, 0.0),
+        "v(p1db)": ramp_points(p1d, 0.0),
+        "v(p2db)": ramp_points(p2d, SUPPLY),
+        "v(selp)": ramp_points(selp, 0.0),
+        "v(seln)": ramp_points(seln, 0.0),
+    }
+    time = np.unique(np.concatenate([[point[0] for point in wave] for wave in waves.values()]))
+    columns = {"time": time, "v(vddd)": np.full_like(time, SUPPLY)}
+    for name, points in waves.items():
+        when, level = zip(*points)
+        columns[name] = np.interp(time, when, level)
+    return columns
+
+
+def write(path, columns):
+    names = ["time"] + SIGNALS
+    lines = [" ".join(names)]
+    for row in np.column_stack([columns[name] for name in names]):
+        lines.append(" ".join(f"{value:.12e}" for value in row))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_known_gaps_and_delays():
+    figures = measure(build())
+    # 10 percent crossings sit 0.9 ns into a falling ramp and 0.1 ns into a rising one
+    assert figures["p1_to_p2"] == pytest.approx(4.2 * NS, abs=1e-12)
+    assert figures["p2_to_p1"] == pytest.approx(3.2 * NS, abs=1e-12)
+    assert figures["nonoverlap"] == pytest.approx(3.2 * NS, abs=1e-12)
+    assert figures["p1d_delay"] == pytest.approx(3.0 * NS, abs=1e-12)
+    assert figures["p2d_delay"] == pytest.approx(2.5 * NS, abs=1e-12)
+    assert figures["rst_clocks"] == 4
+    assert figures["ens_clocks"] == 1
+    assert figures["supply"] == pytest.approx(SUPPLY)
+
+
+def test_gaps_in_the_other_order():
+    figures = measure(build(gap12=4 * NS, gap21=6 * NS, delay1=2.2 * NS, delay2=3.5 * NS))
+    assert figures["p1_to_p2"] == pytest.approx(3.2 * NS, abs=1e-12)
+    assert figures["p2_to_p1"] == pytest.approx(5.2 * NS, abs=1e-12)
+    assert figures["nonoverlap"] == pytest.approx(3.2 * NS, abs=1e-12)
+    assert figures["p1d_delay"] == pytest.approx(2.2 * NS, abs=1e-12)
+    assert figures["p2d_delay"] == pytest.approx(3.5 * NS, abs=1e-12)
+
+
+def test_overlap_is_negative():
+    figures = measure(build(gap12=0.5 * NS))
+    assert figures["nonoverlap"] == pytest.approx(-0.3 * NS, abs=1e-12)
+
+
+def test_reset_count_follows_rst():
+    assert measure(build(reset_edges=3))["rst_clocks"] == 3
+    assert measure(build(reset_edges=5))["rst_clocks"] == 5
+
+
+def test_slew_of_the_ramps():
+    slew = measure(build())["slew"]
+    assert slew["v(p1)"] == pytest.approx(0.8 * NS, abs=1e-12)
+    assert set(slew) == set(clock_post.SLEW_SIGNALS)
+
+
+def test_missing_delayed_edge_fails():
+    with pytest.raises(MeasurementError, match="p2d after p2"):
+        measure(build(skip_p2d_fall=6))
+
+
+def test_rst_that_never_falls_fails():
+    columns = build()
+    columns["v(rst)"] = np.full_like(columns["time"], SUPPLY)
+    with pytest.raises(MeasurementError, match="rst"):
+        measure(columns)
+
+
+def test_dead_supply_fails():
+    columns = build()
+    columns["v(vddd)"] = np.zeros_like(columns["time"])
+    with pytest.raises(MeasurementError, match="supply"):
+        measure(columns)
+
+
+NETLIST = """
+.subckt leaf y a vdd vss
+xn y a vss vss sg13_lv_nmos w=1u l=0.13u
+xp y a vdd vdd sg13_lv_pmos
++ w=2u l=0.13u
+.ends
+.subckt top a y vdd vss
+* a comment xq a b c sg13_lv_nmos
+x1 m a vdd vss leaf
+x2 y m vdd vss leaf
+x3 y m vdd vss leaf
+xc y vss cap_cmim w=10u l=10u
+xn0 y a vss vss sg13_lv_nmos w=1u l=0.13u $ own device
+.ends
+"""
+
+
+def test_mosfet_count():
+    counts = count_mosfets(parse_subcircuits(NETLIST), "top")
+    assert counts == {"leaf": 6, "top": 1}
+
+
+def test_mosfet_count_unknown_cell_fails():
+    with pytest.raises(MeasurementError, match="unknown subcircuit"):
+        count_mosfets(parse_subcircuits(NETLIST.replace("x3 y m vdd vss leaf", "x3 y m vdd vss other")), "top")
+    with pytest.raises(MeasurementError, match="no subcircuit"):
+        count_mosfets(parse_subcircuits(NETLIST), "clkgen")
+
+
+def run_main(directory, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(directory))
+    return clock_post.main()
+
+
+def test_main_prints_figures(tmp_path, monkeypatch, capsys):
+    write(tmp_path / "clock_timing.txt", build())
+    (tmp_path / "cells.spice").write_text(NETLIST.replace("top", "clkgen"))
+    (tmp_path / "run.log").write_text("Note: Dynamic gmin stepping completed\n")
+    assert run_main(tmp_path, monkeypatch) == 0
+    out = capsys.readouterr().out
+    assert "nonoverlap_ns = 3.200" in out
+    assert "p1d_delay_ns = 3.000" in out
+    assert "p2d_delay_ns = 2.500" in out
+    assert "rst_clocks = 4" in out
+    assert "clkgen_mosfets = 7" in out
+
+
+def test_main_fails_on_transient_operating_point(tmp_path, monkeypatch, capsys):
+    write(tmp_path / "clock_timing.txt", build())
+    (tmp_path / "cells.spice").write_text(NETLIST.replace("top", "clkgen"))
+    (tmp_path / "run.log").write_text("Warning: source stepping failed\nNote: Transient op started\n")
+    assert run_main(tmp_path, monkeypatch) == 1
+    captured = capsys.readouterr()
+    assert "nonoverlap_ns" not in captured.out
+    assert "transient" in captured.err
+
+
+def test_main_fails_on_garbled_data(tmp_path, monkeypatch, capsys):
+    write(tmp_path / "clock_timing.txt", build())
+    path = tmp_path / "clock_timing.txt"
+    lines = path.read_text().splitlines()
+    lines[5] = lines[5].replace("e-", "x-", 1)
+    path.write_text("\n".join(lines) + "\n")
+    (tmp_path / "cells.spice").write_text(NETLIST.replace("top", "clkgen"))
+    (tmp_path / "run.log").write_text("")
+    assert run_main(tmp_path, monkeypatch) == 1
+    assert "not a number" in capsys.readouterr().err
+
+
+def test_main_fails_on_missing_column(tmp_path, monkeypatch, capsys):
+    columns = build()
+    names = ["time"] + [name for name in SIGNALS if name != "v(p2d)"]
+    lines = [" ".join(names)] + [" ".join(f"{v:.12e}" for v in row)
+                                 for row in np.column_stack([columns[n] for n in names])]
+    (tmp_path / "clock_timing.txt").write_text("\n".join(lines) + "\n")
+    (tmp_path / "run.log").write_text("")
+    assert run_main(tmp_path, monkeypatch) == 1
+    assert "v(p2d)" in capsys.readouterr().err
+
+
+def test_main_fails_without_run(tmp_path, monkeypatch, capsys):
+    assert run_main(tmp_path, monkeypatch) == 1
+    assert "no simulator log" in capsys.readouterr().err

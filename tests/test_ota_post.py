@@ -1,0 +1,186 @@
+import numpy as np
+import pytest
+
+from olive import ota_post
+from olive.waves import MeasurementError
+
+FREQUENCY = np.logspace(0, 9, 181)
+
+
+def two_pole(frequency, dc_gain, first_pole, second_pole):
+    s = 2j * np.pi * frequency
+    return dc_gain / ((1 + s / (2 * np.pi * first_pole)) * (1 + s / (2 * np.pi * second_pole)))
+
+
+def exact_margin(dc_gain, first_pole, second_pole):
+    fine = np.logspace(0, 9, 200001)
+    loop = two_pole(fine, dc_gain, first_pole, second_pole)
+    k = np.nonzero(np.abs(loop) < 1)[0][0]
+    return 180.0 + np.degrees(np.angle(loop[k]))
+
+
+def break_point_runs(loop_gain, zy):
+    """Tian's two runs for a break with return ratio loop_gain and loading zy = Z Y (Y = 1e-6 S)."""
+    y = 1e-6
+    z = zy / y
+    h = -loop_gain * (1 + zy)
+    determinant = 1 - h + zy
+    return (1 / determinant, y / determinant), (z / determinant, y * z / determinant - 1)
+
+
+def write(path, names, columns):
+    rows = np.column_stack(columns)
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.12e}" for value in row) for row in rows) + "\n")
+
+
+def write_loop_folder(folder, loop_gain, cm_gain, vocm=0.55, headroom=0.2):
+    write(folder / "op_point.txt", ["vdd_source", "vocm_v", "headroom_tail_v", "headroom_load_v"],
+          [[1.2], [vocm], [headroom], [0.3]])
+    voltage, current = break_point_runs(loop_gain, 0.2)
+    ota_gain = 1000.0 / (1 + 1j * FREQUENCY / 5e3)
+    vout = ota_gain * -2 * voltage[0]
+    write(folder / "dm_voltage.txt", ["frequency", "vy_re", "vy_im", "i_re", "i_im", "vout_re", "vout_im"],
+          [FREQUENCY, voltage[0].real, voltage[0].imag, voltage[1].real, voltage[1].imag, vout.real, vout.imag])
+    write(folder / "dm_current.txt", ["frequency", "vy_re", "vy_im", "i_re", "i_im"],
+          [FREQUENCY, current[0].real, current[0].imag, current[1].real, current[1].imag])
+    z_dead = 1 / (2j * np.pi * FREQUENCY * 1e-12)
+    z_live = z_dead / (1 + cm_gain)
+    write(folder / "cm_live.txt", ["frequency", "z_re", "z_im"], [FREQUENCY, z_live.real, z_live.imag])
+    write(folder / "cm_dead.txt", ["frequency", "z_re", "z_im"], [FREQUENCY, z_dead.real, z_dead.imag])
+
+
+def test_tian_recovers_a_loaded_return_ratio():
+    loop_gain = two_pole(FREQUENCY, 500.0, 5e3, 8e6)
+    voltage, current = break_point_runs(loop_gain, 0.3 + 0.1j)
+    assert np.allclose(ota_post.tian_loop_gain(voltage, current), loop_gain, rtol=1e-9)
+
+
+def test_unloaded_ratio_differs_from_tian():
+    loop_gain = two_pole(FREQUENCY, 500.0, 5e3, 8e6)
+    voltage, current = break_point_runs(loop_gain, 0.3)
+    naive = -(voltage[0] - 1) / voltage[0]
+    assert not np.allclose(naive, loop_gain, rtol=0.05)
+
+
+@pytest.mark.parametrize("second_pole", [3e6, 8e6, 2e7])
+def test_phase_margin_of_two_poles(second_pole):
+    loop_gain = two_pole(FREQUENCY, 500.0, 5e3, second_pole)
+    _, margin = ota_post.phase_margin(FREQUENCY, loop_gain)
+    assert margin == pytest.approx(exact_margin(500.0, 5e3, second_pole), abs=0.5)
+
+
+def test_phase_margin_tells_a_factor_of_two():
+    _, low = ota_post.phase_margin(FREQUENCY, two_pole(FREQUENCY, 500.0, 5e3, 8e6))
+    _, high = ota_post.phase_margin(FREQUENCY, two_pole(FREQUENCY, 1000.0, 5e3, 8e6))
+    assert low - high > 8.0
+
+
+def test_phase_margin_of_a_loop_past_180_degrees_is_negative():
+    s = 2j * np.pi * FREQUENCY
+    loop_gain = 1e4 / ((1 + s / (2 * np.pi * 1e3)) * (1 + s / (2 * np.pi * 2e5)) ** 2)
+    _, margin = ota_post.phase_margin(FREQUENCY, loop_gain)
+    assert margin < 0
+
+
+def test_blackman_recovers_the_loop_gain():
+    loop_gain = two_pole(FREQUENCY, 300.0, 1e3, 5e6)
+    z_dead = 1 / (2j * np.pi * FREQUENCY * 1e-12)
+    assert np.allclose(ota_post.blackman_loop_gain(z_dead / (1 + loop_gain), z_dead), loop_gain)
+
+
+def test_loop_figures_from_files(tmp_path):
+    write_loop_folder(tmp_path, two_pole(FREQUENCY, 500.0, 5e3, 8e6), two_pole(FREQUENCY, 200.0, 2e3, 5e6))
+    figures = ota_post.loop(tmp_path)
+    assert figures["pm_deg"] == pytest.approx(exact_margin(500.0, 5e3, 8e6), abs=0.5)
+    assert figures["cm_pm_deg"] == pytest.approx(exact_margin(200.0, 2e3, 5e6), abs=0.5)
+    assert figures["dc_gain_db"] == pytest.approx(60.0, abs=0.01)
+    assert figures["gbw_mhz"] == pytest.approx(5.0, rel=0.01)
+
+
+@pytest.mark.parametrize("vocm", [0.02, 1.15])
+def test_railed_output_fails_instead_of_passing(tmp_path, vocm):
+    # a floating cmfb control node rails both outputs, while the railed amplifier's loop still shows a large margin
+    write_loop_folder(tmp_path, two_pole(FREQUENCY, 30.0, 5e4, 8e6), two_pole(FREQUENCY, 200.0, 2e3, 5e6), vocm=vocm)
+    with pytest.raises(MeasurementError, match="common mode"):
+        ota_post.loop(tmp_path)
+
+
+@pytest.mark.parametrize("column", ["headroom_tail_v", "headroom_load_v"])
+def test_negative_headroom_fails_in_either_column(column):
+    point = {"vocm_v": 0.55, "headroom_tail_v": 0.2, "headroom_load_v": 0.2}
+    point[column] = -0.01
+    with pytest.raises(MeasurementError, match=column):
+        ota_post.check_operating_point(point)
+
+
+def test_unsolved_operating_point_fails(tmp_path):
+    write_loop_folder(tmp_path, two_pole(FREQUENCY, 500.0, 5e3, 8e6), two_pole(FREQUENCY, 200.0, 2e3, 5e6))
+    (tmp_path / "op_point.txt").write_text("vdd_source vocm_v headroom_tail_v headroom_load_v\n")
+    with pytest.raises(MeasurementError, match="no data rows"):
+        ota_post.loop(tmp_path)
+
+
+def test_missing_run_fails(tmp_path):
+    write_loop_folder(tmp_path, two_pole(FREQUENCY, 500.0, 5e3, 8e6), two_pole(FREQUENCY, 200.0, 2e3, 5e6))
+    (tmp_path / "cm_dead.txt").unlink()
+    with pytest.raises(MeasurementError, match="no such data file"):
+        ota_post.loop(tmp_path)
+
+
+def test_garbled_run_fails(tmp_path):
+    write_loop_folder(tmp_path, two_pole(FREQUENCY, 500.0, 5e3, 8e6), two_pole(FREQUENCY, 200.0, 2e3, 5e6))
+    path = tmp_path / "dm_current.txt"
+    path.write_text(path.read_text().replace("e", "x", 40))
+    with pytest.raises(MeasurementError):
+        ota_post.loop(tmp_path)
+
+
+def step_record(tau=60e-9, slew_rate=None, size=0.3, start=1e-6):
+    time = np.arange(0.0, 3e-6, 1e-9)
+    after = np.clip(time - start, 0.0, None)
+    if slew_rate is None:
+        output = size * (1 - np.exp(-after / tau))
+    else:
+        corner = size - slew_rate * tau
+        ramp_end = corner / slew_rate
+        output = np.where(after < ramp_end, slew_rate * after,
+                          size - slew_rate * tau * np.exp(-(after - ramp_end) / tau))
+    level = (time >= start).astype(float)
+    return time, output, level
+
+
+def test_linear_settling_time():
+    time, output, level = step_record()
+    start = ota_post.rising_edge(time, level)
+    _, size, settle, _, _ = ota_post.settling(time, output, start)
+    assert size == pytest.approx(0.3, rel=1e-3)
+    assert settle == pytest.approx(60e-9 * np.log(1000), abs=3e-9)
+
+
+def test_slew_then_linear():
+    time, output, level = step_record(slew_rate=1e6)
+    start = ota_post.rising_edge(time, level)
+    _, _, settle, slew, linear = ota_post.settling(time, output, start)
+    # slew is counted while the rate stays within 90% of its peak, which runs 60 ns x ln(1/0.9) into the tail
+    assert slew == pytest.approx((0.3 - 0.06) / 1e6 + 60e-9 * np.log(1 / 0.9), abs=2e-9)
+    assert linear == pytest.approx(settle - slew)
+    assert settle == pytest.approx((0.3 - 0.06) / 1e6 + 60e-9 * np.log(1000 * 0.06 / 0.3), abs=3e-9)
+
+
+def test_negative_step_settles_the_same():
+    time, output, level = step_record()
+    start = ota_post.rising_edge(time, level)
+    assert ota_post.settling(time, -output, start)[2] == pytest.approx(ota_post.settling(time, output, start)[2])
+
+
+def test_two_p2_edges_fail():
+    time, output, level = step_record()
+    level[200:300] = 1.0
+    with pytest.raises(MeasurementError, match="rising edges"):
+        ota_post.rising_edge(time, level)
+
+
+def test_flat_output_fails():
+    time, output, level = step_record()
+    with pytest.raises(MeasurementError, match="too small"):
+        ota_post.settling(time, 0 * output, ota_post.rising_edge(time, level))
