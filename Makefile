@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DEMO_RUN := build/signoff/olive_loop.sim.dc_pos/spec/dc_pos/tt
 
-.PHONY: setup loop demo cost test check lock clean
+.PHONY: setup loop demo cost count test check lock clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -19,6 +19,9 @@ cost:
 	mkdir -p build
 	/usr/bin/time -o build/clock_cost.time -f "%U %S" signoff sim signoff/olive_loop.toml clock_cost --corner tt > build/clock_cost.log
 	awk '{ printf "cpu per clock = %.2f s\n", ($$1 + $$2) / 35 }' build/clock_cost.time
+
+count:
+	$(PYTHON) -m olive.netlist modulator cells/*.sp
 
 test: setup
 	$(PYTHON) -m pytest -rxX tests

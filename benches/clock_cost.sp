@@ -6,6 +6,7 @@ vin_source vin_drive 0 0.15
 .control
 set num_threads=1
 save clk en bs
-tran 20n 0.1377m
+tran 10n 0.1377m
+wrdata clock_cost.txt clk en bs
 .endc
 .end

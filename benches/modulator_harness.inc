@@ -29,12 +29,20 @@ iibias ibias_drive 0 1u
 ribias ibias ibias_drive 1k
 
 * clock and enable through 100 ohm with 2 ns edges
-vclk_source clk_drive 0 pulse(0 {vddd} 0 2n 2n {period/2-2n} {period})
+* each edge is given as eight steps so that the time step stays short across it, because ngspice
+* otherwise ends some runs with a NaN solution early in a clock edge
+vclk_source clk_drive 0 pwl(0 0 0.25n {1*vddd/8} 0.5n {2*vddd/8} 0.75n {3*vddd/8} 1n {4*vddd/8} 1.25n {5*vddd/8} 1.5n {6*vddd/8} 1.75n {7*vddd/8} 2n {8*vddd/8} {period/2} {vddd} {period/2+0.25n} {(8-1)*vddd/8} {period/2+0.5n} {(8-2)*vddd/8} {period/2+0.75n} {(8-3)*vddd/8} {period/2+1n} {(8-4)*vddd/8} {period/2+1.25n} {(8-5)*vddd/8} {period/2+1.5n} {(8-6)*vddd/8} {period/2+1.75n} {(8-7)*vddd/8} {period/2+2n} {(8-8)*vddd/8} {period} 0) r=0
 rclk clk_drive clk 100
-ven_source en_drive 0 pwl(0 0 {enable_time} 0 {enable_time+2n} {vddd})
+ven_source en_drive 0 pwl(0 0 {enable_time} 0 {enable_time+0.25n} {1*vddd/8} {enable_time+0.5n} {2*vddd/8} {enable_time+0.75n} {3*vddd/8} {enable_time+1n} {4*vddd/8} {enable_time+1.25n} {5*vddd/8} {enable_time+1.5n} {6*vddd/8} {enable_time+1.75n} {7*vddd/8} {enable_time+2n} {8*vddd/8})
 ren en_drive en 100
 
 * bitstream into a kit flip-flop
 xload bs_registered clk bs vddd vddd 0 sg13g2_dfrbpq_1
 
 xmod inp inn refp refn vcm vcmo ibias clk en bs vdd vddd 0 modulator
+
+* power-down state of the logic as the operating point's starting guess
+* without it the operating point at ss, -20 C does not converge
+.nodeset v(clk)=0 v(en)=0 v(xmod.p1)={vddd} v(xmod.p1d)={vddd} v(xmod.p1db)=0 v(xmod.p2)=0 v(xmod.p2d)=0
+.nodeset v(xmod.p2db)={vddd} v(xmod.selp)=0 v(xmod.seln)=0 v(xmod.rst)={vddd} v(xmod.rstb)=0
+.nodeset v(xmod.ens)=0 v(xmod.ensb)={vddd} v(xmod.v)=0 v(xmod.vb)={vddd}

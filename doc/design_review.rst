@@ -30,7 +30,8 @@ second reading of the plan.
        MOSFETs, which makes one modulator clock 4 to 9 CPU-seconds and CI several times too long.
      - blocking
      - Non-overlap of at least 3 ns and delays of at least 2 ns at ff_hot come from kit gates
-       loaded by cap_cmim. The clock generator stays small (its count is in the README).
+       loaded by cap_cmim. The clock generator has 174 MOSFETs, over the planned 100, because the
+       4-clock reset needs three kit flip-flops of 32 each.
      - clkgen_timing prints non-overlap and the p1d and p2d delays at ff_hot and ss_cold. The
        README gives the device count of the flattened modulator.
    * - DR3
@@ -74,7 +75,8 @@ second reading of the plan.
        only capacitors and gates. A control node pulled near 0 V rails both outputs, and .ac then
        reads a high phase margin from a railed amplifier.
      - serious
-     - Each such node is held at its settled voltage through about 1 Tohm in the bench. An
+     - Each such node is held at its settled voltage in the bench, through a 1e15 H inductor
+       rather than the planned 1 Tohm, whose drop under the pair's gate current was volts. An
        unsolved operating point fails the run. The loop benches print output common mode and every
        current source's headroom, and fail when the amplifier is railed.
      - ota1_loop and ota2_loop at every corner. A pytest case feeds the loop measurement a railed
