@@ -2,10 +2,10 @@
 .param period=3.90625u
 .param enable_time={2.7*period}
 
-* supplies
-vdd vdd_source 0 {vdd}
+* supplies, ramped up from zero in 1 us
+vdd vdd_source 0 pwl(0 0 1u {vdd})
 rdd vdd_source vdd 0.5
-vddd vddd_source 0 {vddd}
+vddd vddd_source 0 pwl(0 0 1u {vddd})
 rddd vddd_source vddd 0.5
 
 * references and common modes through 1 kohm
@@ -40,9 +40,3 @@ ren en_drive en 100
 xload bs_registered clk bs vddd vddd 0 sg13g2_dfrbpq_1
 
 xmod inp inn refp refn vcm vcmo ibias clk en bs vdd vddd 0 modulator
-
-* power-down state of the logic as the operating point's starting guess
-* without it the operating point at ss, -20 C does not converge
-.nodeset v(clk)=0 v(en)=0 v(xmod.p1)={vddd} v(xmod.p1d)={vddd} v(xmod.p1db)=0 v(xmod.p2)=0 v(xmod.p2d)=0
-.nodeset v(xmod.p2db)={vddd} v(xmod.selp)=0 v(xmod.seln)=0 v(xmod.rst)={vddd} v(xmod.rstb)=0
-.nodeset v(xmod.ens)=0 v(xmod.ensb)={vddd} v(xmod.v)=0 v(xmod.vb)={vddd}

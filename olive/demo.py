@@ -9,7 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 from olive import bitstream, modulator_post
-from olive.waves import MeasurementError, read_wrdata
+from olive.waves import MeasurementError, read_wrdata, print_figures
 
 COLUMNS = modulator_post.BITSTREAM_COLUMNS + ["x1p", "x1n", "x2p", "x2n"]
 
@@ -60,8 +60,7 @@ def main(argv=None):
     except (MeasurementError, OSError) as error:
         print(f"demo: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from olive import bitstream
-from olive.waves import MeasurementError, read_wrdata
+from olive.waves import MeasurementError, read_wrdata, print_figures
 
 FULL_SCALE_V = 0.3
 MODULATOR_DATA = "modulator.txt"
@@ -169,8 +169,7 @@ def main(argv=None):
     except MeasurementError as error:
         print(f"modulator_post {args.mode}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

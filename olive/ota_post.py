@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from olive import noise as noise_estimate
-from olive.waves import MeasurementError, read_wrdata
+from olive.waves import MeasurementError, read_wrdata, print_figures
 
 VOCM_TARGET_V = 0.55
 VOCM_WINDOW_V = 0.1
@@ -233,8 +233,7 @@ def main(argv=None):
     except MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

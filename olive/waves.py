@@ -38,3 +38,8 @@ def read_wrdata(path, names):
             raise MeasurementError(f"{path}: no column {name!r} (has {', '.join(header)})")
         columns[name] = table[:, header.index(key)]
     return columns
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")

@@ -50,7 +50,6 @@ def test_first_segment_sources_the_circuit_and_later_ones_load_a_snapshot():
     first = segment_commands(1, None, 15e-6, False, ["clk"], ("10n", 1e-3), ["wrdata modulator.txt clk"])
     later = segment_commands(2, "snapshot_1.bin", 30e-6, True, ["clk"], ("10n", 1e-3), ["wrdata modulator.txt clk"])
     assert "source circuit.sp" in first and "tran 10n" in first and "snsave snapshot_1.bin" in first
-    assert "optran 1 1 1 0 1u 0" in first
     assert "snload circuit.sp snapshot_1.bin" in later and "resume" in later
     assert "snsave" not in later and "stop when" not in later
     assert "wrdata part_2_modulator.txt clk" in later
