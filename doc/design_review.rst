@@ -94,7 +94,8 @@ second reading of the plan.
      - serious
      - model_agree compares one 128-cycle window. Faults are aimed at short benches. The per-clock
        cost is measured and recorded.
-     - The README records the CPU cost of a 32-clock run and the whole CI time.
+     - The README records the CPU cost of a 35-clock run (4.7 CPU-seconds a clock) and the whole
+       CI time (52 minutes, over the 30 aimed at).
    * - DR10
      - The switches row was measured at the ends of each node's range, where a transmission gate
        at x1 conducts best. Near 0.55 V at ss, -20 C, 1.08 V its resistance is about three times

@@ -14,9 +14,91 @@ Olive-Loop is the readout converter of a sensor-interface chip on IHP SG13G2: a 
  bs --> sinc3 (not built yet)
 ```
 
+## Design
+
+The loop runs x1' = x1 + a1 (u - v) and x2' = x2 + c1 x1 - a2 v with v = sign(x2). `design/loop.py` takes the NTF with both zeros at DC whose peak gain is 1.5 and, among those, the ratio a1 c1 / a2 of best ideal SQNR, 0.30 (pole radius 0.67). The input and the DAC share Cs1, so a1 is the conversion gain, and c1 and a2 are scaled together for the swing of OTA2.
+
+| quantity | value |
+|---|---|
+| a1, c1, a2 | 0.50, 0.15, 0.25 |
+| Cs1, Ci1 per side | 2.0 pF, 4.0 pF (units of 0.5 pF) |
+| c1, a2 and Ci2 capacitors per side | 0.15 pF, 0.25 pF, 1.0 pF |
+| ideal SQNR at -6 dBFS, 65536 samples | 81.9 dB |
+| x1 and x2 peaks at 0.8 FS | 1.90 and 0.46 reference units (one unit is 0.15 V a side) |
+
+A ratio of 0.5 (c1 = a2 = 0.25) gives 85.5 dB, but its NTF peaks above 1.5 away from z = -1, so the design keeps the NTF of peak gain 1.5.
+
+Each block is one subcircuit in `cells/`. The counts are from `make count` on the flattened modulator.
+
+| cell | content | MOSFETs |
+|---|---|---|
+| bias | PMOS diode for the 1 uA, gate lines vbp, vbn and the CMFB level vcmn, switched off by ens | 10 |
+| ota1 | two-stage Miller OTA, PMOS pair of 256 um2 in weak inversion, Cc = 2 pF with rppd nulling resistors, switched-capacitor CMFB steering a quarter of the tail through an NMOS-to-PMOS mirror | 24 |
+| ota2 | ota1 with finger counts and capacitors times 1/4 and the nulling resistors times 4 | 24 |
+| caps1, caps2 | cap_cmim arrays of both integrators, bottom plates toward the switches | 0 |
+| sw1, sw2 | NMOS switches below 0.45 V, transmission gates at x1 and at the OTA outputs | 14, 20 |
+| cmp | StrongARM latch with NMOS inputs, buffers and a NAND SR latch cleared by rst | 29 |
+| clkgen | kit cells: non-overlapping phases with cap_cmim-loaded delays, a Gray-coded enable counter, DAC select and the bs latch | 174 |
+| modulator | top cell with estimated wire loads (cparasitic) | 295 in all |
+
+The clock generator is over its target of 100 MOSFETs, because a 4-clock reset needs three kit flip-flops of 32 MOSFETs each. While en is low, every latch is reset, p1 is held and the bias is off. The first clock edge after en raises ens and starts the bias, and rst ties the summing nodes to vcm and shorts each OTA's outputs until the fourth edge.
+
+### Ports
+
+| port | level | function |
+|---|---|---|
+| vdd, vddd, vss | 1.08 to 1.32 V, 0 V | analog and logic supplies, ground |
+| inp, inn | vcm +- 0.12 V | differential input, full scale +-0.3 V |
+| refp, refn | 0.45 V, 0.15 V | reference |
+| vcm | 0.30 V | input, reference and summing-node common mode |
+| vcmo | 0.55 V | target of the OTA output common mode |
+| ibias | 1 uA out of the pin | bias reference |
+| clk | 256 kHz | sampling clock |
+| en | vddd | high to convert |
+| bs | vddd | bitstream, 1 when the input is above zero |
+
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no block is drawn yet), in the sign-off run `signoff run signoff/olive_loop.toml` made by `.ci/run` on a clean clone of this version, at the corners of the locked limits: tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C). The modulator rows are transistor-level transients of the whole modulator with its clock generator.
+
+| row | limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| dc_pos, error at +0.15 V (% FS) | 1.0 max | 0.048 | 0.061 | 0.073 | 0.061 |
+| dc_neg, error at -0.09 V (% FS) | 1.0 max | 0.022 | 0.046 | 0.034 | 0.046 |
+| transfer, worst of 0, +0.2, -0.2 V (% FS) | 1.0 max | 0.080 | | | |
+| offset, worst of 10 mismatch samples (mV) | 6.0 max | 1.01 | | | |
+| cm_start, output common mode from clock 20 (mV) | 50 max | 10.0 | 4.4 | 4.4 | 15.2 |
+| supply, vdd and vddd while converting (uA) | 25 max | 22.5 | | | |
+| switches, largest on-resistance (kohm) | 50 max | | 22.8 | | |
+| ota1_pm (deg) | 55 min | 74.5 | 86.8 | 73.6 | 65.4 |
+| ota1_cm_pm (deg) | 55 min | 79.3 | 83.9 | 79.6 | 75.5 |
+| ota2_pm (deg) | 55 min | 72.1 | 82.9 | 70.8 | 63.1 |
+| ota2_cm_pm (deg) | 55 min | 80.7 | 85.2 | 81.0 | 76.7 |
+| ota1_settle, 0.3 V step to 0.1% (us) | 1.0 max | 0.55 | 0.62 | 0.69 | 0.53 |
+| noise, in-band estimate (uVrms) | 20 max, 14 stretch | 13.4 | 12.2 | 13.8 | 15.2 |
+| sndr, model (dB) | 72 min | not built | | | |
+| model_agree (% FS) | 1.0 max | not built | | | |
+| sinc3 rows | | not built | | | |
+
+Rows of the project beside the specification's:
+
+| row | limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| transfer_switches, p2 transfer and reference switches of sw1 (kohm) | 10 max | | 3.86 | | |
+| clock_nonoverlap, p1 to p2 at 10% of vddd (ns) | 3 min | 6.2 | 12.1 | 11.3 | 3.6 |
+| clock_p1d_delay (ns) | 2 min | 6.3 | 12.0 | 11.3 | 3.7 |
+| clock_p2d_delay (ns) | 2 min | 6.1 | 11.8 | 11.1 | 3.6 |
+| reset_clocks, clock edges from en to the end of rst | 4 | 4 | 4 | 4 | 4 |
+
+The scaling of OTA2 reads in the loop benches: both OTAs have 62.9 dB of DC gain and 6.50 MHz of GBW at tt (64.5 dB and 6.95 MHz at ss_cold, 60.9 dB and 4.89 MHz at ss_hot, 60.9 dB and 6.03 MHz at ff_hot), with 15.6 uA in OTA1 and 3.9 uA in OTA2. GBW at ss_hot is 4.9 MHz against a design target of 5 MHz, and ota1_settle still holds there with 0.31 us to spare. The first-stage loads keep only 46 mV of headroom at ff_hot.
+
+The noise row is an estimate, not a transient figure: `.noise` of OTA1 in its integrator held in p2, integrated from 1 Hz to 1 kHz (8.5 uVrms at tt), the white density of the same run sampled over the closed-loop bandwidth and folded into the band (5.4 uVrms), and kT/C of Cs1 at 85 C (8.8 uVrms at tt, with the corner's MIM factor). The shot noise of the pair's gate leakage, which a held node integrates without limit in `.noise` (about 110 uVrms at tt), is printed apart and left out. In the clocked circuit it enters as a current into Ci1, and a hand estimate (2qI for the 76 pA that the loop bench gives at tt, referred to the input through Cs1 at 256 kHz) puts it near 0.3 uVrms in band. The stretch figure of 14 uVrms is missed at ff_hot.
+
+Cost and time: one modulator clock costs 4.7 CPU-seconds at tt (`make cost`, 35 clocks with model loading, on a loaded machine), and the flattened modulator has 295 MOSFETs. The modulator benches run through `olive/transient.py` in 4-clock segments with ngspice snapshots, so that a run which ngspice aborts restarts from its last snapshot (Design failures, "modulator: ngspice aborts the long transients", gives the reason). In this sign-off run one of the 24 modulator runs needed one restart. The whole `.ci/run` took 52 minutes on 8 cores (3136 s), above the 30 minutes aimed at, because the 480-clock transfer run alone takes about 30 minutes.
+
+![bitstream and integrator outputs, dc_pos at tt](doc/dc_pos_tt.png)
+
+The plot is `make demo` drawn from the dc_pos run at tt of the sign-off run above (schematic).
 
 ## Sign-off
 
