@@ -14,49 +14,6 @@ Olive-Loop is the readout converter of a sensor-interface chip on IHP SG13G2: a 
  bs --> sinc3 (not built yet)
 ```
 
-## Design
-
-The loop runs x1' = x1 + a1 (u - v) and x2' = x2 + c1 x1 - a2 v with v = sign(x2). `design/loop.py` takes the NTF with both zeros at DC whose peak gain is 1.5 and, among those, the ratio a1 c1 / a2 of best ideal SQNR, 0.30 (pole radius 0.67). The input and the DAC share Cs1, so a1 is the conversion gain, and c1 and a2 are scaled together for the swing of OTA2.
-
-| quantity | value |
-|---|---|
-| a1, c1, a2 | 0.50, 0.15, 0.25 |
-| Cs1, Ci1 per side | 2.0 pF, 4.0 pF (units of 0.5 pF) |
-| c1, a2 and Ci2 capacitors per side | 0.15 pF, 0.25 pF, 1.0 pF |
-| ideal SQNR at -6 dBFS, 65536 samples | 81.9 dB |
-| x1 and x2 peaks at 0.8 FS | 1.90 and 0.46 reference units (one unit is 0.15 V a side) |
-
-A ratio of 0.5 (c1 = a2 = 0.25) gives 85.5 dB, but its NTF peaks above 1.5 away from z = -1, so the design keeps the NTF of peak gain 1.5.
-
-Each block is one subcircuit in `cells/`. The counts are from `make count` on the flattened modulator.
-
-| cell | content | MOSFETs |
-|---|---|---|
-| bias | PMOS diode for the 1 uA, gate lines vbp, vbn and the CMFB level vcmn, switched off by ens | 10 |
-| ota1 | two-stage Miller OTA, PMOS pair of 256 um2 in weak inversion, Cc = 2 pF with rppd nulling resistors, switched-capacitor CMFB steering a quarter of the tail through an NMOS-to-PMOS mirror | 24 |
-| ota2 | ota1 with finger counts and capacitors times 1/4 and the nulling resistors times 4 | 24 |
-| caps1, caps2 | cap_cmim arrays of both integrators, bottom plates toward the switches | 0 |
-| sw1, sw2 | NMOS switches below 0.45 V, transmission gates at x1 and at the OTA outputs | 14, 20 |
-| cmp | StrongARM latch with NMOS inputs, buffers and a NAND SR latch cleared by rst | 29 |
-| clkgen | kit cells: non-overlapping phases with cap_cmim-loaded delays, a Gray-coded enable counter, DAC select and the bs latch | 174 |
-| modulator | top cell with estimated wire loads (cparasitic) | 295 in all |
-
-The clock generator is over its target of 100 MOSFETs, because a 4-clock reset needs three kit flip-flops of 32 MOSFETs each. While en is low, every latch is reset, p1 is held and the bias is off. The first clock edge after en raises ens and starts the bias, and rst ties the summing nodes to vcm and shorts each OTA's outputs until the fourth edge.
-
-### Ports
-
-| port | level | function |
-|---|---|---|
-| vdd, vddd, vss | 1.08 to 1.32 V, 0 V | analog and logic supplies, ground |
-| inp, inn | vcm +- 0.12 V | differential input, full scale +-0.3 V |
-| refp, refn | 0.45 V, 0.15 V | reference |
-| vcm | 0.30 V | input, reference and summing-node common mode |
-| vcmo | 0.55 V | target of the OTA output common mode |
-| ibias | 1 uA out of the pin | bias reference |
-| clk | 256 kHz | sampling clock |
-| en | vddd | high to convert |
-| bs | vddd | bitstream, 1 when the input is above zero |
-
 ## Results
 
 Every figure below comes from the schematic (no block is drawn yet), in the sign-off run `signoff run signoff/olive_loop.toml` made by `.ci/run` on a clean clone of this version, at the corners of the locked limits: tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C). The modulator rows are transistor-level transients of the whole modulator with its clock generator.
@@ -99,6 +56,49 @@ Cost and time: one modulator clock costs 4.7 CPU-seconds at tt (`make cost`, 35 
 ![bitstream and integrator outputs, dc_pos at tt](doc/dc_pos_tt.png)
 
 The plot is `make demo` drawn from the dc_pos run at tt of the sign-off run above (schematic).
+
+## Design
+
+The loop runs x1' = x1 + a1 (u - v) and x2' = x2 + c1 x1 - a2 v with v = sign(x2). `design/loop.py` takes the NTF with both zeros at DC whose peak gain is 1.5 and, among those, the ratio a1 c1 / a2 of best ideal SQNR, 0.30 (pole radius 0.67). The input and the DAC share Cs1, so a1 is the conversion gain, and c1 and a2 are scaled together for the swing of OTA2.
+
+| quantity | value |
+|---|---|
+| a1, c1, a2 | 0.50, 0.15, 0.25 |
+| Cs1, Ci1 per side | 2.0 pF, 4.0 pF (units of 0.5 pF) |
+| c1, a2 and Ci2 capacitors per side | 0.15 pF, 0.25 pF, 1.0 pF |
+| ideal SQNR at -6 dBFS, 65536 samples | 81.9 dB |
+| x1 and x2 peaks at 0.8 FS | 1.90 and 0.46 reference units (one unit is 0.15 V a side) |
+
+A ratio of 0.5 (c1 = a2 = 0.25) gives 85.5 dB, but its NTF peaks above 1.5 away from z = -1, so the design keeps the NTF of peak gain 1.5.
+
+Each block is one subcircuit in `cells/`. The counts are from `make count` on the flattened modulator.
+
+| cell | content | MOSFETs |
+|---|---|---|
+| bias | PMOS diode for the 1 uA, gate lines vbp, vbn and the CMFB level vcmn, switched off by ens | 10 |
+| ota1 | two-stage Miller OTA, PMOS pair of 256 um2 in weak inversion, Cc = 2 pF with rppd nulling resistors, switched-capacitor CMFB steering a quarter of the tail through an NMOS-to-PMOS mirror | 24 |
+| ota2 | ota1 with finger counts and capacitors times 1/4 and the nulling resistors times 4 | 24 |
+| caps1, caps2 | cap_cmim arrays of both integrators, bottom plates toward the switches | 0 |
+| sw1, sw2 | NMOS switches below 0.45 V, transmission gates at x1 and at the OTA outputs | 14, 20 |
+| cmp | StrongARM latch with NMOS inputs, buffers and a NAND SR latch cleared by rst | 29 |
+| clkgen | kit cells: non-overlapping phases with cap_cmim-loaded delays, a Gray-coded enable counter, DAC select and the bs latch | 174 |
+| modulator | top cell with estimated wire loads (cparasitic) | 295 in all |
+
+The clock generator is over its target of 100 MOSFETs, because a 4-clock reset needs three kit flip-flops of 32 MOSFETs each. While en is low, every latch is reset, p1 is held and the bias is off. The first clock edge after en raises ens and starts the bias, and rst ties the summing nodes to vcm and shorts each OTA's outputs until the fourth edge.
+
+### Ports
+
+| port | level | function |
+|---|---|---|
+| vdd, vddd, vss | 1.08 to 1.32 V, 0 V | analog and logic supplies, ground |
+| inp, inn | vcm +- 0.12 V | differential input, full scale +-0.3 V |
+| refp, refn | 0.45 V, 0.15 V | reference |
+| vcm | 0.30 V | input, reference and summing-node common mode |
+| vcmo | 0.55 V | target of the OTA output common mode |
+| ibias | 1 uA out of the pin | bias reference |
+| clk | 256 kHz | sampling clock |
+| en | vddd | high to convert |
+| bs | vddd | bitstream, 1 when the input is above zero |
 
 ## Sign-off
 
