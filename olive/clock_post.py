@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
+from olive.netlist import read_subcircuits
 from olive.switch_post import check_run_log
 from olive.waves import MeasurementError, read_wrdata
 
@@ -137,33 +138,6 @@ def measure(columns):
     }
 
 
-def parse_subcircuits(text):
-    """Instances of every subcircuit in a netlist, as a list of model or subcircuit names."""
-    lines = []
-    for raw in text.splitlines():
-        stripped = raw.strip()
-        if stripped.startswith("+") and lines:
-            lines[-1] += " " + stripped[1:]
-        elif stripped and not stripped.startswith("*"):
-            lines.append(stripped.split("$")[0])
-    cells = {}
-    current = None
-    for line in lines:
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            current = words[1].lower()
-            cells[current] = []
-        elif keyword == ".ends":
-            current = None
-        elif current is not None and keyword.startswith("x"):
-            names = [word for word in words[1:] if "=" not in word]
-            if not names:
-                raise MeasurementError(f"instance without a model: {line}")
-            cells[current].append(names[-1].lower())
-    return cells
-
-
 def count_mosfets(cells, name, seen=()):
     """MOSFETs in a cell, by the subcircuit they sit in (the cell itself for its own devices)."""
     name = name.lower()
@@ -191,7 +165,7 @@ def main():
         netlist = directory / "cells.spice"
         if not netlist.is_file():
             raise MeasurementError(f"{netlist}: no such netlist")
-        counts = count_mosfets(parse_subcircuits(netlist.read_text()), "clkgen")
+        counts = count_mosfets(read_subcircuits([netlist.read_text()]), "clkgen")
     except MeasurementError as error:
         print(f"clock_post: {error}", file=sys.stderr)
         return 1

@@ -36,8 +36,10 @@ def read_subcircuits(texts):
             elif keyword == ".ends":
                 current = None
             elif current is not None and keyword[0] == "x":
-                model = next(word for word in reversed(words) if "=" not in word)
-                subcircuits[current].append(model.lower())
+                names = [word for word in words[1:] if "=" not in word]
+                if not names:
+                    raise MeasurementError(f"instance without a model: {line}")
+                subcircuits[current].append(names[-1].lower())
     return subcircuits
 
 

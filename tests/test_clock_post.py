@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from olive import clock_post
-from olive.clock_post import SIGNALS, MeasurementError, count_mosfets, measure, parse_subcircuits
+from olive.clock_post import SIGNALS, MeasurementError, count_mosfets, measure
+from olive.netlist import read_subcircuits
 
 PERIOD = 3.90625e-6
 SUPPLY = 1.2
@@ -147,15 +148,15 @@ xn0 y a vss vss sg13_lv_nmos w=1u l=0.13u $ own device
 
 
 def test_mosfet_count():
-    counts = count_mosfets(parse_subcircuits(NETLIST), "top")
+    counts = count_mosfets(read_subcircuits([NETLIST]), "top")
     assert counts == {"leaf": 6, "top": 1}
 
 
 def test_mosfet_count_unknown_cell_fails():
     with pytest.raises(MeasurementError, match="unknown subcircuit"):
-        count_mosfets(parse_subcircuits(NETLIST.replace("x3 y m vdd vss leaf", "x3 y m vdd vss other")), "top")
+        count_mosfets(read_subcircuits([NETLIST.replace("x3 y m vdd vss leaf", "x3 y m vdd vss other")]), "top")
     with pytest.raises(MeasurementError, match="no subcircuit"):
-        count_mosfets(parse_subcircuits(NETLIST), "clkgen")
+        count_mosfets(read_subcircuits([NETLIST]), "clkgen")
 
 
 def run_main(directory, monkeypatch):
