@@ -11,8 +11,9 @@ xtailcm tail ncm vdd vdd sg13_lv_pmos w=24u l=1u ng=12
 xinp d1p inp tail tail sg13_lv_pmos w=160u l=1.6u ng=8
 xinn d1n inn tail tail sg13_lv_pmos w=160u l=1.6u ng=8
 
-* first-stage loads, 12 fingers of the bias line's 0.25 uA
-* 216 um2 each, since their flicker noise dominated at 18 um2, and w/l kept for vdsat under the second-stage vgs at ff_hot
+* first-stage loads, 12 fingers of the bias diode's 1.5 um by 4 um finger
+* w is the total of all fingers, so each load is 18 um by 4 um, 72 um2, long against flicker noise
+* and with a vdsat under the second-stage vgs at ff_hot
 xloadp d1p vbn vss vss sg13_lv_nmos w=18u l=4u ng=12
 xloadn d1n vbn vss vss sg13_lv_nmos w=18u l=4u ng=12
 
