@@ -49,7 +49,8 @@ vbreakp ogp gp dc 0 ac 0
 vbreakn ogn gn dc 0 ac 0
 ibreakp 0 ogp dc 0 ac 0
 ibreakn 0 ogn dc 0 ac 0
-xota1 ogn ogp x1p x1n vbp vbn vcmn vcmo p1d p1db p2d p2db vdd 0 ota1
+vdd_meter vdd vdd_ota 0
+xota1 ogn ogp x1p x1n vbp vbn vcmn vcmo p1d p1db p2d p2db vdd_ota 0 ota1
 
 * next stage, the second integrator's switches and capacitors with its summing side held
 xsw2 x1p x1n refp refn vcm ap2 dp2 tp2 gp2 x2p an2 dn2 tn2 gn2 x2n p1 p1d p1db p2 p2d p2db selp seln rst rstb vdd 0 sw2
@@ -77,6 +78,27 @@ lhold_ap2 ap2 hold_cmo 1e15
 icm_probe 0 xota1.vctl dc 0 ac 0
 ccm_kill xota1.ncm 0 1e-21
 
+* replicas of ota1's current sources for the schematic's vdsat at this corner
+* each takes its terminal voltages from labelled nets through a vcvs, so the cell is neither loaded nor probed by
+* device name, which a drawn and extracted ota1 no longer has
+erep_vdd rep_vdd 0 vdd 0 1
+erep_bp rep_bp 0 vbp 0 1
+erep_bn rep_bn 0 vbn 0 1
+erep_tail rep_tail 0 xota1.tail 0 1
+erep_ncm rep_ncm 0 xota1.ncm 0 1
+erep_vctl rep_vctl 0 xota1.vctl 0 1
+erep_d1p rep_d1p 0 xota1.d1p 0 1
+erep_d1n rep_d1n 0 xota1.d1n 0 1
+erep_outp rep_outp 0 x1p 0 1
+erep_outn rep_outn 0 x1n 0 1
+xrtail rep_tail rep_bp rep_vdd rep_vdd sg13_lv_pmos w=72u l=1u ng=36
+xrtailcm rep_tail rep_ncm rep_vdd rep_vdd sg13_lv_pmos w=24u l=1u ng=12
+xrloadp rep_d1p rep_bn 0 0 sg13_lv_nmos w=18u l=4u ng=12
+xrloadn rep_d1n rep_bn 0 0 sg13_lv_nmos w=18u l=4u ng=12
+xrsrcp rep_outp rep_bp rep_vdd rep_vdd sg13_lv_pmos w=64u l=1u ng=32
+xrsrcn rep_outn rep_bp rep_vdd rep_vdd sg13_lv_pmos w=64u l=1u ng=32
+xrcmctl rep_ncm rep_vctl 0 0 sg13_lv_nmos w=4u l=2u ng=4
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -88,14 +110,14 @@ op
 let vocm_v = (v(x1p) + v(x1n))/2
 let vdiff_v = v(x1p) - v(x1n)
 let vctl_v = v(xota1.vctl)
-let headroom_tail_v = abs(@n.xota1.xtail.nsg13_lv_pmos[vds]) - abs(@n.xota1.xtail.nsg13_lv_pmos[vdss])
-let headroom_tailcm_v = abs(@n.xota1.xtailcm.nsg13_lv_pmos[vds]) - abs(@n.xota1.xtailcm.nsg13_lv_pmos[vdss])
-let headroom_loadp_v = @n.xota1.xloadp.nsg13_lv_nmos[vds] - @n.xota1.xloadp.nsg13_lv_nmos[vdss]
-let headroom_loadn_v = @n.xota1.xloadn.nsg13_lv_nmos[vds] - @n.xota1.xloadn.nsg13_lv_nmos[vdss]
-let headroom_srcp_v = abs(@n.xota1.xsrcp.nsg13_lv_pmos[vds]) - abs(@n.xota1.xsrcp.nsg13_lv_pmos[vdss])
-let headroom_srcn_v = abs(@n.xota1.xsrcn.nsg13_lv_pmos[vds]) - abs(@n.xota1.xsrcn.nsg13_lv_pmos[vdss])
-let headroom_cmctl_v = @n.xota1.xcmctl.nsg13_lv_nmos[vds] - @n.xota1.xcmctl.nsg13_lv_nmos[vdss]
-let idd_ota_ua = 1e6*(abs(@n.xota1.xtail.nsg13_lv_pmos[ids]) + abs(@n.xota1.xtailcm.nsg13_lv_pmos[ids]) + abs(@n.xota1.xcmdio.nsg13_lv_pmos[ids]) + abs(@n.xota1.xsrcp.nsg13_lv_pmos[ids]) + abs(@n.xota1.xsrcn.nsg13_lv_pmos[ids]))
+let headroom_tail_v = v(vdd) - v(xota1.tail) - abs(@n.xrtail.nsg13_lv_pmos[vdss])
+let headroom_tailcm_v = v(vdd) - v(xota1.tail) - abs(@n.xrtailcm.nsg13_lv_pmos[vdss])
+let headroom_loadp_v = v(xota1.d1p) - @n.xrloadp.nsg13_lv_nmos[vdss]
+let headroom_loadn_v = v(xota1.d1n) - @n.xrloadn.nsg13_lv_nmos[vdss]
+let headroom_srcp_v = v(vdd) - v(x1p) - abs(@n.xrsrcp.nsg13_lv_pmos[vdss])
+let headroom_srcn_v = v(vdd) - v(x1n) - abs(@n.xrsrcn.nsg13_lv_pmos[vdss])
+let headroom_cmctl_v = v(xota1.ncm) - @n.xrcmctl.nsg13_lv_nmos[vdss]
+let idd_ota_ua = 1e6*i(vdd_meter)
 wrdata op_point.txt vocm_v vdiff_v vctl_v headroom_tail_v headroom_tailcm_v headroom_loadp_v headroom_loadn_v headroom_srcp_v headroom_srcn_v headroom_cmctl_v idd_ota_ua
 
 * differential loop, voltage injection then current injection

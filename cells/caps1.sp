@@ -29,10 +29,5 @@ xcin6 gn on cap_cmim w=18.2u l=18.2u
 xcin7 gn on cap_cmim w=18.2u l=18.2u
 xcin8 gn on cap_cmim w=18.2u l=18.2u
 
-* bottom-plate parasitics
-* the mim model has none, so metal5 to substrate is estimated at 5 fF a unit until extraction
-xparbp bp vss cparasitic c=20f
-xparbn bn vss cparasitic c=20f
-xparop op vss cparasitic c=40f
-xparon on vss cparasitic c=40f
+* vss ties only the ring of dummy units in the layout, which lvs drops as shorted
 .ends caps1

@@ -1,10 +1,8 @@
 .subckt caps2 ap dp tp gp op an dn tn gn on vss
 
-* c1 capacitor, 0.15 pF for c1 = 0.15 against ci2
-xc1p tp ap cap_cmim w=9.95u l=9.95u
-xc1n tn an cap_cmim w=9.95u l=9.95u
-
-* a2 capacitor, one 0.25 pF unit
+* c1 and a2 capacitors, one 0.25 pF unit each for c1 = a2 = 0.25 against ci2
+xc1p tp ap cap_cmim w=12.85u l=12.85u
+xc1n tn an cap_cmim w=12.85u l=12.85u
 xa2p tp dp cap_cmim w=12.85u l=12.85u
 xa2n tn dn cap_cmim w=12.85u l=12.85u
 
@@ -20,8 +18,8 @@ xcin3 gn on cap_cmim w=12.85u l=12.85u
 xcin4 gn on cap_cmim w=12.85u l=12.85u
 
 * bottom-plate parasitics, estimated as in caps1
-xparap ap vss cparasitic c=1.5f
-xparan an vss cparasitic c=1.5f
+xparap ap vss cparasitic c=2.5f
+xparan an vss cparasitic c=2.5f
 xpardp dp vss cparasitic c=2.5f
 xpardn dn vss cparasitic c=2.5f
 xparop op vss cparasitic c=10f

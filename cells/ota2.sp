@@ -1,10 +1,12 @@
 .subckt ota2 inp inn outp outn vbp vbn vcmn vcmo ph1 ph1b ph2 ph2b vdd vss
 
-* ota1 scaled by k = 1/4 in finger counts, with every length kept
-* k = cl2/cl1 with each load taken in the charge-transfer phase: ci2 in series with c1, a2 and the input pair
-* (1 pF with 0.4 pF + 0.07 pF) plus the comparator's 10 fF and 10 fF of wiring give 0.34 pF,
-* against ci1 in series with cs1 and the pair (4 pF with 2 pF + 0.28 pF) plus 40 fF, 1.65 pF, so k = 0.21
-* and the nearest finger ratio that keeps every ota1 count whole is 1/4
+* ota1 scaled by k = 1/4 in finger counts and capacitors, with every length kept
+* k = cl2/cl1 with each load taken in the charge-transfer phase
+* ci2 in series with c1, a2 and the pair (1 pF with 0.57 pF) is 0.36 pF, and with the 75 fF cmfb sense
+* capacitors, the comparator and wiring cl2 is 0.46 pF
+* ci1 in series with cs1 and the pair (4 pF with 2.28 pF) is 1.45 pF, and with 0.3 pF of sense capacitors
+* and 40 fF of wiring cl1 is 1.79 pF
+* k = 0.26, and 1/4 is the nearest ratio that keeps every ota1 finger count whole
 
 * tail, 1.125 uA fixed and 0.375 uA steered by the cmfb
 xtail tail vbp vdd vdd sg13_lv_pmos w=18u l=1u ng=9 $ k x 36 fingers

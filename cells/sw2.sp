@@ -13,7 +13,7 @@ xshan ap p2d an vss sg13_lv_nmos w=2u l=0.13u ng=1
 xshap ap p2db an vdd sg13_lv_pmos w=8u l=0.13u ng=1
 
 * top plates to vcm on p1
-* 0.5 um gives 7.2 kohm at 0.30 V into 0.4 pF
+* 0.5 um gives 7.2 kohm at 0.30 V into 0.5 pF
 xtopp tp p1 vcm vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xtopn tn p1 vcm vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 

@@ -1,9 +1,4 @@
 #!/usr/bin/env python3
-"""Loop design of the second-order CRFB modulator (g1 = 0, delaying integrators).
-
-Prints the NTF, the coefficients, the capacitor values and the integrator peaks.
-The circuits and the model take their numbers from here.
-"""
 
 import argparse
 import json
@@ -13,6 +8,7 @@ import numpy as np
 from scipy import signal
 
 CMIM_F_PER_UM2 = 1.5e-15
+REFERENCE_V = 0.3
 
 
 class DesignError(ValueError):
@@ -58,9 +54,17 @@ def simulate(u, a1, c1, a2):
     return v, x1_trace, x2_trace
 
 
-def tone(cycles, osr, amplitude=0.5):
-    tone_bin = 2 * (cycles // (2 * osr)) // 5 + 1
-    return amplitude * np.sin(2 * np.pi * tone_bin * np.arange(cycles) / cycles), tone_bin
+def tone_bins(cycles, osr, count=8):
+    """Odd FFT bins spread over the band, so that every tone is coherent and none is a harmonic of DC."""
+    band = cycles // (2 * osr)
+    bins = np.linspace(0.1 * band, 0.8 * band, count).round().astype(int) | 1
+    if len(set(bins.tolist())) != count or bins[0] < 3:
+        raise DesignError(f"{count} tones do not fit a band of {band} bins")
+    return bins.tolist()
+
+
+def tone(cycles, tone_bin, amplitude=0.5):
+    return amplitude * np.sin(2 * np.pi * tone_bin * np.arange(cycles) / cycles)
 
 
 def sqnr_db(v, osr, tone_bin):
@@ -73,32 +77,46 @@ def sqnr_db(v, osr, tone_bin):
     return float(10.0 * np.log10(signal_power / noise_power))
 
 
-def choose_ratio(osr, h_inf, a1, cycles):
-    """a1 c1 / a2 of best ideal SQNR at -6 dBFS among the stable NTFs with peak gain h_inf."""
-    u, tone_bin = tone(cycles, osr)
-    best = None
-    for ratio in np.round(np.arange(0.25, 0.751, 0.05), 4):
-        numerator, denominator = ntf_for_ratio(ratio, h_inf)
-        if np.any(np.abs(np.roots(denominator)) >= 1.0) or peak_gain(numerator, denominator) > 1.001 * h_inf:
-            continue
-        v, _, _ = simulate(u, a1, ratio, a1)
-        sqnr = sqnr_db(v, osr, tone_bin)
-        if best is None or sqnr > best[1]:
-            best = (float(ratio), sqnr)
-    if best is None:
-        raise DesignError(f"no stable NTF has a peak gain of {h_inf}")
-    return best
+def mean_sqnr_db(a1, c1, a2, osr, cycles):
+    values = [sqnr_db(simulate(tone(cycles, tone_bin), a1, c1, a2)[0], osr, tone_bin)
+              for tone_bin in tone_bins(cycles, osr)]
+    return float(np.mean(values))
 
 
-def peaks(a1, c1, a2, levels, cycles=4096):
+def peaks(a1, c1, a2, levels, cycles=8192, seeds=4, step=False):
+    """Largest |x1| and |x2| for DC inputs, or with step for steps from -level to +level.
+
+    A loop without noise can lock into a rare orbit that a real one never holds, so each run carries
+    1e-4 of full scale of seeded white noise, about the kT/C noise of Cs1.
+    """
     rows = []
     for level in levels:
-        _, x1, x2 = simulate(np.full(cycles, level), a1, c1, a2)
-        step = np.concatenate([np.full(cycles // 2, -level), np.full(cycles // 2, level)])
-        _, x1s, x2s = simulate(step, a1, c1, a2)
-        rows.append((level, float(max(np.abs(x1).max(), np.abs(x1s).max())),
-                     float(max(np.abs(x2).max(), np.abs(x2s).max()))))
+        rng = np.random.default_rng(1)
+        x1_peak = x2_peak = 0.0
+        if step:
+            u = np.concatenate([np.full(cycles // 2, -level), np.full(cycles // 2, level)])
+        else:
+            u = np.full(cycles, level)
+        for _ in range(seeds):
+            _, x1, x2 = simulate(u + 1e-4 * rng.standard_normal(cycles), a1, c1, a2)
+            x1_peak = max(x1_peak, float(np.abs(x1).max()))
+            x2_peak = max(x2_peak, float(np.abs(x2).max()))
+        rows.append((level, x1_peak, x2_peak))
     return rows
+
+
+def choose_ratio(osr, a1, a2, cycles, input_range, room):
+    """a1 c1 / a2 of best mean SQNR at -6 dBFS whose integrator peaks at the edge of the input range fit the room."""
+    candidates = []
+    for ratio in np.round(np.arange(0.25, 0.751, 0.05), 4):
+        c1 = float(ratio) * a2 / a1
+        _, x1_peak, x2_peak = peaks(a1, c1, a2, [input_range])[0]
+        sqnr = mean_sqnr_db(a1, c1, a2, osr, cycles)
+        candidates.append((float(ratio), sqnr, x1_peak, x2_peak))
+    inside = [row for row in candidates if row[2] <= room and row[3] <= room]
+    if not inside:
+        raise DesignError(f"no ratio keeps both integrators within {room:.2f} reference units")
+    return max(inside, key=lambda row: row[1]), candidates
 
 
 def capacitors(cs1, a1, c1, a2, ci2):
@@ -112,30 +130,40 @@ def unit_side_um(capacitance):
     return float(np.sqrt(capacitance / CMIM_F_PER_UM2) * 1e6)
 
 
-def design(order=2, osr=128, h_inf=1.5, a1=0.5, a2=0.25, cs1=2e-12, ci2=1e-12, cycles=65536):
+def design(order=2, osr=128, h_inf=1.5, a1=0.5, a2=0.25, cs1=2e-12, ci2=1e-12, room_v=0.35,
+           input_range=0.8, cycles=65536):
     check_arguments(order, osr, h_inf)
     if a1 <= 0 or a2 <= 0:
         raise DesignError("a1 and a2 must be positive")
-    ratio, _ = choose_ratio(osr, h_inf, a1, cycles)
+    if room_v <= 0:
+        raise DesignError(f"output room must be positive, not {room_v}")
+
+    # one reference unit is half the differential reference on each output
+    room = room_v / (REFERENCE_V / 2)
+    chosen, candidates = choose_ratio(osr, a1, a2, cycles, input_range, room)
+    ratio = chosen[0]
+
+    # the linearised ntf at the quantizer gain that puts |ntf(-1)| at h_inf
     numerator, denominator = ntf_for_ratio(ratio, h_inf)
 
-    # c1 and a2 scale together without changing the bitstream; a2 sets the swing of x2
+    # c1 and a2 scale together without changing the bitstream, and a2 sets the swing of x2
     c1 = ratio * a2 / a1
     caps = capacitors(cs1, a1, c1, a2, ci2)
-
-    u, tone_bin = tone(cycles, osr)
-    v, _, _ = simulate(u, a1, c1, a2)
     return {
         "ntf_numerator": numerator.tolist(),
         "ntf_denominator": denominator.tolist(),
         "ntf_poles_radius": float(np.abs(np.roots(denominator)).max()),
+        "ntf_peak_gain": peak_gain(numerator, denominator),
         "ratio_a1c1_over_a2": ratio,
         "a1": a1,
         "c1": c1,
         "a2": a2,
         "capacitors_f": caps,
-        "sqnr_db_minus6dbfs": sqnr_db(v, osr, tone_bin),
-        "peaks": peaks(a1, c1, a2, [0.67, 0.8, 0.9]),
+        "room_units": room,
+        "candidates": candidates,
+        "sqnr_db_minus6dbfs": chosen[1],
+        "peaks": peaks(a1, c1, a2, [0.67, input_range, 0.9]),
+        "step_peaks": peaks(a1, c1, a2, [0.67, input_range], cycles=4096, seeds=64, step=True),
     }
 
 
@@ -148,25 +176,34 @@ def main(argv=None):
     parser.add_argument("--a2", type=float, default=0.25)
     parser.add_argument("--cs1", type=float, default=2e-12)
     parser.add_argument("--ci2", type=float, default=1e-12)
+    parser.add_argument("--room", type=float, default=0.35,
+                        help="output room of either ota about vcmo on each side at 1.08 V, in volts")
     parser.add_argument("--json", action="store_true")
     args = parser.parse_args(argv)
     try:
-        result = design(args.order, args.osr, args.h_inf, args.a1, args.a2, args.cs1, args.ci2)
+        result = design(args.order, args.osr, args.h_inf, args.a1, args.a2, args.cs1, args.ci2, args.room)
     except DesignError as error:
         print(f"loop: {error}", file=sys.stderr)
         return 2
     if args.json:
         print(json.dumps(result, indent=1))
         return 0
+    print(f"ratio  mean sqnr  x1 peak  x2 peak  at 0.8 FS, room {result['room_units']:.2f} units")
+    for ratio, sqnr, x1, x2 in result["candidates"]:
+        print(f"{ratio:5.2f}  {sqnr:9.2f}  {x1:7.2f}  {x2:7.2f}")
     print("ntf numerator   " + " ".join(f"{x:+.6f}" for x in result["ntf_numerator"]))
     print("ntf denominator " + " ".join(f"{x:+.6f}" for x in result["ntf_denominator"]))
-    print(f"pole radius = {result['ntf_poles_radius']:.3f}, a1 c1 / a2 = {result['ratio_a1c1_over_a2']:.3f}")
+    print(f"pole radius = {result['ntf_poles_radius']:.3f}, ntf peak = {result['ntf_peak_gain']:.3f}, "
+          f"a1 c1 / a2 = {result['ratio_a1c1_over_a2']:.3f}")
     print(f"a1 = {result['a1']:.4f}  c1 = {result['c1']:.4f}  a2 = {result['a2']:.4f}")
     for name, value in result["capacitors_f"].items():
         print(f"{name:4s} = {value * 1e12:.3f} pF per side")
-    print(f"sqnr at -6 dBFS = {result['sqnr_db_minus6dbfs']:.1f} dB (ideal loop)")
+    print(f"sqnr at -6 dBFS = {result['sqnr_db_minus6dbfs']:.1f} dB (ideal loop, mean of eight tones)")
     print("input  x1 peak  x2 peak (units of the reference)")
     for level, x1, x2 in result["peaks"]:
+        print(f"{level:5.2f}  {x1:7.2f}  {x2:7.2f}")
+    print("step   x1 peak  x2 peak (worst of 64 seeded steps from -input to +input)")
+    for level, x1, x2 in result["step_peaks"]:
         print(f"{level:5.2f}  {x1:7.2f}  {x2:7.2f}")
     return 0
 

@@ -156,10 +156,30 @@ def rising_edge(time, level, threshold=0.5):
     return time[k] + (threshold - level[k]) * (time[k + 1] - time[k]) / (level[k + 1] - level[k])
 
 
+def crossing_time(t, v, level, start_index=0):
+    """First time from start_index at which v reaches level, interpolated; None if it never does."""
+    sign = np.sign(v[start_index] - level)
+    if sign == 0:
+        return float(t[start_index])
+    reached = np.nonzero(np.sign(v[start_index:] - level) != sign)[0]
+    if len(reached) == 0:
+        return None
+    k = start_index + int(reached[0])
+    return float(t[k - 1] + (level - v[k - 1]) * (t[k] - t[k - 1]) / (v[k] - v[k - 1]))
+
+
 def settling(time, output, start, tolerance=1e-3, tail=50e-9):
-    """Settling of a step that starts at start: final value, settling time, slew time, linear time."""
+    """Settling of a step that starts at start.
+
+    The record is read in the step's own direction. The switch kick is the time until the output last leaves
+    its initial level against the step, the slew rate is taken between 20% and 80% of the step, and the slew
+    time is the whole step at that rate. What remains of the settling time is large-signal recovery and
+    linear settling.
+    """
     if np.any(np.diff(time) <= 0):
         raise MeasurementError("time must rise")
+    if not np.all(np.isfinite(output)):
+        raise MeasurementError("the output record holds values that are not a number")
     if not time[0] < start < time[-1] - 4 * tail:
         raise MeasurementError(f"step start {start:g} s is not inside the record")
     before = output[time < start]
@@ -170,29 +190,51 @@ def settling(time, output, start, tolerance=1e-3, tail=50e-9):
     step = final - initial
     if abs(step) < 1e-3:
         raise MeasurementError(f"output step of {step * 1e3:.3f} mV is too small to settle")
+
+    # normalised so that the output runs from 0 to 1
     after = time >= start
-    t, v = time[after], output[after]
-    error = np.abs(v - final)
-    outside = np.nonzero(error > tolerance * abs(step))[0]
+    t, x = time[after], (output[after] - initial) / step
+    outside = np.nonzero(np.abs(x - 1.0) > tolerance)[0]
     settle = 0.0 if len(outside) == 0 else t[min(outside[-1] + 1, len(t) - 1)] - start
-    # the switch edge feeds through in the first nanoseconds, so the slew plateau is looked for after 20 ns
-    rate = np.abs(np.gradient(v, t))
-    rate[t < start + 20e-9] = 0.0
-    peak = int(np.argmax(rate))
-    fast = np.nonzero(rate[peak:] >= 0.9 * rate[peak])[0]
-    slew = t[peak + fast[-1]] - start
-    return final, step, settle, slew, settle - slew
+
+    # kick against the step, then the ramp
+    against = np.nonzero(x < 0.0)[0]
+    kick_end = 0 if len(against) == 0 else int(against[-1]) + 1
+    if kick_end >= len(t):
+        raise MeasurementError("the output never moves toward its final value")
+    t20 = crossing_time(t, x, 0.2, kick_end)
+    t80 = crossing_time(t, x, 0.8, kick_end)
+    if t20 is None or t80 is None or not t80 > t20:
+        raise MeasurementError("the output does not pass 20% and 80% of its step")
+    rate = 0.6 * abs(step) / (t80 - t20)
+    kick = 0.0 if kick_end == 0 else t[kick_end - 1] - start
+    slew = abs(step) / rate
+    return {
+        "final": final,
+        "step": step,
+        "settle": settle,
+        "kick": kick,
+        "kick_depth": float(max(0.0, -x.min()) * abs(step)),
+        "slew_rate": rate,
+        "slew": slew,
+        "recovery": settle - kick - slew,
+        "overshoot_pct": float(max(0.0, x.max() - 1.0) * 100.0),
+    }
 
 
 def step(folder):
     columns = read_wrdata(folder / "step.txt", ["time", "x1_diff", "x1_cm", "p2_level"])
     start = rising_edge(columns["time"], columns["p2_level"])
-    final, size, settle, slew, linear = settling(columns["time"], columns["x1_diff"], start)
+    result = settling(columns["time"], columns["x1_diff"], start)
     return {
-        "settle_us": settle * 1e6,
-        "slew_us": slew * 1e6,
-        "linear_us": linear * 1e6,
-        "step_v": size,
+        "settle_us": result["settle"] * 1e6,
+        "kick_us": result["kick"] * 1e6,
+        "kick_v": result["kick_depth"],
+        "slew_rate_v_per_us": result["slew_rate"] * 1e-6,
+        "slew_us": result["slew"] * 1e6,
+        "recovery_us": result["recovery"] * 1e6,
+        "overshoot_pct": result["overshoot_pct"],
+        "step_v": result["step"],
         "vocm_end_v": float(columns["x1_cm"][-1]),
     }
 
@@ -208,8 +250,9 @@ def noise(folder):
     columns = read_wrdata(path, ["frequency", "inoise_spectrum", "onoise_spectrum"] + leakage + others)
     leakage_density = np.sqrt(sum(columns[name] ** 2 for name in leakage))
     ota_density = np.sqrt(sum(columns[name] ** 2 for name in others))
+    # cs1 comes from the design, since a drawn caps1 extracts with its dummies and wiring
     deck = folder / "run.sp"
-    netlist = folder / "cells.spice"
+    netlist = Path("cells/caps1.sp")
     for required in (deck, netlist):
         if not required.is_file():
             raise MeasurementError(f"{required}: no such file")

@@ -34,8 +34,20 @@ def printed():
         "values": values,
         "numerator": numbers(next(line for line in lines if line.startswith("ntf numerator"))),
         "denominator": numbers(next(line for line in lines if line.startswith("ntf denominator"))),
-        "peaks": [numbers(line) for line in lines if re.match(r"\s*0\.\d\d\s", line)],
+        "candidates": table(lines, "ratio"),
+        "peaks": table(lines, "input"),
+        "step_peaks": table(lines, "step"),
     }
+
+
+def table(lines, heading):
+    start = next(i for i, line in enumerate(lines) if line.startswith(heading))
+    rows = []
+    for line in lines[start + 1:]:
+        if not re.match(r"\s*\d\.\d\d\s", line):
+            break
+        rows.append(numbers(line))
+    return rows
 
 
 def test_ntf_zeros_sit_at_dc(printed):
@@ -55,7 +67,7 @@ def test_printed_coefficients(printed):
     values = printed["values"]
     assert values["a1"] == 0.5
     assert values["a2"] == 0.25
-    assert values["c1"] == 0.15
+    assert values["c1"] == 0.25
     assert values["a1 c1 / a2"] == pytest.approx(values["a1"] * values["c1"] / values["a2"], abs=5e-4)
 
 
@@ -74,7 +86,7 @@ def test_capacitors_per_side(printed):
         match = re.match(r"(\w+)\s+= (\d+\.\d+) pF per side", line)
         if match:
             capacitors[match.group(1)] = float(match.group(2))
-    assert capacitors == {"cs1": 2.0, "ci1": 4.0, "c1": 0.15, "a2": 0.25, "ci2": 1.0}
+    assert capacitors == {"cs1": 2.0, "ci1": 4.0, "c1": 0.25, "a2": 0.25, "ci2": 1.0}
 
 
 def test_ideal_loop_converts_a_dc_input(printed):
@@ -94,7 +106,23 @@ def test_peaks_and_sqnr(printed):
     for column in (1, 2):
         assert [row[column] for row in printed["peaks"]] == sorted(row[column] for row in printed["peaks"])
     sqnr = next(line for line in printed["lines"] if line.startswith("sqnr at -6 dBFS"))
-    assert numbers(sqnr.split("=")[1]) == [81.9]
+    assert numbers(sqnr.split("=")[1]) == [85.2]
+    assert [row[0] for row in printed["step_peaks"]] == [0.67, 0.8]
+
+
+def test_chosen_ratio_has_the_best_sqnr_within_the_room(printed):
+    room = numbers(printed["lines"][0])[-1]
+    inside = [row for row in printed["candidates"] if row[2] <= room and row[3] <= room]
+    assert len(inside) < len(printed["candidates"])
+    best = max(inside, key=lambda row: row[1])
+    assert printed["values"]["a1 c1 / a2"] == best[0]
+    assert best[0] == 0.5
+
+
+def test_no_ratio_fits_a_tiny_room():
+    result = loop("--room", "0.05")
+    assert result.returncode == 2
+    assert "loop: no ratio keeps both integrators within" in result.stderr
 
 
 def test_json_agrees_with_the_text(printed):
@@ -114,6 +142,7 @@ def test_json_agrees_with_the_text(printed):
     (["--h-inf", "1.0"], "out-of-band gain must lie between 1 and 4"),
     (["--h-inf", "4.5"], "out-of-band gain must lie between 1 and 4"),
     (["--a2", "0"], "a1 and a2 must be positive"),
+    (["--room", "0"], "output room must be positive"),
 ])
 def test_bad_argument_is_refused(arguments, message):
     result = loop(*arguments)

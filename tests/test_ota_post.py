@@ -135,42 +135,97 @@ def test_garbled_run_fails(tmp_path):
         ota_post.loop(tmp_path)
 
 
-def step_record(tau=60e-9, slew_rate=None, size=0.3, start=1e-6):
-    time = np.arange(0.0, 3e-6, 1e-9)
+def step_record(tau=60e-9, slew_rate=None, size=0.3, start=1e-6, kick=0.0, kick_time=15e-9):
+    """Step with an optional triangular kick against it, an optional ramp, and an exponential tail."""
+    time = np.arange(0.0, 3e-6, 0.5e-9)
     after = np.clip(time - start, 0.0, None)
+    moving = np.clip(after - kick_time, 0.0, None) if kick else after
     if slew_rate is None:
-        output = size * (1 - np.exp(-after / tau))
+        output = size * (1 - np.exp(-moving / tau))
     else:
         corner = size - slew_rate * tau
         ramp_end = corner / slew_rate
-        output = np.where(after < ramp_end, slew_rate * after,
-                          size - slew_rate * tau * np.exp(-(after - ramp_end) / tau))
+        output = np.where(moving < ramp_end, slew_rate * moving,
+                          size - slew_rate * tau * np.exp(-(moving - ramp_end) / tau))
+    if kick:
+        triangle = np.where(after < kick_time / 3, after / (kick_time / 3),
+                            np.clip((kick_time - after) / (2 * kick_time / 3), 0.0, None))
+        output = np.where((after > 0) & (after < kick_time), -kick * triangle, output)
     level = (time >= start).astype(float)
     return time, output, level
+
+
+def exponential_rate(size, tau):
+    return 0.6 * size / (tau * (np.log(5.0) - np.log(1.25)))
 
 
 def test_linear_settling_time():
     time, output, level = step_record()
     start = ota_post.rising_edge(time, level)
-    _, size, settle, _, _ = ota_post.settling(time, output, start)
-    assert size == pytest.approx(0.3, rel=1e-3)
-    assert settle == pytest.approx(60e-9 * np.log(1000), abs=3e-9)
+    result = ota_post.settling(time, output, start)
+    assert result["step"] == pytest.approx(0.3, rel=1e-3)
+    assert result["settle"] == pytest.approx(60e-9 * np.log(1000), abs=2e-9)
+    assert result["slew_rate"] == pytest.approx(exponential_rate(0.3, 60e-9), rel=0.01)
+    assert result["kick"] == 0.0
+    assert result["overshoot_pct"] == pytest.approx(0.0, abs=1e-6)
 
 
-def test_slew_then_linear():
-    time, output, level = step_record(slew_rate=1e6)
+def test_kick_ramp_and_tail():
+    time, output, level = step_record(tau=30e-9, slew_rate=1.7e6, kick=0.2)
     start = ota_post.rising_edge(time, level)
-    _, _, settle, slew, linear = ota_post.settling(time, output, start)
-    # slew is counted while the rate stays within 90% of its peak, which runs 60 ns x ln(1/0.9) into the tail
-    assert slew == pytest.approx((0.3 - 0.06) / 1e6 + 60e-9 * np.log(1 / 0.9), abs=2e-9)
-    assert linear == pytest.approx(settle - slew)
-    assert settle == pytest.approx((0.3 - 0.06) / 1e6 + 60e-9 * np.log(1000 * 0.06 / 0.3), abs=3e-9)
+    result = ota_post.settling(time, output, start)
+    corner = (0.3 - 1.7e6 * 30e-9) / 1.7e6
+    assert result["kick"] == pytest.approx(15e-9, abs=1e-9)
+    assert result["kick_depth"] == pytest.approx(0.2, rel=0.02)
+    assert result["slew_rate"] == pytest.approx(1.7e6, rel=0.01)
+    assert result["slew"] == pytest.approx(0.3 / 1.7e6, rel=0.01)
+    settle = 15e-9 + corner + 30e-9 * np.log(1000 * 1.7e6 * 30e-9 / 0.3)
+    assert result["settle"] == pytest.approx(settle, abs=2e-9)
+    assert result["recovery"] == pytest.approx(settle - 15e-9 - 0.3 / 1.7e6, abs=3e-9)
+
+
+def test_half_the_slew_rate_is_read_as_half():
+    start = 1e-6
+    fast = ota_post.settling(*step_record(tau=30e-9, slew_rate=1.7e6)[:2], start)
+    slow = ota_post.settling(*step_record(tau=30e-9, slew_rate=0.85e6)[:2], start)
+    assert slow["slew_rate"] == pytest.approx(fast["slew_rate"] / 2, rel=0.01)
+    assert slow["slew"] == pytest.approx(2 * fast["slew"], rel=0.01)
+
+
+def test_overshoot_of_an_underdamped_step():
+    time = np.arange(0.0, 4e-6, 0.5e-9)
+    start, zeta, natural = 1e-6, 0.4, 2 * np.pi * 5e6
+    after = np.clip(time - start, 0.0, None)
+    damped = natural * np.sqrt(1 - zeta ** 2)
+    output = 0.3 * (1 - np.exp(-zeta * natural * after) * (np.cos(damped * after)
+                    + zeta / np.sqrt(1 - zeta ** 2) * np.sin(damped * after)))
+    result = ota_post.settling(time, output, start)
+    assert result["overshoot_pct"] == pytest.approx(100 * np.exp(-zeta * np.pi / np.sqrt(1 - zeta ** 2)), rel=0.01)
 
 
 def test_negative_step_settles_the_same():
-    time, output, level = step_record()
+    time, output, level = step_record(tau=30e-9, slew_rate=1.7e6, kick=0.2)
     start = ota_post.rising_edge(time, level)
-    assert ota_post.settling(time, -output, start)[2] == pytest.approx(ota_post.settling(time, output, start)[2])
+    positive = ota_post.settling(time, output, start)
+    negative = ota_post.settling(time, -output, start)
+    for name in ("settle", "kick", "kick_depth", "slew_rate", "slew", "overshoot_pct"):
+        assert negative[name] == pytest.approx(positive[name])
+    assert negative["step"] == pytest.approx(-positive["step"])
+
+
+def test_record_with_a_nan_fails():
+    time, output, level = step_record(tau=30e-9, slew_rate=1.7e6, kick=0.2)
+    output[2500] = np.nan
+    with pytest.raises(MeasurementError, match="not a number"):
+        ota_post.settling(time, output, ota_post.rising_edge(time, level))
+
+
+def test_output_that_only_moves_against_the_step_fails():
+    time, output, level = step_record()
+    output = np.where(time > 1e-6, -0.1, 0.0)
+    output[-200:] = 0.3
+    with pytest.raises(MeasurementError):
+        ota_post.settling(time, output, ota_post.rising_edge(time, level))
 
 
 def test_two_p2_edges_fail():
