@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was drawn, against the requirements and
 Each entry below is a failing case that the review showed by hand arithmetic or a short run of the
 loop equations, with the fix taken into the plan and the bench or run of this project that covers
 it. No limit was eased for any of them. Entries DR1 to DR10 come from the first review and DR11 from a
-second reading of the plan.
+second reading of the plan. DR12, DR13 and DR16 come from a review of the plan for drawing,
+after the first build, and the repairs that followed the review of the first build are listed after them.
 
 .. list-table::
    :header-rows: 1
@@ -113,3 +114,59 @@ second reading of the plan.
      - R = 32: 17-bit words at 8 kS/s, 0.7 dB down at 1 kHz, valid from the fourth word after
        enable. A sinc3_bench case is to check the amplitude of a 1 kHz tone.
      - sinc3_bench, still pending with this rule in its pending reason.
+   * - DR12
+     - At the first build's cost less 40%, the transistor rows alone take about 4,800 modulator
+       clocks, 29 minutes on 8 perfectly packed cores, before extraction and the other benches. The
+       480-clock transfer run is a floor on the wall time.
+     - serious
+     - The step cap and integration method of the modulator runs change, clkgen shrinks, the cost is
+       measured again as counts with the extracted cells, and the layout fault is aimed at LVS.
+     - `make cost` (time points and Newton iterations) and the time of .ci/run, both in the README.
+       The caps1 layout fault is caught by LVS.
+   * - DR13
+     - The loop benches took each current source's headroom from device parameters, which an
+       extracted OTA1 renames and splits, and the noise estimate read Cs1 from a netlist that now
+       holds dummies and wiring.
+     - serious
+     - Every current-source node and the CMFB control node are labelled in the layout. Headroom is
+       the labelled node voltage against the vdsat of a replica of the schematic's device in the
+       bench, at the same corner. Cs1 comes from the design.
+     - ota1_loop and noise on the extracted OTA1 at every corner. tests/test_probes.py resolves every
+       probe of the benches against the labels of the drawn cells.
+   * - DR16
+     - With OTA1 and caps1 extracted alone and their estimated loads dropped, the wires from caps1
+       to OTA1 would count nowhere. The timing table also put Cs1's top plate on the reference.
+     - minor
+     - Estimated loads on the top-level nets between cells stay in the modulator; only those inside
+       a drawn cell go. The bottom plate of Cs1 takes the reference.
+     - cells/modulator.sp keeps its inter-cell loads. LVS of caps1 fixes the plates.
+
+Repairs after the first build
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - case
+     - repair
+     - covered by
+   * - The loop ratio 0.3 came from an out-of-band gain rule that guards loops of third order and
+       up.
+     - design/loop.py takes the ratio of best mean SQNR over eight tones whose peaks fit the OTA
+       room, 0.5. c1 = a2 = 0.25 and OTA2's k was computed again (0.26, fingers stay at 1/4).
+     - tests/test_loop_design.py, and every modulator row with the new caps2.
+   * - Every modulator clock was capped at a 10 ns step, and CI took 52 minutes.
+     - See DR12.
+     - The README's cost and CI time.
+   * - ota1_step printed a slew time of 0.02 us, read from the recovery after the switch kick.
+     - The kick, the 20% to 80% slew rate, the slew time and the overshoot are printed apart. The
+       overshoot comes from the second stage's slew limit and is described in the design failures.
+     - tests/test_ota_post.py with a synthetic kick, ramp and exponential.
+   * - Comments stated what the netlist does not (load area, OTA2's load sum, the cost target, the
+       stepped clock edges).
+     - Corrected in the cells, the Makefile and the harness.
+     - Read in the files.
+   * - The README gave figures without saying whether they came from the schematic or the layout.
+     - Each row of the results table names its source and run.
+     - README.

@@ -24,7 +24,7 @@ The plan held the capacitor-only nodes of the loop benches through about 1 Tohm.
 
 ## ota1: phase margin, GBW and noise of the first cut
 
-A 7.8 kohm nulling resistor gave 59 degrees at tt, and about 19.5 kohm gives 74.5. A 100 um by 2.5 um input pair gave 5.6 MHz GBW at tt, and 160 um by 1.6 um at the same area gives 6.5 MHz. The in-band noise of OTA1 was 12.5 uVrms at tt, mostly the flicker noise of 18 um2 first-stage loads. 18 um by 4 um loads bring it to 8.5 uVrms, and the second-stage device went to 1 um so that the loads stay saturated at ff_hot.
+A 7.8 kohm nulling resistor gave 59 degrees at tt, and about 19.5 kohm gives 74.5. A 100 um by 2.5 um input pair gave 5.6 MHz GBW at tt, and 160 um by 1.6 um at the same area gives 6.5 MHz. The in-band noise of OTA1 was 12.5 uVrms at tt, mostly the flicker noise of the first-stage loads. Loads of 18 um by 4 um in total (12 fingers of 1.5 um, 72 um2 each) bring it to 8.5 uVrms, and the second-stage device went to 1 um so that the loads stay saturated at ff_hot. The cell's comment once gave these loads as 216 um2 each, reading w as the width of one finger; in the kit's devices w is the total of all fingers.
 
 ## ota loop benches: crossover missed at ff_hot
 
@@ -37,3 +37,27 @@ The settling measurement took its final value after p2 had ended. The record now
 ## modulator: ngspice aborts the long transients
 
 Every modulator transient at tt, ss_hot and ff_hot stopped after 30 to 500 us with "timestep too small". With ngspice's debug output the solution is NaN at the failing step, and it comes at the start of a clock edge while every analog node is settled. It remains with other supply impedances, a smaller or larger gmin, rshunt, other tolerances, trapezoidal or first-order integration, KLU, plain resistors and capacitors in place of rppd and cap_cmim, a smooth clock with no breakpoints, buffered phase lines and other loads on bs. It goes away when the transistor clock generator is replaced by ideal phases, and it comes later with a 2 ns or 5 ns step limit, at four to six times the run time. No single device was found. The modulator benches therefore run through `olive/transient.py`, which runs the deck in segments of 4 clocks with an ngspice snapshot at the end of each. When a segment is aborted, it repeats a shorter run from the same snapshot (exact up to the failure), restarts from the new snapshot with a fresh integration history, and steps further back when the failure comes back at the same time. The number of restarts is printed and bounded.
+
+## loop: ratio chosen by a rule for higher-order loops
+
+The first loop design kept the linearised NTF under an out-of-band gain of 1.5 and so took a1 c1 / a2 = 0.3 (81.9 dB ideal SQNR). That rule guards loops of third order and up, and a second-order one-bit loop stays bounded for DC inputs to 0.95 FS at either ratio. `design/loop.py` now takes the ratio of best mean ideal SQNR over eight tones at -6 dBFS whose integrator peaks at 0.8 FS fit the OTAs' output room, which gives 0.5 (c1 = a2 = 0.25, 85.2 dB). caps2's c1 capacitor went from 0.15 pF to one 0.25 pF unit, and OTA2's k, computed again from the loads, is 0.26, so its finger ratio stays 1/4.
+
+## loop: integrator peaks of a noiseless loop
+
+In the ideal loop without noise, the x2 peak at a DC input of 0.8 FS came out as 1.15 or 3.23 reference units at the same ratio, depending on a rounding difference in c1, because a noiseless one-bit loop can lock into a rare orbit. Each peak run now carries 1e-4 FS of seeded white noise, about the kT/C noise of Cs1, and takes the worst of several seeds. Steps from -0.8 FS to +0.8 FS are printed apart, since the worst of 64 seeded steps drives x2 to 3.3 units (0.49 V a side), beyond OTA2's room for a few clocks.
+
+## ota1_step: slew time read from the switch kick
+
+The step measurement took the slew time as the last point within 90% of the steepest slope after 20 ns. The steepest slope is the recovery from the kick at the start of p2, so ota1_step printed a slew time of 0.02 us. The record is now read in the step's own direction: the kick lasts until the output last sits against the step, the slew rate is taken between 20% and 80% of the step, the slew time is the whole step at that rate, and the overshoot is printed. Tests run a synthetic kick, ramp and exponential with known times.
+
+## ota1_step: 22% overshoot after the slew
+
+At tt the output first kicks 0.24 V against the step for 76 ns, then ramps at 1.47 V/us and overshoots its final value by 22% before it settles to 0.1% in 0.55 us (ota1_step at tt on the schematic). The single outputs show the cause. At the kick both outputs drop and the output common mode falls 140 mV. The rising output then climbs at 1.2 V/us, which is its 4 uA PMOS source into about 3.3 pF of load and Miller capacitance, while the first stage could slew 6 uA into 2 pF, 3 V/us. The second stage is therefore the slew limit, the first stage is driven out of its linear range meanwhile, and the loop overshoots when it comes back. A different compensation would not move this limit, and more second-stage current would. 6 uA a side would raise the rate to about 1.8 V/us for 4 uA more supply, against 2.5 uA of room under the 25 uA row. The settling row holds with at least 0.3 us to spare at every corner, so the current is kept and the overshoot is carried by the model through the measured slew rate.
+
+## ota benches: device probes on a drawn cell
+
+ota1_loop and noise took each current source's headroom from device parameters (@n.xota1.xtail...[vds] and [vdss]) and OTA1's current from device currents. A drawn and extracted OTA1 has renumbered devices split into fingers, so these probes would reach nothing. The benches now read labelled nets (tail, d1p, d1n, ncm, vctl) and take vdsat from replicas of the schematic's current sources placed in the bench, each fed its terminal voltages through a vcvs, and OTA1's current through a 0 V meter in its supply. A test checks that every OTA1 and caps1 net that a bench probes is labelled in the layout.
+
+## caps1 layout
+
+The first script copied each unit relative to the last copy, because Magic's `copy to` moves from the box and leaves the copy selected, so the units ran along a diagonal. The unit is selected again before every copy. The corner dummies' TopMetal1 left 0.8 um notches against the frame (four TM1.b errors), and the corner squares are now filled. The first bus order put tp beside the vss frame, with 17 fF to vss against 6.5 fF for tn. Mirrored bus orders and a vss strip beyond the outermost bus bring both sides within 1 fF. In the ratio deck, ngspice read `>` inside .control as a redirection, so the larger of the two errors is taken as (a + b + |a - b|) / 2.
