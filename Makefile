@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DEMO_RUN := build/signoff/olive_loop.sim.dc_pos/spec/dc_pos/tt
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: setup loop demo cost count test check lock clean layout plots
+.PHONY: setup loop demo cost count test check lock clean layout plots crossings
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -15,23 +15,27 @@ demo: setup
 	signoff sim signoff/olive_loop.toml dc_pos --corner tt
 	$(PYTHON) -m olive.demo $(DEMO_RUN) doc/dc_pos_tt.png 0.15
 
-# cpu of a 35-clock modulator run at tt, model loading and operating point included
+# cost of one modulator clock at tt from a 35-clock run, as ngspice's time points and newton iterations
+# summed over every segment of olive/transient.py, beside the cpu seconds of the whole command with
+# model loading. The run starts at power-up with uic, so it solves no operating point.
+COST_RUN := build/signoff/olive_loop.sim.clock_cost/spec/clock_cost/tt
+
 cost:
 	mkdir -p build
 	/usr/bin/time -o build/clock_cost.time -f "%U %S" signoff sim signoff/olive_loop.toml clock_cost --corner tt > build/clock_cost.log
-	awk '{ printf "cpu per clock = %.2f s\n", ($$1 + $$2) / 35 }' build/clock_cost.time
-
-# each layout/CELL.tcl draws layout/CELL.mag; magic exits 0 after a script error, so the .mag must appear anew
-layout:
-	@for script in layout/*.tcl; do \
-		echo "magic $$script"; rm -f $${script%.tcl}.mag; \
-		magic -dnull -noconsole -rcfile $(MAGICRC) $$script < /dev/null > /dev/null || exit 1; \
-		test -f $${script%.tcl}.mag || { echo "$$script wrote no .mag"; exit 1; }; \
-	done
-
-plots:
-	$(PYTHON) layout/plot.py caps1
-	$(PYTHON) layout/plot.py ota1
+	awk -v period_us=3.90625 ' \
+		FNR == NR { cpu = $$1 + $$2; next } \
+		$$2 == "=" { figure[$$1] = $$3 } \
+		END { \
+			clocks = figure["simulated_us"] / period_us; \
+			if (clocks <= 0 || figure["newton_iterations"] == "" || figure["time_points"] == "" || figure["restarts"] == "") { \
+				print "cost: the run printed no counts" > "/dev/stderr"; exit 1 } \
+			printf "clocks = %.2f\n", clocks; \
+			printf "restarts = %d\n", figure["restarts"]; \
+			printf "time points per clock = %.0f\n", figure["time_points"] / clocks; \
+			printf "newton iterations per clock = %.0f\n", figure["newton_iterations"] / clocks; \
+			printf "cpu per clock = %.2f s\n", cpu / clocks }' \
+		build/clock_cost.time $(COST_RUN)/command.log
 
 count:
 	$(PYTHON) -m olive.netlist modulator cells/*.sp
@@ -45,6 +49,28 @@ check: test
 # copy of the locked limits, committed; run by hand when the lock changes
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
+
+# block benches at the crossings of the supply and temperature ranges, and one modulator run, outside CI
+# the modulator run goes in the background, so that two simulations run at a time
+CROSSINGS_CONFIG := tests/cases/crossings.toml
+CROSSINGS := ss_cold_hv,ff_hot_lv,ff_cold_hv,sf_cold,fs_cold,ss_cold_bcs,ff_hot_wcs
+CROSSING_BENCHES := switches clkgen_timing ota1_loop ota2_loop ota1_step noise
+CROSSING_MODULATOR := dc_pos
+CROSSING_MODULATOR_CORNER := ff_hot_lv
+
+crossings:
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	signoff sim $(CROSSINGS_CONFIG) $(CROSSING_MODULATOR) --corner $(CROSSING_MODULATOR_CORNER) -j 1 \
+		--out build/crossings/$(CROSSING_MODULATOR) > build/crossings/$(CROSSING_MODULATOR).log 2>&1 & \
+	for bench in $(CROSSING_BENCHES); do \
+		echo "signoff sim $$bench --corner $(CROSSINGS)"; \
+		signoff sim $(CROSSINGS_CONFIG) $$bench --corner $(CROSSINGS) -j 1 --out build/crossings/$$bench \
+			> build/crossings/$$bench.log 2>&1; \
+	done; \
+	wait
+	$(PYTHON) -m olive.crossings $(CROSSINGS_CONFIG) build/crossings doc/crossings.md --corners $(CROSSINGS) \
+		--benches $(CROSSING_BENCHES) --modulator $(CROSSING_MODULATOR)=$(CROSSING_MODULATOR_CORNER)
 
 clean:
 	rm -rf build

@@ -10,7 +10,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save clk en bs
-tran 10n 1.8877m
+tran 10n 1.8877m 0 100n
 wrdata modulator.txt clk en bs
 .endc
 .end

@@ -3,6 +3,7 @@ import os
 import re
 import subprocess
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 from olive.waves import MeasurementError
@@ -12,11 +13,16 @@ RETRIES = 60
 OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 ABORTED = re.compile(r"timestep too small|simulation aborted|tran simulation\(s\) aborted|"
                      r"transient op failed", re.IGNORECASE)
-REACHED = re.compile(r"^time\[length\(time\)-1\] = ([-+0-9.eE]+)", re.MULTILINE)
+REACHED = re.compile(r"^vecmax\(time\) = ([-+0-9.eE]+)", re.MULTILINE)
+ITERATIONS = re.compile(r"^Transient iterations = (\d+)\s*$", re.MULTILINE)
+POINTS = re.compile(r"^Transient timepoints = (\d+)\s*$", re.MULTILINE)
+
+# step and largest step are kept as written, stop and start as numbers
+Tran = namedtuple("Tran", "step stop start largest")
 
 
 def split_deck(text):
-    """Netlist lines, saved vectors, tran step and stop, and the lines that follow tran."""
+    """Netlist lines, saved vectors, the tran settings, and the lines that follow tran."""
     lines = text.splitlines()
     if not lines:
         raise MeasurementError("empty deck")
@@ -35,9 +41,7 @@ def split_deck(text):
         if keyword == "save":
             saves.extend(words[1:])
         elif keyword == "tran":
-            if len(words) != 3:
-                raise MeasurementError(f"tran line must give step and stop only: {line!r}")
-            tran = (words[1], spice_number(words[2]))
+            tran = parse_tran(line)
         elif tran is not None:
             after.append(line)
     if tran is None:
@@ -45,6 +49,30 @@ def split_deck(text):
     if not saves:
         raise MeasurementError("deck saves no vectors")
     return netlist, saves, tran, after
+
+
+def parse_tran(line):
+    words = line.split()[1:]
+    if not 2 <= len(words) <= 4:
+        raise MeasurementError(f"tran line must give step, stop and at most start and largest step: {line!r}")
+    numbers = [spice_number(word) for word in words]
+    step, stop = numbers[:2]
+    start = numbers[2] if len(numbers) > 2 else 0.0
+    largest = numbers[3] if len(numbers) > 3 else None
+    if step <= 0 or stop <= 0 or (largest is not None and largest <= 0):
+        raise MeasurementError(f"tran step, stop and largest step must be positive: {line!r}")
+    if not 0 <= start < stop:
+        raise MeasurementError(f"tran start must lie between zero and the stop time: {line!r}")
+    return Tran(words[0], stop, start, words[3] if largest is not None else None)
+
+
+def tran_command(tran):
+    words = ["tran", tran.step, f"{tran.stop:.9e}"]
+    if tran.start > 0 or tran.largest is not None:
+        words.append(f"{tran.start:.9e}")
+    if tran.largest is not None:
+        words.append(tran.largest)
+    return " ".join(words + ["uic"])
 
 
 def spice_number(text):
@@ -89,10 +117,16 @@ def segment_commands(index, start_snapshot, stop_time, final, saves, tran, after
     commands.append("save " + " ".join(saves))
     if not final:
         commands.append(f"stop when time > {stop_time:.9e}")
+    # ngspice keeps its run statistics in the snapshot, so a later segment counts its own work
+    # as the difference between the figures after the snapshot is loaded and after the run
+    if start_snapshot is not None:
+        commands.append("rusage traniter tranpoints")
     # the run starts from zero with the supplies ramping up, because in power-down the otas' inner
     # nodes have no dc path and the operating point does not solve at ss_cold
-    commands.append(f"tran {tran[0]} {tran[1]:.9e} uic" if start_snapshot is None else "resume")
-    commands.append("print time[length(time)-1]")
+    commands.append(tran_command(tran) if start_snapshot is None else "resume")
+    # vecmax, since a run with a start time may hold a single saved point, which ngspice won't index
+    commands.append("print vecmax(time)")
+    commands.append("rusage traniter tranpoints")
     if not final:
         commands.append(f"snsave snapshot_{index}.bin")
     for line in after:
@@ -107,7 +141,19 @@ def run_segment(folder, commands, log):
     log.write(output)
     reached = REACHED.findall(output)
     failed = bool(ABORTED.search(output)) or result.returncode != 0 or not reached
-    return failed, (float(reached[-1]) if reached else None)
+    return failed, (float(reached[-1]) if reached else None), segment_work(output, "snload" in commands)
+
+
+def segment_work(output, loaded):
+    """Newton iterations and time points of one segment, or None where ngspice printed no figures."""
+    iterations = [int(value) for value in ITERATIONS.findall(output)]
+    points = [int(value) for value in POINTS.findall(output)]
+    wanted = 2 if loaded else 1
+    if len(iterations) != wanted or len(points) != wanted:
+        return None
+    if loaded:
+        return iterations[1] - iterations[0], points[1] - points[0]
+    return iterations[0], points[0]
 
 
 def merge_parts(folder, outputs, indices):
@@ -118,6 +164,8 @@ def merge_parts(folder, outputs, indices):
             if not part.is_file():
                 raise MeasurementError(f"segment {index} wrote no {name}")
             lines = part.read_text().splitlines()
+            if not lines:
+                raise MeasurementError(f"segment {index} wrote an empty {name}")
             if header is None:
                 header = lines[0]
             for line in lines[1:]:
@@ -134,11 +182,12 @@ def simulate(deck, folder, root):
     if not outputs:
         raise MeasurementError("deck writes no data after tran")
     write_circuit(folder, netlist, root)
-    stop_time = tran[1]
+    stop_time = tran.stop
 
     # accepted segments as (run index, end time); each but the last leaves snapshot_<index>.bin
     accepted = []
     run = retries = repeats = 0
+    iterations = points = uncounted = 0
     span = SEGMENT_S
     last_failure = None
     with open(folder / "transient.log", "w") as log:
@@ -148,8 +197,15 @@ def simulate(deck, folder, root):
             stop = min(start + span, stop_time)
             final = stop >= stop_time * (1 - 1e-9)
             run += 1
-            failed, reached = run_segment(folder, segment_commands(run, snapshot, stop, final, saves, tran, after), log)
+            failed, reached, work = run_segment(folder, segment_commands(run, snapshot, stop, final, saves, tran, after), log)
+            if work is not None:
+                iterations += work[0]
+                points += work[1]
+            else:
+                uncounted += 1
             if not failed and reached is not None and reached >= stop * (1 - 1e-9):
+                if work is None:
+                    raise MeasurementError(f"run {run} printed no iteration and time point counts")
                 accepted.append((run, reached))
                 span = SEGMENT_S
                 if final:
@@ -176,7 +232,13 @@ def simulate(deck, folder, root):
             if span <= 0:
                 raise MeasurementError(f"the transient failed at {reached} s with no earlier snapshot")
     merge_parts(folder, outputs, [index for index, _ in accepted])
-    print(f"note: {len(accepted)} segments, {retries} restarts")
+    print(f"note: {len(accepted)} segments, {run} runs, counts summed over every run")
+    if uncounted:
+        print(f"note: {uncounted} failed runs printed no counts and are left out of them")
+    print(f"restarts = {retries}")
+    print(f"newton_iterations = {iterations}")
+    print(f"time_points = {points}")
+    print(f"simulated_us = {stop_time * 1e6:.4f}")
 
 
 def main(argv=None):
