@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DEMO_RUN := build/signoff/olive_loop.sim.dc_pos/spec/dc_pos/tt
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: setup loop demo cost count test check lock clean layout plots crossings
+.PHONY: setup loop demo cost count test check lock clean layout plots crossings extracted
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -43,7 +43,13 @@ count:
 test: setup
 	$(PYTHON) -m pytest -rxX tests
 
-check: test
+# magic's netlist of ota1 with each device's fingers joined, which the models configuration simulates
+extracted:
+	mkdir -p build/extracted
+	signoff extract signoff/ota1.toml ota1
+	$(PYTHON) -m olive.fingers build/extracted/ota1.spice build/extracted/ota1_fingers.spice
+
+check: test extracted
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 # copy of the locked limits, committed; run by hand when the lock changes

@@ -130,7 +130,10 @@ The project needs `signoff`, the sign-off tool of this workplace, with ngspice 4
 | `make check` | installs the Python packages, runs pytest (listed misses are printed as xfail) and then `signoff run` on every configuration in `signoff/` |
 | `make loop` | the loop design: NTF, coefficients, capacitor values and integrator peaks |
 | `make count` | device count of the flattened modulator |
-| `make cost` | CPU seconds of one modulator clock, from a 35-clock run |
+| `make cost` | cost of one modulator clock at tt from a 35-clock run: time points and Newton iterations from ngspice's rusage, summed over the segments, beside CPU seconds |
+| `make layout` | draws `layout/ota1.mag` and `layout/caps1.mag` from their Tcl scripts in Magic |
+| `make plots` | draws `doc/ota1_layout.png` and `doc/caps1_layout.png` from the `.mag` files |
+| `make crossings` | the block benches and one dc_pos run at the crossings of the supply and temperature ranges, outside CI, and `doc/crossings.md` from their logs |
 | `make lock` | copies the locked limits into `signoff/` |
 
 `.ci/run` calls `make check`. Python 3 with numpy, scipy, matplotlib and pytest is needed, and `make` installs them with pip.
@@ -143,6 +146,7 @@ The project needs `signoff`, the sign-off tool of this workplace, with ngspice 4
 | `benches/` | ngspice decks, one a bench |
 | `olive/` | measurement code run after the benches, and the segmented transient of the modulator benches |
 | `design/` | loop design |
+| `layout/` | Magic scripts of the drawn cells, the `.mag` files that they write, and the plot script |
 | `signoff/` | the configuration, the copy of the locked limits and the pending list |
-| `tests/` | pytest cases, planted faults in `tests/faults/` |
+| `tests/` | pytest cases, planted faults in `tests/faults/`, the crossings configuration in `tests/cases/` |
 | `doc/` | design review, design failures, plots |

@@ -61,3 +61,7 @@ ota1_loop and noise took each current source's headroom from device parameters (
 ## caps1 layout
 
 The first script copied each unit relative to the last copy, because Magic's `copy to` moves from the box and leaves the copy selected, so the units ran along a diagonal. The unit is selected again before every copy. The corner dummies' TopMetal1 left 0.8 um notches against the frame (four TM1.b errors), and the corner squares are now filled. The first bus order put tp beside the vss frame, with 17 fF to vss against 6.5 fF for tn. Mirrored bus orders and a vss strip beyond the outermost bus bring both sides within 1 fF. In the ratio deck, ngspice read `>` inside .control as a redirection, so the larger of the two errors is taken as (a + b + |a - b|) / 2.
+
+## modulator: a run read bench files that changed under it
+
+`olive/transient.py` loads `circuit.sp` again for every segment, and that file includes the harness from the work tree. A dc_pos run at ff, 85 C, 1.08 V that was started before the harness took trapezoidal integration integrated its early segments with gear and its later ones with trap, needed three restarts and 714,582 Newton iterations. Run again on files that did not change, it gave the same error (0.036% FS) with no restart and 396,000 iterations. Runs made while the benches are edited are therefore repeated before their figures are used. A clean clone in CI does not change during its run.
