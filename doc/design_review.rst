@@ -119,8 +119,10 @@ after the first build, and the repairs that followed the review of the first bui
        clocks, 29 minutes on 8 perfectly packed cores, before extraction and the other benches. The
        480-clock transfer run is a floor on the wall time.
      - serious
-     - The step cap and integration method of the modulator runs change, clkgen shrinks, the cost is
-       measured again as counts with the extracted cells, and the layout fault is aimed at LVS.
+     - The modulator runs take trapezoidal integration with a 100 ns step cap, OTA1's extraction is
+       simulated with its fingers joined into the schematic's 24 devices, the cost is measured again
+       as counts with the extracted cells, and the layout fault is aimed at LVS. clkgen has not shrunk
+       yet, and CI is still above 30 minutes.
      - `make cost` (time points and Newton iterations) and the time of .ci/run, both in the README.
        The caps1 layout fault is caught by LVS.
    * - DR13

@@ -16,28 +16,28 @@ Olive-Loop is the readout converter of a sensor-interface chip on IHP SG13G2: a 
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), in the sign-off run `signoff run signoff/olive_loop.toml` made by `.ci/run` on a clean clone of this version, at the corners of the locked limits: tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C). The modulator rows are transistor-level transients of the whole modulator with its clock generator.
+Every figure below comes from the sign-off run `signoff run signoff/olive_loop.toml` made by `.ci/run` on a clean clone of this version, at the corners of the locked limits: tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C). OTA1 and caps1 were simulated from their extracted layouts (OTA1 with its fingers joined, see Layout) in every row, and every other cell from its schematic. The source column says which rows depend on the drawn cells. signoff's own table labels every row "schematic" in this configuration, although its run notes list only the undrawn cells as simulated from SPICE. The modulator rows are transistor-level transients of the whole modulator with its clock generator.
 
-| row | limit | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|
-| dc_pos, error at +0.15 V (% FS) | 1.0 max | 0.048 | 0.061 | 0.073 | 0.061 |
-| dc_neg, error at -0.09 V (% FS) | 1.0 max | 0.022 | 0.046 | 0.034 | 0.046 |
-| transfer, worst of 0, +0.2, -0.2 V (% FS) | 1.0 max | 0.080 | | | |
-| offset, worst of 10 mismatch samples (mV) | 6.0 max | 1.01 | | | |
-| cm_start, output common mode from clock 20 (mV) | 50 max | 10.0 | 4.4 | 4.4 | 15.2 |
-| supply, vdd and vddd while converting (uA) | 25 max | 22.5 | | | |
-| switches, largest on-resistance (kohm) | 50 max | | 22.8 | | |
-| ota1_pm (deg) | 55 min | 74.5 | 86.8 | 73.6 | 65.4 |
-| ota1_cm_pm (deg) | 55 min | 79.3 | 83.9 | 79.6 | 75.5 |
-| ota2_pm (deg) | 55 min | 72.1 | 82.9 | 70.8 | 63.1 |
-| ota2_cm_pm (deg) | 55 min | 80.7 | 85.2 | 81.0 | 76.7 |
-| ota1_settle, 0.3 V step to 0.1% (us) | 1.0 max | 0.55 | 0.62 | 0.69 | 0.53 |
-| noise, in-band estimate (uVrms) | 20 max, 14 stretch | 13.4 | 12.2 | 13.8 | 15.2 |
-| sndr, model (dB) | 72 min | not built | | | |
-| model_agree (% FS) | 1.0 max | not built | | | |
-| sinc3 rows | | not built | | | |
+| row | limit | source | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|
+| dc_pos, error at +0.15 V (% FS) | 1.0 max | extracted OTA1 and caps1 in the modulator | 0.048 | 0.036 | 0.036 | 0.048 |
+| dc_neg, error at -0.09 V (% FS) | 1.0 max | as dc_pos | 0.022 | 0.022 | 0.034 | 0.046 |
+| transfer, worst of 0, +0.2, -0.2 V (% FS) | 1.0 max | as dc_pos | 0.032 | | | |
+| offset, worst of 10 mismatch samples (mV) | 6.0 max | as dc_pos | 0.43 | | | |
+| cm_start, output common mode from clock 20 (mV) | 50 max | as dc_pos | 18.3 | 12.0 | 12.0 | 23.5 |
+| supply, vdd and vddd while converting (uA) | 25 max | as dc_pos | 22.5 | | | |
+| switches, largest on-resistance (kohm) | 50 max | schematic | | 22.8 | | |
+| ota1_pm (deg) | 55 min | extracted OTA1 and caps1 | 71.9 | 83.8 | 71.2 | 63.1 |
+| ota1_cm_pm (deg) | 55 min | extracted OTA1 and caps1 | 79.0 | 83.5 | 79.3 | 75.2 |
+| ota2_pm (deg) | 55 min | schematic | 71.6 | 82.4 | 70.4 | 63.1 |
+| ota2_cm_pm (deg) | 55 min | schematic | 80.7 | 85.1 | 81.0 | 76.7 |
+| ota1_settle, 0.3 V step to 0.1% (us) | 1.0 max | extracted OTA1 and caps1 | 0.59 | 0.63 | 0.72 | 0.56 |
+| noise, in-band estimate (uVrms) | 20 max, 14 stretch | extracted OTA1 and caps1, Cs1 from the design | 13.3 | 12.2 | 13.8 | 15.1 |
+| sndr, model (dB) | 72 min | | not built | | | |
+| model_agree (% FS) | 1.0 max | | not built | | | |
+| sinc3 rows | | | not built | | | |
 
-Rows of the project beside the specification's:
+Rows of the project beside the specification's, from the same run (schematic cells):
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -47,15 +47,19 @@ Rows of the project beside the specification's:
 | clock_p2d_delay (ns) | 2 min | 6.1 | 11.8 | 11.1 | 3.6 |
 | reset_clocks, clock edges from en to the end of rst | 4 | 4 | 4 | 4 | 4 |
 
-The scaling of OTA2 reads in the loop benches: both OTAs have 62.9 dB of DC gain and 6.50 MHz of GBW at tt (64.5 dB and 6.95 MHz at ss_cold, 60.9 dB and 4.89 MHz at ss_hot, 60.9 dB and 6.03 MHz at ff_hot), with 15.6 uA in OTA1 and 3.9 uA in OTA2. GBW at ss_hot is 4.9 MHz against a design target of 5 MHz, and ota1_settle still holds there with 0.31 us to spare. The first-stage loads keep only 46 mV of headroom at ff_hot.
+The drawn cells have their own configurations of kind analog, `signoff/ota1.toml` and `signoff/caps1.toml`, which ended SIGNOFF PASS in the same `.ci/run`: zero DRC errors in the kit's deck, an LVS match, and one row each on the extracted cell at the four corners (OTA1's DC gain into 2 pF, 55 dB min; the Ci1 to Cs1 ratio of caps1, within 0.5% of 2, at most 0.0038% off). The planted layout fault (a Cs1 unit's bottom plate on the other side's net) is caught by LVS, and the planted circuit fault (OTA2 without its nulling resistors) by ota2_pm.
 
-The noise row is an estimate, not a transient figure: `.noise` of OTA1 in its integrator held in p2, integrated from 1 Hz to 1 kHz (8.5 uVrms at tt), the white density of the same run sampled over the closed-loop bandwidth and folded into the band (5.4 uVrms), and kT/C of Cs1 at 85 C (8.8 uVrms at tt, with the corner's MIM factor). The shot noise of the pair's gate leakage, which a held node integrates without limit in `.noise` (about 110 uVrms at tt), is printed apart and left out. In the clocked circuit it enters as a current into Ci1, and a hand estimate (2qI for the 76 pA that the loop bench gives at tt, referred to the input through Cs1 at 256 kHz) puts it near 0.3 uVrms in band. The stretch figure of 14 uVrms is missed at ff_hot.
+The scaling of OTA2 reads in the loop benches: OTA1 (extracted) and OTA2 (schematic) have 62.9 dB of DC gain at tt and 6.45 and 6.49 MHz of GBW (64.5 dB, 6.90 and 6.94 MHz at ss_cold, 60.9 dB, 4.86 and 4.89 MHz at ss_hot, 60.9 dB, 5.97 and 6.02 MHz at ff_hot), with 15.6 uA in OTA1 and 3.9 uA in OTA2. The first-stage loads keep only 46 mV of headroom at ff_hot. In ota1_step the output first kicks against the step, then slews at 1.42 V/us at tt (1.22 to 1.61 V/us over the corners) and overshoots by 22.5% at tt, 29.7% at ss_cold, 20.7% at ss_hot and 10.9% at ff_hot before it settles. Design failures, "ota1_step: 22% overshoot after the slew", gives the cause.
 
-Cost and time: one modulator clock costs 4.7 CPU-seconds at tt (`make cost`, 35 clocks with model loading, on a loaded machine), and the flattened modulator has 295 MOSFETs. The modulator benches run through `olive/transient.py` in 4-clock segments with ngspice snapshots, so that a run which ngspice aborts restarts from its last snapshot (Design failures, "modulator: ngspice aborts the long transients", gives the reason). In this sign-off run one of the 24 modulator runs needed one restart. The whole `.ci/run` took 52 minutes on 8 cores (3136 s), above the 30 minutes aimed at, because the 480-clock transfer run alone takes about 30 minutes.
+The noise row is an estimate, not a transient figure: `.noise` of OTA1 in its integrator held in p2, integrated from 1 Hz to 1 kHz (8.4 uVrms at tt), the white density of the same run sampled over the closed-loop bandwidth and folded into the band (5.4 uVrms), and kT/C of Cs1 at 85 C (8.8 uVrms at tt, with the corner's MIM factor). The shot noise of the pair's gate leakage, which a held node integrates without limit in `.noise` (about 97 uVrms at tt), is printed apart and left out. In the clocked circuit it enters as a current into Ci1, and a hand estimate (2qI for the 76 pA that the loop bench gave at tt, referred to the input through Cs1 at 256 kHz) puts it near 0.3 uVrms in band. The stretch figure of 14 uVrms is missed at ff_hot.
+
+The corners were also crossed outside CI (`make crossings`, doc/crossings.md): every block bench at ss, -20 C, 1.32 V; ff, 85 C, 1.08 V; ff, -20 C, 1.32 V; sf and fs at -20 C, 1.08 V; and the passives against the transistors, and dc_pos at ff, 85 C, 1.08 V. Every row was met there except the noise stretch figure at ff, 85 C, 1.08 V (15.07 uVrms). The smallest non-overlap, 3.50 ns, came at ff, -20 C, 1.32 V.
+
+Cost and time: the modulator runs use gear integration with a 100 ns step cap and a breakpoint 10 ns ahead of every clock edge. One modulator clock at tt takes 490 time points and 1,752 Newton iterations (`make cost`, 35 clocks, OTA1 with joined fingers), against about 800 and 2,450 with the earlier 10 ns cap. The modulator benches run through `olive/transient.py` in 4-clock segments with ngspice snapshots, so that a run which ngspice aborts restarts from its last snapshot, and each run prints its restart count. In this sign-off run 15 of the 24 modulator runs needed no restart, and the others 1 to 6. The whole `.ci/run` took 2911 s (49 minutes) on 8 cores, above the 30 minutes aimed at. signoff starts the runs in the order of the locked rows, so the eight dc_pos and dc_neg runs took the first 23 minutes and the 480-clock transfer run the last 25, and two more simulations of other work shared the 8 cores during this run. The clock generator, with 174 of the 295 MOSFETs, was not shrunk, because the 4-clock reset needs three kit flip-flops of 32 MOSFETs each.
 
 ![bitstream and integrator outputs, dc_pos at tt](doc/dc_pos_tt.png)
 
-The plot is `make demo` drawn from the dc_pos run at tt of the sign-off run above (schematic).
+The plot is `make demo` drawn from a dc_pos run at tt of the first build (schematic, ratio 0.3), and has not been drawn again for this version.
 
 ## Design
 

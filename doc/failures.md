@@ -62,6 +62,10 @@ ota1_loop and noise took each current source's headroom from device parameters (
 
 The first script copied each unit relative to the last copy, because Magic's `copy to` moves from the box and leaves the copy selected, so the units ran along a diagonal. The unit is selected again before every copy. The corner dummies' TopMetal1 left 0.8 um notches against the frame (four TM1.b errors), and the corner squares are now filled. The first bus order put tp beside the vss frame, with 17 fF to vss against 6.5 fF for tn. Mirrored bus orders and a vss strip beyond the outermost bus bring both sides within 1 fF. In the ratio deck, ngspice read `>` inside .control as a redirection, so the larger of the two errors is taken as (a + b + |a - b|) / 2.
 
-## modulator: a run read bench files that changed under it
+## modulator: trapezoidal integration and the step cap
 
-`olive/transient.py` loads `circuit.sp` again for every segment, and that file includes the harness from the work tree. A dc_pos run at ff, 85 C, 1.08 V that was started before the harness took trapezoidal integration integrated its early segments with gear and its later ones with trap, needed three restarts and 714,582 Newton iterations. Run again on files that did not change, it gave the same error (0.036% FS) with no restart and 396,000 iterations. Runs made while the benches are edited are therefore repeated before their figures are used. A clean clone in CI does not change during its run.
+A 100 ns step cap with trapezoidal integration took 43% fewer Newton iterations than gear with a 10 ns cap at tt, with the same bits, but it aborted again and again at ss_cold (in the supply ramp) and at ff_hot (seven times near 428 us), and neither xmu = 0.4 nor extra breakpoints mended it. The modulator runs keep gear and take the 100 ns cap, about 1,800 Newton iterations and 500 time points a clock against about 2,450 and 800 before, with the same bits after the power-up cycle and the integrator states within 14 uV over 80 clocks of dc_pos at tt. With the cap and no other change, the second clock edge after en failed at ss_cold, and a breakpoint 10 ns ahead of every clk and en edge mends it. A segment loaded from a snapshot takes its options from the snapshot, not from the deck.
+
+## ota1: the extraction multiplied the modulator's devices
+
+Magic writes every finger of the drawn OTA1 as its own MOSFET, 220 fingers and 4 shorted dummies for the schematic's 24 devices. With it, the modulator's netlist held 423 MOSFETs of its own beside the clock generator's kit cells, and a CI run on that netlist went on past 40 minutes with the transfer run less than a third done. `olive/fingers.py` (`make extracted`) joins the fingers that share gate, bulk, length and diffusion nets into one device with their total width, finger count and junction areas, leaves out the shorted dummies, and keeps every wiring capacitor. The models configuration simulates that netlist. ota1_loop at tt gave 71.2 degrees on the finger-by-finger netlist and 71.9 on the joined one.
