@@ -52,7 +52,7 @@ The step measurement took the slew time as the last point within 90% of the stee
 
 ## ota1_step: 22% overshoot after the slew
 
-At tt the output first kicks 0.24 V against the step for 76 ns, then ramps at 1.47 V/us and overshoots its final value by 22% before it settles to 0.1% in 0.55 us (ota1_step at tt on the schematic). The single outputs show the cause. At the kick both outputs drop and the output common mode falls 140 mV. The rising output then climbs at 1.2 V/us, which is its 4 uA PMOS source into about 3.3 pF of load and Miller capacitance, while the first stage could slew 6 uA into 2 pF, 3 V/us. The second stage is therefore the slew limit, the first stage is driven out of its linear range meanwhile, and the loop overshoots when it comes back. A different compensation would not move this limit, and more second-stage current would. 6 uA a side would raise the rate to about 1.8 V/us for 4 uA more supply, against 2.5 uA of room under the 25 uA row. The settling row holds with at least 0.3 us to spare at every corner, so the current is kept and the overshoot is carried by the model through the measured slew rate.
+At tt the output first kicks 0.24 V against the step for 76 ns, then ramps at 1.47 V/us and overshoots its final value by 22% before it settles to 0.1% in 0.55 us (ota1_step at tt on the schematic). The single outputs show the cause. At the kick both outputs drop and the output common mode falls 140 mV. The rising output then climbs at 1.2 V/us, which is its 4 uA PMOS source into about 3.3 pF of load and Miller capacitance, while the first stage could slew 6 uA into 2 pF, 3 V/us. The second stage is therefore the slew limit, the first stage is driven out of its linear range meanwhile, and the loop overshoots when it comes back. A different compensation would not move this limit, and more second-stage current would. 6 uA a side would raise the rate to about 1.8 V/us for 4 uA more supply, against 2.5 uA of room under the 25 uA row. The settling row holds with at least 0.28 us to spare at every corner in the sign-off run (0.72 us at ss_hot, extracted), so the current is kept and the overshoot is carried by the model through the measured slew rate.
 
 ## ota benches: device probes on a drawn cell
 
@@ -69,3 +69,11 @@ A 100 ns step cap with trapezoidal integration took 43% fewer Newton iterations 
 ## ota1: the extraction multiplied the modulator's devices
 
 Magic writes every finger of the drawn OTA1 as its own MOSFET, 220 fingers and 4 shorted dummies for the schematic's 24 devices. With it, the modulator's netlist held 423 MOSFETs of its own beside the clock generator's kit cells, and a CI run on that netlist went on past 40 minutes with the transfer run less than a third done. `olive/fingers.py` (`make extracted`) joins the fingers that share gate, bulk, length and diffusion nets into one device with their total width, finger count and junction areas, leaves out the shorted dummies, and keeps every wiring capacitor. The models configuration simulates that netlist. ota1_loop at tt gave 71.2 degrees on the finger-by-finger netlist and 71.9 on the joined one.
+
+## ota1 layout
+
+The script halved an integer width, which came out as zero, so the gate via of the 1 um PMOS switches landed on their source column and LVS found ph1b and ph2b shorted. The width is now divided by 2.0. The input pair's gate stubs were first placed from the wrong pair of finger columns, and LVS saw 15 PMOS where the schematic has 11. Magic writes no EXTBlock layer over rppd and drops mask hints on save, so the resistors were not recognised; the script writes the hint over both resistors into the saved `.mag`. A vctl tab on TopMetal1 sat 0.08 um from two capacitor units against the 0.6 um of MIM.e, and is now taken from a unit's own top plate. Via stacks with 0.3 um pads broke the Metal2 and Metal3 minimum area, and take 0.4 um pads. The kit generator's Metal2 gate strap sits 0.105 um from the source and drain columns (M2.b asks 0.21), so the gates are strapped on Metal1 with the vias outside the device. The extraction keeps four floating resistor-body nodes of about 21 fF each, which repeat body capacitance that the rppd model already holds.
+
+## modulator: a silent second reset
+
+In one run with reltol 2e-4, the enable synchroniser's flip-flops flipped in a single 2.35 ns step, ens fell while en was high, and the loop was reset again for about six clocks. No measurement caught it. The runs keep reltol 1e-4; the modulator measurements do not yet fail when rst rises after it has fallen.
