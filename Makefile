@@ -16,7 +16,7 @@ demo: setup
 	$(PYTHON) -m olive.demo $(DEMO_RUN) doc/dc_pos_tt.png 0.15
 
 # cost of one modulator clock at tt from a 35-clock run, as ngspice's time points and newton iterations
-# summed over every segment of olive/transient.py, beside the cpu seconds of the whole command with
+# summed over every run of olive/transient.py, beside the cpu seconds of the whole command with
 # model loading. The run starts at power-up with uic, so it solves no operating point.
 COST_RUN := build/signoff/olive_loop.sim.clock_cost/spec/clock_cost/tt
 
@@ -49,8 +49,12 @@ extracted:
 	signoff extract signoff/ota1.toml ota1
 	$(PYTHON) -m olive.fingers build/extracted/ota1.spice build/extracted/ota1_fingers.spice
 
+# signoff starts the runs in the order of the locked rows, so with a worker a core the 480-clock transfer
+# run would wait for the eight dc runs; one worker more lets it start with them
+CHECK_JOBS := 9
+
 check: test extracted
-	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@for config in $(CONFIGS); do echo "signoff run -j $(CHECK_JOBS) $$config"; signoff run -j $(CHECK_JOBS) $$config || exit 1; done
 
 # copy of the locked limits, committed; run by hand when the lock changes
 lock:

@@ -1,4 +1,7 @@
 * modulator with its bench sources, shared by the modulator decks
+
+* trapezoidal integration for the modulator runs alone
+.option method=trap
 .param period=3.90625u
 .param enable_time={2.7*period}
 
@@ -39,7 +42,8 @@ rclk clk_drive clk 100
 ven_source en_drive 0 pwl(0 0 {enable_time-10n} 0 {enable_time} 0 {enable_time+0.25n} {1*vddd/8} {enable_time+0.5n} {2*vddd/8} {enable_time+0.75n} {3*vddd/8} {enable_time+1n} {4*vddd/8} {enable_time+1.25n} {5*vddd/8} {enable_time+1.5n} {6*vddd/8} {enable_time+1.75n} {7*vddd/8} {enable_time+2n} {8*vddd/8})
 ren en_drive en 100
 
-* bitstream into a kit flip-flop
-xload bs_registered clk bs vddd vddd 0 sg13g2_dfrbpq_1
+* bitstream load, one kit inverter in place of the decimator's input flip-flop
+* its gates are 1.86 um wide against the 0.84 um of the flip-flop's d pin, and the runs carry 30 fewer mosfets
+xload bs_load bs vddd 0 sg13g2_inv_1
 
 xmod inp inn refp refn vcm vcmo ibias clk en bs vdd vddd 0 modulator

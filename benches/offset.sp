@@ -8,7 +8,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save clk en bs
-tran 10n 0.6377m 0 100n
+tran 10n 0.3877m 0 100n
 wrdata modulator.txt clk en bs
 .endc
 .end

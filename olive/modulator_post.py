@@ -21,7 +21,9 @@ DC_CYCLES = 256
 TRANSFER_LEVELS_V = (0.0, 0.2, -0.2)
 TRANSFER_HOLD_CYCLES = 160
 TRANSFER_CYCLES = 128
-OFFSET_CYCLES = 128
+# a 64-cycle sinc2 window resolves a dc input to 1.4 mV at worst in the ideal loop (0.27 mV at 128), against
+# the 6 mV limit, and saves 640 clocks over the ten mismatch runs
+OFFSET_CYCLES = 64
 CM_FIRST_CYCLE = 20
 CM_LAST_CYCLE = 40
 SUPPLY_CYCLES = 64

@@ -13,7 +13,7 @@ RETRIES = 60
 OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 ABORTED = re.compile(r"timestep too small|simulation aborted|tran simulation\(s\) aborted|"
                      r"transient op failed", re.IGNORECASE)
-REACHED = re.compile(r"^vecmax\(time\) = ([-+0-9.eE]+)", re.MULTILINE)
+REACHED = re.compile(r"^segment_end = ([-+0-9.eE]+)", re.MULTILINE)
 ITERATIONS = re.compile(r"^Transient iterations = (\d+)\s*$", re.MULTILINE)
 POINTS = re.compile(r"^Transient timepoints = (\d+)\s*$", re.MULTILINE)
 
@@ -108,72 +108,103 @@ def write_circuit(folder, netlist, root):
     (folder / ".spiceinit").write_text("\n".join(init) + "\n")
 
 
-def segment_commands(index, start_snapshot, stop_time, final, saves, tran, after):
+def run_commands(run, snapshot, ends, saves, tran, after):
+    """ngspice commands of one run, from the circuit or a snapshot through its planned segment ends."""
+    data = [re.sub(r"^(wrdata\s+)(\S+)", rf"\g<1>part_{run}_\g<2>", line.strip()) for line in after]
     commands = ["set wr_singlescale", "set wr_vecnames"]
-    if start_snapshot is None:
+    if snapshot is None:
         commands.append("source circuit.sp")
     else:
-        commands.append(f"snload circuit.sp {start_snapshot}")
+        commands.append(f"snload circuit.sp {snapshot}")
     commands.append("save " + " ".join(saves))
-    if not final:
-        commands.append(f"stop when time > {stop_time:.9e}")
-    # ngspice keeps its run statistics in the snapshot, so a later segment counts its own work
+    # ngspice keeps its run statistics in the snapshot, so a loaded run counts its own work
     # as the difference between the figures after the snapshot is loaded and after the run
-    if start_snapshot is not None:
+    if snapshot is not None:
         commands.append("rusage traniter tranpoints")
-    # the run starts from zero with the supplies ramping up, because in power-down the otas' inner
-    # nodes have no dc path and the operating point does not solve at ss_cold
-    commands.append(tran_command(tran) if start_snapshot is None else "resume")
-    # vecmax, since a run with a start time may hold a single saved point, which ngspice won't index
-    commands.append("print vecmax(time)")
-    commands.append("rusage traniter tranpoints")
-    if not final:
-        commands.append(f"snsave snapshot_{index}.bin")
-    for line in after:
-        commands.append(re.sub(r"^(wrdata\s+)(\S+)", rf"\g<1>part_{index}_\g<2>", line.strip()))
-    commands.append("quit")
+    for index, end in enumerate(ends, 1):
+        final = end >= tran.stop * (1 - 1e-9)
+        if index > 1:
+            # the stop condition met last would stop the run again at once
+            commands.append("delete all")
+        if not final:
+            commands.append(f"stop when time > {end:.9e}")
+        # the run starts from zero with the supplies ramping up, because in power-down the otas' inner
+        # nodes have no dc path and the operating point does not solve at ss_cold
+        commands.append(tran_command(tran) if snapshot is None and index == 1 else "resume")
+        # vecmax, since a run with a start time may hold a single saved point, which ngspice won't index
+        commands.append("let segment_end = vecmax(time)")
+        commands.append("print segment_end")
+        commands.append("rusage traniter tranpoints")
+        if not final:
+            # an aborted segment writes what it has and ends the run, so that no snapshot is taken of it
+            commands.append(f"if segment_end < {end * (1 - 1e-9):.9e}")
+            commands.extend(data + ["quit", "end"])
+            commands.append(f"snsave snapshot_{run}_{index}.bin")
+    commands.extend(data + ["quit"])
     return "\n".join(commands) + "\n"
 
 
-def run_segment(folder, commands, log):
+def run_ngspice(folder, commands, log):
     result = subprocess.run(["ngspice", "-p"], input=commands, cwd=folder, capture_output=True, text=True)
     output = result.stdout + result.stderr
     log.write(output)
-    reached = REACHED.findall(output)
-    failed = bool(ABORTED.search(output)) or result.returncode != 0 or not reached
-    return failed, (float(reached[-1]) if reached else None), segment_work(output, "snload" in commands)
+    return output, result.returncode
 
 
-def segment_work(output, loaded):
-    """Newton iterations and time points of one segment, or None where ngspice printed no figures."""
+def run_outcome(output, returncode, ends, loaded):
+    """Segment ends reached in order, whether the run failed, and its work, None where it printed no counts."""
+    reached = [float(value) for value in REACHED.findall(output)]
+    done = []
+    for end, time in zip(ends, reached):
+        if time < end * (1 - 1e-9):
+            break
+        done.append(time)
+    failed = bool(ABORTED.search(output)) or returncode != 0 or len(done) < len(ends)
+    failure = reached[len(done)] if failed and len(reached) > len(done) else None
+    return done, failed, failure, run_work(output, loaded, len(reached))
+
+
+def run_work(output, loaded, segments):
+    """Newton iterations and time points of one run, or None where ngspice printed no figures."""
     iterations = [int(value) for value in ITERATIONS.findall(output)]
     points = [int(value) for value in POINTS.findall(output)]
-    wanted = 2 if loaded else 1
-    if len(iterations) != wanted or len(points) != wanted:
+    wanted = segments + (1 if loaded else 0)
+    if segments == 0 or len(iterations) != wanted or len(points) != wanted:
         return None
     if loaded:
-        return iterations[1] - iterations[0], points[1] - points[0]
-    return iterations[0], points[0]
+        return iterations[-1] - iterations[0], points[-1] - points[0]
+    return iterations[-1], points[-1]
 
 
-def merge_parts(folder, outputs, indices):
+def merge_parts(folder, outputs, pieces):
+    """One data file from the accepted pieces, each (run, start, end): the rows of that run's part after start and up to end."""
     for name in outputs:
-        header, rows, last = None, [], None
-        for index in indices:
-            part = folder / f"part_{index}_{name}"
+        header, rows = None, []
+        for run, start, end in pieces:
+            part = folder / f"part_{run}_{name}"
             if not part.is_file():
-                raise MeasurementError(f"segment {index} wrote no {name}")
+                raise MeasurementError(f"run {run} wrote no {name}")
             lines = part.read_text().splitlines()
-            if not lines:
-                raise MeasurementError(f"segment {index} wrote an empty {name}")
+            if len(lines) < 2:
+                raise MeasurementError(f"run {run} wrote an empty {name}")
             if header is None:
                 header = lines[0]
+            first = not rows
             for line in lines[1:]:
                 time = float(line.split()[0])
-                if last is None or time > last:
+                if (time > start or (first and time >= start)) and time <= end * (1 + 1e-12):
                     rows.append(line)
-                    last = time
         (folder / name).write_text("\n".join([header, *rows]) + "\n")
+
+
+def plan(start, stop_time, span=SEGMENT_S):
+    """Segment ends from start to the stop time, a snapshot every span."""
+    ends = []
+    end = start
+    while end < stop_time * (1 - 1e-9):
+        end = min(end + span, stop_time)
+        ends.append(end)
+    return ends
 
 
 def simulate(deck, folder, root):
@@ -184,55 +215,63 @@ def simulate(deck, folder, root):
     write_circuit(folder, netlist, root)
     stop_time = tran.stop
 
-    # accepted segments as (run index, end time); each but the last leaves snapshot_<index>.bin
+    # accepted segments as (run, start, end, snapshot); each but the last leaves its snapshot
     accepted = []
     run = retries = repeats = 0
     iterations = points = uncounted = 0
-    span = SEGMENT_S
     last_failure = None
+    ends = plan(0.0, stop_time)
     with open(folder / "transient.log", "w") as log:
         while True:
-            start = accepted[-1][1] if accepted else 0.0
-            snapshot = f"snapshot_{accepted[-1][0]}.bin" if accepted else None
-            stop = min(start + span, stop_time)
-            final = stop >= stop_time * (1 - 1e-9)
+            start = accepted[-1][2] if accepted else 0.0
+            snapshot = accepted[-1][3] if accepted else None
             run += 1
-            failed, reached, work = run_segment(folder, segment_commands(run, snapshot, stop, final, saves, tran, after), log)
+            commands = run_commands(run, snapshot, ends, saves, tran, after)
+            done, failed, failure, work = run_outcome(*run_ngspice(folder, commands, log), ends, snapshot is not None)
             if work is not None:
                 iterations += work[0]
                 points += work[1]
             else:
                 uncounted += 1
-            if not failed and reached is not None and reached >= stop * (1 - 1e-9):
+            # a run that ended without writing its data gives no segment, since its rows are gone
+            if not all((folder / f"part_{run}_{name}").is_file() for name in outputs):
+                done = []
+            for index, end in enumerate(done, 1):
+                final = end >= stop_time * (1 - 1e-9)
+                accepted.append((run, accepted[-1][2] if accepted else 0.0, end,
+                                 None if final else f"snapshot_{run}_{index}.bin"))
+            if not failed:
                 if work is None:
                     raise MeasurementError(f"run {run} printed no iteration and time point counts")
-                accepted.append((run, reached))
-                span = SEGMENT_S
-                if final:
+                if accepted and accepted[-1][2] >= stop_time * (1 - 1e-9):
                     break
+                ends = plan(accepted[-1][2], stop_time)
                 continue
 
             retries += 1
-            print(f"note: run {run} failed near {reached} s, restart {retries}", file=sys.stderr)
+            print(f"note: run {run} failed near {failure} s, restart {retries}", file=sys.stderr)
             if retries > RETRIES:
-                raise MeasurementError(f"transient failed {retries} times, last near {reached} s")
-            if reached is None or (not accepted and reached < 1e-9):
+                raise MeasurementError(f"transient failed {retries} times, last near {failure} s")
+            if failure is None or (not accepted and failure < 1e-9):
                 raise MeasurementError("the transient failed at its operating point")
 
-            # the run is exact up to the failure, so a shorter run from the same snapshot ends before
-            # it, and the restart from that new snapshot takes a fresh integration history; a failure
-            # that comes back at the same time steps further back each time
-            repeats = repeats + 1 if last_failure is not None and abs(reached - last_failure) < 1e-9 else 0
-            last_failure = reached
+            # the run is exact up to the failure, so a shorter run from the last snapshot ends before it,
+            # and the restart from that new snapshot takes a fresh integration history; a failure that
+            # comes back at the same time steps further back each time
+            repeats = repeats + 1 if last_failure is not None and abs(failure - last_failure) < 1e-9 else 0
+            last_failure = failure
             for _ in range(repeats):
                 if accepted:
                     accepted.pop()
-            start = accepted[-1][1] if accepted else 0.0
-            span = (0.5 if repeats % 2 == 0 else 0.37) * (reached - start)
+            start = accepted[-1][2] if accepted else 0.0
+            span = (0.5 if repeats % 2 == 0 else 0.37) * (failure - start)
             if span <= 0:
-                raise MeasurementError(f"the transient failed at {reached} s with no earlier snapshot")
-    merge_parts(folder, outputs, [index for index, _ in accepted])
-    print(f"note: {len(accepted)} segments, {run} runs, counts summed over every run")
+                raise MeasurementError(f"the transient failed at {failure} s with no earlier snapshot")
+            # the short run alone, then the rest from its snapshot
+            ends = [start + span]
+    merge_parts(folder, outputs, [(run, start, end) for run, start, end, _ in accepted])
+    runs = len({entry[0] for entry in accepted})
+    print(f"note: {len(accepted)} segments in {runs} accepted runs, {run} runs, counts summed over every run")
     if uncounted:
         print(f"note: {uncounted} failed runs printed no counts and are left out of them")
     print(f"restarts = {retries}")

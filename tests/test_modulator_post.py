@@ -458,7 +458,7 @@ def healthy(mode, folder, cycles=None):
 
 
 MODES = ["dc", "transfer", "offset", "cm_start", "supply"]
-SHORT = {"dc": 287, "transfer": 479, "offset": 159, "cm_start": 40, "supply": 96}
+SHORT = {"dc": 287, "transfer": 479, "offset": 95, "cm_start": 40, "supply": 96}
 COLUMN = {"dc": "bs", "transfer": "bs", "offset": "bs", "cm_start": "vcmo", "supply": "iddd"}
 
 

@@ -1,7 +1,7 @@
 import pytest
 
 from olive import transient
-from olive.transient import Tran, merge_parts, segment_commands, segment_work, spice_number, split_deck, tran_command
+from olive.transient import Tran, merge_parts, plan, run_commands, run_outcome, run_work, spice_number, split_deck, tran_command
 from olive.waves import MeasurementError
 
 DECK = """bench title
@@ -63,31 +63,50 @@ def test_spice_numbers():
         spice_number("fast")
 
 
-def test_first_segment_sources_the_circuit_and_later_ones_load_a_snapshot():
-    tran = Tran("10n", 1e-3, 0.0, "100n")
-    first = segment_commands(1, None, 15e-6, False, ["clk"], tran, ["wrdata modulator.txt clk"])
-    later = segment_commands(2, "snapshot_1.bin", 30e-6, True, ["clk"], tran, ["wrdata modulator.txt clk"])
-    assert "source circuit.sp" in first and "snsave snapshot_1.bin" in first
-    assert "tran 10n 1.000000000e-03 0.000000000e+00 100n uic" in first
-    assert first.count("rusage traniter tranpoints") == 1
-    assert later.count("rusage traniter tranpoints") == 2
-    assert "snload circuit.sp snapshot_1.bin" in later and "resume" in later
-    assert "snsave" not in later and "stop when" not in later
-    assert "wrdata part_2_modulator.txt clk" in later
+def test_plan_takes_a_snapshot_every_four_clocks_and_ends_at_the_stop():
+    assert plan(0.0, 40e-6) == pytest.approx([15.625e-6, 31.25e-6, 40e-6])
+    assert plan(31.25e-6, 40e-6) == pytest.approx([40e-6])
 
 
-def test_merge_keeps_time_increasing(tmp_path):
-    (tmp_path / "part_1_data.txt").write_text(" time a\n 0 1\n 1 2\n 2 3\n")
-    (tmp_path / "part_4_data.txt").write_text(" time a\n 2 3\n 3 4\n")
-    merge_parts(tmp_path, ["data.txt"], [1, 4])
+def test_a_first_run_sources_the_circuit_and_chains_its_segments():
+    tran = Tran("10n", 40e-6, 0.0, "100n")
+    commands = run_commands(1, None, [15.625e-6, 31.25e-6, 40e-6], ["clk"], tran, ["wrdata modulator.txt clk"])
+    lines = commands.splitlines()
+    assert "source circuit.sp" in lines and "snload" not in commands
+    assert lines.count("tran 10n 4.000000000e-05 0.000000000e+00 100n uic") == 1
+    assert lines.count("resume") == 2
+    assert lines.count("delete all") == 2
+    assert "stop when time > 1.562500000e-05" in lines and "stop when time > 3.125000000e-05" in lines
+    assert "snsave snapshot_1_1.bin" in lines and "snsave snapshot_1_2.bin" in lines
+    assert "snsave snapshot_1_3.bin" not in lines
+    # data is written in each abort branch and once at the end
+    assert lines.count("wrdata part_1_modulator.txt clk") == 3
+    assert lines.count("rusage traniter tranpoints") == 3
+    assert lines[-1] == "quit"
+
+
+def test_a_loaded_run_counts_from_its_snapshot():
+    tran = Tran("10n", 40e-6, 0.0, "100n")
+    commands = run_commands(5, "snapshot_2_1.bin", [20e-6], ["clk"], tran, ["wrdata modulator.txt clk"])
+    lines = commands.splitlines()
+    assert "snload circuit.sp snapshot_2_1.bin" in lines
+    assert lines.index("rusage traniter tranpoints") < lines.index("resume")
+    assert "snsave snapshot_5_1.bin" in lines
+    assert not any(line.startswith("tran ") for line in lines)
+
+
+def test_merge_takes_each_piece_from_its_run(tmp_path):
+    (tmp_path / "part_1_data.txt").write_text(" time a\n 0 1\n 1 2\n 2 3\n 3 9\n")
+    (tmp_path / "part_4_data.txt").write_text(" time a\n 2 3\n 3 4\n 4 5\n")
+    merge_parts(tmp_path, ["data.txt"], [(1, 0.0, 1.0), (1, 1.0, 2.0), (4, 2.0, 4.0)])
     rows = (tmp_path / "data.txt").read_text().splitlines()
-    assert [row.split()[0] for row in rows[1:]] == ["0", "1", "2", "3"]
+    assert [row.split()[1] for row in rows[1:]] == ["1", "2", "3", "4", "5"]
 
 
 def test_merge_fails_on_a_missing_part(tmp_path):
     (tmp_path / "part_1_data.txt").write_text(" time a\n 0 1\n")
-    with pytest.raises(MeasurementError, match="segment 2"):
-        merge_parts(tmp_path, ["data.txt"], [1, 2])
+    with pytest.raises(MeasurementError, match="run 2"):
+        merge_parts(tmp_path, ["data.txt"], [(1, 0.0, 0.0), (2, 0.0, 1.0)])
 
 
 RUSAGE = """ngspice 4 -> rusage traniter tranpoints
@@ -96,13 +115,14 @@ Transient timepoints = {1}
 """
 
 
-def test_segment_work_of_a_first_run():
-    assert segment_work(RUSAGE.format(2443, 807), loaded=False) == (2443, 807)
+def test_run_work_of_a_first_run():
+    output = RUSAGE.format(2443, 807) + RUSAGE.format(4000, 1200)
+    assert run_work(output, loaded=False, segments=2) == (4000, 1200)
 
 
-def test_segment_work_counts_only_what_follows_the_snapshot():
+def test_run_work_counts_only_what_follows_the_snapshot():
     output = RUSAGE.format(1956, 497) + "ngspice 6 -> resume\n" + RUSAGE.format(2607, 763)
-    assert segment_work(output, loaded=True) == (651, 266)
+    assert run_work(output, loaded=True, segments=1) == (651, 266)
 
 
 @pytest.mark.parametrize("output", [
@@ -111,51 +131,94 @@ def test_segment_work_counts_only_what_follows_the_snapshot():
     RUSAGE.format("1956x", 497) + RUSAGE.format(2607, 763),
     RUSAGE.format(1956, 497).replace("Transient timepoints", "Transient points") + RUSAGE.format(2607, 763),
 ])
-def test_segment_work_refuses_missing_or_garbled_counts(output):
-    assert segment_work(output, loaded=True) is None
+def test_run_work_refuses_missing_or_garbled_counts(output):
+    assert run_work(output, loaded=True, segments=1) is None
 
 
-def fake_runs(results):
-    """A stand-in for run_segment that writes each segment's data and returns the planned outcome."""
+def test_run_outcome_finds_the_segment_that_fell_short():
+    output = "segment_end = 1.5625e-05\nsegment_end = 2.2e-05\ntimestep too small\n"
+    done, failed, failure, _ = run_outcome(output, 0, [15.625e-6, 31.25e-6, 40e-6], False)
+    assert done == pytest.approx([15.625e-6])
+    assert failed and failure == pytest.approx(22e-6)
+
+
+def test_run_outcome_fails_a_run_that_crashed_after_its_last_segment():
+    output = "segment_end = 1.5625e-05\n"
+    done, failed, failure, _ = run_outcome(output, 139, [15.625e-6], False)
+    assert done == pytest.approx([15.625e-6]) and failed and failure is None
+
+
+def fake_ngspice(fates, write=None):
+    """A stand-in for ngspice: each run reaches its planned segment ends until the time its fate names."""
     calls = []
 
     def run(folder, commands, log):
-        index = len(calls) + 1
-        failed, reached, work = results[len(calls)]
+        number = len(calls) + 1
+        fail_at = fates[len(calls)]
         calls.append(commands)
-        (folder / f"part_{index}_modulator.txt").write_text(f" time clk\n {reached} 1\n")
-        return failed, reached, work
+        ends = [float(line.split()[-1]) for line in commands.splitlines() if line.startswith("stop when")]
+        if commands.splitlines().count("print segment_end") > len(ends):
+            ends.append(40e-6)
+        loaded = "snload" in commands
+        output = RUSAGE.format(1000, 100) if loaded else ""
+        times = []
+        for count, end in enumerate(ends, 1):
+            reached = end if fail_at is None or end < fail_at else fail_at
+            times.append(reached)
+            output += f"segment_end = {reached}\n" + RUSAGE.format(1000 + 500 * count, 100 + 50 * count)
+            if reached < end:
+                output += "timestep too small\n"
+                break
+        if write is None or write[len(calls) - 1]:
+            rows = "".join(f" {time} {number}\n" for time in times)
+            (folder / f"part_{number}_modulator.txt").write_text(" time clk\n" + rows)
+        return output, 0
     return run, calls
 
 
-def test_simulate_counts_every_run_and_prints_restarts(tmp_path, monkeypatch, capsys):
-    deck = tmp_path / "deck.sp"
-    deck.write_text(DECK.replace("tran 10n 0.1377m", "tran 10n 30u 0 100n"))
+@pytest.fixture
+def deck(tmp_path, monkeypatch):
+    path = tmp_path / "deck.sp"
+    path.write_text(DECK.replace("tran 10n 0.1377m", "tran 10n 40u 0 100n"))
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
-    run, calls = fake_runs([
-        (False, 15.625e-6, (1000, 300)),
-        (True, 20e-6, (400, 150)),
-        (False, 17.8125e-6, (200, 60)),
-        (False, 30e-6, (1500, 420)),
-    ])
-    monkeypatch.setattr(transient, "run_segment", run)
+    return path
+
+
+def test_simulate_chains_segments_and_restarts_short_of_a_failure(deck, tmp_path, monkeypatch, capsys):
+    # the first run fails at 20 us, after its first snapshot; the short run from that snapshot stops
+    # halfway to the failure, and the last run goes on from the short run's snapshot to the end
+    run, calls = fake_ngspice([20e-6, None, None])
+    monkeypatch.setattr(transient, "run_ngspice", run)
     transient.simulate(deck, tmp_path, tmp_path)
     out = capsys.readouterr().out
     assert "restarts = 1" in out
-    assert "newton_iterations = 3100" in out
-    assert "time_points = 930" in out
-    assert "simulated_us = 30.0000" in out
-    assert "snload circuit.sp snapshot_3.bin" in calls[3]
-    assert (tmp_path / "modulator.txt").read_text().split() == ["time", "clk", "1.5625e-05", "1", "1.78125e-05", "1", "3e-05", "1"]
+    assert "snload circuit.sp snapshot_1_1.bin" in calls[1]
+    assert "stop when time > 1.781250000e-05" in calls[1]
+    assert "snload circuit.sp snapshot_2_1.bin" in calls[2]
+    assert "newton_iterations = 3500" in out and "time_points = 350" in out
+    rows = (tmp_path / "modulator.txt").read_text().split()
+    assert rows == ["time", "clk", "1.5625e-05", "1", "1.78125e-05", "2", "3.34375e-05", "3", "4e-05", "3"]
 
 
-def test_simulate_fails_when_an_accepted_run_gives_no_counts(tmp_path, monkeypatch):
-    deck = tmp_path / "deck.sp"
-    deck.write_text(DECK.replace("tran 10n 0.1377m", "tran 10n 10u"))
-    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
-    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
-    run, _ = fake_runs([(False, 10e-6, None)])
-    monkeypatch.setattr(transient, "run_segment", run)
+def test_simulate_drops_the_segments_of_a_run_that_wrote_no_data(deck, tmp_path, monkeypatch, capsys):
+    run, calls = fake_ngspice([20e-6, None, None], write=[False, True, True])
+    monkeypatch.setattr(transient, "run_ngspice", run)
+    transient.simulate(deck, tmp_path, tmp_path)
+    assert "source circuit.sp" in calls[1] and "stop when time > 1.000000000e-05" in calls[1]
+
+
+def test_simulate_fails_when_an_accepted_run_gives_no_counts(deck, tmp_path, monkeypatch):
+    def run(folder, commands, log):
+        (folder / "part_1_modulator.txt").write_text(" time clk\n 4e-05 1\n")
+        return "segment_end = 1.5625e-05\nsegment_end = 3.125e-05\nsegment_end = 4e-05\n", 0
+    monkeypatch.setattr(transient, "run_ngspice", run)
     with pytest.raises(MeasurementError, match="no iteration and time point counts"):
+        transient.simulate(deck, tmp_path, tmp_path)
+
+
+def test_simulate_gives_up_at_the_operating_point(deck, tmp_path, monkeypatch):
+    run, _ = fake_ngspice([0.0])
+    monkeypatch.setattr(transient, "run_ngspice", run)
+    with pytest.raises(MeasurementError, match="operating point"):
         transient.simulate(deck, tmp_path, tmp_path)
