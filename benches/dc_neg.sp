@@ -7,12 +7,13 @@ vin_source vin_drive 0 -0.09
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save clk en bs xmod.x1p xmod.x1n xmod.x2p xmod.x2n
+save clk en bs xmod.x1p xmod.x1n xmod.x2p xmod.x2n xmod.rst
 tran 10n 1.1377m 0 100n
 let x1p = v(xmod.x1p)
 let x1n = v(xmod.x1n)
 let x2p = v(xmod.x2p)
 let x2n = v(xmod.x2n)
-wrdata modulator.txt clk en bs x1p x1n x2p x2n
+let rst = v(xmod.rst)
+wrdata modulator.txt clk en bs x1p x1n x2p x2n rst
 .endc
 .end

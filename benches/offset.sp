@@ -7,8 +7,9 @@ vin_source vin_drive 0 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save clk en bs
+save clk en bs xmod.rst
 tran 10n 0.3877m 0 100n
-wrdata modulator.txt clk en bs
+let rst = v(xmod.rst)
+wrdata modulator.txt clk en bs rst
 .endc
 .end

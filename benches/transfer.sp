@@ -9,8 +9,9 @@ vin_source vin_drive 0 pwl(0 0 0.636719m 0 0.636721m 0.2 1.261719m 0.2 1.261721m
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save clk en bs
+save clk en bs xmod.rst
 tran 10n 1.8877m 0 100n
-wrdata modulator.txt clk en bs
+let rst = v(xmod.rst)
+wrdata modulator.txt clk en bs rst
 .endc
 .end

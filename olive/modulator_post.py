@@ -11,10 +11,10 @@ from olive.waves import MeasurementError, read_wrdata, print_figures
 FULL_SCALE_V = 0.3
 MODULATOR_DATA = "modulator.txt"
 SUPPLY_DATA = "supply.txt"
-BITSTREAM_COLUMNS = ["time", "clk", "en", "bs"]
+BITSTREAM_COLUMNS = ["time", "clk", "en", "bs", "rst"]
 CM_START_COLUMNS = ["time", "clk", "en", "p1", "p2", "rst", "x1p", "x1n", "x2p", "x2n",
                     "vcmo", "gp", "gn", "tail", "vdd"]
-SUPPLY_COLUMNS = ["time", "clk", "en", "idd", "iddd"]
+SUPPLY_COLUMNS = ["time", "clk", "en", "idd", "iddd", "rst"]
 
 SETTLING_CYCLES = 32
 DC_CYCLES = 256
@@ -33,18 +33,36 @@ def run_folder():
     return Path(os.environ.get("SIGNOFF_DIR") or ".")
 
 
+def single_reset(waves):
+    """Time at which rst falls after enable, once; a second reset would restart the loop unseen."""
+    time = waves["time"]
+    threshold = bitstream.logic_threshold(waves["rst"], "rst", bitstream.swing(waves["clk"]))
+    starts = bitstream.cycle_starts(time, waves["clk"], waves["en"])
+    falls = bitstream.crossings(time, waves["rst"], threshold, rising=False)
+    falls = falls[falls > starts[0]]
+    if len(falls) == 0:
+        raise MeasurementError("rst never falls after enable")
+    rises = bitstream.crossings(time, waves["rst"], threshold, rising=True)
+    rises = rises[rises > falls[0]]
+    if len(rises):
+        raise MeasurementError(f"rst rises again at {rises[0]:.6g} s after it fell at {falls[0]:.6g} s")
+    return falls[0]
+
+
 def window_mean(waves, first, count):
     bits = bitstream.cycle_bits(waves["time"], waves["clk"], waves["en"], waves["bs"])
     return bitstream.sinc2_mean(bitstream.cycle_window(bits, first, count))
 
 
 def dc(waves, vin):
+    single_reset(waves)
     mean = window_mean(waves, SETTLING_CYCLES, DC_CYCLES)
     expected = vin / FULL_SCALE_V
     return {"mean_fs": mean, "input_fs": expected, "error_pct_fs": 100.0 * abs(mean - expected)}
 
 
 def transfer(waves):
+    single_reset(waves)
     figures = {}
     errors = []
     for index, level in enumerate(TRANSFER_LEVELS_V):
@@ -57,6 +75,7 @@ def transfer(waves):
 
 
 def offset(waves):
+    single_reset(waves)
     mean = window_mean(waves, SETTLING_CYCLES, OFFSET_CYCLES)
     return {"mean_fs": mean, "offset_mv": 1000.0 * FULL_SCALE_V * abs(mean)}
 
@@ -96,16 +115,12 @@ def cm_start(waves):
     }
 
     # summing nodes and tail after reset
-    reset_falls = bitstream.crossings(
-        time, waves["rst"], bitstream.logic_threshold(waves["rst"], "rst", clock_swing), rising=False)
-    reset_falls = reset_falls[reset_falls > starts[0]]
-    if len(reset_falls) == 0:
-        raise MeasurementError("rst never falls after enable")
+    reset_fall = single_reset(waves)
     p2_threshold = bitstream.logic_threshold(waves["p2"], "p2", clock_swing)
     p2_ends = bitstream.crossings(time, waves["p2"], p2_threshold, rising=False)
-    p2_ends = p2_ends[p2_ends > reset_falls[0]]
+    p2_ends = p2_ends[p2_ends > reset_fall]
     if len(p2_ends) == 0:
-        raise MeasurementError(f"p2 never ends after rst falls at {reset_falls[0]:.6g} s")
+        raise MeasurementError(f"p2 never ends after rst falls at {reset_fall:.6g} s")
     at = p2_ends[:1]
     summing = (bitstream.sample(time, waves["gp"], at) + bitstream.sample(time, waves["gn"], at)) / 2
     headroom = bitstream.sample(time, waves["vdd"], at) - bitstream.sample(time, waves["tail"], at)
@@ -127,6 +142,7 @@ def time_average(time, values, start, stop):
 
 
 def supply(waves):
+    single_reset(waves)
     time = waves["time"]
     starts = bitstream.cycle_starts(time, waves["clk"], waves["en"])
     last = SETTLING_CYCLES + SUPPLY_CYCLES

@@ -33,6 +33,8 @@ class Run:
             changes += [(rise, 1), (rise + PERIOD / 2, 0)]
         self.logic("clk", changes, 0)
         self.logic("en", [(self.enable, 1)], 0)
+        # rst is high while en is low and falls after the fourth clock edge from enable
+        self.logic("rst", [(self.rises[LEADING_CLOCKS + 3] + 5e-9, 0)], 1)
 
     def rise(self, cycle):
         return self.rises[LEADING_CLOCKS + cycle]
@@ -91,7 +93,7 @@ def modulator_run(bits, leading=(1, 0, 1), **options):
     return run
 
 
-def write_modulator(folder, bits, names=("time", "clk", "en", "bs"), **options):
+def write_modulator(folder, bits, names=("time", "clk", "en", "bs", "rst"), **options):
     run = modulator_run(bits, **options)
     return write_data(Path(folder) / "modulator.txt", run.columns(names[1:]))
 
@@ -234,7 +236,7 @@ def test_offset_command_line(tmp_path):
 def test_offset_of_a_stuck_bitstream_fails(tmp_path):
     # bs stuck high with ripple sliced at its own midpoint would read as random bits near zero
     run = modulator_run([1] * 160, leading=(1, 1, 1))
-    columns = run.columns(["clk", "en", "bs"])
+    columns = run.columns(["clk", "en", "bs", "rst"])
     columns["bs"] = columns["bs"] - 1e-3 * np.sin(columns["time"] / PERIOD * 7.1)
     write_data(tmp_path / "modulator.txt", columns)
     with pytest.raises(MeasurementError, match="bs swings"):
@@ -401,7 +403,7 @@ def supply_run(analog_sign=1.0, digital_sign=1.0, cycles=100):
     return run
 
 
-def write_supply(folder, run, names=("clk", "en", "idd", "iddd")):
+def write_supply(folder, run, names=("clk", "en", "idd", "iddd", "rst")):
     columns = run.columns(["analog_level", "analog_spike", "digital_level", "digital_spike"] + list(names))
     for name in ("analog_level", "analog_spike", "digital_level", "digital_spike"):
         del columns[name]
@@ -444,6 +446,14 @@ def test_time_average_of_uneven_steps():
 
 
 # missing and garbled input
+
+def healthy_bits(mode):
+    if mode == "dc":
+        return dc_bits([1, 1, 1, 0] * 64)
+    if mode == "transfer":
+        return transfer_bits(([1, 0], SEVEN_OF_EIGHT, ONE_OF_EIGHT))
+    return [1] * 32 + [1, 0] * 64
+
 
 def healthy(mode, folder, cycles=None):
     if mode == "dc":
@@ -524,6 +534,32 @@ def test_too_few_cycles_fails(tmp_path, mode):
     assert result.stdout == ""
 
 
+def second_reset(mode, folder):
+    """A healthy run of the mode whose rst rises again for six clocks from cycle 100."""
+    if mode == "cm_start":
+        run = cm_start_run(cycles=120)
+    elif mode == "supply":
+        run = supply_run(cycles=120)
+    else:
+        run = modulator_run(healthy_bits(mode))
+    fall = run.rises[LEADING_CLOCKS + 3] + 5e-9
+    again = run.rises[LEADING_CLOCKS + 100] + 1e-9
+    if mode == "cm_start":
+        run.logic("rst", [(run.enable + 50e-9, 1), (fall, 0), (again, 1), (again + 6 * PERIOD, 0)], 0)
+        return write_cm_start(folder, run)
+    run.logic("rst", [(fall, 0), (again, 1), (again + 6 * PERIOD, 0)], 1)
+    if mode == "supply":
+        return write_supply(folder, run)
+    return write_data(Path(folder) / "modulator.txt", run.columns(["clk", "en", "bs", "rst"]))
+
+
+@pytest.mark.parametrize("mode", MODES)
+def test_a_second_reset_fails(tmp_path, mode):
+    second_reset(mode, tmp_path)
+    with pytest.raises(MeasurementError, match="rst rises again"):
+        modulator_post.measure(mode, 0.15, tmp_path)
+
+
 @pytest.mark.parametrize("mode", MODES)
 def test_no_enable_edge_fails(tmp_path, mode):
     path = healthy(mode, tmp_path)
@@ -547,7 +583,7 @@ def test_bad_arguments_fail():
 
 def test_demo_plot(tmp_path, monkeypatch, capsys):
     write_modulator(tmp_path, dc_bits([1, 1, 1, 0] * 64),
-                    names=("time", "clk", "en", "bs", "x1p", "x1n", "x2p", "x2n"))
+                    names=("time", "clk", "en", "bs", "rst", "x1p", "x1n", "x2p", "x2n"))
     figures = []
     monkeypatch.setattr(demo.plt, "close", figures.append)
     out = tmp_path / "demo.png"
