@@ -119,10 +119,13 @@ after the first build, and the repairs that followed the review of the first bui
        clocks, 29 minutes on 8 perfectly packed cores, before extraction and the other benches. The
        480-clock transfer run is a floor on the wall time.
      - serious
-     - The modulator runs take trapezoidal integration with a 100 ns step cap, OTA1's extraction is
-       simulated with its fingers joined into the schematic's 24 devices, the cost is measured again
-       as counts with the extracted cells, and the layout fault is aimed at LVS. clkgen has not shrunk
-       yet, and CI is still above 30 minutes.
+     - The modulator runs take trapezoidal integration with a 100 ns step cap and go on in one
+       ngspice process with a snapshot every 4 clocks, restarting only after an abort. The bench
+       loads bs with a kit inverter in place of a flip-flop (30 fewer MOSFETs a run), the offset
+       window is 64 cycles, and signoff runs one worker more than cores so that transfer starts with
+       the dc runs. OTA1's extraction is simulated with its fingers joined into the schematic's 24
+       devices, and the layout fault is aimed at LVS. clkgen has not shrunk: the 4-clock reset needs
+       three kit flip-flops.
      - `make cost` (time points and Newton iterations) and the time of .ci/run, both in the README.
        The caps1 layout fault is caught by LVS.
    * - DR13
@@ -172,3 +175,8 @@ Repairs after the first build
    * - The README gave figures without saying whether they came from the schematic or the layout.
      - Each row of the results table names its source and run.
      - README.
+   * - A run in which the enable synchroniser flipped and reset the loop again for six clocks
+       passed every measurement.
+     - Every modulator bench saves rst, and its measurement fails when rst rises again after it
+       has fallen.
+     - tests/test_modulator_post.py, which plants a second reset in each measurement.

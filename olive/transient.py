@@ -9,6 +9,8 @@ from pathlib import Path
 from olive.waves import MeasurementError
 
 SEGMENT_S = 15.625e-6
+# how far ahead of a failure that came back the next restart begins
+LEADS_S = (2e-9, 0.5e-9, 5e-9, 1e-9, 10e-9, 0.2e-9, 20e-9)
 RETRIES = 60
 OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 ABORTED = re.compile(r"timestep too small|simulation aborted|tran simulation\(s\) aborted|"
@@ -256,19 +258,23 @@ def simulate(deck, folder, root):
                 raise MeasurementError("the transient failed at its operating point")
 
             # the run is exact up to the failure, so a shorter run from the last snapshot ends before it,
-            # and the restart from that new snapshot takes a fresh integration history; a failure that
-            # comes back at the same time steps further back each time
+            # and the restart from that new snapshot takes a fresh integration history. A failure that
+            # comes back at the same time is led into by the breakpoints of the clock edges from any
+            # earlier start, so the next short run ends just ahead of it, each time by another lead
             repeats = repeats + 1 if last_failure is not None and abs(failure - last_failure) < 1e-9 else 0
             last_failure = failure
-            for _ in range(repeats):
-                if accepted:
-                    accepted.pop()
             start = accepted[-1][2] if accepted else 0.0
-            span = (0.5 if repeats % 2 == 0 else 0.37) * (failure - start)
-            if span <= 0:
+            if repeats == 0:
+                end = start + 0.5 * (failure - start)
+            else:
+                end = failure - LEADS_S[(repeats - 1) % len(LEADS_S)]
+                while accepted and accepted[-1][2] >= end:
+                    accepted.pop()
+                start = accepted[-1][2] if accepted else 0.0
+            if end <= start:
                 raise MeasurementError(f"the transient failed at {failure} s with no earlier snapshot")
             # the short run alone, then the rest from its snapshot
-            ends = [start + span]
+            ends = [end]
     merge_parts(folder, outputs, [(run, start, end) for run, start, end, _ in accepted])
     runs = len({entry[0] for entry in accepted})
     print(f"note: {len(accepted)} segments in {runs} accepted runs, {run} runs, counts summed over every run")

@@ -222,3 +222,15 @@ def test_simulate_gives_up_at_the_operating_point(deck, tmp_path, monkeypatch):
     monkeypatch.setattr(transient, "run_ngspice", run)
     with pytest.raises(MeasurementError, match="operating point"):
         transient.simulate(deck, tmp_path, tmp_path)
+
+
+def test_a_failure_that_comes_back_is_restarted_just_ahead_of_it(deck, tmp_path, monkeypatch, capsys):
+    # the run after the first restart fails at the same time again, so the next short run ends 2 ns
+    # ahead of the failure and the last run goes on from its snapshot
+    run, calls = fake_ngspice([20e-6, None, 20e-6, None, None])
+    monkeypatch.setattr(transient, "run_ngspice", run)
+    transient.simulate(deck, tmp_path, tmp_path)
+    assert "restarts = 2" in capsys.readouterr().out
+    assert "snload circuit.sp snapshot_2_1.bin" in calls[3]
+    assert "stop when time > 1.999800000e-05" in calls[3]
+    assert "snload circuit.sp snapshot_4_1.bin" in calls[4]

@@ -36,7 +36,7 @@ The settling measurement took its final value after p2 had ended. The record now
 
 ## modulator: ngspice aborts the long transients
 
-Every modulator transient at tt, ss_hot and ff_hot stopped after 30 to 500 us with "timestep too small". With ngspice's debug output the solution is NaN at the failing step, and it comes at the start of a clock edge while every analog node is settled. It remains with other supply impedances, a smaller or larger gmin, rshunt, other tolerances, trapezoidal or first-order integration, KLU, plain resistors and capacitors in place of rppd and cap_cmim, a smooth clock with no breakpoints, buffered phase lines and other loads on bs. It goes away when the transistor clock generator is replaced by ideal phases, and it comes later with a 2 ns or 5 ns step limit, at four to six times the run time. No single device was found. The modulator benches therefore run through `olive/transient.py`, which runs the deck in segments of 4 clocks with an ngspice snapshot at the end of each. When a segment is aborted, it repeats a shorter run from the same snapshot (exact up to the failure), restarts from the new snapshot with a fresh integration history, and steps further back when the failure comes back at the same time. The number of restarts is printed and bounded.
+Every modulator transient at tt, ss_hot and ff_hot stopped after 30 to 500 us with "timestep too small". With ngspice's debug output the solution is NaN at the failing step, and it comes at the start of a clock edge while every analog node is settled. It remains with other supply impedances, a smaller or larger gmin, rshunt, other tolerances, trapezoidal or first-order integration, KLU, plain resistors and capacitors in place of rppd and cap_cmim, a smooth clock with no breakpoints, buffered phase lines and other loads on bs. It goes away when the transistor clock generator is replaced by ideal phases, and it comes later with a 2 ns or 5 ns step limit, at four to six times the run time. No single device was found. The modulator benches therefore run through `olive/transient.py`, which takes an ngspice snapshot every 4 clocks. When a segment is aborted, it repeats a shorter run from the last snapshot (exact up to the failure), restarts from the new snapshot with a fresh integration history, and steps further back when the failure comes back at the same time. The number of restarts is printed and bounded.
 
 ## loop: ratio chosen by a rule for higher-order loops
 
@@ -64,7 +64,13 @@ The first script copied each unit relative to the last copy, because Magic's `co
 
 ## modulator: trapezoidal integration and the step cap
 
-A 100 ns step cap with trapezoidal integration took 43% fewer Newton iterations than gear with a 10 ns cap at tt, with the same bits, but it aborted again and again at ss_cold (in the supply ramp) and at ff_hot (seven times near 428 us), and neither xmu = 0.4 nor extra breakpoints mended it. The modulator runs keep gear and take the 100 ns cap, about 1,800 Newton iterations and 500 time points a clock against about 2,450 and 800 before, with the same bits after the power-up cycle and the integrator states within 14 uV over 80 clocks of dc_pos at tt. With the cap and no other change, the second clock edge after en failed at ss_cold, and a breakpoint 10 ns ahead of every clk and en edge mends it. A segment loaded from a snapshot takes its options from the snapshot, not from the deck.
+A 100 ns step cap with trapezoidal integration took 43% fewer Newton iterations than gear with a 10 ns cap at tt, with the same bits, but it aborted again and again at ss_cold (in the supply ramp) and at ff_hot (seven times near 428 us), and neither xmu = 0.4 nor extra breakpoints mended it. The runs first kept gear with the 100 ns cap, about 1,750 Newton iterations and 490 time points a clock, with the same bits after the power-up cycle and the integrator states within 14 uV over 80 clocks of dc_pos at tt. With the cap and no other change, the second clock edge after en failed at ss_cold, and a breakpoint 10 ns ahead of every clk and en edge mends it. A segment loaded from a snapshot takes its options from the snapshot, not from the deck.
+
+Trapezoidal integration came back once the runs were chained (see the next entry). Over 12 clocks from power-up at tt it gave the same bits as gear and integrator states within 7 uV, with 19% fewer Newton iterations. Over 120 clocks at each of the four corners it aborted once at ss_cold (in the supply ramp, 0.35 us) and once at ss_hot (324 us), and each run went on after one restart. The ss_cold abort in the ramp is the one met before; the restart policy, not the method, is what changed.
+
+## modulator: a fresh ngspice for every 4 clocks
+
+Each 4-clock segment was its own ngspice process, which parsed the kit's models and loaded the snapshot again, about 1.7 CPU-seconds against about 25 for the segment's own work at tt, and every loaded segment started its integration afresh. The runs now go on in one process, with a snapshot every 4 clocks taken after a `stop when` and the next segment started with `resume`. A new process starts only after an abort, first for a short run from the last snapshot that ends halfway to the failure, then for the rest from that run's snapshot. KLU was tried beside this and cut a further few percent, but ngspice crashed at the first `resume` after loading a snapshot taken with KLU, so every restart failed; the runs keep the default sparse solver.
 
 ## ota1: the extraction multiplied the modulator's devices
 
@@ -76,4 +82,4 @@ The script halved an integer width, which came out as zero, so the gate via of t
 
 ## modulator: a silent second reset
 
-In one run with reltol 2e-4, the enable synchroniser's flip-flops flipped in a single 2.35 ns step, ens fell while en was high, and the loop was reset again for about six clocks. No measurement caught it. The runs keep reltol 1e-4; the modulator measurements do not yet fail when rst rises after it has fallen.
+In one run with reltol 2e-4, the enable synchroniser's flip-flops flipped in a single 2.35 ns step, ens fell while en was high, and the loop was reset again for about six clocks. No measurement caught it. The runs keep reltol 1e-4, and every modulator measurement now saves rst and fails when rst rises again after it has fallen (tests/test_modulator_post.py plants such a second reset in each mode).
