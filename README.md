@@ -16,15 +16,15 @@ Olive-Loop is the readout converter of a sensor-interface chip on IHP SG13G2: a 
 
 ## Results
 
-Every figure below comes from the sign-off run `signoff run signoff/olive_loop.toml` made by `.ci/run` on a clean clone of this version, at the corners of the locked limits: tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C). OTA1 and caps1 were simulated from their extracted layouts (OTA1 with its fingers joined, see Layout) in every bench that uses them, and every other cell from its schematic. The source column says which rows depend on the drawn cells. signoff's own table labels every row "schematic" in this configuration, although its run notes list only the undrawn cells as simulated from SPICE. The modulator rows are transistor-level transients of the whole modulator with its clock generator.
+Every figure below comes from the sign-off run `signoff run signoff/olive_loop.toml` made by `.ci/run` on a clean clone of commit a3d484b (later commits change only docs and comments), at the corners of the locked limits: tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C). OTA1 and caps1 were simulated from their extracted layouts (OTA1 with its fingers joined, see Layout) in every bench that uses them, and every other cell from its schematic. The source column says which rows depend on the drawn cells. signoff's own table labels every row "schematic" in this configuration, although its run notes list only the undrawn cells as simulated from SPICE. The modulator rows are transistor-level transients of the whole modulator with its clock generator. The offset row's figure is quantised by its 64-cycle sinc2 window: the ten samples read 0, 0.57, 1.14 or 1.70 mV, and in the ideal loop such a window misreads a DC input by up to 1.4 mV (0.27 mV at 128 cycles, where the earlier build read a worst sample of 0.43 mV).
 
 | row | limit | source | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| dc_pos, error at +0.15 V (% FS) | 1.0 max | extracted OTA1 and caps1 in the modulator | 0.048 | 0.036 | 0.036 | 0.048 |
-| dc_neg, error at -0.09 V (% FS) | 1.0 max | as dc_pos | 0.022 | 0.022 | 0.034 | 0.046 |
+| dc_pos, error at +0.15 V (% FS) | 1.0 max | extracted OTA1 and caps1 in the modulator | 0.036 | 0.036 | 0.024 | 0.036 |
+| dc_neg, error at -0.09 V (% FS) | 1.0 max | as dc_pos | 0.022 | 0.034 | 0.022 | 0.034 |
 | transfer, worst of 0, +0.2, -0.2 V (% FS) | 1.0 max | as dc_pos | 0.032 | | | |
-| offset, worst of 10 mismatch samples (mV) | 6.0 max | as dc_pos | 0.43 | | | |
-| cm_start, output common mode from clock 20 (mV) | 50 max | as dc_pos | 18.3 | 12.0 | 12.0 | 23.5 |
+| offset, worst of 10 mismatch samples (mV), 64-cycle window | 6.0 max | as dc_pos | 1.70 | | | |
+| cm_start, output common mode from clock 20 (mV) | 50 max | as dc_pos | 18.3 | 11.9 | 15.4 | 28.6 |
 | supply, vdd and vddd while converting (uA) | 25 max | as dc_pos | 22.5 | | | |
 | switches, largest on-resistance (kohm) | 50 max | schematic | | 22.8 | | |
 | ota1_pm (deg) | 55 min | extracted OTA1 and caps1 | 71.9 | 83.8 | 71.2 | 63.1 |
@@ -55,7 +55,7 @@ The noise row is an estimate, not a transient figure: `.noise` of OTA1 in its in
 
 The corners were also crossed outside CI (`make crossings`, doc/crossings.md): every block bench at ss, -20 C, 1.32 V; ff, 85 C, 1.08 V; ff, -20 C, 1.32 V; sf and fs at -20 C, 1.08 V; and the passives against the transistors, and dc_pos at ff, 85 C, 1.08 V. Every row was met there except the noise stretch figure at ff, 85 C, 1.08 V (15.07 uVrms). The smallest non-overlap, 3.50 ns, came at ff, -20 C, 1.32 V.
 
-Cost and time: the modulator runs use gear integration with a 100 ns step cap and a breakpoint 10 ns ahead of every clock edge. One modulator clock at tt takes 490 time points and 1,752 Newton iterations (`make cost`, 35 clocks, OTA1 with joined fingers), against about 800 and 2,450 with the earlier 10 ns cap. The modulator benches run through `olive/transient.py` in 4-clock segments with ngspice snapshots, so that a run which ngspice aborts restarts from its last snapshot, and each run prints its restart count. In this sign-off run 15 of the 24 modulator runs needed no restart, and the others 1 to 6. The whole `.ci/run` took 2911 s (49 minutes) on 8 cores, above the 30 minutes aimed at. signoff starts the runs in the order of the locked rows, so the eight dc_pos and dc_neg runs took the first 23 minutes and the 480-clock transfer run the last 25, and two more simulations of other work shared the 8 cores during this run. The clock generator, with 174 of the 295 MOSFETs, was not shrunk, because the 4-clock reset needs three kit flip-flops of 32 MOSFETs each.
+Cost and time: the modulator runs use trapezoidal integration with a 100 ns step cap and a breakpoint 10 ns ahead of every clock edge, and the bench loads bs with a kit inverter in place of the decimator's flip-flop, so a run holds 297 MOSFETs. One modulator clock at tt takes 373 time points and 1,367 Newton iterations (`make cost`, 35 clocks, OTA1 with joined fingers), against 490 and 1,752 with gear and about 800 and 2,450 with the first build's 10 ns cap. In this sign-off run the 483-clock transfer run took 681,928 Newton iterations and 185,586 time points, and dc_pos at tt 414,311 and 112,356 over 291 clocks. Each modulator run goes on in one ngspice process through `olive/transient.py`, with a snapshot every 4 clocks; only an abort starts a new process, from the last snapshot, and each run prints its restart count. Here 15 of the 24 modulator runs needed no restart, eight needed one or two, and mismatch sample 8 of the offset run needed four, at an edge where it failed again and again until the restart began just ahead of the failure (Design failures). signoff starts the runs in the order of the locked rows, and `make check` runs it with 9 workers on the 8 cores so that transfer starts with the eight dc runs. The whole `.ci/run` took 2855 s (48 minutes) on this machine, above the 30 minutes aimed at; the spec check took 2730 s, nearly all of it the transfer run, whose clocks took about 5.6 s each with nine runs sharing the cores. The same machine ran the same 12-clock deck alone in 33 and in 52 CPU-seconds at two times of this day, so its seconds are not comparable from run to run, and the counts above are. The clock generator, with 174 of the 295 MOSFETs of the modulator, was not shrunk, because the 4-clock reset needs three kit flip-flops of 32 MOSFETs each.
 
 ![bitstream and integrator outputs, dc_pos at tt](doc/dc_pos_tt.png)
 
@@ -134,7 +134,7 @@ The project needs `signoff`, the sign-off tool of this workplace, with ngspice 4
 | `make check` | installs the Python packages, runs pytest (listed misses are printed as xfail) and then `signoff run` on every configuration in `signoff/` |
 | `make loop` | the loop design: NTF, coefficients, capacitor values and integrator peaks |
 | `make count` | device count of the flattened modulator |
-| `make cost` | cost of one modulator clock at tt from a 35-clock run: time points and Newton iterations from ngspice's rusage, summed over the segments, beside CPU seconds |
+| `make cost` | cost of one modulator clock at tt from a 35-clock run: time points and Newton iterations from ngspice's rusage, summed over every ngspice process of the run, beside CPU seconds |
 | `make layout` | draws `layout/ota1.mag` and `layout/caps1.mag` from their Tcl scripts in Magic |
 | `make plots` | draws `doc/ota1_layout.png` and `doc/caps1_layout.png` from the `.mag` files |
 | `make crossings` | the block benches and one dc_pos run at the crossings of the supply and temperature ranges, outside CI, and `doc/crossings.md` from their logs |
@@ -148,7 +148,7 @@ The project needs `signoff`, the sign-off tool of this workplace, with ngspice 4
 |---|---|
 | `cells/` | one SPICE subcircuit a block, and the top cell `modulator` |
 | `benches/` | ngspice decks, one a bench |
-| `olive/` | measurement code run after the benches, and the segmented transient of the modulator benches |
+| `olive/` | measurement code run after the benches, and the restartable transient of the modulator benches |
 | `design/` | loop design |
 | `layout/` | Magic scripts of the drawn cells, the `.mag` files that they write, and the plot script |
 | `signoff/` | the configuration, the copy of the locked limits and the pending list |

@@ -36,7 +36,7 @@ The settling measurement took its final value after p2 had ended. The record now
 
 ## modulator: ngspice aborts the long transients
 
-Every modulator transient at tt, ss_hot and ff_hot stopped after 30 to 500 us with "timestep too small". With ngspice's debug output the solution is NaN at the failing step, and it comes at the start of a clock edge while every analog node is settled. It remains with other supply impedances, a smaller or larger gmin, rshunt, other tolerances, trapezoidal or first-order integration, KLU, plain resistors and capacitors in place of rppd and cap_cmim, a smooth clock with no breakpoints, buffered phase lines and other loads on bs. It goes away when the transistor clock generator is replaced by ideal phases, and it comes later with a 2 ns or 5 ns step limit, at four to six times the run time. No single device was found. The modulator benches therefore run through `olive/transient.py`, which takes an ngspice snapshot every 4 clocks. When a segment is aborted, it repeats a shorter run from the last snapshot (exact up to the failure), restarts from the new snapshot with a fresh integration history, and steps further back when the failure comes back at the same time. The number of restarts is printed and bounded.
+Every modulator transient at tt, ss_hot and ff_hot stopped after 30 to 500 us with "timestep too small". With ngspice's debug output the solution is NaN at the failing step, and it comes at the start of a clock edge while every analog node is settled. It remains with other supply impedances, a smaller or larger gmin, rshunt, other tolerances, trapezoidal or first-order integration, KLU, plain resistors and capacitors in place of rppd and cap_cmim, a smooth clock with no breakpoints, buffered phase lines and other loads on bs. It goes away when the transistor clock generator is replaced by ideal phases, and it comes later with a 2 ns or 5 ns step limit, at four to six times the run time. No single device was found. The modulator benches therefore run through `olive/transient.py`, which takes an ngspice snapshot every 4 clocks. When a segment is aborted, it repeats a shorter run from the last snapshot (exact up to the failure), restarts from the new snapshot with a fresh integration history, and ends the next short run just ahead of a failure that comes back at the same time. The number of restarts is printed and bounded.
 
 ## loop: ratio chosen by a rule for higher-order loops
 
@@ -71,6 +71,10 @@ Trapezoidal integration came back once the runs were chained (see the next entry
 ## modulator: a fresh ngspice for every 4 clocks
 
 Each 4-clock segment was its own ngspice process, which parsed the kit's models and loaded the snapshot again, about 1.7 CPU-seconds against about 25 for the segment's own work at tt, and every loaded segment started its integration afresh. The runs now go on in one process, with a snapshot every 4 clocks taken after a `stop when` and the next segment started with `resume`. A new process starts only after an abort, first for a short run from the last snapshot that ends halfway to the failure, then for the rest from that run's snapshot. KLU was tried beside this and cut a further few percent, but ngspice crashed at the first `resume` after loading a snapshot taken with KLU, so every restart failed; the runs keep the default sparse solver.
+
+## modulator: a failure that came back at the same time
+
+With trapezoidal integration, mismatch sample 8 of the offset run at tt aborted 4.9 ns after the clk edge of clock 11 (42.9737 us) 32 times in a row, from every restart, at the same time to ten digits, until the run was stopped. The policy then ended each short run halfway between the last snapshot and the failure, and stepped back one more snapshot each time. From any earlier start the breakpoints of the clock edges set the same time steps into that edge, so every restart met the same step sequence. A failure that comes back now ends the next short run just ahead of it (2 ns first, then 0.5, 5, 1, 10, 0.2 and 20 ns), so that the loaded run takes its first steps afresh across it. Sample 8 then passed the edge after two restarts (62.5 us run outside CI, with the CI run's own mismatch netlist).
 
 ## ota1: the extraction multiplied the modulator's devices
 
