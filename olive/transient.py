@@ -179,7 +179,7 @@ def run_work(output, loaded, segments):
 
 
 def merge_parts(folder, outputs, pieces):
-    """One data file from the accepted pieces, each (run, start, end): the rows of that run's part after start and up to end."""
+    """One data file from the accepted pieces (run, start, end), each the rows of its run after start up to end."""
     for name in outputs:
         header, rows = None, []
         for run, start, end in pieces:
@@ -254,7 +254,9 @@ def simulate(deck, folder, root):
             print(f"note: run {run} failed near {failure} s, restart {retries}", file=sys.stderr)
             if retries > RETRIES:
                 raise MeasurementError(f"transient failed {retries} times, last near {failure} s")
-            if failure is None or (not accepted and failure < 1e-9):
+            if failure is None:
+                raise MeasurementError(f"run {run} stopped without printing the time that it reached")
+            if not accepted and failure < 1e-9:
                 raise MeasurementError("the transient failed at its operating point")
 
             # the run is exact up to the failure, so a shorter run from the last snapshot ends before it,

@@ -234,3 +234,11 @@ def test_a_failure_that_comes_back_is_restarted_just_ahead_of_it(deck, tmp_path,
     assert "snload circuit.sp snapshot_2_1.bin" in calls[3]
     assert "stop when time > 1.999800000e-05" in calls[3]
     assert "snload circuit.sp snapshot_4_1.bin" in calls[4]
+
+
+def test_simulate_fails_on_a_run_that_printed_no_time(deck, tmp_path, monkeypatch):
+    def run(folder, commands, log):
+        return "Segmentation fault\n", 139
+    monkeypatch.setattr(transient, "run_ngspice", run)
+    with pytest.raises(MeasurementError, match="stopped without printing the time"):
+        transient.simulate(deck, tmp_path, tmp_path)
