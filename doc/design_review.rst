@@ -31,8 +31,9 @@ after the first build, and the repairs that followed the review of the first bui
        MOSFETs, which makes one modulator clock 4 to 9 CPU-seconds and CI several times too long.
      - blocking
      - Non-overlap of at least 3 ns and delays of at least 2 ns at ff_hot come from kit gates
-       loaded by cap_cmim. The clock generator has 174 MOSFETs, over the planned 100, because the
-       4-clock reset needs three kit flip-flops of 32 each.
+       loaded by cap_cmim. The clock generator has 140 MOSFETs, over the planned 100, because the
+       4-clock reset needs three flip-flops, now static ones of 20 MOSFETs each in place of the
+       kit's 32, and the phases, delays, DAC select and bs register take 60.
      - clkgen_timing prints non-overlap and the p1d and p2d delays at ff_hot and ss_cold. The
        README gives the device count of the flattened modulator.
    * - DR3
@@ -119,13 +120,14 @@ after the first build, and the repairs that followed the review of the first bui
        clocks, 29 minutes on 8 perfectly packed cores, before extraction and the other benches. The
        480-clock transfer run is a floor on the wall time.
      - serious
-     - The modulator runs take trapezoidal integration with a 100 ns step cap and go on in one
-       ngspice process with a snapshot every 4 clocks, restarting only after an abort. The bench
-       loads bs with a kit inverter in place of a flip-flop (30 fewer MOSFETs a run), the offset
-       window is 64 cycles, and signoff runs one worker more than cores so that transfer starts with
-       the dc runs. OTA1's extraction is simulated with its fingers joined into the schematic's 24
-       devices, and the layout fault is aimed at LVS. clkgen has not shrunk: the 4-clock reset needs
-       three kit flip-flops.
+     - The modulator runs take trapezoidal integration with a truncation-error allowance of 15, a
+       400 ns step cap and two-piece clock edges, and go on in one ngspice process with a snapshot
+       every 4 clocks, restarting only after an abort. clkgen shrank from 174 to 140 MOSFETs (its
+       own static flip-flops in place of the kit's), and the bench loads bs with a kit inverter,
+       so a run holds 263 MOSFETs against 327 before. The offset window is 64 cycles, and
+       signoff runs one worker more than cores so that transfer starts with the dc runs. OTA1's
+       extraction is simulated with its fingers joined into the schematic's 24 devices, and the
+       layout fault is aimed at LVS.
      - `make cost` (time points and Newton iterations) and the time of .ci/run, both in the README.
        The caps1 layout fault is caught by LVS.
    * - DR13

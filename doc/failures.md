@@ -4,7 +4,11 @@ Each entry is a failure met while the design was built, with its cause and the f
 
 ## clkgen: the 4-clock reset and the 100-MOSFET target cannot both hold
 
-The plan asked for a clock generator under 100 MOSFETs that also synchronises en and holds rst for 4 clocks after enable. A count of 4 clock edges needs three flip-flops, and the kit's smallest resettable flip-flop (sg13g2_dfrbpq_1) has 32 MOSFETs, so the counter alone takes 96. The reset length was kept, because it gives the bias and the CMFB the time that the start-up case of the design review needs. clkgen has 174 MOSFETs, and the flattened modulator 295 (`make count`).
+The plan asked for a clock generator under 100 MOSFETs that also synchronises en and holds rst for 4 clocks after enable. A count of 4 clock edges needs three flip-flops. With the kit's smallest resettable flip-flop (sg13g2_dfrbpq_1, 32 MOSFETs) the counter alone took 96 and clkgen 174. The reset length was kept, because it gives the bias and the CMFB the time that the start-up case of the design review needs. The counter now uses a static flip-flop of 20 MOSFETs (two transmission gates, a kit NAND and NOR that clear it while en is low, and clocked feedback), and one clock buffer pair serves all three. clkgen has 140 MOSFETs and the flattened modulator 261 (`make count`). It stays over 100, because the phases, delays, DAC select, bs register and the counter's gates take 74 of them.
+
+## clkgen: weak keepers in the counter
+
+The first cut of the small flip-flop held its latches with weak long-channel keepers (16 MOSFETs). While en was low, the NAND that clears the master set its keeper against the open pass gate whenever d was high, a static current path in power-down, and clkgen_timing aborted at the first clock edge at ff, -20 C, 1.32 V. Clocked feedback, as in the kit's flip-flops, opens the loop while the pass gate drives the node, so nothing is fought over. It costs 4 MOSFETs more a flip-flop, and clkgen_timing runs at that crossing.
 
 ## clkgen: operating point at ss_cold
 
@@ -67,6 +71,8 @@ The first script copied each unit relative to the last copy, because Magic's `co
 A 100 ns step cap with trapezoidal integration took 43% fewer Newton iterations than gear with a 10 ns cap at tt, with the same bits, but it aborted again and again at ss_cold (in the supply ramp) and at ff_hot (seven times near 428 us), and neither xmu = 0.4 nor extra breakpoints mended it. The runs first kept gear with the 100 ns cap, about 1,750 Newton iterations and 490 time points a clock, with the same bits after the power-up cycle and the integrator states within 14 uV over 80 clocks of dc_pos at tt. With the cap and no other change, the second clock edge after en failed at ss_cold, and a breakpoint 10 ns ahead of every clk and en edge mends it. A segment loaded from a snapshot takes its options from the snapshot, not from the deck.
 
 Trapezoidal integration came back once the runs were chained (see the next entry). Over 12 clocks from power-up at tt it gave the same bits as gear and integrator states within 7 uV, with 19% fewer Newton iterations. Over 120 clocks at each of the four corners it aborted once at ss_cold (in the supply ramp, 0.35 us) and once at ss_hot (324 us), and each run went on after one restart. The ss_cold abort in the ramp is the one met before; the restart policy, not the method, is what changed.
+
+Looser tolerances were tried over 20 clocks at tt, on the 239-MOSFET modulator, against a run at half the relative tolerance and an eighth of the step cap, with a 2 mV offset added to the comparator in the copy under test so that the first decision after rst is no tie. A truncation-error allowance (trtol) of 15, a 400 ns cap and two-piece clock edges moved x1 by 24 uV and x2 by 55 uV at most, with the same bits, and took 23% fewer Newton iterations than trtol = 7 with a 100 ns cap and eight-piece edges. The runs use them. trtol = 25 aborted at the edge of clock 8. reltol = 2e-4 aborted after 16 clocks, and 3e-4 and 5e-4 changed decisions within two clocks of the end of rst. Earlier, on the 295-MOSFET modulator, abstol = 1e-10 with vntol = 1e-5 aborted one to four times in five of eight 35-clock runs (four corners, with and without supply decoupling), mostly in the supply ramp, and each abort cost about 4,500 Newton iterations.
 
 ## modulator: a fresh ngspice for every 4 clocks
 
