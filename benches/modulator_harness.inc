@@ -1,8 +1,9 @@
 * modulator with its bench sources, shared by the modulator decks
 
 * trapezoidal integration for the modulator runs alone
-* a truncation-error allowance of 15 against ngspice's 7 moved x1 by 24 uV and x2 by 55 uV at most over 16 clocks at tt
-.option method=trap trtol=15
+* ngspice's truncation-error allowance is kept, because at 10 and 15 the runs aborted several times a run at
+* the delayed-phase edges of the ss corners
+.option method=trap
 .param period=3.90625u
 .param enable_time={2.7*period}
 
@@ -33,13 +34,15 @@ iibias ibias_drive 0 1u
 ribias ibias ibias_drive 1k
 
 * clock and enable through 100 ohm with 2 ns edges
-* each edge is drawn as two straight pieces, whose middle breakpoint keeps the step short across the edge, and a
-* breakpoint 10 ns ahead of each edge shortens the step that reaches it from the decks' 400 ns cap. Over 13 clocks
-* at tt, two pieces took 11% fewer newton iterations than a plain ramp and 5% fewer than eight pieces. NaN aborts
-* early in a clock edge still occur, and olive/transient.py restarts them.
-vclk_source clk_drive 0 pwl(0 0 1n {vddd/2} 2n {vddd} {period/2-10n} {vddd} {period/2} {vddd} {period/2+1n} {vddd/2} {period/2+2n} 0 {period-10n} 0 {period} 0) r=0
+* each edge is drawn as eight straight pieces, so that every 0.25 ns is a breakpoint and the time step
+* stays short across the edge, and a breakpoint 10 ns ahead of each edge shortens the step that reaches it
+* from the decks' 400 ns cap. Neither stops the NaN aborts early in a clock edge, which olive/transient.py
+* restarts, but both make them rarer. Over 25 clocks of dc_pos with gear, plain 2 ns ramps failed three
+* times in a row at one edge at tt, and without the early breakpoint the second clock edge after en failed
+* at ss_cold.
+vclk_source clk_drive 0 pwl(0 0 0.25n {1*vddd/8} 0.5n {2*vddd/8} 0.75n {3*vddd/8} 1n {4*vddd/8} 1.25n {5*vddd/8} 1.5n {6*vddd/8} 1.75n {7*vddd/8} 2n {8*vddd/8} {period/2-10n} {vddd} {period/2} {vddd} {period/2+0.25n} {(8-1)*vddd/8} {period/2+0.5n} {(8-2)*vddd/8} {period/2+0.75n} {(8-3)*vddd/8} {period/2+1n} {(8-4)*vddd/8} {period/2+1.25n} {(8-5)*vddd/8} {period/2+1.5n} {(8-6)*vddd/8} {period/2+1.75n} {(8-7)*vddd/8} {period/2+2n} {(8-8)*vddd/8} {period-10n} 0 {period} 0) r=0
 rclk clk_drive clk 100
-ven_source en_drive 0 pwl(0 0 {enable_time-10n} 0 {enable_time} 0 {enable_time+1n} {vddd/2} {enable_time+2n} {vddd})
+ven_source en_drive 0 pwl(0 0 {enable_time-10n} 0 {enable_time} 0 {enable_time+0.25n} {1*vddd/8} {enable_time+0.5n} {2*vddd/8} {enable_time+0.75n} {3*vddd/8} {enable_time+1n} {4*vddd/8} {enable_time+1.25n} {5*vddd/8} {enable_time+1.5n} {6*vddd/8} {enable_time+1.75n} {7*vddd/8} {enable_time+2n} {8*vddd/8})
 ren en_drive en 100
 
 * bitstream load, one kit inverter in place of the decimator's input flip-flop

@@ -120,11 +120,12 @@ after the first build, and the repairs that followed the review of the first bui
        clocks, 29 minutes on 8 perfectly packed cores, before extraction and the other benches. The
        480-clock transfer run is a floor on the wall time.
      - serious
-     - The modulator runs take trapezoidal integration with a truncation-error allowance of 15, a
-       400 ns step cap and two-piece clock edges, and go on in one ngspice process with a snapshot
-       every 4 clocks, restarting only after an abort. clkgen shrank from 174 to 140 MOSFETs (its
-       own static flip-flops in place of the kit's), and the bench loads bs with a kit inverter,
-       so a run holds 263 MOSFETs against 327 before. The offset window is 64 cycles, and
+     - The modulator runs take trapezoidal integration with a 400 ns step cap and go on in one
+       ngspice process with a snapshot every 4 clocks, restarting only after an abort. A looser
+       truncation-error allowance cut the Newton iterations by a quarter but made the runs abort
+       several times each at the ss corners (design failures). clkgen shrank from 174 to 140
+       MOSFETs (its own static flip-flops in place of the kit's), and the bench loads bs with a kit
+       inverter, so a run holds 263 MOSFETs against 327 before. The offset window is 64 cycles, and
        signoff runs one worker more than cores so that transfer starts with the dc runs. OTA1's
        extraction is simulated with its fingers joined into the schematic's 24 devices, and the
        layout fault is aimed at LVS.

@@ -88,10 +88,10 @@ Each block is one subcircuit in `cells/`. The counts are from `make count` on th
 | caps1, caps2 | cap_cmim arrays of both integrators, bottom plates toward the switches | 0 |
 | sw1, sw2 | NMOS switches below 0.45 V, transmission gates at x1 and at the OTA outputs | 14, 20 |
 | cmp | StrongARM latch with NMOS inputs, buffers and a NAND SR latch cleared by rst | 29 |
-| clkgen | kit cells: non-overlapping phases with cap_cmim-loaded delays, a Gray-coded enable counter, DAC select and the bs latch | 174 |
-| modulator | top cell with estimated wire loads (cparasitic) | 295 in all |
+| clkgen | kit cells for the non-overlapping phases with cap_cmim-loaded delays, DAC select and the bs latch, and a Gray-coded enable counter on three static flip-flops of 20 MOSFETs | 140 |
+| modulator | top cell with estimated wire loads (cparasitic) | 261 in all |
 
-The clock generator is over its target of 100 MOSFETs, because a 4-clock reset needs three kit flip-flops of 32 MOSFETs each. While en is low, every latch is reset, p1 is held and the bias is off. The first clock edge after en raises ens and starts the bias, and rst ties the summing nodes to vcm and shorts each OTA's outputs until the fourth edge.
+The clock generator is over its target of 100 MOSFETs, because a 4-clock reset needs three flip-flops. The kit's smallest resettable one has 32 MOSFETs, so the counter has its own: two transmission gates, a kit NAND and NOR that clear it while en is low, and clocked feedback, with one clock buffer pair for the three. While en is low, every latch is reset, p1 is held and the bias is off. The first clock edge after en raises ens and starts the bias, and rst ties the summing nodes to vcm and shorts each OTA's outputs until the fourth edge.
 
 ### Layout
 

@@ -10,6 +10,10 @@ The plan asked for a clock generator under 100 MOSFETs that also synchronises en
 
 The first cut of the small flip-flop held its latches with weak long-channel keepers (16 MOSFETs). While en was low, the NAND that clears the master set its keeper against the open pass gate whenever d was high, a static current path in power-down, and clkgen_timing aborted at the first clock edge at ff, -20 C, 1.32 V. Clocked feedback, as in the kit's flip-flops, opens the loop while the pass gate drives the node, so nothing is fought over. It costs 4 MOSFETs more a flip-flop, and clkgen_timing runs at that crossing.
 
+## clkgen_timing: aborts at the start of a clock edge
+
+With the smaller counter, the clock bench aborted with "timestep too small" at the start of a clk edge at sf, -20 C, 1.08 V, while every logic node sat at a rail. A 1 ns step cap mended that crossing and broke the one at ff, -20 C, 1.32 V, and a 4 ns cap also ran through, so the abort is the one the modulator runs meet, not a fault of the logic. The bench now draws its clock edges in eight straight pieces, as the modulator harness does, and runs every corner and crossing with the 2 ns cap, with the same figures as the runs that passed before (non-overlap 7.46 and 3.50 ns at the two crossings).
+
 ## clkgen: operating point at ss_cold
 
 The operating point of the clock generator with its switch and comparator loads did not converge at ss_cold. Gmin stepping, source stepping and the transient fallback all failed, and more iterations did not help. The benches now give `.nodeset` values for the power-down state of the logic, after which gmin stepping finds a true DC solution.
@@ -72,7 +76,7 @@ A 100 ns step cap with trapezoidal integration took 43% fewer Newton iterations 
 
 Trapezoidal integration came back once the runs were chained (see the next entry). Over 12 clocks from power-up at tt it gave the same bits as gear and integrator states within 7 uV, with 19% fewer Newton iterations. Over 120 clocks at each of the four corners it aborted once at ss_cold (in the supply ramp, 0.35 us) and once at ss_hot (324 us), and each run went on after one restart. The ss_cold abort in the ramp is the one met before; the restart policy, not the method, is what changed.
 
-Looser tolerances were tried over 20 clocks at tt, on the 239-MOSFET modulator, against a run at half the relative tolerance and an eighth of the step cap, with a 2 mV offset added to the comparator in the copy under test so that the first decision after rst is no tie. A truncation-error allowance (trtol) of 15, a 400 ns cap and two-piece clock edges moved x1 by 24 uV and x2 by 55 uV at most, with the same bits, and took 23% fewer Newton iterations than trtol = 7 with a 100 ns cap and eight-piece edges. The runs use them. trtol = 25 aborted at the edge of clock 8. reltol = 2e-4 aborted after 16 clocks, and 3e-4 and 5e-4 changed decisions within two clocks of the end of rst. Earlier, on the 295-MOSFET modulator, abstol = 1e-10 with vntol = 1e-5 aborted one to four times in five of eight 35-clock runs (four corners, with and without supply decoupling), mostly in the supply ramp, and each abort cost about 4,500 Newton iterations.
+Looser tolerances were tried next, against a run at half the relative tolerance and an eighth of the step cap, with a 2 mV offset added to the comparator in the copy under test so that the first decision after rst is no tie. Over 20 clocks at tt, a truncation-error allowance (trtol) of 15 with a 400 ns cap and two-piece clock edges moved x1 by 24 uV and x2 by 55 uV at most, with the same bits, and took 23% fewer Newton iterations than ngspice's 7 with a 100 ns cap and eight-piece edges. In a `.ci/run`, stopped after 27 minutes, the dc runs at the ss corners aborted 5 to 14 times each (0 to 2 before), almost always 10 to 16 ns after a rising clock edge, where p2d falls. Over 123 clocks of dc_pos at ss_cold, trtol = 15 aborted 4 to 9 times with either edge shape, either cap or xmu = 0.4, trtol = 10 aborted 2 and 8 times (two-piece and eight-piece edges), and two-piece edges at trtol = 7 aborted 1 and 3 times, while eight-piece edges at trtol = 7 with the 400 ns cap ran through, as they did at ss_hot. Each abort cost about 4,500 Newton iterations. The runs keep trtol = 7 and the eight-piece edges, with the 400 ns cap, which moved the integrator states by 12 uV at most over 8 clocks at tt against the 100 ns cap. reltol = 2e-4 aborted after 16 clocks at tt, and 3e-4 and 5e-4 changed decisions within two clocks of the end of rst. abstol = 1e-10 with vntol = 1e-5 aborted one to four times in five of eight 35-clock runs, mostly in the supply ramp.
 
 ## modulator: a fresh ngspice for every 4 clocks
 
