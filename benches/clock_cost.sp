@@ -6,7 +6,7 @@ vin_source vin_drive 0 0.15
 .control
 set num_threads=1
 save clk en bs
-tran 10n 0.1377m 0 400n
+tran 10n 0.1377m 0 100n
 wrdata clock_cost.txt clk en bs
 .endc
 .end

@@ -8,7 +8,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save clk en vcmo vdd xmod.p1 xmod.p2 xmod.rst xmod.x1p xmod.x1n xmod.x2p xmod.x2n xmod.gp1 xmod.gn1 xmod.xota1.tail
-tran 10n 0.17285m 0 400n
+tran 10n 0.17285m 0 100n
 let p1 = v(xmod.p1)
 let p2 = v(xmod.p2)
 let rst = v(xmod.rst)

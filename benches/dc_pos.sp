@@ -8,7 +8,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save clk en bs xmod.x1p xmod.x1n xmod.x2p xmod.x2n xmod.rst
-tran 10n 1.1377m 0 400n
+tran 10n 1.1377m 0 100n
 let x1p = v(xmod.x1p)
 let x1n = v(xmod.x1n)
 let x2p = v(xmod.x2p)

@@ -1,8 +1,6 @@
 * modulator with its bench sources, shared by the modulator decks
 
 * trapezoidal integration for the modulator runs alone
-* ngspice's truncation-error allowance is kept, because at 10 and 15 the runs aborted several times a run at
-* the delayed-phase edges of the ss corners
 .option method=trap
 .param period=3.90625u
 .param enable_time={2.7*period}
@@ -36,7 +34,7 @@ ribias ibias ibias_drive 1k
 * clock and enable through 100 ohm with 2 ns edges
 * each edge is drawn as eight straight pieces, so that every 0.25 ns is a breakpoint and the time step
 * stays short across the edge, and a breakpoint 10 ns ahead of each edge shortens the step that reaches it
-* from the decks' 400 ns cap. Neither stops the NaN aborts early in a clock edge, which olive/transient.py
+* from the decks' 100 ns cap. Neither stops the NaN aborts early in a clock edge, which olive/transient.py
 * restarts, but both make them rarer. Over 25 clocks of dc_pos with gear, plain 2 ns ramps failed three
 * times in a row at one edge at tt, and without the early breakpoint the second clock edge after en failed
 * at ss_cold.

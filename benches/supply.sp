@@ -8,7 +8,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save clk en vdd#branch vddd#branch xmod.rst
-tran 10n 0.3877m 0 400n
+tran 10n 0.3877m 0 100n
 let idd = -i(vdd)
 let iddd = -i(vddd)
 let rst = v(xmod.rst)

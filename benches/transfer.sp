@@ -10,7 +10,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save clk en bs xmod.rst
-tran 10n 1.8877m 0 400n
+tran 10n 1.8877m 0 100n
 let rst = v(xmod.rst)
 wrdata modulator.txt clk en bs rst
 .endc

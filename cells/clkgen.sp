@@ -30,39 +30,12 @@ xbs bs v p2 vdd vss sg13g2_dlhq_1
 
 * enable synchroniser and reset count
 * gray count c b a runs 000 001 011 111 110 and holds, so a release of en near a clock edge leaves only a in doubt
-* the counter has its own clock buffers, because ck stops while ens is low
-xclkn clkn clk vdd vss sg13g2_inv_1
-xclkp clkp clkn vdd vss sg13g2_inv_1
-xenb enb en vdd vss sg13g2_inv_1
-xqa qcb qa clkn clkp en enb vdd vss clkgen_flop
-xqb ens qb clkn clkp en enb vdd vss clkgen_flop
-xqc qb qc clkn clkp en enb vdd vss clkgen_flop
+xqa qa clk qcb en vdd vss sg13g2_dfrbpq_1
+xqb qb clk ens en vdd vss sg13g2_dfrbpq_1
+xqc qc clk qb en vdd vss sg13g2_dfrbpq_1
 xqcb qcb qc vdd vss sg13g2_inv_1
-xensb ensb qa qb vdd vss sg13g2_nor2_1
-xens ens ensb vdd vss sg13g2_inv_1
-xrstb rstb qa qcb vdd vss sg13g2_nor2_1
+xens ens qa qb vdd vss sg13g2_or2_1
+xensb ensb ens vdd vss sg13g2_inv_1
+xrstb rstb qa qc vdd vss sg13g2_nor2b_1
 xrst rst rstb vdd vss sg13g2_inv_1
 .ends clkgen
-
-* static flip-flop on the rising clock, cleared while en is low
-* 20 mosfets against the 32 of the kit's sg13g2_dfrbpq_1, which carries its own clock and output buffers
-.subckt clkgen_flop d q clkn clkp en enb vdd vss
-
-* master, open while clk is low
-xmn d clkn m vss sg13_lv_nmos w=0.42u l=0.13u ng=1 $ pass gates and feedback at the kit flip-flop's sizes
-xmp d clkp m vdd sg13_lv_pmos w=0.42u l=0.13u ng=1
-xmb mb m en vdd vss sg13g2_nand2_1
-xmfp mfp mb vdd vdd sg13_lv_pmos w=0.42u l=0.13u ng=1
-xmfpc m clkn mfp vdd sg13_lv_pmos w=0.42u l=0.13u ng=1
-xmfnc m clkp mfn vss sg13_lv_nmos w=0.42u l=0.13u ng=1
-xmfn mfn mb vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1
-
-* slave, open while clk is high
-xsn mb clkp s vss sg13_lv_nmos w=0.42u l=0.13u ng=1
-xsp mb clkn s vdd sg13_lv_pmos w=0.42u l=0.13u ng=1
-xq q s enb vdd vss sg13g2_nor2_1
-xsfp sfp q vdd vdd sg13_lv_pmos w=0.42u l=0.13u ng=1
-xsfpc s clkp sfp vdd sg13_lv_pmos w=0.42u l=0.13u ng=1
-xsfnc s clkn sfn vss sg13_lv_nmos w=0.42u l=0.13u ng=1
-xsfn sfn q vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1
-.ends clkgen_flop

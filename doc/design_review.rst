@@ -31,9 +31,8 @@ after the first build, and the repairs that followed the review of the first bui
        MOSFETs, which makes one modulator clock 4 to 9 CPU-seconds and CI several times too long.
      - blocking
      - Non-overlap of at least 3 ns and delays of at least 2 ns at ff_hot come from kit gates
-       loaded by cap_cmim. The clock generator has 140 MOSFETs, over the planned 100, because the
-       4-clock reset needs three flip-flops, now static ones of 20 MOSFETs each in place of the
-       kit's 32, and the phases, delays, DAC select and bs register take 60.
+       loaded by cap_cmim. The clock generator has 174 MOSFETs, over the planned 100, because the
+       4-clock reset needs three kit flip-flops of 32 each.
      - clkgen_timing prints non-overlap and the p1d and p2d delays at ff_hot and ss_cold. The
        README gives the device count of the flattened modulator.
    * - DR3
@@ -120,15 +119,15 @@ after the first build, and the repairs that followed the review of the first bui
        clocks, 29 minutes on 8 perfectly packed cores, before extraction and the other benches. The
        480-clock transfer run is a floor on the wall time.
      - serious
-     - The modulator runs take trapezoidal integration with a 400 ns step cap and go on in one
-       ngspice process with a snapshot every 4 clocks, restarting only after an abort. A looser
-       truncation-error allowance cut the Newton iterations by a quarter but made the runs abort
-       several times each at the ss corners (design failures). clkgen shrank from 174 to 140
-       MOSFETs (its own static flip-flops in place of the kit's), and the bench loads bs with a kit
-       inverter, so a run holds 263 MOSFETs against 327 before. The offset window is 64 cycles, and
-       signoff runs one worker more than cores so that transfer starts with the dc runs. OTA1's
-       extraction is simulated with its fingers joined into the schematic's 24 devices, and the
-       layout fault is aimed at LVS.
+     - The modulator runs take trapezoidal integration with a 100 ns step cap and go on in one
+       ngspice process with a snapshot every 4 clocks, restarting only after an abort. The bench
+       loads bs with a kit inverter in place of a flip-flop (30 fewer MOSFETs a run), the offset
+       window is 64 cycles, and signoff runs one worker more than cores so that transfer starts with
+       the dc runs. OTA1's extraction is simulated with its fingers joined into the schematic's 24
+       devices, and the layout fault is aimed at LVS. clkgen has not shrunk: the 4-clock reset needs
+       three kit flip-flops. A counter on smaller flip-flops of the project's own let rst rise again
+       in two sign-off runs and was dropped, as were looser integration tolerances, which made the
+       runs abort several times each at the ss corners (design failures).
      - `make cost` (time points and Newton iterations) and the time of .ci/run, both in the README.
        The caps1 layout fault is caught by LVS.
    * - DR13

@@ -55,7 +55,7 @@ The noise row is an estimate, not a transient figure: `.noise` of OTA1 in its in
 
 The corners were also crossed outside CI (`make crossings`, doc/crossings.md): every block bench at ss, -20 C, 1.32 V; ff, 85 C, 1.08 V; ff, -20 C, 1.32 V; sf and fs at -20 C, 1.08 V; and the passives against the transistors, and dc_pos at ff, 85 C, 1.08 V. Every row was met there except the noise stretch figure at ff, 85 C, 1.08 V (15.07 uVrms). The smallest non-overlap, 3.50 ns, came at ff, -20 C, 1.32 V.
 
-Cost and time: the modulator runs use trapezoidal integration with a 100 ns step cap and a breakpoint 10 ns ahead of every clock edge, and the bench loads bs with a kit inverter in place of the decimator's flip-flop, so a run holds 297 MOSFETs. One modulator clock at tt takes 373 time points and 1,367 Newton iterations (`make cost`, 35 clocks, OTA1 with joined fingers), against 490 and 1,752 with gear and about 800 and 2,450 with the first build's 10 ns cap. In this sign-off run the 483-clock transfer run took 681,928 Newton iterations and 185,586 time points, and dc_pos at tt 414,311 and 112,356 over 291 clocks. Each modulator run goes on in one ngspice process through `olive/transient.py`, with a snapshot every 4 clocks; only an abort starts a new process, from the last snapshot, and each run prints its restart count. Here 15 of the 24 modulator runs needed no restart, eight needed one or two, and mismatch sample 8 of the offset run needed four, at an edge where it failed again and again until the restart began just ahead of the failure (Design failures). signoff starts the runs in the order of the locked rows, and `make check` runs it with 9 workers on the 8 cores so that transfer starts with the eight dc runs. The whole `.ci/run` took 2855 s (48 minutes) on this machine, above the 30 minutes aimed at; the spec check took 2730 s, nearly all of it the transfer run, whose clocks took about 5.6 s each with nine runs sharing the cores. The same machine ran the same 12-clock deck alone in 33 and in 52 CPU-seconds at two times of this day, so its seconds are not comparable from run to run, and the counts above are. The clock generator, with 174 of the 295 MOSFETs of the modulator, was not shrunk, because the 4-clock reset needs three kit flip-flops of 32 MOSFETs each.
+Cost and time: the modulator runs use trapezoidal integration with a 100 ns step cap and a breakpoint 10 ns ahead of every clock edge, and the bench loads bs with a kit inverter in place of the decimator's flip-flop, so a run holds 297 MOSFETs. One modulator clock at tt takes 373 time points and 1,367 Newton iterations (`make cost`, 35 clocks, OTA1 with joined fingers), against 490 and 1,752 with gear and about 800 and 2,450 with the first build's 10 ns cap. In this sign-off run the 483-clock transfer run took 681,928 Newton iterations and 185,586 time points, and dc_pos at tt 414,311 and 112,356 over 291 clocks. Each modulator run goes on in one ngspice process through `olive/transient.py`, with a snapshot every 4 clocks; only an abort starts a new process, from the last snapshot, and each run prints its restart count. Here 15 of the 24 modulator runs needed no restart, eight needed one or two, and mismatch sample 8 of the offset run needed four, at an edge where it failed again and again until the restart began just ahead of the failure (Design failures). signoff starts the runs in the order of the locked rows, and `make check` runs it with 9 workers on the 8 cores so that transfer starts with the eight dc runs. The whole `.ci/run` took 2855 s (48 minutes) on this machine, above the 30 minutes aimed at; the spec check took 2730 s, nearly all of it the transfer run, whose clocks took about 5.6 s each with nine runs sharing the cores. The same machine ran the same 12-clock deck alone in 33 and in 52 CPU-seconds at two times of this day, so its seconds are not comparable from run to run, and the counts above are. The clock generator, with 174 of the 295 MOSFETs of the modulator, was not shrunk, because the 4-clock reset needs three kit flip-flops of 32 MOSFETs each. A counter on 20-MOSFET flip-flops of the project's own and looser integration tolerances were tried after this run and dropped (Design failures, "clkgen: a smaller counter, tried and dropped" and "modulator: trapezoidal integration and the step cap").
 
 ![bitstream and integrator outputs, dc_pos at tt](doc/dc_pos_tt.png)
 
@@ -88,10 +88,10 @@ Each block is one subcircuit in `cells/`. The counts are from `make count` on th
 | caps1, caps2 | cap_cmim arrays of both integrators, bottom plates toward the switches | 0 |
 | sw1, sw2 | NMOS switches below 0.45 V, transmission gates at x1 and at the OTA outputs | 14, 20 |
 | cmp | StrongARM latch with NMOS inputs, buffers and a NAND SR latch cleared by rst | 29 |
-| clkgen | kit cells for the non-overlapping phases with cap_cmim-loaded delays, DAC select and the bs latch, and a Gray-coded enable counter on three static flip-flops of 20 MOSFETs | 140 |
-| modulator | top cell with estimated wire loads (cparasitic) | 261 in all |
+| clkgen | kit cells: non-overlapping phases with cap_cmim-loaded delays, a Gray-coded enable counter, DAC select and the bs latch | 174 |
+| modulator | top cell with estimated wire loads (cparasitic) | 295 in all |
 
-The clock generator is over its target of 100 MOSFETs, because a 4-clock reset needs three flip-flops. The kit's smallest resettable one has 32 MOSFETs, so the counter has its own: two transmission gates, a kit NAND and NOR that clear it while en is low, and clocked feedback, with one clock buffer pair for the three. While en is low, every latch is reset, p1 is held and the bias is off. The first clock edge after en raises ens and starts the bias, and rst ties the summing nodes to vcm and shorts each OTA's outputs until the fourth edge.
+The clock generator is over its target of 100 MOSFETs, because a 4-clock reset needs three kit flip-flops of 32 MOSFETs each. While en is low, every latch is reset, p1 is held and the bias is off. The first clock edge after en raises ens and starts the bias, and rst ties the summing nodes to vcm and shorts each OTA's outputs until the fourth edge.
 
 ### Layout
 

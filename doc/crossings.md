@@ -32,48 +32,48 @@ Each limit is the row's limit in the project's configuration or its locked limit
 | switches | ss_cold_bcs | ron_transfer_max_kohm | 3.86 | at most 10 kohm | met |
 | switches | ff_hot_wcs | ron_max_kohm | 2.41 | at most 50 kohm | met |
 | switches | ff_hot_wcs | ron_transfer_max_kohm | 0.531 | at most 10 kohm | met |
-| clkgen_timing | ss_cold_hv | nonoverlap_ns | 6.824 | at least 3 ns | met |
-| clkgen_timing | ss_cold_hv | p1d_delay_ns | 6.839 | at least 2 ns | met |
+| clkgen_timing | ss_cold_hv | nonoverlap_ns | 6.823 | at least 3 ns | met |
+| clkgen_timing | ss_cold_hv | p1d_delay_ns | 6.836 | at least 2 ns | met |
 | clkgen_timing | ss_cold_hv | p2d_delay_ns | 6.699 | at least 2 ns | met |
 | clkgen_timing | ss_cold_hv | rst_clocks | 4 | exactly 4 clocks | met |
-| clkgen_timing | ff_hot_lv | nonoverlap_ns | 5.167 | at least 3 ns | met |
-| clkgen_timing | ff_hot_lv | p1d_delay_ns | 5.277 | at least 2 ns | met |
-| clkgen_timing | ff_hot_lv | p2d_delay_ns | 5.159 | at least 2 ns | met |
+| clkgen_timing | ff_hot_lv | nonoverlap_ns | 5.166 | at least 3 ns | met |
+| clkgen_timing | ff_hot_lv | p1d_delay_ns | 5.276 | at least 2 ns | met |
+| clkgen_timing | ff_hot_lv | p2d_delay_ns | 5.16 | at least 2 ns | met |
 | clkgen_timing | ff_hot_lv | rst_clocks | 4 | exactly 4 clocks | met |
 | clkgen_timing | ff_cold_hv | nonoverlap_ns | 3.498 | at least 3 ns | met |
 | clkgen_timing | ff_cold_hv | p1d_delay_ns | 3.567 | at least 2 ns | met |
 | clkgen_timing | ff_cold_hv | p2d_delay_ns | 3.483 | at least 2 ns | met |
 | clkgen_timing | ff_cold_hv | rst_clocks | 4 | exactly 4 clocks | met |
-| clkgen_timing | sf_cold | nonoverlap_ns | 7.462 | at least 3 ns | met |
+| clkgen_timing | sf_cold | nonoverlap_ns | 7.461 | at least 3 ns | met |
 | clkgen_timing | sf_cold | p1d_delay_ns | 7.544 | at least 2 ns | met |
 | clkgen_timing | sf_cold | p2d_delay_ns | 7.379 | at least 2 ns | met |
 | clkgen_timing | sf_cold | rst_clocks | 4 | exactly 4 clocks | met |
-| clkgen_timing | fs_cold | nonoverlap_ns | 8.736 | at least 3 ns | met |
+| clkgen_timing | fs_cold | nonoverlap_ns | 8.733 | at least 3 ns | met |
 | clkgen_timing | fs_cold | p1d_delay_ns | 8.664 | at least 2 ns | met |
 | clkgen_timing | fs_cold | p2d_delay_ns | 8.465 | at least 2 ns | met |
 | clkgen_timing | fs_cold | rst_clocks | 4 | exactly 4 clocks | met |
-| clkgen_timing | ss_cold_bcs | nonoverlap_ns | 10.056 | at least 3 ns | met |
-| clkgen_timing | ss_cold_bcs | p1d_delay_ns | 9.963 | at least 2 ns | met |
-| clkgen_timing | ss_cold_bcs | p2d_delay_ns | 9.743 | at least 2 ns | met |
+| clkgen_timing | ss_cold_bcs | nonoverlap_ns | 10.049 | at least 3 ns | met |
+| clkgen_timing | ss_cold_bcs | p1d_delay_ns | 9.967 | at least 2 ns | met |
+| clkgen_timing | ss_cold_bcs | p2d_delay_ns | 9.736 | at least 2 ns | met |
 | clkgen_timing | ss_cold_bcs | rst_clocks | 4 | exactly 4 clocks | met |
-| clkgen_timing | ff_hot_wcs | nonoverlap_ns | 4.355 | at least 3 ns | met |
-| clkgen_timing | ff_hot_wcs | p1d_delay_ns | 4.452 | at least 2 ns | met |
-| clkgen_timing | ff_hot_wcs | p2d_delay_ns | 4.367 | at least 2 ns | met |
+| clkgen_timing | ff_hot_wcs | nonoverlap_ns | 4.354 | at least 3 ns | met |
+| clkgen_timing | ff_hot_wcs | p1d_delay_ns | 4.453 | at least 2 ns | met |
+| clkgen_timing | ff_hot_wcs | p2d_delay_ns | 4.368 | at least 2 ns | met |
 | clkgen_timing | ff_hot_wcs | rst_clocks | 4 | exactly 4 clocks | met |
-| ota1_loop | ss_cold_hv | pm_deg | 81.609 | at least 55 deg | met |
-| ota1_loop | ss_cold_hv | cm_pm_deg | 83.498 | at least 55 deg | met |
-| ota1_loop | ff_hot_lv | pm_deg | 63.347 | at least 55 deg | met |
-| ota1_loop | ff_hot_lv | cm_pm_deg | 75.268 | at least 55 deg | met |
-| ota1_loop | ff_cold_hv | pm_deg | 72.153 | at least 55 deg | met |
-| ota1_loop | ff_cold_hv | cm_pm_deg | 78.048 | at least 55 deg | met |
-| ota1_loop | sf_cold | pm_deg | 78.187 | at least 55 deg | met |
-| ota1_loop | sf_cold | cm_pm_deg | 80.707 | at least 55 deg | met |
-| ota1_loop | fs_cold | pm_deg | 77.787 | at least 55 deg | met |
-| ota1_loop | fs_cold | cm_pm_deg | 80.926 | at least 55 deg | met |
-| ota1_loop | ss_cold_bcs | pm_deg | 73.116 | at least 55 deg | met |
-| ota1_loop | ss_cold_bcs | cm_pm_deg | 78.177 | at least 55 deg | met |
-| ota1_loop | ff_hot_wcs | pm_deg | 71.207 | at least 55 deg | met |
-| ota1_loop | ff_hot_wcs | cm_pm_deg | 79.46 | at least 55 deg | met |
+| ota1_loop | ss_cold_hv | pm_deg | 80.786 | at least 55 deg | met |
+| ota1_loop | ss_cold_hv | cm_pm_deg | 83.076 | at least 55 deg | met |
+| ota1_loop | ff_hot_lv | pm_deg | 62.812 | at least 55 deg | met |
+| ota1_loop | ff_hot_lv | cm_pm_deg | 74.975 | at least 55 deg | met |
+| ota1_loop | ff_cold_hv | pm_deg | 71.424 | at least 55 deg | met |
+| ota1_loop | ff_cold_hv | cm_pm_deg | 77.655 | at least 55 deg | met |
+| ota1_loop | sf_cold | pm_deg | 77.377 | at least 55 deg | met |
+| ota1_loop | sf_cold | cm_pm_deg | 80.319 | at least 55 deg | met |
+| ota1_loop | fs_cold | pm_deg | 76.988 | at least 55 deg | met |
+| ota1_loop | fs_cold | cm_pm_deg | 80.561 | at least 55 deg | met |
+| ota1_loop | ss_cold_bcs | pm_deg | 72.346 | at least 55 deg | met |
+| ota1_loop | ss_cold_bcs | cm_pm_deg | 77.874 | at least 55 deg | met |
+| ota1_loop | ff_hot_wcs | pm_deg | 70.611 | at least 55 deg | met |
+| ota1_loop | ff_hot_wcs | cm_pm_deg | 79.121 | at least 55 deg | met |
 | ota2_loop | ss_cold_hv | pm_deg | 81.057 | at least 55 deg | met |
 | ota2_loop | ss_cold_hv | cm_pm_deg | 85.526 | at least 55 deg | met |
 | ota2_loop | ff_hot_lv | pm_deg | 63.097 | at least 55 deg | met |
@@ -88,50 +88,50 @@ Each limit is the row's limit in the project's configuration or its locked limit
 | ota2_loop | ss_cold_bcs | cm_pm_deg | 79.411 | at least 55 deg | met |
 | ota2_loop | ff_hot_wcs | pm_deg | 71.031 | at least 55 deg | met |
 | ota2_loop | ff_hot_wcs | cm_pm_deg | 81.273 | at least 55 deg | met |
-| ota1_step | ss_cold_hv | settle_us | 0.64619 | at most 1 us | met |
-| ota1_step | ff_hot_lv | settle_us | 0.56397 | at most 1 us | met |
-| ota1_step | ff_cold_hv | settle_us | 0.48493 | at most 1 us | met |
-| ota1_step | sf_cold | settle_us | 0.52564 | at most 1 us | met |
-| ota1_step | fs_cold | settle_us | 0.51244 | at most 1 us | met |
-| ota1_step | ss_cold_bcs | settle_us | 0.58316 | at most 1 us | met |
-| ota1_step | ff_hot_wcs | settle_us | 0.64204 | at most 1 us | met |
-| noise | ss_cold_hv | inband_uvrms | 12.241 | at most 20 uVrms | met |
-| noise | ss_cold_hv | inband_uvrms | 12.241 | at most 14 uVrms, stretch | met |
-| noise | ff_hot_lv | inband_uvrms | 15.037 | at most 20 uVrms | met |
-| noise | ff_hot_lv | inband_uvrms | 15.037 | at most 14 uVrms, stretch | missed |
-| noise | ff_cold_hv | inband_uvrms | 13.15 | at most 20 uVrms | met |
-| noise | ff_cold_hv | inband_uvrms | 13.15 | at most 14 uVrms, stretch | met |
-| noise | sf_cold | inband_uvrms | 12.579 | at most 20 uVrms | met |
-| noise | sf_cold | inband_uvrms | 12.579 | at most 14 uVrms, stretch | met |
-| noise | fs_cold | inband_uvrms | 12.574 | at most 20 uVrms | met |
-| noise | fs_cold | inband_uvrms | 12.574 | at most 14 uVrms, stretch | met |
-| noise | ss_cold_bcs | inband_uvrms | 13.206 | at most 20 uVrms | met |
-| noise | ss_cold_bcs | inband_uvrms | 13.206 | at most 14 uVrms, stretch | met |
-| noise | ff_hot_wcs | inband_uvrms | 13.902 | at most 20 uVrms | met |
-| noise | ff_hot_wcs | inband_uvrms | 13.902 | at most 14 uVrms, stretch | met |
-| dc_pos | ff_hot_lv | error_pct_fs | 0.04845 | at most 1 % FS | met |
+| ota1_step | ss_cold_hv | settle_us | 0.64565 | at most 1 us | met |
+| ota1_step | ff_hot_lv | settle_us | 0.57002 | at most 1 us | met |
+| ota1_step | ff_cold_hv | settle_us | 0.49385 | at most 1 us | met |
+| ota1_step | sf_cold | settle_us | 0.52352 | at most 1 us | met |
+| ota1_step | fs_cold | settle_us | 0.50859 | at most 1 us | met |
+| ota1_step | ss_cold_bcs | settle_us | 0.5853 | at most 1 us | met |
+| ota1_step | ff_hot_wcs | settle_us | 0.65071 | at most 1 us | met |
+| noise | ss_cold_hv | inband_uvrms | 12.265 | at most 20 uVrms | met |
+| noise | ss_cold_hv | inband_uvrms | 12.265 | at most 14 uVrms, stretch | met |
+| noise | ff_hot_lv | inband_uvrms | 15.069 | at most 20 uVrms | met |
+| noise | ff_hot_lv | inband_uvrms | 15.069 | at most 14 uVrms, stretch | missed |
+| noise | ff_cold_hv | inband_uvrms | 13.175 | at most 20 uVrms | met |
+| noise | ff_cold_hv | inband_uvrms | 13.175 | at most 14 uVrms, stretch | met |
+| noise | sf_cold | inband_uvrms | 12.604 | at most 20 uVrms | met |
+| noise | sf_cold | inband_uvrms | 12.604 | at most 14 uVrms, stretch | met |
+| noise | fs_cold | inband_uvrms | 12.598 | at most 20 uVrms | met |
+| noise | fs_cold | inband_uvrms | 12.598 | at most 14 uVrms, stretch | met |
+| noise | ss_cold_bcs | inband_uvrms | 13.234 | at most 20 uVrms | met |
+| noise | ss_cold_bcs | inband_uvrms | 13.234 | at most 14 uVrms, stretch | met |
+| noise | ff_hot_wcs | inband_uvrms | 13.931 | at most 20 uVrms | met |
+| noise | ff_hot_wcs | inband_uvrms | 13.931 | at most 14 uVrms, stretch | met |
+| dc_pos | ff_hot_lv | error_pct_fs | 0.036337 | at most 1 % FS | met |
 
 ## Misses and failures
 
-- noise at ff_hot_lv: inband_uvrms = 15.037, limit at most 14 uVrms, stretch.
+- noise at ff_hot_lv: inband_uvrms = 15.069, limit at most 14 uVrms, stretch.
 
 ## Figures without a row
 
 | bench | figure | ss_cold_hv | ff_hot_lv | ff_cold_hv | sf_cold | fs_cold | ss_cold_bcs | ff_hot_wcs |
 |---|---|---|---|---|---|---|---|---|
 | clkgen_timing | ens_clocks | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| clkgen_timing | slew_max_ns | 1.728 | 1.594 | 1.004 | 2.034 | 2.361 | 2.633 | 1.383 |
-| clkgen_timing | clkgen_mosfets | 140 | 140 | 140 | 140 | 140 | 140 | 140 |
-| ota1_loop | ugf_mhz | 3.6441 | 2.733 | 4.0117 | 3.7327 | 3.7455 | 3.9239 | 2.4091 |
+| clkgen_timing | slew_max_ns | 1.733 | 1.596 | 1.006 | 2.037 | 2.361 | 2.602 | 1.389 |
+| clkgen_timing | clkgen_mosfets | 174 | 174 | 174 | 174 | 174 | 174 | 174 |
+| ota1_loop | ugf_mhz | 3.5982 | 2.6996 | 3.9597 | 3.6858 | 3.6984 | 3.8723 | 2.3831 |
 | ota1_loop | dc_gain_db | 64.734 | 60.782 | 64.707 | 64.379 | 64.569 | 64.532 | 60.932 |
-| ota1_loop | gbw_mhz | 6.9751 | 5.9326 | 8.5471 | 7.6191 | 7.5903 | 8.4093 | 4.9024 |
-| ota1_loop | cm_ugf_mhz | 1.3123 | 1.0478 | 1.5762 | 1.3912 | 1.3927 | 1.5038 | 0.89628 |
-| ota1_loop | loop_peak_db | 57.151 | 53.187 | 56.406 | 56.422 | 56.741 | 56.27 | 53.909 |
+| ota1_loop | gbw_mhz | 6.9702 | 5.9272 | 8.54 | 7.6133 | 7.5845 | 8.4022 | 4.8988 |
+| ota1_loop | cm_ugf_mhz | 1.2964 | 1.0351 | 1.5566 | 1.3739 | 1.375 | 1.4832 | 0.88647 |
+| ota1_loop | loop_peak_db | 56.531 | 52.625 | 55.75 | 55.789 | 56.102 | 55.575 | 53.414 |
 | ota1_loop | vocm_v | 0.54261 | 0.53425 | 0.5372 | 0.54505 | 0.54526 | 0.5485 | 0.52919 |
 | ota1_loop | headroom_tail_v | 0.52272 | 0.42715 | 0.6169 | 0.35307 | 0.30635 | 0.28305 | 0.66689 |
 | ota1_loop | headroom_tailcm_v | 0.5217 | 0.42665 | 0.61623 | 0.3521 | 0.30531 | 0.28183 | 0.66645 |
-| ota1_loop | headroom_loadp_v | 0.25039 | 0.045248 | 0.15586 | 0.22562 | 0.17802 | 0.24974 | 0.045841 |
-| ota1_loop | headroom_loadn_v | 0.25039 | 0.045248 | 0.15586 | 0.22562 | 0.17802 | 0.24974 | 0.045841 |
+| ota1_loop | headroom_loadp_v | 0.25039 | 0.045248 | 0.15586 | 0.22562 | 0.17802 | 0.24974 | 0.04584 |
+| ota1_loop | headroom_loadn_v | 0.25039 | 0.045248 | 0.15586 | 0.22562 | 0.17802 | 0.24974 | 0.04584 |
 | ota1_loop | headroom_srcp_v | 0.68392 | 0.41646 | 0.68882 | 0.44108 | 0.44113 | 0.43804 | 0.66151 |
 | ota1_loop | headroom_srcn_v | 0.68392 | 0.41646 | 0.68882 | 0.44108 | 0.44113 | 0.43804 | 0.66151 |
 | ota1_loop | headroom_cmctl_v | 0.80081 | 0.69926 | 0.89913 | 0.63169 | 0.58293 | 0.55847 | 0.94065 |
@@ -150,27 +150,27 @@ Each limit is the row's limit in the project's configuration or its locked limit
 | ota2_loop | headroom_srcn_v | 0.68393 | 0.41645 | 0.68881 | 0.44108 | 0.44113 | 0.43804 | 0.66148 |
 | ota2_loop | headroom_cmctl_v | 0.80081 | 0.69926 | 0.89913 | 0.63169 | 0.58293 | 0.55847 | 0.94065 |
 | ota2_loop | idd_ota_ua | 3.9245 | 3.8645 | 3.9335 | 3.9001 | 3.8813 | 3.8871 | 3.8891 |
-| ota1_step | kick_us | 0.09819 | 0.055974 | 0.060928 | 0.083638 | 0.076444 | 0.073162 | 0.066042 |
-| ota1_step | kick_v | 0.21915 | 0.20165 | 0.20499 | 0.18075 | 0.1915 | 0.17062 | 0.2324 |
-| ota1_step | slew_rate_v_per_us | 1.2445 | 1.592 | 1.5458 | 1.3498 | 1.3739 | 1.4204 | 1.3377 |
-| ota1_step | slew_us | 0.24071 | 0.18809 | 0.19383 | 0.2219 | 0.21802 | 0.21086 | 0.22402 |
-| ota1_step | recovery_us | 0.30729 | 0.31991 | 0.23017 | 0.2201 | 0.21798 | 0.29914 | 0.35198 |
-| ota1_step | overshoot_pct | 29.693 | 10.819 | 22.74 | 29.157 | 23.789 | 33.642 | 8.3437 |
-| ota1_step | step_v | 0.29956 | 0.29944 | 0.29963 | 0.29952 | 0.29954 | 0.29951 | 0.29967 |
-| ota1_step | vocm_end_v | 0.54152 | 0.52878 | 0.532 | 0.54137 | 0.54341 | 0.54371 | 0.52426 |
+| ota1_step | kick_us | 0.091646 | 0.054024 | 0.057852 | 0.077521 | 0.072591 | 0.069303 | 0.064707 |
+| ota1_step | kick_v | 0.21879 | 0.20015 | 0.20441 | 0.18026 | 0.19127 | 0.16968 | 0.23142 |
+| ota1_step | slew_rate_v_per_us | 1.2196 | 1.5814 | 1.5227 | 1.3245 | 1.3511 | 1.3905 | 1.3214 |
+| ota1_step | slew_us | 0.24563 | 0.18928 | 0.19675 | 0.22612 | 0.22168 | 0.21537 | 0.22676 |
+| ota1_step | recovery_us | 0.30837 | 0.32672 | 0.23925 | 0.21988 | 0.21432 | 0.30063 | 0.35924 |
+| ota1_step | overshoot_pct | 29.962 | 11.071 | 23.072 | 29.43 | 24.136 | 33.743 | 8.5851 |
+| ota1_step | step_v | 0.29957 | 0.29932 | 0.2996 | 0.29949 | 0.29951 | 0.29947 | 0.29966 |
+| ota1_step | vocm_end_v | 0.54321 | 0.5308 | 0.53439 | 0.54268 | 0.54489 | 0.54511 | 0.52638 |
 | noise | ktc_uvrms | 8.3828 | 9.2675 | 9.2675 | 8.7919 | 8.7919 | 9.2675 | 8.3828 |
-| noise | inband_ota_uvrms | 7.6749 | 9.9126 | 7.7495 | 7.626 | 7.5963 | 7.8885 | 9.5516 |
-| noise | folded_uvrms | 4.5468 | 6.4773 | 5.1933 | 4.7729 | 4.8063 | 5.1262 | 5.6369 |
-| noise | white_nv_rthz | 21.534 | 30.896 | 21.965 | 21.957 | 21.871 | 22.293 | 30.108 |
-| noise | held_leakage_uvrms | 68.791 | 129.4 | 92.895 | 129.42 | 81.066 | 76.827 | 82.254 |
-| noise | flicker_1hz_uv_rthz | 2.8967 | 3.7468 | 2.9279 | 2.8786 | 2.8666 | 2.9771 | 3.6092 |
-| noise | f_cl_mhz | 3.6329 | 3.5816 | 4.5555 | 3.8505 | 3.9352 | 4.3086 | 2.8563 |
+| noise | inband_ota_uvrms | 7.7063 | 9.9579 | 7.7854 | 7.6594 | 7.6298 | 7.9269 | 9.5884 |
+| noise | folded_uvrms | 4.558 | 6.4837 | 5.2042 | 4.7845 | 4.8176 | 5.1388 | 5.6459 |
+| noise | white_nv_rthz | 21.616 | 31.034 | 22.061 | 22.045 | 21.96 | 22.39 | 30.222 |
+| noise | held_leakage_uvrms | 68.831 | 129.43 | 92.913 | 129.5 | 81.112 | 76.883 | 82.264 |
+| noise | flicker_1hz_uv_rthz | 2.9085 | 3.7639 | 2.9415 | 2.8913 | 2.8793 | 2.9916 | 3.6231 |
+| noise | f_cl_mhz | 3.6233 | 3.5568 | 4.5347 | 3.8383 | 3.9219 | 4.2925 | 2.8438 |
 | noise | cs1_pf | 2.199 | 1.7992 | 1.7992 | 1.9991 | 1.9991 | 1.7992 | 2.199 |
 | noise | vocm_v | 0.54261 | 0.53425 | 0.5372 | 0.54505 | 0.54526 | 0.5485 | 0.52919 |
-| dc_pos | restarts |  | 1 |  |  |  |  |  |
-| dc_pos | newton_iterations |  | 3.7602e+05 |  |  |  |  |  |
-| dc_pos | time_points |  | 97469 |  |  |  |  |  |
+| dc_pos | restarts |  | 0 |  |  |  |  |  |
+| dc_pos | newton_iterations |  | 3.96e+05 |  |  |  |  |  |
+| dc_pos | time_points |  | 1.0585e+05 |  |  |  |  |  |
 | dc_pos | simulated_us |  | 1137.7 |  |  |  |  |  |
-| dc_pos | mean_fs |  | 0.49952 |  |  |  |  |  |
+| dc_pos | mean_fs |  | 0.49964 |  |  |  |  |  |
 | dc_pos | input_fs |  | 0.5 |  |  |  |  |  |
 

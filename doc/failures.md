@@ -4,15 +4,11 @@ Each entry is a failure met while the design was built, with its cause and the f
 
 ## clkgen: the 4-clock reset and the 100-MOSFET target cannot both hold
 
-The plan asked for a clock generator under 100 MOSFETs that also synchronises en and holds rst for 4 clocks after enable. A count of 4 clock edges needs three flip-flops. With the kit's smallest resettable flip-flop (sg13g2_dfrbpq_1, 32 MOSFETs) the counter alone took 96 and clkgen 174. The reset length was kept, because it gives the bias and the CMFB the time that the start-up case of the design review needs. The counter now uses a static flip-flop of 20 MOSFETs (two transmission gates, a kit NAND and NOR that clear it while en is low, and clocked feedback), and one clock buffer pair serves all three. clkgen has 140 MOSFETs and the flattened modulator 261 (`make count`). It stays over 100, because the phases, delays, DAC select, bs register and the counter's gates take 74 of them.
+The plan asked for a clock generator under 100 MOSFETs that also synchronises en and holds rst for 4 clocks after enable. A count of 4 clock edges needs three flip-flops, and the kit's smallest resettable flip-flop (sg13g2_dfrbpq_1) has 32 MOSFETs, so the counter alone takes 96. The reset length was kept, because it gives the bias and the CMFB the time that the start-up case of the design review needs. clkgen has 174 MOSFETs, and the flattened modulator 295 (`make count`).
 
-## clkgen: weak keepers in the counter
+## clkgen: a smaller counter, tried and dropped
 
-The first cut of the small flip-flop held its latches with weak long-channel keepers (16 MOSFETs). While en was low, the NAND that clears the master set its keeper against the open pass gate whenever d was high, a static current path in power-down, and clkgen_timing aborted at the first clock edge at ff, -20 C, 1.32 V. Clocked feedback, as in the kit's flip-flops, opens the loop while the pass gate drives the node, so nothing is fought over. It costs 4 MOSFETs more a flip-flop, and clkgen_timing runs at that crossing.
-
-## clkgen_timing: aborts at the start of a clock edge
-
-With the smaller counter, the clock bench aborted with "timestep too small" at the start of a clk edge at sf, -20 C, 1.08 V, while every logic node sat at a rail. A 1 ns step cap mended that crossing and broke the one at ff, -20 C, 1.32 V, and a 4 ns cap also ran through, so the abort is the one the modulator runs meet, not a fault of the logic. The bench now draws its clock edges in eight straight pieces, as the modulator harness does, and runs every corner and crossing with the 2 ns cap, with the same figures as the runs that passed before (non-overlap 7.46 and 3.50 ns at the two crossings).
+A counter on static flip-flops of the project's own was tried to cut the cost of a modulator clock. The first cut (16 MOSFETs) held its latches with weak long-channel keepers. While en was low, the NAND that clears the master set its keeper against the open pass gate whenever d was high, a static current path in power-down, and clkgen_timing aborted at the first clock edge at ff, -20 C, 1.32 V. The second cut (20 MOSFETs: two transmission gates, a kit NAND and NOR that clear it, and clocked feedback, as in the kit's flip-flops) brought clkgen to 140 MOSFETs and met every clkgen_timing row at the four corners and the seven crossings, with its clock edges drawn in eight pieces; with a plain 2 ns ramp that bench aborted at the start of a clk edge at sf, -20 C, 1.08 V. In `.ci/run` on commit 256dbaf, though, rst rose again after the count had ended in dc_pos at tt (761.7 us) and in dc_neg at ss_cold (265.6 us, within one unbroken ngspice run), about 6 and 11 ns after a rising clk edge, and stayed high for 33 and 2 clocks. The modulator measurements failed on it, as they must. The cause was not found, and the counter went back to three sg13g2_dfrbpq_1. The dc runs of that CI held about as many Newton iterations as before (3.36 million against 3.41 million for the eight), because more aborts ate the 400 ns step cap's saving, and that `.ci/run` failed after 2267 s.
 
 ## clkgen: operating point at ss_cold
 
@@ -76,7 +72,7 @@ A 100 ns step cap with trapezoidal integration took 43% fewer Newton iterations 
 
 Trapezoidal integration came back once the runs were chained (see the next entry). Over 12 clocks from power-up at tt it gave the same bits as gear and integrator states within 7 uV, with 19% fewer Newton iterations. Over 120 clocks at each of the four corners it aborted once at ss_cold (in the supply ramp, 0.35 us) and once at ss_hot (324 us), and each run went on after one restart. The ss_cold abort in the ramp is the one met before; the restart policy, not the method, is what changed.
 
-Looser tolerances were tried next, against a run at half the relative tolerance and an eighth of the step cap, with a 2 mV offset added to the comparator in the copy under test so that the first decision after rst is no tie. Over 20 clocks at tt, a truncation-error allowance (trtol) of 15 with a 400 ns cap and two-piece clock edges moved x1 by 24 uV and x2 by 55 uV at most, with the same bits, and took 23% fewer Newton iterations than ngspice's 7 with a 100 ns cap and eight-piece edges. In a `.ci/run`, stopped after 27 minutes, the dc runs at the ss corners aborted 5 to 14 times each (0 to 2 before), almost always 10 to 16 ns after a rising clock edge, where p2d falls. Over 123 clocks of dc_pos at ss_cold, trtol = 15 aborted 4 to 9 times with either edge shape, either cap or xmu = 0.4, trtol = 10 aborted 2 and 8 times (two-piece and eight-piece edges), and two-piece edges at trtol = 7 aborted 1 and 3 times, while eight-piece edges at trtol = 7 with the 400 ns cap ran through, as they did at ss_hot. Each abort cost about 4,500 Newton iterations. The runs keep trtol = 7 and the eight-piece edges, with the 400 ns cap, which moved the integrator states by 12 uV at most over 8 clocks at tt against the 100 ns cap. reltol = 2e-4 aborted after 16 clocks at tt, and 3e-4 and 5e-4 changed decisions within two clocks of the end of rst. abstol = 1e-10 with vntol = 1e-5 aborted one to four times in five of eight 35-clock runs, mostly in the supply ramp.
+Looser tolerances were tried later, against a run at half the relative tolerance and an eighth of the step cap, with a 2 mV offset added to the comparator in the copy under test so that the first decision after rst is no tie. Over 20 clocks at tt, a truncation-error allowance (trtol) of 15 with a 400 ns cap and two-piece clock edges moved x1 by 24 uV and x2 by 55 uV at most, with the same bits, and took 23% fewer Newton iterations than ngspice's 7 with a 100 ns cap and eight-piece edges. In a `.ci/run`, stopped after 33 minutes, the dc runs at the ss corners then aborted 5 to 14 times each (0 to 2 before), almost always 10 to 16 ns after a rising clock edge, where p2d falls. Over 123 clocks of dc_pos at ss_cold, trtol = 15 aborted 4 to 9 times with either edge shape, either cap or xmu = 0.4, trtol = 10 aborted 2 and 8 times (two-piece and eight-piece edges), and two-piece edges at trtol = 7 aborted 1 and 3 times. Each abort costs about 4,500 Newton iterations. reltol = 2e-4 aborted after 16 clocks at tt, and 3e-4 and 5e-4 changed decisions within two clocks of the end of rst. abstol = 1e-10 with vntol = 1e-5 aborted one to four times in five of eight 35-clock runs, mostly in the supply ramp. The runs keep ngspice's tolerances, the eight-piece edges and the 100 ns cap.
 
 ## modulator: a fresh ngspice for every 4 clocks
 
