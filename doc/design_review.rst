@@ -126,7 +126,7 @@ after the first build, and the repairs that followed the review of the first bui
        the dc runs. OTA1's extraction is simulated with its fingers joined into the schematic's 24
        devices, and the layout fault is aimed at LVS. clkgen has not shrunk: the 4-clock reset needs
        three kit flip-flops. A counter on smaller flip-flops of the project's own let rst rise again
-       in two sign-off runs and was dropped, as were looser integration tolerances, which made the
+       in two modulator runs of one sign-off and was dropped, as were looser integration tolerances, which made the
        runs abort several times each at the ss corners (design failures).
      - `make cost` (time points and Newton iterations) and the time of .ci/run, both in the README.
        The caps1 layout fault is caught by LVS.
