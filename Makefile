@@ -3,7 +3,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DEMO_RUN := build/signoff/olive_loop.sim.dc_pos/spec/dc_pos/tt
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: setup loop demo cost count test check lock clean layout plots crossings extracted
+.PHONY: setup loop demo cost count test check lock clean layout plots crossings extracted \
+	sinc3 sinc3-bench sinc3-reset sinc3-flow
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -81,6 +82,22 @@ crossings:
 	wait
 	$(PYTHON) -m olive.crossings $(CROSSINGS_CONFIG) build/crossings doc/crossings.md --corners $(CROSSINGS) \
 		--benches $(CROSSING_BENCHES) --modulator $(CROSSING_MODULATOR)=$(CROSSING_MODULATOR_CORNER)
+
+# sinc3 decimator: the verilator bench, the icarus reset test and the stock openroad flow
+SINC3_RESET_DIR = $(or $(SIGNOFF_DIR),build/sinc3_reset)
+
+sinc3: sinc3-bench sinc3-reset sinc3-flow
+
+sinc3-bench: setup
+	$(PYTHON) -m olive.sinc3_bench
+
+sinc3-reset:
+	mkdir -p $(SINC3_RESET_DIR)
+	iverilog -g2012 -Wall -o $(SINC3_RESET_DIR)/sinc3_reset rtl/sinc3.sv benches/sinc3_reset_tb.sv
+	vvp -n $(SINC3_RESET_DIR)/sinc3_reset
+
+sinc3-flow: setup
+	$(PYTHON) -m olive.sinc3_flow
 
 clean:
 	rm -rf build
