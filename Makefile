@@ -3,7 +3,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DEMO_RUN := build/signoff/olive_loop.sim.dc_pos/spec/dc_pos/tt
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: setup loop demo cost count test check lock clean layout plots crossings extracted
+.PHONY: setup loop demo cost count test check lock clean layout plots crossings extracted \
+	model-runs model-recovery model-dc09 model-levels
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -81,6 +82,36 @@ crossings:
 	wait
 	$(PYTHON) -m olive.crossings $(CROSSINGS_CONFIG) build/crossings doc/crossings.md --corners $(CROSSINGS) \
 		--benches $(CROSSING_BENCHES) --modulator $(CROSSING_MODULATOR)=$(CROSSING_MODULATOR_CORNER)
+
+# model and modulator runs outside CI, and doc/model_runs.md from their logs
+# the recovery run goes in the background, so that two simulations run at a time; each run's data for the
+# datasheet's plots stays in its folder under build/model_runs
+MODEL_RUNS_CONFIG := tests/cases/model_runs.toml
+MODEL_RUNS := build/model_runs
+
+model-recovery:
+	mkdir -p $(MODEL_RUNS)
+	signoff sim $(MODEL_RUNS_CONFIG) model_recovery --corner tt -j 1 --out $(MODEL_RUNS)/model_recovery \
+		> $(MODEL_RUNS)/model_recovery.log 2>&1
+
+model-dc09:
+	mkdir -p $(MODEL_RUNS)
+	signoff sim $(MODEL_RUNS_CONFIG) model_dc09 --corner ss_cold -j 1 --out $(MODEL_RUNS)/model_dc09 \
+		> $(MODEL_RUNS)/model_dc09.log 2>&1
+
+model-levels:
+	mkdir -p $(MODEL_RUNS)
+	signoff sim $(MODEL_RUNS_CONFIG) model_levels --corner tt -j 1 --out $(MODEL_RUNS)/model_levels \
+		> $(MODEL_RUNS)/model_levels.log 2>&1
+
+model-runs: setup
+	rm -rf $(MODEL_RUNS)
+	$(MAKE) model-recovery & recovery=$$!; \
+	$(MAKE) model-dc09; dc09=$$?; \
+	$(MAKE) model-levels; levels=$$?; \
+	wait $$recovery; recovery=$$?; \
+	$(PYTHON) -m olive.model_runs report $(MODEL_RUNS) doc/model_runs.md --config $(MODEL_RUNS_CONFIG) \
+		&& [ $$recovery -eq 0 ] && [ $$dc09 -eq 0 ] && [ $$levels -eq 0 ]
 
 clean:
 	rm -rf build

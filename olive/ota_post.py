@@ -108,10 +108,8 @@ def gain_bandwidth(frequency, gain):
     return float(np.max(np.abs(gain[:k + 1]) * frequency[:k + 1]))
 
 
-def loop(folder):
-    point = read_point(folder / "op_point.txt")
-    check_operating_point(point)
-
+def differential_responses(folder):
+    """Frequencies, the differential return ratio and the ota's own gain with its load."""
     names = ["frequency", "vy_re", "vy_im", "i_re", "i_im", "vout_re", "vout_im"]
     voltage = read_wrdata(folder / "dm_voltage.txt", names)
     current = read_wrdata(folder / "dm_current.txt", names[:5])
@@ -121,10 +119,18 @@ def loop(folder):
     vy1, i1 = complex_columns(voltage, "vy"), complex_columns(voltage, "i")
     vy2, i2 = complex_columns(current, "vy"), complex_columns(current, "i")
     loop_gain = tian_loop_gain((vy1, i1), (vy2, i2))
-    crossover, margin = phase_margin(frequency, loop_gain)
 
     # the ota's own gain with its load, from the voltage run; its inputs carry -2 vy
     gain = complex_columns(voltage, "vout") / (-2.0 * vy1)
+    return frequency, loop_gain, gain
+
+
+def loop(folder):
+    point = read_point(folder / "op_point.txt")
+    check_operating_point(point)
+
+    frequency, loop_gain, gain = differential_responses(folder)
+    crossover, margin = phase_margin(frequency, loop_gain)
     gbw = gain_bandwidth(frequency, gain)
 
     live = read_wrdata(folder / "cm_live.txt", ["frequency", "z_re", "z_im"])

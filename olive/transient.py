@@ -104,6 +104,10 @@ def write_circuit(folder, netlist, root):
     body = resolve_includes(netlist[1:], root)
     text = "\n".join([netlist[0], f".include {header}", f".include {cells}", *body, ".end", ""])
     (folder / "circuit.sp").write_text(text)
+    write_spiceinit(folder)
+
+
+def write_spiceinit(folder):
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
     init = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
     init += [f"osdi {kit / model}" for model in OSDI_MODELS]

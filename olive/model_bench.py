@@ -1,0 +1,105 @@
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+from olive import blocks, model, modulator_post, transient
+from olive.waves import MeasurementError, read_wrdata, print_figures
+
+NOISE_AGREEMENT_DB = 1.0
+AGREE_DECK = Path("benches/model_agree.sp")
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasurementError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+class ModelLog:
+    """The model runner's notes, kept in a file so that none of them reads as a figure."""
+
+    def __init__(self, path):
+        self.path = Path(path)
+        self.path.write_text("")
+
+    def __call__(self, line):
+        with open(self.path, "a") as log:
+            log.write(line + "\n")
+
+
+def block_figures(folder, root):
+    figures, noise_total = blocks.model_figures(folder, root)
+    print_figures(figures)
+    print(f"noise_bench_uvrms = {noise_total:.6g}")
+    return figures, noise_total
+
+
+def noise_difference_db(model_uvrms, bench_uvrms):
+    """The model's zero-input noise against the noise bench's total, in dB."""
+    if not model_uvrms > 0 or not bench_uvrms > 0:
+        raise MeasurementError(f"noise of {model_uvrms!r} and {bench_uvrms!r} uVrms cannot be compared")
+    return 20.0 * math.log10(model_uvrms / bench_uvrms)
+
+
+def check_noise_agreement(difference_db, allowed_db=NOISE_AGREEMENT_DB):
+    if not abs(difference_db) <= allowed_db:
+        raise MeasurementError(f"the model's zero-input noise is {difference_db:+.2f} dB from the noise bench's "
+                               f"total, more than {allowed_db:g} dB")
+
+
+def tone(folder, root):
+    figures, noise_total = block_figures(folder, root)
+    log = ModelLog(folder / "model.log")
+    sndr = model.tone_sndr(figures, folder / "model_tone", log=log)
+    noise = model.inband_noise(figures, folder / "model_noise", log=log)
+    difference = noise_difference_db(noise["model_noise_uvrms"], noise_total)
+    print_figures({
+        "sndr_db": sndr,
+        "model_noise_uvrms": noise["model_noise_uvrms"],
+        "model_quantization_uvrms": noise["model_quantization_uvrms"],
+        "noise_diff_db": abs(difference),
+    })
+    check_noise_agreement(difference)
+
+
+def transistor_mean(folder, root, deck=AGREE_DECK, settling=modulator_post.SETTLING_CYCLES,
+                    count=model.WINDOW_CYCLES):
+    """Sinc2-weighted mean of the transistor modulator's bits over the window after enable."""
+    folder.mkdir(parents=True, exist_ok=True)
+    transient.simulate(root / deck, folder, root)
+    waves = read_wrdata(folder / modulator_post.MODULATOR_DATA, modulator_post.BITSTREAM_COLUMNS)
+    modulator_post.single_reset(waves)
+    return modulator_post.window_mean(waves, settling, count)
+
+
+def agree(folder, root):
+    figures, _ = block_figures(folder, root)
+    log = ModelLog(folder / "model.log")
+    model_mean = model.agreement_mean(figures, folder / "model_agree", input_v=model.AGREE_INPUT_V, log=log)
+    print(f"mean_model_fs = {model_mean:.6g}")
+    modulator_mean = transistor_mean(folder / "modulator", root)
+    print_figures({
+        "mean_transistor_fs": modulator_mean,
+        "mean_diff_pct_fs": 100.0 * abs(modulator_mean - model_mean),
+    })
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m olive.model_bench",
+                                     description="block figures at the corner, then the model")
+    parser.add_argument("command", choices=["tone", "agree"])
+    args = parser.parse_args(argv)
+    commands = {"tone": tone, "agree": agree}
+    try:
+        commands[args.command](run_folder(), Path.cwd())
+    except (OSError, MeasurementError) as error:
+        print(f"model_bench {args.command}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
