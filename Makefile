@@ -4,7 +4,7 @@ DEMO_RUN := build/signoff/olive_loop.sim.dc_pos/spec/dc_pos/tt
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: setup loop demo cost count test check lock clean layout plots crossings extracted \
-	sinc3 sinc3-bench sinc3-reset sinc3-flow
+	sinc3 sinc3-bench sinc3-reset sinc3-flow model-runs model-recovery model-dc09 model-levels datasheet
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -43,6 +43,17 @@ count:
 
 test: setup
 	$(PYTHON) -m pytest -rxX tests
+
+# the drawn cells from their scripts, and their pictures for the docs
+layout:
+	mkdir -p build
+	for cell in ota1 caps1; do \
+		magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl < /dev/null > build/$$cell.magic.log 2>&1 \
+			&& test -f layout/$$cell.mag || exit 1; \
+	done
+
+plots: setup
+	for cell in ota1 caps1; do $(PYTHON) layout/plot.py $$cell || exit 1; done
 
 # magic's netlist of ota1 with each device's fingers joined, which the models configuration simulates
 extracted:
@@ -98,6 +109,36 @@ sinc3-reset:
 
 sinc3-flow: setup
 	$(PYTHON) -m olive.sinc3_flow
+
+# model and modulator runs outside CI, and doc/model_runs.md from their logs
+# the recovery run goes in the background, so that two simulations run at a time; each run's data for the
+# datasheet's plots stays in its folder under build/model_runs
+MODEL_RUNS_CONFIG := tests/cases/model_runs.toml
+MODEL_RUNS := build/model_runs
+
+model-recovery:
+	mkdir -p $(MODEL_RUNS)
+	signoff sim $(MODEL_RUNS_CONFIG) model_recovery --corner tt -j 1 --out $(MODEL_RUNS)/model_recovery \
+		> $(MODEL_RUNS)/model_recovery.log 2>&1
+
+model-dc09:
+	mkdir -p $(MODEL_RUNS)
+	signoff sim $(MODEL_RUNS_CONFIG) model_dc09 --corner ss_cold -j 1 --out $(MODEL_RUNS)/model_dc09 \
+		> $(MODEL_RUNS)/model_dc09.log 2>&1
+
+model-levels:
+	mkdir -p $(MODEL_RUNS)
+	signoff sim $(MODEL_RUNS_CONFIG) model_levels --corner tt -j 1 --out $(MODEL_RUNS)/model_levels \
+		> $(MODEL_RUNS)/model_levels.log 2>&1
+
+model-runs: setup
+	rm -rf $(MODEL_RUNS)
+	$(MAKE) model-recovery & recovery=$$!; \
+	$(MAKE) model-dc09; dc09=$$?; \
+	$(MAKE) model-levels; levels=$$?; \
+	wait $$recovery; recovery=$$?; \
+	$(PYTHON) -m olive.model_runs report $(MODEL_RUNS) doc/model_runs.md --config $(MODEL_RUNS_CONFIG) \
+		&& [ $$recovery -eq 0 ] && [ $$dc09 -eq 0 ] && [ $$levels -eq 0 ]
 
 clean:
 	rm -rf build
