@@ -140,5 +140,18 @@ model-runs: setup
 	$(PYTHON) -m olive.model_runs report $(MODEL_RUNS) doc/model_runs.md --config $(MODEL_RUNS_CONFIG) \
 		&& [ $$recovery -eq 0 ] && [ $$dc09 -eq 0 ] && [ $$levels -eq 0 ]
 
+# the datasheet's plots: the model at the four corners, both ota loops, and the runs of make model-runs
+DATASHEET_RUNS := build/datasheet
+
+datasheet: setup
+	mkdir -p $(DATASHEET_RUNS)
+	signoff sim signoff/olive_loop.toml model_tone --corner tt,ss_cold,ss_hot,ff_hot -j 2 \
+		--out $(DATASHEET_RUNS)/model_tone > $(DATASHEET_RUNS)/model_tone.log 2>&1
+	for bench in ota1_loop ota2_loop; do \
+		signoff sim signoff/olive_loop.toml $$bench --corner tt,ss_cold,ss_hot,ff_hot -j 2 \
+			--out $(DATASHEET_RUNS)/$$bench > $(DATASHEET_RUNS)/$$bench.log 2>&1 || exit 1; \
+	done
+	$(PYTHON) -m olive.datasheet_plots $(DATASHEET_RUNS) $(MODEL_RUNS) doc
+
 clean:
 	rm -rf build

@@ -44,7 +44,9 @@ set wr_singlescale
 set wr_vecnames
 optran 1 1 1 0 1u 0
 save p1 v rst drive vddd
-tran 1n 322.6u 6u 20n
+* the latch's regeneration at the rise of p1 aborted the run with a 20 ns step cap at ff_hot and with 5 ns at tt,
+* and a 2 ns cap ran at all four corners
+tran 0.5n 322.6u 6u 2n
 let p1_level = v(p1)/v(vddd)
 let v_level = v(v)/v(vddd)
 let rst_level = v(rst)/v(vddd)

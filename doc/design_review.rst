@@ -5,8 +5,9 @@ The plan was reviewed before any circuit was drawn, against the requirements and
 Each entry below is a failing case that the review showed by hand arithmetic or a short run of the
 loop equations, with the fix taken into the plan and the bench or run of this project that covers
 it. No limit was eased for any of them. Entries DR1 to DR10 come from the first review and DR11 from a
-second reading of the plan. DR12, DR13 and DR16 come from a review of the plan for drawing,
-after the first build, and the repairs that followed the review of the first build are listed after them.
+second reading of the plan. DR12 to DR16 come from a review of the plan for drawing, the model and
+the decimator, after the first build, and DR17 from building the model. The repairs that followed
+the review of the first build are listed after them.
 
 .. list-table::
    :header-rows: 1
@@ -88,7 +89,8 @@ after the first build, and the repairs that followed the review of the first bui
      - serious
      - Words wide enough for the gain, the filter held clear while the synchronised en is low, and
        valid low until the filter has flushed. The word width now follows from R = 32 (DR11).
-     - sinc3_bench, still pending.
+     - sinc3_bench, against unbounded integers, with bs held at 1 and at 0 and frozen while en is
+       low.
    * - DR9
      - About 300 MOSFETs cost 2 to 2.6 CPU-seconds a clock, so the plan's clock count took about
        31 minutes on 8 cores and a fault aimed at a long bench doubled CI.
@@ -113,7 +115,9 @@ after the first build, and the repairs that followed the review of the first bui
      - serious
      - R = 32: 17-bit words at 8 kS/s, 0.7 dB down at 1 kHz, valid from the fourth word after
        enable. A sinc3_bench case is to check the amplitude of a 1 kHz tone.
-     - sinc3_bench, still pending with this rule in its pending reason.
+     - sinc3_bench, with cases of bs held at 1 and at 0 for twelve frames, en low with bs frozen,
+       enable at every phase of the frame, and the droop of a 1 kHz tone (0.668 dB against
+       0.673 dB).
    * - DR12
      - At the first build's cost less 40%, the transistor rows alone take about 4,800 modulator
        clocks, 29 minutes on 8 perfectly packed cores, before extraction and the other benches. The
@@ -147,6 +151,38 @@ after the first build, and the repairs that followed the review of the first bui
      - Estimated loads on the top-level nets between cells stay in the modulator; only those inside
        a drawn cell go. The bottom plate of Cs1 takes the reference.
      - cells/modulator.sp keeps its inter-cell loads. LVS of caps1 fixes the plates.
+   * - DR14
+     - The model carried kT/C and OTA1's folded white noise but not OTA1's in-band flicker and white
+       noise. At the plan's budget it would print 79.1 dB against an honest 77.8 dB, and with the
+       noise estimate at its 20 uVrms limit 79.1 dB against 74.1 dB, a false pass of the stretch row.
+     - serious
+     - The model injects kT/C of Cs1 at the corner's temperature, the folded term, and OTA1's
+       in-band noise as a 1/f part and a white part from the densities that the noise bench prints
+       at the same corner, each from a seeded generator whose seed the run prints. model_tone
+       measures the model's input-referred noise at zero input and fails when it is more than 1 dB
+       from the noise bench's total.
+     - model_tone at every corner prints sndr_db, model_noise_uvrms and noise_diff_db.
+       tests/test_model.py checks the generators' in-band totals and the 1/f slope.
+   * - DR15
+     - The model stopped at output limits and slewed at a rate that no simulation gave: no bench
+       drove an OTA to its limits, and none gave OTA2's slew. Overload recovery would have rested
+       on assumed numbers.
+     - minor
+     - ota1_swing and ota2_swing drive each integrator through its own switches and capacitors into
+       its limits in both directions, and give the slew rate and the limits that the model takes.
+     - model_tone and model_agree print the limits and slew rates that they used. make model-runs
+       compares the recovery from 1.0 FS and a 0.9 FS point at ss_cold with the transistors.
+   * - DR17
+     - The model's SNDR is set by its noise. With the block figures of tt it stays above 72 dB unless
+       OTA2's gain falls under about 15 dB, OTA1's limits under ±0.4 V, OTA1's slew under
+       0.15 V/us or the in-band noise doubles, so realistic slips in the OTAs either leave the row
+       met or stop a block bench.
+     - minor
+     - The planted circuit fault for the model is a bitstream latch fed from the comparator's
+       complement, which moves model_agree from 0.05% FS to 99.95% FS at tt. The block figures do
+       not see it, so the model's own mean is unchanged. Against DR9, this fault reruns a modulator
+       run of 160 clocks at each of the four corners, about 640 clocks more in every sign-off run.
+     - The clkgen_bs_inverted fault entry. Design failures, "model: a planted slip for the sndr row".
 
 Repairs after the first build
 -----------------------------

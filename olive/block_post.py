@@ -12,6 +12,8 @@ MIN_PHASES = 3
 # feedback factor band as fractions of the loop's unity crossover, clear of both ota poles
 BETA_BAND = (1 / 50, 1 / 5)
 BETA_SPREAD = 0.05
+# widest input band over which the comparator's decisions may turn on one ramp
+TRIP_BAND_V = 2e-3
 
 
 def phase_intervals(time, level, threshold=0.5):
@@ -99,17 +101,28 @@ def swing(columns):
     return figures
 
 
-def trip_point(inputs, decisions, rising):
-    """Input midway between the two decisions around the single change on one ramp."""
+def trip_point(inputs, decisions, rising, band_limit=TRIP_BAND_V):
+    """Input midway across the band in which the decisions turn on one ramp, and the band's width.
+
+    Near its trip point the latch can go either way for a few steps of the ramp (at ff_hot over 1.3 mV, from
+    the simulator's tolerances in the regeneration), so the decisions must be settled on both sides of a band
+    no wider than band_limit.
+    """
     decisions = np.asarray(decisions, dtype=bool)
+    inputs = np.asarray(inputs, dtype=float)
     changes = np.nonzero(decisions[1:] != decisions[:-1])[0]
     way = "rising" if rising else "falling"
-    if len(changes) != 1:
-        raise MeasurementError(f"the decisions change {len(changes)} times on the {way} ramp, once expected")
-    k = int(changes[0])
-    if decisions[k + 1] != rising:
-        raise MeasurementError(f"the decision goes from {int(decisions[k])} to {int(decisions[k + 1])} on the {way} ramp")
-    return 0.5 * (inputs[k] + inputs[k + 1])
+    if len(changes) == 0:
+        raise MeasurementError(f"the decisions never change on the {way} ramp")
+    first, last = int(changes[0]), int(changes[-1])
+    if decisions[first] == rising or decisions[last + 1] != rising:
+        raise MeasurementError(f"the decision goes from {int(decisions[first])} to {int(decisions[last + 1])} on "
+                               f"the {way} ramp")
+    band = abs(inputs[last + 1] - inputs[first])
+    if not band <= band_limit:
+        raise MeasurementError(f"the decisions turn over {1e3 * band:.3g} mV on the {way} ramp, more than "
+                               f"{1e3 * band_limit:.3g} mV")
+    return 0.5 * (inputs[first] + inputs[last + 1]), band
 
 
 def comparator_trip(columns):
@@ -132,8 +145,8 @@ def comparator_trip(columns):
     peak = int(np.argmax(inputs))
     if not (0 < peak < len(inputs) - 1 and np.all(slopes[:peak] > 0) and np.all(slopes[peak:] < 0)):
         raise MeasurementError("the input does not rise to one peak and fall again")
-    up = trip_point(inputs[:peak + 1], decisions[:peak + 1], rising=True)
-    down = trip_point(inputs[peak:], decisions[peak:], rising=False)
+    up, up_band = trip_point(inputs[:peak + 1], decisions[:peak + 1], rising=True)
+    down, down_band = trip_point(inputs[peak:], decisions[peak:], rising=False)
     # rounded to 0.1 uV, far below the ramp's step, so that a balanced comparator prints 0
     return {
         "trip_mv": round(1e3 * 0.5 * (up + down), 4) + 0.0,
@@ -141,6 +154,7 @@ def comparator_trip(columns):
         "trip_up_mv": 1e3 * up,
         "trip_down_mv": 1e3 * down,
         "resolution_mv": 1e3 * float(np.abs(slopes).max()),
+        "band_mv": 1e3 * max(up_band, down_band),
     }
 
 

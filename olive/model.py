@@ -204,7 +204,7 @@ def build(work, values):
     for source in SOURCES:
         if not source.is_file():
             raise ModelError(f"{source}: no such file")
-    work = Path(work)
+    work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
     objects = work / "obj"
     command = [verilator, "--cc", "--exe", "--build", "-j", "2", "--no-timing", "-Wall",
@@ -297,7 +297,7 @@ def run(figures, work, clocks, dc=0.0, tone=None, step=None, seeds=None, traces=
     if step is not None:
         log(f"stimulus steps to {drive['step_dc']:.6g} FS at clock {drive['step_clock']}")
 
-    work = Path(work)
+    work = Path(work).resolve()
     executable = build(work, values)
     bits_path = work / "bits.txt"
     trace_path = work / "traces.bin"
@@ -324,12 +324,17 @@ def tone_bin(clocks=TONE_CLOCKS):
     return loop_module().tone_bins(clocks, OSR)[0]
 
 
-def tone_sndr(figures, work, seeds=None, noise_scale=1.0, log=print):
-    """SNDR of a -6 dBFS coherent tone over 65536 clocks."""
+def tone_sndr(figures, work, seeds=None, noise_scale=1.0, log=print, spectrum_csv=None):
+    """SNDR of a -6 dBFS coherent tone over 65536 clocks, and its spectrum written to spectrum_csv if named."""
     bin_index = tone_bin()
     frequency = bin_index * CLOCK_HZ / TONE_CLOCKS
     bits = run(figures, work, TONE_CLOCKS, tone=(TONE_DBFS, frequency), seeds=seeds, noise_scale=noise_scale,
                log=log)
+    if spectrum_csv is not None:
+        power = spectrum.power_spectrum(spectrum.bit_levels(bits), window="hann")
+        frequencies = np.arange(len(power)) * CLOCK_HZ / TONE_CLOCKS
+        np.savetxt(spectrum_csv, np.column_stack([frequencies, power]), delimiter=",",
+                   header="frequency_hz,power_fs2", comments="")
     # the tone is coherent, so hann leaks nothing beyond its lobe and takes fewer bins at dc than a wider window
     result = spectrum.sndr(spectrum.bit_levels(bits), OSR, tone_bin=bin_index, window="hann")
     log(f"tone bin {bin_index} ({frequency:.6g} Hz), amplitude {result['amplitude']:.6g} FS, "

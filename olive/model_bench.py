@@ -53,7 +53,7 @@ def check_noise_agreement(difference_db, allowed_db=NOISE_AGREEMENT_DB):
 def tone(folder, root):
     figures, noise_total = block_figures(folder, root)
     log = ModelLog(folder / "model.log")
-    sndr = model.tone_sndr(figures, folder / "model_tone", log=log)
+    sndr = model.tone_sndr(figures, folder / "model_tone", log=log, spectrum_csv=folder / "spectrum_m6dbfs.csv")
     noise = model.inband_noise(figures, folder / "model_noise", log=log)
     difference = noise_difference_db(noise["model_noise_uvrms"], noise_total)
     print_figures({

@@ -95,9 +95,9 @@ def test_swing_file_without_a_column_fails(tmp_path):
         read_wrdata(path, ["time", "out_diff", "out_cm", "p2_level", "rst_level", "direction_level"])
 
 
-def comparator(trip_up, trip_down, clocks=40, span=5e-3):
+def comparator(trip_up, trip_down, clocks=40, span=5e-3, undecided=0.0):
     """Waves of a comparator on a ramp up and down, deciding 1 above trip_up while rising and above trip_down
-    while falling."""
+    while falling, and the other way on every second clock within undecided of the trip."""
     total = 2 + 2 * clocks + 1
     time = np.arange(0.0, total * PERIOD, STEP_S)
     phase = np.mod(time, PERIOD)
@@ -111,7 +111,10 @@ def comparator(trip_up, trip_down, clocks=40, span=5e-3):
         at = k * PERIOD
         level = np.interp(at, corners, [-span, -span, span, -span, -span])
         rising = at < corners[2]
-        held = float(level > (trip_up if rising else trip_down))
+        trip = trip_up if rising else trip_down
+        held = float(level > trip)
+        if abs(level - trip) < undecided and k % 2:
+            held = 1.0 - held
         decision[(time >= at + 5e-9) & (time < at + PERIOD)] = held
     return {"time": time, "p1_level": p1, "v_level": decision, "rst_level": rst, "input_v": ramp}
 
@@ -120,6 +123,17 @@ def test_comparator_known_trip():
     figures = block_post.comparator_trip(comparator(1.2e-3, 1.2e-3))
     assert figures["trip_mv"] == pytest.approx(1.2, abs=0.13)
     assert figures["resolution_mv"] == pytest.approx(0.25, rel=1e-3)
+
+
+def test_comparator_undecided_band():
+    figures = block_post.comparator_trip(comparator(0.3e-3, 0.3e-3, undecided=0.7e-3))
+    assert figures["trip_mv"] == pytest.approx(0.3, abs=0.13)
+    assert 1.0 <= figures["band_mv"] <= 1.8
+
+
+def test_comparator_refuses_a_wide_undecided_band():
+    with pytest.raises(MeasurementError, match="turn over"):
+        block_post.comparator_trip(comparator(0.3e-3, 0.3e-3, undecided=1.5e-3))
 
 
 def test_comparator_sign_of_a_negative_trip():
@@ -144,7 +158,7 @@ def test_comparator_refuses_inverted_decisions():
 
 
 def test_comparator_refuses_a_trip_outside_the_ramp():
-    with pytest.raises(MeasurementError, match="change 0 times"):
+    with pytest.raises(MeasurementError, match="never change"):
         block_post.comparator_trip(comparator(8e-3, 8e-3))
 
 

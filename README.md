@@ -1,6 +1,6 @@
 # Olive-Loop
 
-Olive-Loop is the readout converter of a sensor-interface chip on IHP SG13G2: a one-bit, second-order, fully differential switched-capacitor delta-sigma modulator on the 1.2 V sg13_lv devices, with a sinc3 decimator to follow. It converts bridge and photodiode signals over a 1 kHz band at a 256 kHz clock (OSR 128), from a 1.08 to 1.32 V supply, from -20 to 85 C. The loop is a chain of two delaying integrators with distributed feedback (CRFB with g1 = 0), carried from the synthesized modulator of M. S. Peng, *Circuit Level Synthesis for Delta-Sigma Converters* (S.M. thesis, MIT, 1999), chapters 3 to 5. Its technique is constant-performance OTA scaling: OTA2 is OTA1 with every width, current and capacitor multiplied by the ratio of their loads, k = 1/4, and the nulling resistor divided by it, so gain, GBW and phase margin hold (see the loop benches below, where both OTAs show the same gain and GBW).
+Olive-Loop is the readout converter of a sensor-interface chip on IHP SG13G2: a one-bit, second-order, fully differential switched-capacitor delta-sigma modulator on the 1.2 V sg13_lv devices, with a sinc3 decimator. It converts bridge and photodiode signals over a 1 kHz band at a 256 kHz clock (OSR 128), from a 1.08 to 1.32 V supply, from -20 to 85 C. The loop is a chain of two delaying integrators with distributed feedback (CRFB with g1 = 0), carried from the synthesized modulator of M. S. Peng, *Circuit Level Synthesis for Delta-Sigma Converters* (S.M. thesis, MIT, 1999), chapters 3 to 5. Its technique is constant-performance OTA scaling: OTA2 is OTA1 with every width, current and capacitor multiplied by the ratio of their loads, k = 1/4, and the nulling resistor divided by it, so gain, GBW and phase margin hold (see the loop benches below, where both OTAs show the same gain and GBW).
 
 ```
  inp,inn -[1k]-+                                               vcmo
@@ -11,7 +11,7 @@ Olive-Loop is the readout converter of a sensor-interface chip on IHP SG13G2: a 
  clk -[100]- clkgen --> p1 p1d p2 p2d, complements, rst, DAC select, bs
  en  -[100]- clkgen, bias
  ibias (1 uA) -- bias --> ota1, ota2, CMFB nominal level
- bs --> sinc3 (not built yet)
+ bs, clk, en --> sinc3 --> word[16:0], valid at 8 kS/s
 ```
 
 ## Results
@@ -130,6 +130,9 @@ The project needs `signoff`, the sign-off tool of this workplace, with ngspice 4
 
 | command | what it does |
 |---|---|
+| `make sinc3` | the decimator's Verilator bench, its Icarus reset test and the stock OpenROAD flow, as CI runs them |
+| `make model-runs` | outside CI: overload recovery from 1.0 FS to 0.5 FS (model and transistors, tt), a 0.9 FS point at ss_cold (model and transistors) and the model's SNDR from -80 to 0 dBFS at tt, written to `doc/model_runs.md` |
+| `make datasheet` | outside CI, after `make model-runs`: the model at the four corners and both OTA loops, and the datasheet's plots in `doc/` |
 | `make demo` | installs the Python packages, runs dc_pos at tt (the modulator converting +0.15 V from enable) and writes `doc/dc_pos_tt.png` with the bitstream and both integrator outputs |
 | `make check` | installs the Python packages, runs pytest (listed misses are printed as xfail) and then `signoff run` on every configuration in `signoff/` |
 | `make loop` | the loop design: NTF, coefficients, capacitor values and integrator peaks |
@@ -140,17 +143,19 @@ The project needs `signoff`, the sign-off tool of this workplace, with ngspice 4
 | `make crossings` | the block benches and one dc_pos run at the crossings of the supply and temperature ranges, outside CI, and `doc/crossings.md` from their logs |
 | `make lock` | copies the locked limits into `signoff/` |
 
-`.ci/run` calls `make check`. Python 3 with numpy, scipy, matplotlib and pytest is needed, and `make` installs them with pip.
+`.ci/run` calls `make check`. Python 3 with numpy, scipy, matplotlib, pytest and pydsm is needed, and `make` installs them with pip. pydsm, a port of Schreier's Delta-Sigma Toolbox, comes as source only and compiles an extension against the cblas headers, so `.ci/run` installs libopenblas-dev (and make and a C compiler where they are missing) with apt. Verilator, Icarus Verilog, Yosys, OpenROAD with its flow in `$FLOW_HOME`, Magic and ngspice must be on PATH.
 
 ## Layout of the repository
 
 | folder | content |
 |---|---|
 | `cells/` | one SPICE subcircuit a block, and the top cell `modulator` |
-| `benches/` | ngspice decks, one a bench |
-| `olive/` | measurement code run after the benches, and the restartable transient of the modulator benches |
+| `benches/` | ngspice decks, one a bench, and the decimator's testbenches |
+| `olive/` | measurement code run after the benches, the restartable transient of the modulator benches, the model's runner and command benches, and the decimator's bench and flow scripts |
 | `design/` | loop design |
+| `rtl/` | the sinc3 decimator, the real-number model of the modulator and the model's Verilator harness |
+| `flow/` | the decimator's configuration, constraints and scripts for the stock OpenROAD flow |
 | `layout/` | Magic scripts of the drawn cells, the `.mag` files that they write, and the plot script |
 | `signoff/` | the configuration, the copy of the locked limits and the pending list |
-| `tests/` | pytest cases, planted faults in `tests/faults/`, the crossings configuration in `tests/cases/` |
-| `doc/` | design review, design failures, plots |
+| `tests/` | pytest cases, planted faults in `tests/faults/`, the configurations of the crossings and the model runs in `tests/cases/` |
+| `doc/` | datasheet, design review, design failures, crossings, model runs outside CI, plots |

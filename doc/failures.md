@@ -93,3 +93,39 @@ The script halved an integer width, which came out as zero, so the gate via of t
 ## modulator: a silent second reset
 
 In one run with reltol 2e-4, the enable synchroniser's flip-flops flipped in a single 2.35 ns step, ens fell while en was high, and the loop was reset again for about six clocks. No measurement caught it. The runs keep reltol 1e-4, and every modulator measurement now saves rst and fails when rst rises again after it has fallen (tests/test_modulator_post.py plants such a second reset in each mode).
+
+## sinc3_bench: a planted slip that never reached simulation
+
+With Verilator's -Wall warnings fatal, the narrow third integrator stopped the build at a WIDTHTRUNC warning, so the bench printed no figure at all. The bench now builds with `-Wall -Wno-fatal` and counts every lint warning as a failure beside the mismatched clocks, so that a slip that also draws a warning is still simulated. The narrow integrator then gives 2 warnings and 39,109 mismatched clocks.
+
+## sinc3_bench: re-enable phases off by two
+
+The clock at which en was dropped was counted from the synchronised enable, so the cases that enable at every phase of the frame landed on phases 2 to 33 instead of 0 to 31. The count now starts at the first rise of en. `tests/test_sinc3_bench.py` holds the case.
+
+## sinc3_flow: die larger than needed
+
+At a core utilisation of 40% the die was 57,533 um2. At 55% it is 43,976 um2, with every slack within 0.03 ns of the earlier run.
+
+## model: window of the spectrum
+
+A 4-term Blackman-Harris window let the sidelobes of a -6 dBFS tone off a bin sum to -87 dBc over the band, 5.5 dB above the model's noise floor. The measurement takes a 7-term Blackman-Harris window with 8 bins either side of the tone for tones off a bin, and a Hann window for the coherent tone of the sndr row.
+
+## model: zero-input noise against the noise estimate
+
+Subtracting a noiseless run at zero input took nothing out, because the idle bitstream of the noiseless loop is a tone at half the clock. The model's input-referred noise is now taken from two runs with the same seeds at one and two times the noise, which separates the loop's own in-band quantization noise from the injected noise. Over records of 2 s, the in-band total of the 1/f part varied by -0.24 to +0.72 dB from seed to seed, so the check runs 2^21 clocks and measures from 1 Hz.
+
+## model: feedback factor from the loop bench
+
+The feedback factor is the ratio of the return ratio to the OTA's own gain with its load. Read over a fixed 30 to 300 kHz, OTA2's ratio varied by 5.9%, because its first pole and the held summing nodes bend both curves there. The band is now 1/50 to 1/5 of each loop's crossover, where the ratio varies by about 1%.
+
+## model: comparator and swing benches
+
+The comparator ramp first started its record after rst had fallen, and the measurement refused it, so the record now starts at 6 us. Ramp corners in mid p2 gave two decisions at the same input, so the corners now sit in p1, just after a decision. The first swing benches reached OTA1's positive limit only in their last clock, because the limits (about ±1.1 V differential at tt) lie well beyond the 0.7 V of room that the loop design assumes. The runs now take 9 clocks down and 14 up for OTA1 and 10 and 16 for OTA2, so that the outputs still limit at ff_hot and 1.32 V.
+
+## model: a planted slip for the sndr row
+
+The one-bit second-order loop is hard to upset through its OTAs. With the block figures of tt, the model's SNDR of 78 dB falls under 72 dB only for an OTA2 gain under about 15 dB, OTA1 output limits under ±0.4 V, an OTA1 slew rate under 0.15 V/us, a charge-transfer phase under 0.3 us, or about twice the in-band noise. Slips tried on copies of the cells: OTA2's first-stage loads at 0.13 um railed its outputs (common mode 0.002 V), and the loop bench refused the operating point; a bias diode ten times wide brought OTA1's slew to 0.30 V/us and its phase margin to 48.7 degrees, which ota1_pm catches; PMOS bulks of sw2 on vss limited OTA1 at 0.79 V and left 77.8 dB; a reset PMOS of sw1 driven by rst and a reference switch on the wrong net made the feedback-factor and swing benches refuse their data. An input pair drawn with 1 um fingers in place of 20 um (schematic OTA1, `signoff sim --schematic`) raised the in-band noise estimate to 30.2 uVrms and left 72.0 dB at tt, too close to the limit to be a sure catch, and the same change in the layout script left the pair's fingers unconnected. The planted circuit fault for the model is therefore the bitstream latch fed from the comparator's complement, which model_agree catches.
+
+## cmp_offset: aborts in the latch's regeneration, and an undecided band
+
+The comparator's ramp bench first ran with a 20 ns step cap and aborted with a time step too small at the rise of p1 at ff_hot (175.8 us, solution not a number). A 5 ns cap ran there but aborted the same way at tt (179.7 us), and trapezoidal integration with a 5 ns cap aborted at ss_hot. A 0.5 ns step with a 2 ns cap ran at all four corners, for about 115 CPU-seconds a run. At ff_hot, with the 5 ns cap, the decisions turned back and forth five times between -0.7 and +0.6 mV on the rising ramp, where the measurement took exactly one change. The trip point is now the middle of the band in which the decisions turn, and the measurement fails when that band is wider than 2 mV. Against a one-bit loop, an offset of that size is of no consequence.

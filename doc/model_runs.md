@@ -4,19 +4,17 @@ This file is written by `python3 -m olive.model_runs report`, which `make model-
 
 ## Overload recovery
 
-The transistor modulator converts 1.0 FS from enable for 64 cycles and then 0.5 FS, at tt (`model_recovery`). An integrator is back in range when both differential outputs stay within 0.7 V, the OTAs' output room in the loop design, and the mean is right when every later 64-cycle sinc2-weighted mean is within 1% FS of 0.5 FS.
+The transistor modulator converts 1.0 FS from enable for 64 cycles and then 0.5 FS, at tt (`model_recovery`), and the model takes the same input from the end of rst with the block figures of the same run, its output limits among them. An integrator is back in range when both differential outputs stay within 0.7 V, the OTAs' output room in the loop design, and the mean is right when every later 64-cycle sinc2-weighted mean is within 1% FS of 0.5 FS.
 
-| figure | value |
-|---|---|
-| x1 peak during overload (V) | 0.598 |
-| x2 peak during overload (V) | 1.114 |
-| clocks until both integrators stay in range | 12 |
-| clocks until the mean stays right | 17 |
-| last 64-cycle mean (FS) | 0.5000 |
+| figure | transistors | model |
+|---|---|---|
+| x1 peak during overload (V) | 0.598 | 0.599 |
+| x2 peak during overload (V) | 1.114 | 1.123 |
+| clocks until both integrators stay in range | 12 | 12 |
+| clocks until the mean stays right | 17 | 15 |
+| last 64-cycle mean (FS) | 0.5000 | 0.5019 |
 
 The transient took 318532 Newton iterations and 86952 time points, with no restart.
-
-The model's harness drives a dc level or a tone and no step, so the recovery was run on the transistors alone.
 
 ## 0.9 FS at ss_cold
 
