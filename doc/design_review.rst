@@ -218,3 +218,11 @@ Repairs after the first build
      - Every modulator bench saves rst, and its measurement fails when rst rises again after it
        has fallen.
      - tests/test_modulator_post.py, which plants a second reset in each measurement.
+   * - The README named `make layout` and `make plots`, which the Makefile did not have.
+     - Both targets were added. `make layout` writes the same `.mag` files as those committed, apart
+       from Magic's timestamps.
+     - `make layout` was run once with the sources of commit ab8112f.
+   * - pydsm, the cross-check of the loop design, comes only as source and stops its build for want
+       of the cblas headers.
+     - `.ci/run` installs libopenblas-dev with apt, and pydsm is in the test requirements.
+     - tests/test_pydsm.py in every CI run.

@@ -66,13 +66,49 @@ The decimator `sinc3` has its own ports. It runs on the modulator's clk and take
 
 The input common mode must equal vcm within 50 mV, because the difference enters OTA1 as common-mode charge every cycle. Full scale is the 0.3 V differential reference, and the input range is 0.8 of it.
 
-DATASHEET_CHARACTERISTICS
+## Electrical characteristics
+
+The figures below come from the sign-off run of `.ci/run` on a clean clone of commit 887c791, at the four corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, slow passives), ss_hot (1.08 V, 85 C, slow passives) and ff_hot (1.32 V, 85 C, fast passives). The source column says what was simulated. "Transistors, extracted" is the whole modulator as transistors with OTA1 and caps1 from their extracted layouts and every other cell from its schematic. "Model" is the real-number model with block figures simulated at the same corner in the same bench. A limit marked (stretch) gates nothing.
+
+| parameter | condition | tt | ss_cold | ss_hot | ff_hot | limit | source |
+|---|---|---|---|---|---|---|---|
+| SNDR | -6 dBFS tone at 105.5 Hz, 65536 clocks, 1 kHz band | 78.0 dB | 78.9 dB | 77.3 dB | 76.9 dB | 72 dB min, 76 dB at tt (stretch) | model |
+| peak SNDR, dynamic range | tone at -5 dBFS, and the level where SNDR would reach 0 dB, from 3.6 dB at -80 dBFS | 78.6 dB, 83.6 dB | | | | | model, `make model-runs` |
+| in-band input noise | estimate from .noise, folded white noise and kT/C at 85 C | 13.3 uVrms | 12.2 uVrms | 13.8 uVrms | 15.1 uVrms | 20 max, 14 max (stretch) | noise bench, OTA1 and caps1 extracted |
+| model's in-band noise at zero input | kT/C at the corner's temperature | 12.9 uVrms | 11.4 uVrms | 14.0 uVrms | 15.2 uVrms | within 1 dB of the estimate | model |
+| DC error at +0.15 V | sinc2-weighted mean of 256 cycles after 32 | 0.036% FS | 0.036% FS | 0.024% FS | 0.036% FS | 1% FS max | transistors, extracted |
+| DC error at -0.09 V | as above | 0.022% FS | 0.034% FS | 0.022% FS | 0.034% FS | 1% FS max | transistors, extracted |
+| transfer error | 0, +0.2 and -0.2 V, 128 cycles each | 0.032% FS | | | | 1% FS max | transistors, extracted |
+| model against transistors | +0.15 V, 128-cycle window | 0.048% FS | 0 | 0 | 0 | 1% FS max | model and transistors |
+| input-referred offset | worst of 10 mismatch samples, 64-cycle window | 1.70 mV | | | | 6 mV max | transistors, extracted, mismatch |
+| supply current | vdd and vddd, converting | 22.5 uA | | | | 25 uA max | transistors, extracted |
+| output common mode after enable | worst distance from vcmo, clocks 20 to 40 | 18.3 mV | 11.9 mV | 15.4 mV | 28.6 mV | 50 mV max | transistors, extracted |
+| OTA1 phase margin | in its integrator, charge-transfer phase | 71.9 deg | 83.8 deg | 71.2 deg | 63.1 deg | 55 deg min | OTA1 and caps1 extracted |
+| OTA1 common-mode phase margin | as above | 79.0 deg | 83.5 deg | 79.3 deg | 75.2 deg | 55 deg min | OTA1 and caps1 extracted |
+| OTA2 phase margin | in its integrator with the comparator | 71.6 deg | 82.4 deg | 70.4 deg | 63.1 deg | 55 deg min | schematic |
+| OTA2 common-mode phase margin | as above | 80.7 deg | 85.1 deg | 81.0 deg | 76.7 deg | 55 deg min | schematic |
+| OTA1 settling | 0.3 V step through Cs1 and its switches, to 0.1% | 0.59 us | 0.63 us | 0.72 us | 0.56 us | 1.0 us max | OTA1 and caps1 extracted |
+| OTA1 DC gain, GBW | loop bench | 62.9 dB, 6.45 MHz | 64.5 dB, 6.90 MHz | 60.9 dB, 4.86 MHz | 60.9 dB, 5.97 MHz | | OTA1 extracted |
+| OTA1 slew rate, output limit | swing bench, differential | 1.42 V/us, ±1.11 V | 1.22 V/us, ±1.08 V | 1.33 V/us, ±1.08 V | 1.60 V/us, ±1.09 V | | OTA1 and caps1 extracted |
+| largest switch on-resistance | every switch over its node's range | | 22.8 kohm | | | 50 kohm max | schematic |
+| p2 transfer switches of sw1 | as above | | 3.86 kohm | | | 10 kohm max | schematic |
+| phase non-overlap | p1 to p2, both orders, at 10% of vddd | 6.2 ns | 12.1 ns | 11.3 ns | 3.6 ns | 3 ns min | schematic |
+
+The model's figures at each corner (DC gain, GBW, feedback factor, slew rate and output limits of both OTAs, the comparator's offset and the noise densities) are printed by model_tone in the same run. The comparator's offset read 0 mV at tt, ss_cold and ss_hot, and 0.125 mV at ff_hot, on a ramp of 0.25 mV a clock. The noise estimate at ff_hot misses the stretch figure, and the crossings outside CI (doc/crossings.md) gave 15.07 uVrms at ff, 85 C, 1.08 V.
 
 ## Start-up and reset
 
 While en is low, the bias carries no current, the clock generator holds p1 high and p2 low, every latch of the counter is cleared and the decimator is held clear. en is taken through a synchroniser, and the first rising clk edge after en rises starts the bias. rst is then held for four clk edges. During rst every summing node is tied to vcm and the two outputs of each OTA are shorted together while the OTAs are biased, so that the common-mode loops bring the outputs to vcmo while each integrating capacitor keeps its common-mode charge and loses its differential charge. The comparator's SR latch is cleared too. The integrating capacitors are never shorted across, because that would park the input pair's gates at vcmo, where the tail has no headroom at the slow, cold, low-supply corner.
 
-DATASHEET_STARTUP
+| event | time after the rising clk edge that first samples en high |
+|---|---|
+| bias starts, p1 and p2 begin to alternate | that edge |
+| rst falls, integration starts | 4 clk edges later, 15.6 us |
+| integrator outputs within 50 mV of vcmo in common mode | by clock 20 (cm_start row) |
+| first bs bit counted by the decimator | 2 clk edges after sinc3 samples en high |
+| first valid decimator word | 129 clk edges after sinc3 samples en high, 504 us |
+
+The DC rows of the characteristics table measure from clock 32 after enable, by which time the loop has settled from the reset state.
 
 ## Decimator
 
@@ -86,17 +122,40 @@ sinc3 is a third-order CIC decimator with R = 32. Three integrators run at 256 k
 
 The newest bit reaches the word 3 clocks after it is sampled, and the group delay is 49.5 clocks (193 us). Words 0 to 2 still hold part of the cleared state and are loaded with valid low. bs is sampled at the rising edge of clk. The modulator's bs latch is transparent only while p2 is high, inside the low half of clk, so bs is stable across that edge.
 
-DATASHEET_DECIMATOR_FIGURES
+| figure | value | source |
+|---|---|---|
+| mismatched words against unbounded integers, 38 cases | 0 | sinc3_bench, RTL in Verilator |
+| droop of a 1 kHz tone | 0.668 dB (0.673 dB in theory) | sinc3_bench |
+| unknown outputs after reset | 0 | sinc3_reset, RTL in Icarus |
+| standard cells | 1,244 | sinc3_flow, stock OpenROAD flow |
+| cell area, die area | 17,817 um2, 43,976 um2 | sinc3_flow |
+| route violations | 0 | sinc3_flow |
+| setup and hold slack, slow corner (1.08 V, 125 C) | 46.27 ns, 0.38 ns | sinc3_flow, 100 ns clock, 5% derate |
+| setup and hold slack, fast corner (1.32 V, -40 C) | 48.33 ns, 0.13 ns | sinc3_flow, 100 ns clock, 5% derate |
+
+The flow is constrained at 100 ns, 39 times faster than the 256 kHz clock, and times each corner with only that corner's Liberty loaded. Its parasitics come from the flow's single extraction. en and rst_n are asynchronous but are timed as inputs in the window of bs.
 
 ## Power-down
 
 Taking en low stops the bias mirrors, holds the phases and clears the counter, so that the next rise of en starts a fresh conversion from the reset above. No state of the loop survives a power-down.
 
-DATASHEET_POWERDOWN
+The supply current with en low has not been simulated. With the bias off, every OTA and the comparator carry no current, and what remains is the leakage of the lv devices and the clock generator's gates, which still see clk.
 
 ## Input range and overload
 
-DATASHEET_OVERLOAD
+The input range is ±0.8 FS (±0.24 V differential). Up to that level the integrators stay inside the 0.35 V a side that each OTA has at 1.08 V. Beyond it x2 grows fast, to 2.39 reference units at a DC input of 0.9 FS in the ideal loop, and the loop relies on the OTAs' own output limits, about ±1.1 V differential. A one-bit loop uses only the sign of x2, so a limited x2 delays the loop and does not upset it.
+
+These figures come from `make model-runs` (doc/model_runs.md), which ran the transistor modulator (OTA1 and caps1 extracted, the other cells from their schematics) and the model with block figures from the same run.
+
+| case | transistors | model |
+|---|---|---|
+| 1.0 FS for 64 clocks from enable, then 0.5 FS, at tt: x1 and x2 peaks during overload | 0.598 V, 1.114 V | 0.599 V, 1.123 V |
+| clocks after the step until both integrators stay within ±0.7 V | 12 | 12 |
+| clocks after the step until every later 64-cycle mean is within 1% FS of 0.5 FS | 17 | 15 |
+| 0.9 FS DC at ss_cold, sinc2-weighted mean over cycles 32 to 159 | 0.8976 FS | 0.8986 FS |
+| 0.9 FS DC at ss_cold, x1 and x2 peaks in that window | 0.483 V, 0.544 V | 0.491 V, 0.589 V |
+
+The converter comes back from a full-scale overload within 17 clocks (66 us), well inside one decimator word's span of 94 clocks.
 
 ## Changes from the carried design
 
@@ -108,4 +167,43 @@ The reference design ran from ±1.65 V in a 0.5 um process. Three things were ch
 
 The loop coefficients were also scaled for the swing that the OTAs allow at 1.08 V. c1 and a2 are 0.25, which halves the second integrator's swing against the reference design's 0.5 without changing the one-bit loop.
 
-DATASHEET_PLOTS
+## Model
+
+The SNDR figures come from `modulator_model` (rtl/modulator_model.sv), a real-number model run in Verilator that follows the loop's difference equations once a clock. Its figures come from block simulations that the same bench runs at the same corner (OTA1 and caps1 extracted, the other cells from their schematics), and the bench prints every figure that it used.
+
+| effect | in the model | from |
+|---|---|---|
+| settling in the charge-transfer phase | exponential with a time constant 1/(2π GBW β), after a slew at the measured rate, over the measured p2 width | ota1_loop, ota2_loop (GBW, β), ota1_swing, ota2_swing (slew), clkgen_timing (p2) |
+| finite DC gain | leak and gain error of each integrator from A and β by charge conservation | ota1_loop, ota2_loop |
+| output limits | hard limits in each direction, measured by driving each integrator into them | ota1_swing, ota2_swing |
+| comparator | a sign with the measured input-referred offset | cmp_offset |
+| kT/C noise | 4kT/Cs1 at the corner's temperature, Cs1 from the design | cells/caps1.sp |
+| OTA1 noise | the folded white term, and the in-band 1/f and white densities of the noise bench | noise |
+
+The finite gain does not vary over the output swing, so the model has no distortion from gain compression. Switches, references and capacitor ratios are ideal, the second integrator's noise is left out, and the reset is modelled as integration that starts four clocks after enable. The noise generators are seeded, and the seeds are printed with the run. At zero input the model's in-band noise is checked against the noise bench's total, within 1 dB, in every model_tone run.
+
+## Plots
+
+The plots are drawn by `make datasheet` (olive/datasheet_plots.py) from `signoff sim` runs of model_tone and the two OTA loop benches at the four corners, and from the runs of `make model-runs`. Every cell, bench and script that these runs used was as in commit 887c791, except that the recovery and 0.9 FS runs of `make model-runs` were made before the comparator bench took its 2 ns step cap (Design failures, "cmp_offset"). They took a comparator offset of 0 mV from it, as the later runs did at the same corners.
+
+![model output spectrum at tt and at the worst corner](datasheet_spectrum.png)
+
+The spectrum of the bitstream for a -6 dBFS tone at 105.5 Hz, from the model with block figures at tt and at ff_hot, the corner of the lowest SNDR. The band edge is marked at 1 kHz.
+
+![SNDR against input level](datasheet_sndr_level.png)
+
+SNDR against input level at tt, from the model. The input range ends at 0.8 FS (-1.9 dBFS), and at 0 dBFS the loop is overloaded.
+
+![DC transfer](datasheet_transfer.png)
+
+The error of the sinc2-weighted mean against a DC input at tt, from the model over the window of the dc rows, with the transistor points of `make model-runs`. The shaded span is the input range.
+
+![OTA loop gain](datasheet_loop_gain.png)
+
+The differential loop gain of each OTA in its integrator, held in the charge-transfer phase, at the four corners. OTA2 is OTA1 with widths, currents and capacitors scaled by 1/4 and the nulling resistors by 4, and its loop gain and phase follow OTA1's at every corner, which is the point of the scaling.
+
+![OTA1 layout](ota1_layout.png)
+
+![caps1 layout](caps1_layout.png)
+
+OTA1 with its common-mode loop (16,010 um2) and the first integrator's capacitor array caps1 (31,813 um2), drawn in Magic by `make layout` and pictured by `make plots`.

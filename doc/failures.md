@@ -129,3 +129,7 @@ The one-bit second-order loop is hard to upset through its OTAs. With the block 
 ## cmp_offset: aborts in the latch's regeneration, and an undecided band
 
 The comparator's ramp bench first ran with a 20 ns step cap and aborted with a time step too small at the rise of p1 at ff_hot (175.8 us, solution not a number). A 5 ns cap ran there but aborted the same way at tt (179.7 us), and trapezoidal integration with a 5 ns cap aborted at ss_hot. A 0.5 ns step with a 2 ns cap ran at all four corners, for about 115 CPU-seconds a run. At ff_hot, with the 5 ns cap, the decisions turned back and forth five times between -0.7 and +0.6 mV on the rising ramp, where the measurement took exactly one change. The trip point is now the middle of the band in which the decisions turn, and the measurement fails when that band is wider than 2 mV. Against a one-bit loop, an offset of that size is of no consequence.
+
+## CI: the 30 minutes aimed at
+
+CI aims at 30 minutes on 8 cores. The transfer staircase is 483 clocks in one ngspice process, and at the cost of a clock at tt (373 time points, 1,367 Newton iterations and 3.96 CPU-seconds on an idle core, `make cost`) it takes 32 minutes alone, so no packing of the other runs brings `.ci/run` under 30 minutes. About 89% of ngspice's time is the evaluation of the MOSFET models, about 7.6 us for each MOSFET at each Newton iteration, so the cost of a clock follows the device count times the iterations. Three attempts were recorded. The step cap, trapezoidal integration, the chained segments, the inverter load on bs and the joined fingers of the extracted OTA1 took the first build's 52 minutes (3136 s) to 48 minutes (2855 s, commit a3d484b). The smaller counter (clkgen from 174 to 140 MOSFETs) let rst rise again in two modulator runs and was dropped. Looser tolerances made the runs abort several times each at the ss corners and were dropped. With the model and the decimator in, `.ci/run` took 3509 s on commit 887c791, of which 1290 s went to the planted faults, nearly all of it the four 160-clock model_agree runs of the bitstream-latch fault. A clock generator of well under 100 MOSFETs that holds the 4-clock reset without the kit's flip-flops is the lever left, and it has not been found.
