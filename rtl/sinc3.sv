@@ -34,13 +34,9 @@ module sinc3 (
   // integrators at the modulator clock, bs = 1 adds +1 and bs = 0 adds -1
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      integ1 <= '0;
-      integ2 <= '0;
-      integ3 <= '0;
+      {integ1, integ2, integ3} <= '0;
     end else if (!en_sync) begin
-      integ1 <= '0;
-      integ2 <= '0;
-      integ3 <= '0;
+      {integ1, integ2, integ3} <= '0;
     end else begin
       integ1 <= bs ? integ1 + 1'b1 : integ1 - 1'b1;
       integ2 <= integ2 + integ1;
@@ -56,21 +52,9 @@ module sinc3 (
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      phase      <= '0;
-      words_seen <= '0;
-      comb1      <= '0;
-      comb2      <= '0;
-      comb3      <= '0;
-      word       <= '0;
-      valid      <= 1'b0;
+      {phase, words_seen, comb1, comb2, comb3, word, valid} <= '0;
     end else if (!en_sync) begin
-      phase      <= '0;
-      words_seen <= '0;
-      comb1      <= '0;
-      comb2      <= '0;
-      comb3      <= '0;
-      word       <= '0;
-      valid      <= 1'b0;
+      {phase, words_seen, comb1, comb2, comb3, word, valid} <= '0;
     end else begin
       phase <= phase + 1'b1;
       valid <= 1'b0;

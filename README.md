@@ -16,7 +16,7 @@ Olive-Loop is the readout converter of a sensor-interface chip on IHP SG13G2: a 
 
 ## Results
 
-Every figure below comes from the sign-off run `signoff run signoff/olive_loop.toml` made by `.ci/run` on a clean clone of commit 887c791 (later commits change only docs), at the corners of the locked limits: tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C). OTA1 and caps1 were simulated from their extracted layouts (OTA1 with its fingers joined, see Layout) in every bench that uses them, and every other cell from its schematic. The source column says which rows depend on the drawn cells. signoff's own table labels every row "schematic" in this configuration, although its run notes list only the undrawn cells as simulated from SPICE. The modulator rows are transistor-level transients of the whole modulator with its clock generator, and the sndr rows come from the model with block figures that the same bench simulated at the same corner. The transistor figures are those of the earlier sign-off run on commit a3d484b to every printed digit, since no circuit or bench of theirs has changed. The offset row's figure is quantised by its 64-cycle sinc2 window: the ten samples read 0, 0.57, 1.14 or 1.70 mV, and in the ideal loop such a window misreads a DC input by up to 1.4 mV (0.27 mV at 128 cycles, where the earlier build read a worst sample of 0.43 mV). The [datasheet](doc/datasheet.md) gathers these figures with the decimator's and the plots.
+Every figure below comes from the sign-off run `signoff run signoff/olive_loop.toml` made by `.ci/run` on a clean clone of commit 887c791 (later commits change docs, and write each clear of the decimator's registers as one assignment, after which `signoff sim` of sinc3_bench, sinc3_reset and sinc3_flow gave the same figures and the planted narrow integrator still failed sinc3_bench), at the corners of the locked limits: tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C). OTA1 and caps1 were simulated from their extracted layouts (OTA1 with its fingers joined, see Layout) in every bench that uses them, and every other cell from its schematic. The source column says which rows depend on the drawn cells. signoff's own table labels every row "schematic" in this configuration, although its run notes list only the undrawn cells as simulated from SPICE. The modulator rows are transistor-level transients of the whole modulator with its clock generator, and the sndr rows come from the model with block figures that the same bench simulated at the same corner. The transistor figures are those of the earlier sign-off run on commit a3d484b to every printed digit, since no circuit or bench of theirs has changed. The offset row's figure is quantised by its 64-cycle sinc2 window: the ten samples read 0, 0.57, 1.14 or 1.70 mV, and in the ideal loop such a window misreads a DC input by up to 1.4 mV (0.27 mV at 128 cycles, where the earlier build read a worst sample of 0.43 mV). The [datasheet](doc/datasheet.md) gathers these figures with the decimator's and the plots.
 
 | row | limit | source | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
