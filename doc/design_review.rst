@@ -68,10 +68,11 @@ the review of the first build are listed after them.
        report clean conversion.
      - serious
      - The loop design scales c1 and a2 down (x2 peaks at 0.46 units at 0.8 FS with the designed
-       NTF). The input range is 0.8 FS. The model is to take each OTA's output limits from block
-       runs.
-     - transfer at tt with its 0.2 V steps. The overload recovery run belongs to the model and is
-       still pending.
+       NTF). The input range is 0.8 FS. The model takes each OTA's output limits from its swing
+       bench at the same corner.
+     - transfer at tt with its 0.2 V steps. `make model-runs` compares the recovery from 1.0 FS to
+       0.5 FS and a 0.9 FS point at ss_cold between the model and the transistors
+       (doc/model_runs.md).
    * - DR7
      - In the p2 state held for .ac and .noise, the summing nodes and the CMFB control node touch
        only capacitors and gates. A control node pulled near 0 V rails both outputs, and .ac then
