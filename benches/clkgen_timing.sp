@@ -7,52 +7,17 @@ vdd vdd 0 dc {vdd}
 vddd vddd 0 dc {vddd}
 vclk clk_src 0 pulse(0 {vddd} {period/2} 2n 2n {period/2-2n} {period})
 rclk clk_src clk 100
-ven en_src 0 pwl(0 0 {3.3*period} 0 {3.3*period+2n} {vddd})
+ven en_src 0 pwl(0 0 {1.3*period} 0 {1.3*period+2n} {vddd})
 ren en_src en 100
 
-* analog levels for the switch nodes
-vlow low_src 0 dc 0.30
-rlow low_src low 1k
-vmid mid_src 0 dc 0.55
-rmid mid_src mid 1k
-
-* comparator input, alternating sign every clock so that both dac selects switch
-vcmpp cmpp_src 0 pulse(0.545 0.555 {0.25*period} 2n 2n {period-2n} {2*period})
-vcmpn cmpn_src 0 pulse(0.555 0.545 {0.25*period} 2n 2n {period-2n} {2*period})
-rcmpp cmpp_src cmpp 1k
-rcmpn cmpn_src cmpn 1k
-
-xclk clk en v vb p1 p1d p1db p2 p2d p2db selp seln rst rstb ens ensb bs vddd 0 clkgen
-
-* loads as in the modulator
-xsw1 low low low low low low low low mid low low low mid p1 p1d p2 selp seln rst rstb vdd 0 sw1
-xsw2 mid mid low low low mid low low low mid mid low low low mid p1 p1d p1db p2 p2d p2db selp seln rst rstb vdd 0 sw2
-xcmp cmpp cmpn p1 rst v vb vddd 0 cmp
-xbsff bsq clk bs en vddd 0 sg13g2_dfrbpq_1
-
-* wire loads, estimated until layout
-xwp1 p1 0 cparasitic c=30f
-xwp1d p1d 0 cparasitic c=30f
-xwp1db p1db 0 cparasitic c=30f
-xwp2 p2 0 cparasitic c=30f
-xwp2d p2d 0 cparasitic c=30f
-xwp2db p2db 0 cparasitic c=30f
-xwselp selp 0 cparasitic c=30f
-xwseln seln 0 cparasitic c=30f
-xwrst rst 0 cparasitic c=30f
-xwrstb rstb 0 cparasitic c=30f
-
-* starting guess for the logic, held in power-down
-* without it the operating point at ss, -20 C does not converge, and the transient fallback is not accepted
-.nodeset v(clk)=0 v(en)=0 v(p1)={vddd} v(p1d)={vddd} v(p1db)=0 v(p2)=0 v(p2d)=0 v(p2db)={vddd}
-.nodeset v(selp)=0 v(seln)=0 v(rst)={vddd} v(rstb)=0 v(ens)=0 v(ensb)={vddd} v(v)=0 v(vb)={vddd}
+.include benches/clkgen_loads.inc
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vddd) v(clk) v(en) v(p1) v(p1d) v(p1db) v(p2) v(p2d) v(p2db) v(selp) v(seln) v(rst) v(ens) v(v) v(bs)
-tran 0.1n 39.1u 0 2n
+tran 0.1n 26.95u 0 2n
 wrdata clock_timing.txt v(vddd) v(clk) v(en) v(p1) v(p1d) v(p1db) v(p2) v(p2d) v(p2db) v(selp) v(seln) v(rst) v(ens) v(v) v(bs)
 .endc
 .end

@@ -11,9 +11,11 @@ xp1 p1 ckb p2d vdd vss sg13g2_nor2_1
 xp2 p2 ck p1d vdd vss sg13g2_nor2_1
 
 * delayed phases
-* the three series pmos of a nor3 charge the mim load slowly, so only the falling edge of p1d and p2d is delayed
-xslow1 slow1 p1 p1 p1 vdd vss sg13g2_nor3_1
-xslow2 slow2 p2 p2 p2 vdd vss sg13g2_nor3_1
+* a long pmos charges the mim load slowly, so only the falling edge of p1d and p2d is delayed
+xslow1p slow1 p1 vdd vdd sg13_lv_pmos w=1.12u l=0.5u ng=1 $ about the drive of the three series 1.12 um pmos of a kit nor3
+xslow1n slow1 p1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ about two nor3 pull-downs, so p1d rises within a few ns
+xslow2p slow2 p2 vdd vdd sg13_lv_pmos w=1.12u l=0.5u ng=1 $ as slow1
+xslow2n slow2 p2 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ as slow1
 xcslow1 slow1 vss cap_cmim w=19.3u l=19.3u $ 0.56 pF for 3.5 ns at ff, 85 C, 1.32 V
 xcslow2 slow2 vss cap_cmim w=19.3u l=19.3u $ 0.56 pF for 3.5 ns at ff, 85 C, 1.32 V
 xp1d p1d slow1 vdd vss sg13g2_inv_1
@@ -25,17 +27,46 @@ xp2db p2db p2d vdd vss sg13g2_inv_1
 xselp selp p2db vb vdd vss sg13g2_nor2_1
 xseln seln p2db v vdd vss sg13g2_nor2_1
 
-* bitstream register, transparent in p2
-xbs bs v p2 vdd vss sg13g2_dlhq_1
+* bitstream latch, transparent while ck is low and closed at the rising clk edge
+* v is settled from the decision in p1 until the next p1 starts, after p2d has fallen
+xbsnn vb ckb bsn vss sg13_lv_nmos w=0.42u l=0.13u ng=1 $ minimum pass gate, the feedback is off while it writes
+xbsnp vb ck bsn vdd sg13_lv_pmos w=0.42u l=0.13u ng=1 $ minimum pass gate
+xbs bs bsn vdd vss sg13g2_inv_1
+xbsfp bsfp bs vdd vdd sg13_lv_pmos w=0.42u l=0.13u ng=1 $ minimum clocked feedback, as in the kit latches
+xbsfpc bsn ckb bsfp vdd sg13_lv_pmos w=0.42u l=0.13u ng=1
+xbsfnc bsn ck bsfn vss sg13_lv_nmos w=0.42u l=0.13u ng=1
+xbsfn bsfn bs vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1
 
 * enable synchroniser and reset count
-* gray count c b a runs 000 001 011 111 110 and holds, so a release of en near a clock edge leaves only a in doubt
-xqa qa clk qcb en vdd vss sg13g2_dfrbpq_1
-xqb qb clk ens en vdd vss sg13g2_dfrbpq_1
-xqc qc clk qb en vdd vss sg13g2_dfrbpq_1
-xqcb qcb qc vdd vss sg13g2_inv_1
-xens ens qa qb vdd vss sg13g2_or2_1
+* the first flip-flop raises ens at the first clock edge after en, the second ends rst at the next edge
+* the count has its own clock buffers, because ck stops while ens is low
+xclkn clkn clk vdd vss sg13g2_inv_1
+xclkp clkp clkn vdd vss sg13g2_inv_1
+xenb enb en vdd vss sg13g2_inv_1
+xsync ens vdd clkn clkp en enb vdd vss clkgen_flop
+xcount rstb ens clkn clkp en enb vdd vss clkgen_flop
 xensb ensb ens vdd vss sg13g2_inv_1
-xrstb rstb qa qc vdd vss sg13g2_nor2b_1
 xrst rst rstb vdd vss sg13g2_inv_1
 .ends clkgen
+
+* static flip-flop on the rising clock, cleared while en is low
+.subckt clkgen_flop q d clkn clkp en enb vdd vss
+
+* master, open while clk is low
+xmn d clkn m vss sg13_lv_nmos w=0.42u l=0.13u ng=1 $ pass gates and feedback at the kit flip-flop's sizes
+xmp d clkp m vdd sg13_lv_pmos w=0.42u l=0.13u ng=1
+xmb mb m en vdd vss sg13g2_nand2_1
+xmfp mfp mb vdd vdd sg13_lv_pmos w=0.42u l=0.13u ng=1
+xmfpc m clkn mfp vdd sg13_lv_pmos w=0.42u l=0.13u ng=1
+xmfnc m clkp mfn vss sg13_lv_nmos w=0.42u l=0.13u ng=1
+xmfn mfn mb vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1
+
+* slave, open while clk is high
+xsn mb clkp s vss sg13_lv_nmos w=0.42u l=0.13u ng=1
+xsp mb clkn s vdd sg13_lv_pmos w=0.42u l=0.13u ng=1
+xq q s enb vdd vss sg13g2_nor2_1
+xsfp sfp q vdd vdd sg13_lv_pmos w=0.42u l=0.13u ng=1
+xsfpc s clkp sfp vdd sg13_lv_pmos w=0.42u l=0.13u ng=1
+xsfnc s clkn sfn vss sg13_lv_nmos w=0.42u l=0.13u ng=1
+xsfn sfn q vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1
+.ends clkgen_flop

@@ -16,7 +16,10 @@ MIN_CYCLES = 3
 MOSFET_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 
 SIGNALS = ["v(vddd)", "v(clk)", "v(en)", "v(p1)", "v(p1d)", "v(p1db)", "v(p2)", "v(p2d)", "v(p2db)",
-           "v(selp)", "v(seln)", "v(rst)", "v(ens)"]
+           "v(selp)", "v(seln)", "v(rst)", "v(ens)", "v(v)", "v(bs)"]
+RESET_SIGNALS = ["v(vddd)", "v(clk)", "v(en)", "v(rst)"]
+# clocks after the end of the count that the reset deck must cover
+MIN_CLOCKS_AFTER_COUNT = 40
 SLEW_SIGNALS = ["v(p1)", "v(p1d)", "v(p1db)", "v(p2)", "v(p2d)", "v(p2db)", "v(selp)", "v(seln)"]
 
 
@@ -93,6 +96,32 @@ def clock_edges_until(clock_rises, start, stop):
     return int(np.count_nonzero((clock_rises > start) & (clock_rises <= stop)))
 
 
+def bitstream_errors(time, clock_rises, p1_rises, p1_falls, decision, bitstream, level, after):
+    """Clocks at which bs at the rising clk edge differs from the decision of the p1 before it.
+
+    The decision is v at the fall of each p1 that rose after a given time, and bs is read at the next
+    rising clk edge, where the decimator samples it.
+    """
+    errors = compared = 0
+    seen = set()
+    for fall in p1_falls:
+        rises = p1_rises[p1_rises < fall]
+        if rises.size == 0 or rises[-1] <= after:
+            continue
+        later = clock_rises[clock_rises > fall]
+        if later.size == 0:
+            continue
+        wanted = bool(np.interp(fall, time, decision) > level)
+        seen.add(wanted)
+        errors += int(bool(np.interp(later[0], time, bitstream) > level) != wanted)
+        compared += 1
+    if compared < MIN_CYCLES:
+        raise MeasurementError(f"bs compared at {compared} clocks, at least {MIN_CYCLES} needed")
+    if len(seen) < 2:
+        raise MeasurementError("v took one value in every clock, so bs cannot be told from a slip")
+    return errors
+
+
 def measure(columns):
     time = columns["time"]
     supply = float(np.median(columns["v(vddd)"]))
@@ -125,6 +154,9 @@ def measure(columns):
             raise MeasurementError(f"{name} never rises after rst")
 
     slew = {name: float(transition_times(time, columns[name], supply, synchronised).max()) for name in SLEW_SIGNALS}
+    bs_errors = bitstream_errors(time, clock_rises[clock_rises < time[-1] - PERIOD / 4],
+                                 crossings(time, columns["v(p1)"], mid, True), edges("v(p1)", mid, False),
+                                 columns["v(v)"], columns["v(bs)"], mid, reset_end)
     return {
         "supply": supply,
         "p1_to_p2": float(p1_p2.min()),
@@ -135,7 +167,29 @@ def measure(columns):
         "ens_clocks": clock_edges_until(clock_rises, enable, synchronised),
         "rst_clocks": clock_edges_until(clock_rises, enable, reset_end),
         "slew": slew,
+        "bs_errors": bs_errors,
     }
+
+
+def reset_rises(columns):
+    """Rises of rst after the count has ended, and the clocks that the record covers after it."""
+    time = columns["time"]
+    supply = float(np.median(columns["v(vddd)"]))
+    if supply < 0.5:
+        raise MeasurementError(f"supply of {supply:.3f} V")
+    mid = MID_THRESHOLD * supply
+    enable = one_crossing(time, columns["v(en)"], mid, True, "en")
+    falls = crossings(time, columns["v(rst)"], mid, False)
+    falls = falls[falls > enable]
+    if falls.size == 0:
+        raise MeasurementError("rst never falls after en")
+    clock_rises = crossings(time, columns["v(clk)"], mid, True)
+    after = int(np.count_nonzero(clock_rises > falls[0]))
+    if after < MIN_CLOCKS_AFTER_COUNT:
+        raise MeasurementError(f"the record ends {after} clocks after the count, {MIN_CLOCKS_AFTER_COUNT} needed")
+    rises = crossings(time, columns["v(rst)"], mid, True)
+    return {"rst_rises": int(np.count_nonzero(rises > falls[0])), "clocks_after_count": after,
+            "count_end": float(falls[0])}
 
 
 def count_mosfets(cells, name, seen=()):
@@ -156,8 +210,27 @@ def count_mosfets(cells, name, seen=()):
     return counts
 
 
-def main():
+def reset_main(directory):
+    try:
+        check_run_log(directory)
+        figures = reset_rises(read_wrdata(directory / "reset.txt", ["time"] + RESET_SIGNALS))
+    except MeasurementError as error:
+        print(f"clock_post reset: {error}", file=sys.stderr)
+        return 1
+    print(f"count ended at {figures['count_end'] * 1e6:.3f} us")
+    print(f"clocks_after_count = {figures['clocks_after_count']}")
+    print(f"rst_rises = {figures['rst_rises']}")
+    return 0
+
+
+def main(argv=()):
+    argv = list(argv)
     directory = Path(os.environ.get("SIGNOFF_DIR", "."))
+    if argv == ["reset"]:
+        return reset_main(directory)
+    if argv:
+        print(f"clock_post: unknown arguments {' '.join(argv)}", file=sys.stderr)
+        return 1
     try:
         check_run_log(directory)
         columns = read_wrdata(directory / "clock_timing.txt", ["time"] + SIGNALS)
@@ -180,10 +253,11 @@ def main():
     print(f"p1d_delay_ns = {figures['p1d_delay'] * 1e9:.3f}")
     print(f"p2d_delay_ns = {figures['p2d_delay'] * 1e9:.3f}")
     print(f"rst_clocks = {figures['rst_clocks']}")
+    print(f"bs_errors = {figures['bs_errors']}")
     print(f"slew_max_ns = {max(figures['slew'].values()) * 1e9:.3f}")
     print(f"clkgen_mosfets = {sum(counts.values())}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -9,6 +9,9 @@ PERIOD = 3.90625e-6
 SUPPLY = 1.2
 EDGE = 1e-9
 NS = 1e-9
+CLOCKS = 14
+# comparator decisions, one a p1 from the first whole p1, with both values and repeats
+DECISIONS = [1, 0, 0, 1, 1, 0, 1, 0, 1, 1, 0, 0]
 
 
 def ramp_points(edges, start_level, length=EDGE):
@@ -19,17 +22,32 @@ def ramp_points(edges, start_level, length=EDGE):
         points.append((when, level))
         level = SUPPLY - level
         points.append((when + length, level))
-    points.append((10 * PERIOD, level))
+    points.append((CLOCKS * PERIOD, level))
     return points
 
 
-def build(gap12=5 * NS, gap21=4 * NS, delay1=3 * NS, delay2=2.5 * NS, reset_edges=4, skip_p2d_fall=None):
+def level_steps(steps, start_level):
+    """Breakpoints of a logic wave that moves to each (time, bit) with a 1 ns ramp, where the bit changes."""
+    points = [(0.0, start_level)]
+    level = start_level
+    for when, bit in steps:
+        target = SUPPLY * bit
+        if target != level:
+            points += [(when, level), (when + EDGE, target)]
+            level = target
+    points.append((CLOCKS * PERIOD, level))
+    return points
+
+
+def build(gap12=5 * NS, gap21=4 * NS, delay1=3 * NS, delay2=2.5 * NS, reset_edges=4, skip_p2d_fall=None,
+          bitstream="right"):
     clock = []
-    for k in range(10):
+    for k in range(CLOCKS - 1):
         clock += [(k + 0.5) * PERIOD, (k + 1) * PERIOD]
     p1, p2, p1d, p2d = [], [], [], []
     selp, seln = [], []
-    for k in range(3, 10):
+    decisions, latched = [], []
+    for k in range(3, CLOCKS - 1):
         p1_fall = (k + 1) * PERIOD + NS
         p2_rise = p1_fall + gap12
         p2_fall = (k + 1.5) * PERIOD + NS
@@ -43,6 +61,14 @@ def build(gap12=5 * NS, gap21=4 * NS, delay1=3 * NS, delay2=2.5 * NS, reset_edge
             p2d += [p2_rise + 0.5 * NS]
         select = selp if k % 2 else seln
         select += [p2_rise + 0.7 * NS, p2_fall + delay2 + 0.2 * NS]
+        # the comparator decides 1 ns into p1, and the bs latch opens at the next clk fall
+        bit = DECISIONS[(k - 3) % len(DECISIONS)]
+        decisions.append((p1_rise + NS, bit))
+        latched.append((p1_rise + 0.5 * PERIOD + 0.5 * NS, bit))
+    if bitstream == "inverted":
+        latched = [(when, 1 - bit) for when, bit in latched]
+    elif bitstream == "slipped":
+        latched = [(when, previous) for (when, _), (_, previous) in zip(latched[1:], latched)]
     waves = {
         "v(clk)": ramp_points(clock, 0.0, 2 * NS),
         "v(en)": ramp_points([3.3 * PERIOD], 0.0, 2 * NS),
@@ -56,6 +82,8 @@ def build(gap12=5 * NS, gap21=4 * NS, delay1=3 * NS, delay2=2.5 * NS, reset_edge
         "v(p2db)": ramp_points(p2d, SUPPLY),
         "v(selp)": ramp_points(selp, 0.0),
         "v(seln)": ramp_points(seln, 0.0),
+        "v(v)": level_steps(decisions, 0.0),
+        "v(bs)": level_steps(latched, 0.0),
     }
     time = np.unique(np.concatenate([[point[0] for point in wave] for wave in waves.values()]))
     columns = {"time": time, "v(vddd)": np.full_like(time, SUPPLY)}
@@ -213,3 +241,123 @@ def test_main_fails_on_missing_column(tmp_path, monkeypatch, capsys):
 def test_main_fails_without_run(tmp_path, monkeypatch, capsys):
     assert run_main(tmp_path, monkeypatch) == 1
     assert "no simulator log" in capsys.readouterr().err
+
+
+def test_bitstream_matches_the_decisions():
+    assert measure(build())["bs_errors"] == 0
+
+
+def test_inverted_bitstream_misses_every_clock():
+    # p1 phases from clock 5 to clock 10 rise after rst and are read at a later clk edge
+    assert measure(build(bitstream="inverted"))["bs_errors"] == 6
+
+
+def test_slipped_bitstream_misses_where_the_decision_changes():
+    # decisions 0 1 1 0 1 0 against the ones before them, 0 0 1 1 0 1
+    assert measure(build(bitstream="slipped"))["bs_errors"] == 4
+
+
+def test_later_reset_compares_fewer_clocks():
+    assert measure(build(reset_edges=6, bitstream="inverted"))["bs_errors"] == 4
+
+
+def test_constant_decision_fails():
+    columns = build()
+    columns["v(v)"] = np.zeros_like(columns["time"])
+    columns["v(bs)"] = np.zeros_like(columns["time"])
+    with pytest.raises(MeasurementError, match="one value"):
+        measure(columns)
+
+
+def test_too_few_decisions_fail():
+    with pytest.raises(MeasurementError, match="bs compared at 2 clocks"):
+        measure(build(reset_edges=8))
+
+
+def reset_columns(rises=(), clocks=48, count_end=4.1):
+    """Clock, enable and rst of a reset run: en at 2.7 periods, rst falling at count_end and rising at each rise."""
+    edges = []
+    for k in range(clocks):
+        edges += [k * PERIOD, (k + 0.5) * PERIOD]
+    waves = {
+        "v(clk)": ramp_points(edges, 0.0, 2 * NS),
+        "v(en)": ramp_points([2.7 * PERIOD], 0.0, 2 * NS),
+        "v(rst)": ramp_points([count_end * PERIOD] + [item for rise in rises for item in (rise * PERIOD, (rise + 0.4) * PERIOD)], SUPPLY),
+    }
+    for name in waves:
+        waves[name][-1] = (clocks * PERIOD, waves[name][-1][1])
+    time = np.unique(np.concatenate([[point[0] for point in wave] for wave in waves.values()]))
+    columns = {"time": time, "v(vddd)": np.full_like(time, SUPPLY)}
+    for name, points in waves.items():
+        when, level = zip(*points)
+        columns[name] = np.interp(time, when, level)
+    return columns
+
+
+def write_reset(path, columns):
+    names = ["time"] + clock_post.RESET_SIGNALS
+    lines = [" ".join(names)]
+    for row in np.column_stack([columns[name] for name in names]):
+        lines.append(" ".join(f"{value:.12e}" for value in row))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_single_reset_has_no_rises():
+    figures = clock_post.reset_rises(reset_columns())
+    assert figures["rst_rises"] == 0
+    assert figures["clocks_after_count"] == 43
+    assert figures["count_end"] == pytest.approx(4.1 * PERIOD + 0.5 * NS, abs=1e-12)
+
+
+def test_second_resets_are_counted():
+    assert clock_post.reset_rises(reset_columns(rises=(20.3,)))["rst_rises"] == 1
+    assert clock_post.reset_rises(reset_columns(rises=(12.3, 30.6)))["rst_rises"] == 2
+
+
+def test_short_reset_record_fails():
+    with pytest.raises(MeasurementError, match="40 needed"):
+        clock_post.reset_rises(reset_columns(clocks=40))
+
+
+def test_reset_that_never_falls_fails():
+    columns = reset_columns()
+    columns["v(rst)"] = np.full_like(columns["time"], SUPPLY)
+    with pytest.raises(MeasurementError, match="never falls"):
+        clock_post.reset_rises(columns)
+
+
+def test_reset_main_prints_rises(tmp_path, monkeypatch, capsys):
+    write_reset(tmp_path / "reset.txt", reset_columns(rises=(20.3,)))
+    (tmp_path / "run.log").write_text("Operating point simulation skipped by 'uic'\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert clock_post.main(["reset"]) == 0
+    out = capsys.readouterr().out
+    assert "rst_rises = 1" in out
+    assert "clocks_after_count = 43" in out
+
+
+def test_reset_main_fails_on_missing_file(tmp_path, monkeypatch, capsys):
+    (tmp_path / "run.log").write_text("")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert clock_post.main(["reset"]) == 1
+    captured = capsys.readouterr()
+    assert "rst_rises" not in captured.out
+    assert "reset.txt" in captured.err
+
+
+def test_reset_main_fails_on_garbled_line(tmp_path, monkeypatch, capsys):
+    write_reset(tmp_path / "reset.txt", reset_columns())
+    path = tmp_path / "reset.txt"
+    lines = path.read_text().splitlines()
+    lines[7] = lines[7].replace("e-", "x-", 1)
+    path.write_text("\n".join(lines) + "\n")
+    (tmp_path / "run.log").write_text("")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert clock_post.main(["reset"]) == 1
+    assert "not a number" in capsys.readouterr().err
+
+
+def test_unknown_mode_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert clock_post.main(["timing"]) == 1
+    assert "unknown" in capsys.readouterr().err
