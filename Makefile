@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DEMO_RUN := build/signoff/olive_loop.sim.dc_pos/spec/dc_pos/tt
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: setup loop demo cost count test check lock clean layout plots crossings extracted \
+.PHONY: setup loop demo cost count test check lock clean layout plots crossings extracted startup \
 	sinc3 sinc3-bench sinc3-reset sinc3-flow model-runs model-recovery model-dc09 model-levels datasheet
 
 setup:
@@ -93,6 +93,19 @@ crossings:
 	wait
 	$(PYTHON) -m olive.crossings $(CROSSINGS_CONFIG) build/crossings doc/crossings.md --corners $(CROSSINGS) \
 		--benches $(CROSSING_BENCHES) --modulator $(CROSSING_MODULATOR)=$(CROSSING_MODULATOR_CORNER)
+
+# start-up of the modulator with en at several phases of clk, outside CI, and doc/startup.md from its log
+STARTUP_CONFIG := tests/cases/startup.toml
+STARTUP_CORNERS := ss_cold,ff_hot
+STARTUP_PHASES := 0.05,0.3,0.55,0.8,0.998
+STARTUP_JOBS := 2
+
+startup:
+	rm -rf build/startup
+	mkdir -p build/startup
+	signoff sim $(STARTUP_CONFIG) startup --corner $(STARTUP_CORNERS) --at enable_phase=$(STARTUP_PHASES) \
+		-j $(STARTUP_JOBS) --out build/startup/runs > build/startup/startup.log 2>&1; \
+	$(PYTHON) -m olive.startup_report build/startup/startup.log doc/startup.md --config $(STARTUP_CONFIG)
 
 # sinc3 decimator: the verilator bench, the icarus reset test and the stock openroad flow
 SINC3_RESET_DIR = $(or $(SIGNOFF_DIR),build/sinc3_reset)
