@@ -6,9 +6,65 @@ Each entry is a failure met while the design was built, with its cause and the f
 
 The plan asked for a clock generator under 100 MOSFETs that also synchronises en and holds rst for 4 clocks after enable. A count of 4 clock edges needs three flip-flops, and the kit's smallest resettable flip-flop (sg13g2_dfrbpq_1) has 32 MOSFETs, so the counter alone takes 96. The reset length was kept, because it gives the bias and the CMFB the time that the start-up case of the design review needs. clkgen has 174 MOSFETs, and the flattened modulator 295 (`make count`).
 
+The reset length was later settled by the start-up rows at 2 clocks (clkgen: the reset length), and clkgen came down to 90 MOSFETs (clkgen: 90 MOSFETs on two flip-flops of its own).
+
 ## clkgen: a smaller counter, tried and dropped
 
-A counter on static flip-flops of the project's own was tried to cut the cost of a modulator clock. The first cut (16 MOSFETs) held its latches with weak long-channel keepers. While en was low, the NAND that clears the master set its keeper against the open pass gate whenever d was high, a static current path in power-down, and clkgen_timing aborted at the first clock edge at ff, -20 C, 1.32 V. The second cut (20 MOSFETs: two transmission gates, a kit NAND and NOR that clear it, and clocked feedback, as in the kit's flip-flops) brought clkgen to 140 MOSFETs and met every clkgen_timing row at the four corners and the seven crossings, with its clock edges drawn in eight pieces; with a plain 2 ns ramp that bench aborted at the start of a clk edge at sf, -20 C, 1.08 V. In `.ci/run` on commit 256dbaf, though, rst rose again after the count had ended in dc_pos at tt (761.7 us) and in dc_neg at ss_cold (265.6 us, within one unbroken ngspice run), about 6 and 11 ns after a rising clk edge, and stayed high for 33 and 2 clocks. The modulator measurements failed on it, as they must. The cause was not found, and the counter went back to three sg13g2_dfrbpq_1. The dc runs of that CI held about as many Newton iterations as before (3.36 million against 3.41 million for the eight), because more aborts ate the 400 ns step cap's saving, and that `.ci/run` failed after 2267 s.
+A counter on static flip-flops of the project's own was tried to cut the cost of a modulator clock. The first cut (16 MOSFETs) held its latches with weak long-channel keepers. While en was low, the NAND that clears the master set its keeper against the open pass gate whenever d was high, a static current path in power-down, and clkgen_timing aborted at the first clock edge at ff, -20 C, 1.32 V. The second cut (20 MOSFETs: two transmission gates, a kit NAND and NOR that clear it, and clocked feedback, as in the kit's flip-flops) brought clkgen to 140 MOSFETs and met every clkgen_timing row at the four corners and the seven crossings, with its clock edges drawn in eight pieces; with a plain 2 ns ramp that bench aborted at the start of a clk edge at sf, -20 C, 1.08 V. In `.ci/run` on commit 256dbaf, though, rst rose again after the count had ended in dc_pos at tt (761.7 us) and in dc_neg at ss_cold (265.6 us, within one unbroken ngspice run), about 6 and 11 ns after a rising clk edge, and stayed high for 33 and 2 clocks. The modulator measurements failed on it, as they must. The cause was not found at the time, and the counter went back to three sg13g2_dfrbpq_1. It was found later (clkgen: the second reset was a numerical flip). The dc runs of that CI held about as many Newton iterations as before (3.36 million against 3.41 million for the eight), because more aborts ate the 400 ns step cap's saving, and that `.ci/run` failed after 2267 s.
+
+## clkgen: the second reset was a numerical flip
+
+dc_neg at ss_cold was run again from commit 256dbaf (its netlist, harness, tran line and configuration, with OTA1 extracted) through `signoff sim` on a copy of that configuration whose deck also saved the counter's inner nodes. rst rose again at 265.636 us, as in CI. The third flip-flop (qc, holding 1 with its d, qb, at 1) went to 0 within one time step of 0.68 ns, 8.5 ns after a rising clk edge, while clk was high and its master was closed. Every node of the flip-flop jumped together:
+
+| node (V) | 265631.848 ns | 265634.906 ns | 265635.582 ns | 265635.877 ns |
+|---|---|---|---|---|
+| master m | 1.080 | 1.080 | 0.121 | -0.042 |
+| master nand mb | 0.000 | 0.000 | 0.978 | 1.111 |
+| slave s | 0.000 | 0.000 | 0.860 | 1.131 |
+| qc | 1.080 | 1.080 | 0.082 | -0.018 |
+| clkn, clkp | 0.000, 1.080 | 0.000, 1.080 | 0.001, 1.082 | 0.000, 1.079 |
+| enb | 0.000 | 0.000 | -0.005 | 0.002 |
+| p2d | 1.080 | 1.068 | 1.054 | 1.044 |
+| vddd | 1.080 | 1.080 | 1.080 | 1.080 |
+
+Each candidate cause was checked against these nodes. An overlap of clock and complement is ruled out, because clkn and clkp had settled 8 ns before, and through the edge itself (clkn falling from 265626.0 ns, clkp rising after it) m stayed within 25 mV of 1.08 V. Charge sharing at a clock edge is ruled out, because no clock edge fell in that step, the master's pass gate was off, and its d carried the value held. A glitch on the clear is ruled out, because enb stayed within 5 mV of 0 V with en at 1.08 V. Coupling from the phase logic or the supply is ruled out, because vddd held 1.080 V and the only edge under way was the start of p2d's fall, which reaches no node of the counter.
+
+A numerical flip of the latch is what remains, and a second run shows it. The same segment was loaded from that run's snapshot at 250.169 us and run on to 265.7 us. ngspice took the same time points to the picosecond up to 265634.906 ns, and the same 0.68 ns step after it (the step had shrunk from 3.06 ns there in both runs), yet the flip-flop stayed at 1. With the same circuit state and the same step, Newton's iteration settled on the other stable state of the latch in one run and not in the other, whose integration history had been restarted from the snapshot, and the truncation-error test accepted the jump. The kit flip-flops flipped the same way once, in a single 2.35 ns step at reltol 2e-4 (modulator: a silent second reset). dc_pos at tt was not repeated.
+
+A flip-flop of any kind can be caught this way, so the fix is a check rather than a circuit. clkgen_reset runs the clock generator with the modulator's loads for 42 clocks past the count, with the modulator runs' trapezoidal integration, 100 ns step cap and eight-piece clock edges, at the four corners, and reset_once holds the rises of rst after the count to 0. The modulator measurements already fail on a second reset.
+
+## clkgen: the reset length
+
+The 4-clock reset was set for the start-up of the bias and the CMFB, not by the specification. cm_start was run with the counter ending rst after 1, 2, 3 and 4 clock edges from en (the kit flip-flop design with its rst decoded from another count state; en at 0.7 of a period after a rising clk edge), at the four corners, OTA1 and caps1 extracted. The rows start_summing_cm (0.15 to 0.45 V) and start_tail_headroom (0.1 V min) read OTA1's summing-node common mode and its tail headroom at the end of the first p2 after rst.
+
+| rst clocks | corner | summing_cm_v (V) | tail_headroom_v (V) | cm_error_mv |
+|---|---|---|---|---|
+| 1 | tt | 0.605 | 0.272 | 18.0 |
+| 1 | ss_cold | 1.036 | 0.0013 | 11.9 |
+| 1 | ss_hot | 1.096 | 0.0013 | 12.3 |
+| 1 | ff_hot | 0.443 | 0.653 | 28.6 |
+| 2 | tt | 0.316 | 0.560 | 18.3 |
+| 2 | ss_cold | 0.259 | 0.451 | 12.0 |
+| 2 | ss_hot | 0.315 | 0.445 | 15.4 |
+| 2 | ff_hot | 0.402 | 0.694 | 28.6 |
+| 3 | tt | 0.306 | 0.571 | 18.3 |
+| 3 | ss_cold | 0.278 | 0.432 | 11.9 |
+| 3 | ss_hot | 0.306 | 0.454 | 12.0 |
+| 3 | ff_hot | 0.349 | 0.747 | 28.6 |
+| 4 | tt | 0.301 | 0.576 | 18.3 |
+| 4 | ss_cold | 0.288 | 0.422 | 11.9 |
+| 4 | ss_hot | 0.302 | 0.458 | 15.4 |
+| 4 | ff_hot | 0.322 | 0.774 | 28.6 |
+
+With one clock, rst ends at the edge that starts the bias, the OTAs are not yet biased while the summing nodes are released, and at both ss corners the summing nodes rise above 1 V with the tail 1.3 mV from vdd, the latch-up that the design review found for the first start-up design. From two clocks on, every corner holds both rows, the output common mode from clock 20 is the same to 0.1 mV, and the tail keeps at least 0.42 V. Two clocks were chosen. Their smallest margin is at ff_hot, 48 mV under the 0.45 V limit of the summing nodes.
+
+## clkgen: 90 MOSFETs on two flip-flops of its own
+
+With a 2-clock reset, the enable synchroniser and the count share two static flip-flops of the project's own (20 MOSFETs each: transmission gates, clocked feedback and two kit NAND gates through which a low en sets them). The first takes a 0 through at the first clock edge after en, so ensb falls and the bias starts, and the second passes it on at the next edge, where rst falls. The NAND gates clear both latches of each flip-flop, so no enable inverter is needed. The bitstream latch is a pass gate, an inverter and clocked feedback on ck and ckb (8 MOSFETs against the 18 of sg13g2_dlhq_1), transparent while clk is low and closed at the rising clk edge where the decimator samples bs, and it takes vb so that bs follows v. The nor3 gates that delayed p1d and p2d became inverters with a 0.5 um PMOS (2 MOSFETs against 6), on the same cap_cmim. clkgen has 90 MOSFETs and the flattened modulator 211 (`make count`).
+
+The count's clock is not stopped after the count. The flip of the earlier counter came 8 ns after a clock edge with the clocks settled, so stopping them would not have removed it.
+
+The first cut of clkgen_timing, shortened to 7 periods, ended 5 ns after a falling clk edge, and at ff_hot the measurement refused a p1 edge that had not finished. The run now ends at 6.9 periods, in the middle of a p1.
 
 ## clkgen: operating point at ss_cold
 
