@@ -1,7 +1,8 @@
 * clock generator run well past the end of its count, with the modulator runs' integration and clock edges
 
 .param period=3.90625u
-.param enable_time={2.7*period}
+* en rises while clk is high, where the modulator runs and clkgen_timing do not raise it
+.param enable_time={2.2*period}
 
 * trapezoidal integration and a 100 ns step cap, as in the modulator runs
 .option method=trap

@@ -38,19 +38,19 @@ xbsfnc bsn ck bsfn vss sg13_lv_nmos w=0.42u l=0.13u ng=1
 xbsfn bsfn bs vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1
 
 * enable synchroniser and reset count
-* the flip-flops are set while en is low and take a 0 through, so ensb falls at the first clock edge
-* after en and rst at the next
+* the first flip-flop raises ens at the first clock edge after en, the second ends rst at the next edge
 * the count has its own clock buffers, because ck stops while ens is low
 xclkn clkn clk vdd vss sg13g2_inv_1
 xclkp clkp clkn vdd vss sg13g2_inv_1
-xsync ensb vss clkn clkp en vdd vss clkgen_flop
-xcount rst ensb clkn clkp en vdd vss clkgen_flop
-xens ens ensb vdd vss sg13g2_inv_1
-xrstb rstb rst vdd vss sg13g2_inv_1
+xenb enb en vdd vss sg13g2_inv_1
+xsync ens vdd clkn clkp en enb vdd vss clkgen_flop
+xcount rstb ens clkn clkp en enb vdd vss clkgen_flop
+xensb ensb ens vdd vss sg13g2_inv_1
+xrst rst rstb vdd vss sg13g2_inv_1
 .ends clkgen
 
-* static flip-flop on the rising clock, set while en is low
-.subckt clkgen_flop q d clkn clkp en vdd vss
+* static flip-flop on the rising clock, cleared while en is low
+.subckt clkgen_flop q d clkn clkp en enb vdd vss
 
 * master, open while clk is low
 xmn d clkn m vss sg13_lv_nmos w=0.42u l=0.13u ng=1 $ pass gates and feedback at the kit flip-flop's sizes
@@ -64,7 +64,7 @@ xmfn mfn mb vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1
 * slave, open while clk is high
 xsn mb clkp s vss sg13_lv_nmos w=0.42u l=0.13u ng=1
 xsp mb clkn s vdd sg13_lv_pmos w=0.42u l=0.13u ng=1
-xq q s en vdd vss sg13g2_nand2_1
+xq q s enb vdd vss sg13g2_nor2_1
 xsfp sfp q vdd vdd sg13_lv_pmos w=0.42u l=0.13u ng=1
 xsfpc s clkp sfp vdd sg13_lv_pmos w=0.42u l=0.13u ng=1
 xsfnc s clkn sfn vss sg13_lv_nmos w=0.42u l=0.13u ng=1

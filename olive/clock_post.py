@@ -189,7 +189,7 @@ def reset_rises(columns):
         raise MeasurementError(f"the record ends {after} clocks after the count, {MIN_CLOCKS_AFTER_COUNT} needed")
     rises = crossings(time, columns["v(rst)"], mid, True)
     return {"rst_rises": int(np.count_nonzero(rises > falls[0])), "clocks_after_count": after,
-            "count_end": float(falls[0])}
+            "rst_clocks": clock_edges_until(clock_rises, enable, falls[0]), "count_end": float(falls[0])}
 
 
 def count_mosfets(cells, name, seen=()):
@@ -219,6 +219,7 @@ def reset_main(directory):
         return 1
     print(f"count ended at {figures['count_end'] * 1e6:.3f} us")
     print(f"clocks_after_count = {figures['clocks_after_count']}")
+    print(f"rst_clocks = {figures['rst_clocks']}")
     print(f"rst_rises = {figures['rst_rises']}")
     return 0
 

@@ -274,14 +274,15 @@ def test_too_few_decisions_fail():
         measure(build(reset_edges=8))
 
 
-def reset_columns(rises=(), clocks=48, count_end=4.1):
-    """Clock, enable and rst of a reset run: en at 2.7 periods, rst falling at count_end and rising at each rise."""
+def reset_columns(rises=(), clocks=48, count_end=4.1, enable=2.2):
+    """Clock, enable and rst of a reset run: clk rising at whole periods, rst falling at count_end and rising at
+    each rise."""
     edges = []
     for k in range(clocks):
         edges += [k * PERIOD, (k + 0.5) * PERIOD]
     waves = {
         "v(clk)": ramp_points(edges, 0.0, 2 * NS),
-        "v(en)": ramp_points([2.7 * PERIOD], 0.0, 2 * NS),
+        "v(en)": ramp_points([enable * PERIOD], 0.0, 2 * NS),
         "v(rst)": ramp_points([count_end * PERIOD] + [item for rise in rises for item in (rise * PERIOD, (rise + 0.4) * PERIOD)], SUPPLY),
     }
     for name in waves:
@@ -306,12 +307,18 @@ def test_single_reset_has_no_rises():
     figures = clock_post.reset_rises(reset_columns())
     assert figures["rst_rises"] == 0
     assert figures["clocks_after_count"] == 43
+    assert figures["rst_clocks"] == 2
     assert figures["count_end"] == pytest.approx(4.1 * PERIOD + 0.5 * NS, abs=1e-12)
 
 
 def test_second_resets_are_counted():
     assert clock_post.reset_rises(reset_columns(rises=(20.3,)))["rst_rises"] == 1
     assert clock_post.reset_rises(reset_columns(rises=(12.3, 30.6)))["rst_rises"] == 2
+
+
+def test_reset_that_falls_with_en_has_no_clocks():
+    assert clock_post.reset_rises(reset_columns(count_end=2.21))["rst_clocks"] == 0
+    assert clock_post.reset_rises(reset_columns(count_end=5.1))["rst_clocks"] == 3
 
 
 def test_short_reset_record_fails():
@@ -333,6 +340,7 @@ def test_reset_main_prints_rises(tmp_path, monkeypatch, capsys):
     assert clock_post.main(["reset"]) == 0
     out = capsys.readouterr().out
     assert "rst_rises = 1" in out
+    assert "rst_clocks = 2" in out
     assert "clocks_after_count = 43" in out
 
 

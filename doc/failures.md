@@ -6,7 +6,7 @@ Each entry is a failure met while the design was built, with its cause and the f
 
 The plan asked for a clock generator under 100 MOSFETs that also synchronises en and holds rst for 4 clocks after enable. A count of 4 clock edges needs three flip-flops, and the kit's smallest resettable flip-flop (sg13g2_dfrbpq_1) has 32 MOSFETs, so the counter alone takes 96. The reset length was kept, because it gives the bias and the CMFB the time that the start-up case of the design review needs. clkgen has 174 MOSFETs, and the flattened modulator 295 (`make count`).
 
-The reset length was later settled by the start-up rows at 2 clocks (clkgen: the reset length), and clkgen came down to 90 MOSFETs (clkgen: 90 MOSFETs on two flip-flops of its own).
+The reset length was later settled by the start-up rows at 2 clocks (clkgen: the reset length), and clkgen came down to 92 MOSFETs (clkgen: 92 MOSFETs on two flip-flops of its own).
 
 ## clkgen: a smaller counter, tried and dropped
 
@@ -58,11 +58,13 @@ The 4-clock reset was set for the start-up of the bias and the CMFB, not by the 
 
 With one clock, rst ends at the edge that starts the bias, the OTAs are not yet biased while the summing nodes are released, and at both ss corners the summing nodes rise above 1 V with the tail 1.3 mV from vdd, the latch-up that the design review found for the first start-up design. From two clocks on, every corner holds both rows, the output common mode from clock 20 is the same to 0.1 mV, and the tail keeps at least 0.42 V. Two clocks were chosen. Their smallest margin is at ff_hot, 48 mV under the 0.45 V limit of the summing nodes.
 
-## clkgen: 90 MOSFETs on two flip-flops of its own
+## clkgen: 92 MOSFETs on two flip-flops of its own
 
-With a 2-clock reset, the enable synchroniser and the count share two static flip-flops of the project's own (20 MOSFETs each: transmission gates, clocked feedback and two kit NAND gates through which a low en sets them). The first takes a 0 through at the first clock edge after en, so ensb falls and the bias starts, and the second passes it on at the next edge, where rst falls. The NAND gates clear both latches of each flip-flop, so no enable inverter is needed. The bitstream latch is a pass gate, an inverter and clocked feedback on ck and ckb (8 MOSFETs against the 18 of sg13g2_dlhq_1), transparent while clk is low and closed at the rising clk edge where the decimator samples bs, and it takes vb so that bs follows v. The nor3 gates that delayed p1d and p2d became inverters with a 0.5 um PMOS (2 MOSFETs against 6), on the same cap_cmim. clkgen has 90 MOSFETs and the flattened modulator 211 (`make count`).
+With a 2-clock reset, the enable synchroniser and the count share two static flip-flops of the project's own (20 MOSFETs each: transmission gates, clocked feedback, a kit NAND that clears the master and a kit NOR that clears the output, as in the earlier counter). The first takes vdd through at the first clock edge after en, so ens rises and the bias starts, and the second passes it on at the next edge, where rst falls. The bitstream latch is a pass gate, an inverter and clocked feedback on ck and ckb (8 MOSFETs against the 18 of sg13g2_dlhq_1), transparent while clk is low and closed at the rising clk edge where the decimator samples bs, and it takes vb so that bs follows v. The nor3 gates that delayed p1d and p2d became inverters with a 0.5 um PMOS (2 MOSFETs against 6), on the same cap_cmim. clkgen has 92 MOSFETs and the flattened modulator 213 (`make count`).
 
 The count's clock is not stopped after the count. The flip of the earlier counter came 8 ns after a clock edge with the clocks settled, so stopping them would not have removed it.
+
+A cut of 90 MOSFETs set both flip-flops through NAND gates on en, so that ensb and rst came straight from them and the enable inverter went. The master's NAND still parks the master at 0 while en is low, so the set output held a 0 underneath, and when en rose while clk was high the output took that 0 at once: in the start-up runs with en at 0.05 and 0.3 of a period after a rising edge, rst fell with en, before any clock edge, at ss_cold and ff_hot. clkgen_timing and the modulator runs raise en while clk is low and passed. The flip-flops are cleared to 0 again, and clkgen_reset now raises en while clk is high and prints the clock edges to the end of rst, which reset_clocks_late_enable holds at 2.
 
 The first cut of clkgen_timing, shortened to 7 periods, ended 5 ns after a falling clk edge, and at ff_hot the measurement refused a p1 edge that had not finished. The run now ends at 6.9 periods, in the middle of a p1.
 
