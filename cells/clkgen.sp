@@ -16,8 +16,8 @@ xslow1p slow1 p1 vdd vdd sg13_lv_pmos w=1.12u l=0.5u ng=1 $ about the drive of t
 xslow1n slow1 p1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ about two nor3 pull-downs, so p1d rises within a few ns
 xslow2p slow2 p2 vdd vdd sg13_lv_pmos w=1.12u l=0.5u ng=1 $ as slow1
 xslow2n slow2 p2 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ as slow1
-xcslow1 slow1 vss cap_cmim w=19.3u l=19.3u $ 0.56 pF for 3.5 ns at ff, 85 C, 1.32 V
-xcslow2 slow2 vss cap_cmim w=19.3u l=19.3u $ 0.56 pF for 3.5 ns at ff, 85 C, 1.32 V
+xcslow1 slow1 vss cap_cmim w=19.3u l=19.3u $ 0.56 pF, p1d falls 5 ns after p1 at ff, 85 C, 1.32 V
+xcslow2 slow2 vss cap_cmim w=19.3u l=19.3u $ as slow1
 xp1d p1d slow1 vdd vss sg13g2_inv_1
 xp2d p2d slow2 vdd vss sg13g2_inv_1
 xp1db p1db p1d vdd vss sg13g2_inv_1
@@ -33,9 +33,9 @@ xbsnn vb ckb bsn vss sg13_lv_nmos w=0.42u l=0.13u ng=1 $ minimum pass gate, the 
 xbsnp vb ck bsn vdd sg13_lv_pmos w=0.42u l=0.13u ng=1 $ minimum pass gate
 xbs bs bsn vdd vss sg13g2_inv_1
 xbsfp bsfp bs vdd vdd sg13_lv_pmos w=0.42u l=0.13u ng=1 $ minimum clocked feedback, as in the kit latches
-xbsfpc bsn ckb bsfp vdd sg13_lv_pmos w=0.42u l=0.13u ng=1
-xbsfnc bsn ck bsfn vss sg13_lv_nmos w=0.42u l=0.13u ng=1
-xbsfn bsfn bs vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1
+xbsfpc bsn ckb bsfp vdd sg13_lv_pmos w=0.42u l=0.13u ng=1 $ as bsfp
+xbsfnc bsn ck bsfn vss sg13_lv_nmos w=0.42u l=0.13u ng=1 $ as bsfp
+xbsfn bsfn bs vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 $ as bsfp
 
 * enable synchroniser and reset count
 * the first flip-flop raises ens at the first clock edge after en, the second ends rst at the next edge
@@ -54,19 +54,19 @@ xrst rst rstb vdd vss sg13g2_inv_1
 
 * master, open while clk is low
 xmn d clkn m vss sg13_lv_nmos w=0.42u l=0.13u ng=1 $ pass gates and feedback at the kit flip-flop's sizes
-xmp d clkp m vdd sg13_lv_pmos w=0.42u l=0.13u ng=1
+xmp d clkp m vdd sg13_lv_pmos w=0.42u l=0.13u ng=1 $ as xmn
 xmb mb m en vdd vss sg13g2_nand2_1
-xmfp mfp mb vdd vdd sg13_lv_pmos w=0.42u l=0.13u ng=1
-xmfpc m clkn mfp vdd sg13_lv_pmos w=0.42u l=0.13u ng=1
-xmfnc m clkp mfn vss sg13_lv_nmos w=0.42u l=0.13u ng=1
-xmfn mfn mb vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1
+xmfp mfp mb vdd vdd sg13_lv_pmos w=0.42u l=0.13u ng=1 $ as xmn
+xmfpc m clkn mfp vdd sg13_lv_pmos w=0.42u l=0.13u ng=1 $ as xmn
+xmfnc m clkp mfn vss sg13_lv_nmos w=0.42u l=0.13u ng=1 $ as xmn
+xmfn mfn mb vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 $ as xmn
 
 * slave, open while clk is high
-xsn mb clkp s vss sg13_lv_nmos w=0.42u l=0.13u ng=1
-xsp mb clkn s vdd sg13_lv_pmos w=0.42u l=0.13u ng=1
+xsn mb clkp s vss sg13_lv_nmos w=0.42u l=0.13u ng=1 $ as the master
+xsp mb clkn s vdd sg13_lv_pmos w=0.42u l=0.13u ng=1 $ as the master
 xq q s enb vdd vss sg13g2_nor2_1
-xsfp sfp q vdd vdd sg13_lv_pmos w=0.42u l=0.13u ng=1
-xsfpc s clkp sfp vdd sg13_lv_pmos w=0.42u l=0.13u ng=1
-xsfnc s clkn sfn vss sg13_lv_nmos w=0.42u l=0.13u ng=1
-xsfn sfn q vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1
+xsfp sfp q vdd vdd sg13_lv_pmos w=0.42u l=0.13u ng=1 $ as the master
+xsfpc s clkp sfp vdd sg13_lv_pmos w=0.42u l=0.13u ng=1 $ as the master
+xsfnc s clkn sfn vss sg13_lv_nmos w=0.42u l=0.13u ng=1 $ as the master
+xsfn sfn q vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 $ as the master
 .ends clkgen_flop
