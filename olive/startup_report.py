@@ -70,6 +70,15 @@ def report(runs, rows):
     return "\n".join(lines), held
 
 
+def phase_spreads(runs):
+    """Largest minus smallest summing_cm_v over the phases of each corner with two phases or more."""
+    values = {}
+    for (corner, _), (figures, problem) in runs.items():
+        if not problem:
+            values.setdefault(corner, []).append(figures["summing_cm_v"])
+    return {corner: max(found) - min(found) for corner, found in values.items() if len(found) > 1}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m olive.startup_report",
                                      description="start-up runs at several enable phases, as a table in doc/")
@@ -99,6 +108,10 @@ def main(argv=None):
     ]
     if failed:
         text += ["Runs that gave no figures:", ""] + [f"- {item}" for item in failed] + [""]
+    spreads = phase_spreads(runs)
+    if spreads:
+        text += ["Largest difference between the phases of a corner: " + ", ".join(
+            f"{corner} {spread * 1000:.2f} mV of summing_cm_v" for corner, spread in sorted(spreads.items())) + ".", ""]
     text += [f"Written by `{GENERATOR}` from the runs' log.", ""]
     args.target.write_text("\n".join(text))
     print(f"startup_report: {len(runs)} runs, {'every row held' if held else 'a row was missed'}")

@@ -72,3 +72,11 @@ def test_missing_log_fails(tmp_path):
 
 def test_empty_log_fails(tmp_path):
     assert startup_report.main(write(tmp_path, "Not a sign-off.\n")) == 1
+
+
+def test_spread_between_phases(tmp_path):
+    runs = startup_report.read_log(write(tmp_path)[0])
+    spreads = startup_report.phase_spreads(runs)
+    assert spreads == {"ss_cold": pytest.approx(0.107)}
+    startup_report.main(write(tmp_path))
+    assert "ss_cold 107.00 mV of summing_cm_v" in (tmp_path / "startup.md").read_text()
