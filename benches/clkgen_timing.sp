@@ -17,7 +17,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vddd) v(clk) v(en) v(p1) v(p1d) v(p1db) v(p2) v(p2d) v(p2db) v(selp) v(seln) v(rst) v(ens) v(v) v(bs)
-tran 0.1n 26.95u 0 2n
+tran 0.1n 26.95u 0 10n
 wrdata clock_timing.txt v(vddd) v(clk) v(en) v(p1) v(p1d) v(p1db) v(p2) v(p2d) v(p2db) v(selp) v(seln) v(rst) v(ens) v(v) v(bs)
 .endc
 .end
