@@ -66,7 +66,7 @@ The count's clock is not stopped after the count. The flip of the earlier counte
 
 A cut of 90 MOSFETs set both flip-flops through NAND gates on en, so that ensb and rst came straight from them and the enable inverter went. The master's NAND still parks the master at 0 while en is low, so the set output held a 0 underneath, and when en rose while clk was high the output took that 0 at once: in the start-up runs with en at 0.05 and 0.3 of a period after a rising edge, rst fell with en, before any clock edge, at ss_cold and ff_hot. clkgen_timing and the modulator runs raise en while clk is low and passed. The flip-flops are cleared to 0 again, and clkgen_reset now raises en while clk is high and prints the clock edges to the end of rst, which reset_clocks_late_enable holds at 2.
 
-The first cut of clkgen_timing, shortened to 7 periods, ended 5 ns after a falling clk edge, and at ff_hot the measurement refused a p1 edge that had not finished. The run now ends at 6.9 periods, in the middle of a p1, with en at 1.3 periods, and its step cap went from 2 ns to 10 ns. At tt the old deck (10 periods, 2 ns cap) took 51,218 Newton iterations and 22,370 time points, 6.9 periods with the 2 ns cap 36,088 and 15,598, and with the 10 ns cap 14,750 and 4,924, with the same nonoverlap, delays and reset count to 3 ps (6.831 against 6.833 ns of nonoverlap; 4.945 ns at ff_hot in both).
+The first cut of clkgen_timing, shortened to 7 periods, ended 5 ns after a falling clk edge, and at ff_hot the measurement refused a p1 edge that had not finished. The run now ends at 6.9 periods, in the middle of a p1, with en at 1.3 periods, and its step cap went from 2 ns to 10 ns. At tt the old deck (10 periods, 2 ns cap) took 51,218 Newton iterations and 22,370 time points, 6.9 periods with the 2 ns cap 36,088 and 15,598, and with the 10 ns cap 14,750 and 4,924, with the same nonoverlap, delays and reset count to 3 ps (6.831 against 6.833 ns of nonoverlap; 4.945 ns at ff_hot in both). These three runs took the plain 2 ns clock ramp of the deck then, which aborted at the start of a clock edge at sf, -20 C, 1.08 V, as the earlier counter's had. The clock edges are drawn in eight pieces again, as in 256dbaf, and the deck then took 14,674 Newton iterations and 5,186 time points at tt, and met every row at the four corners and the seven crossings.
 
 ## clkgen: operating point at ss_cold
 
