@@ -29,7 +29,7 @@ dc_neg at ss_cold was run again from commit 256dbaf (its netlist, harness, tran 
 
 Each candidate cause was checked against these nodes. An overlap of clock and complement is ruled out, because clkn and clkp had settled 8 ns before, and through the edge itself (clkn falling from 265626.0 ns, clkp rising after it) m stayed within 25 mV of 1.08 V. Charge sharing at a clock edge is ruled out, because no clock edge fell in that step, the master's pass gate was off, and its d carried the value held. A glitch on the clear is ruled out, because enb stayed within 5 mV of 0 V with en at 1.08 V. Coupling from the phase logic or the supply is ruled out, because vddd held 1.080 V and the only edge under way was the start of p2d's fall, which reaches no node of the counter.
 
-A numerical flip of the latch is what remains, and a second run shows it. The same segment was loaded from that run's snapshot at 250.169 us and run on to 265.7 us. ngspice took the same time points to the picosecond up to 265634.906 ns, and the same 0.68 ns step after it (the step had shrunk from 3.06 ns there in both runs), yet the flip-flop stayed at 1. With the same circuit state and the same step, Newton's iteration settled on the other stable state of the latch in one run and not in the other, whose integration history had been restarted from the snapshot, and the truncation-error test accepted the jump. The kit flip-flops flipped the same way once, in a single 2.35 ns step at reltol 2e-4 (modulator: a silent second reset). dc_pos at tt was not repeated.
+A numerical flip of the latch is what remains, and a second run shows it. The same segment was loaded from that run's snapshot at 250.169 us and run on to 265.7 us. ngspice took the same time points to the picosecond up to 265634.906 ns, and the same 0.68 ns step after it (the step had shrunk from 3.06 ns there in both runs), yet the flip-flop stayed at 1. With the same circuit state and the same step, Newton's iteration settled on the other stable state of the latch in one run and not in the other, whose integration history had been restarted from the snapshot, and the truncation-error test accepted the jump. dc_pos at tt, run again the same way, gave rst again at 761.725 us, as in CI. There the second and third flip-flops (qb and qc, both holding 1 with their d at 1) went to 0 together in one step of 0.36 ns that followed a 1.76 ns step, 4.6 ns after a rising clk edge, with clkn at 0 V, clkp at 1.20 V, enb within 17 mV of 0 V and vddd at 1.200 V, and ens fell with them, so the count ran again. In both runs the flip fell in the step where p2d began to fall and the time step shrank. The kit flip-flops flipped the same way once, in a single 2.35 ns step at reltol 2e-4 (modulator: a silent second reset).
 
 A flip-flop of any kind can be caught this way, so the fix is a check rather than a circuit. clkgen_reset runs the clock generator with the modulator's loads for 42 clocks past the count, with the modulator runs' trapezoidal integration, 100 ns step cap and eight-piece clock edges, at the four corners, and reset_once holds the rises of rst after the count to 0. The modulator measurements already fail on a second reset.
 
