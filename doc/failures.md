@@ -56,13 +56,13 @@ The 4-clock reset was set for the start-up of the bias and the CMFB, not by the 
 | 4 | ss_hot | 0.302 | 0.458 | 15.4 |
 | 4 | ff_hot | 0.322 | 0.774 | 28.6 |
 
-With one clock, rst ends at the edge that starts the bias, the OTAs are not yet biased while the summing nodes are released, and at both ss corners the summing nodes rise above 1 V with the tail 1.3 mV from vdd, the latch-up that the design review found for the first start-up design. From two clocks on, every corner holds both rows, the output common mode from clock 20 is the same to 0.1 mV, and the tail keeps at least 0.42 V. Two clocks were chosen. Their smallest margin is at ff_hot, 48 mV under the 0.45 V limit of the summing nodes.
+With one clock, rst ends at the edge that starts the bias, the OTAs are not yet biased while the summing nodes are released, and at both ss corners the summing nodes rise above 1 V with the tail 1.3 mV from vdd, the latch-up of DR3 in the design review. From two clocks on, every corner holds both rows, the output common mode from clock 20 is the same to 0.1 mV, and the tail keeps at least 0.42 V. Two clocks were chosen. Their smallest margin is at ff_hot, 48 mV under the 0.45 V limit of the summing nodes.
 
 With the 92-MOSFET clock generator and its 2-clock reset, cm_start gave 0.350, 0.339, 0.352 and 0.403 V on the summing nodes and 0.527, 0.371, 0.407 and 0.693 V of tail headroom at tt, ss_cold, ss_hot and ff_hot, and 18.0, 12.0, 15.5 and 28.6 mV of output common-mode error from clock 20. The start-up runs with en at five phases of clk (doc/startup.md) gave the same figures to four digits at each phase, since en acts only through the synchroniser at the next rising clk edge: 0.366 V and 0.310 V at ss_cold, 0.403 V and 0.693 V at ff_hot.
 
 ## clkgen: 92 MOSFETs on two flip-flops of its own
 
-With a 2-clock reset, the enable synchroniser and the count share two static flip-flops of the project's own (20 MOSFETs each: transmission gates, clocked feedback, a kit NAND that clears the master and a kit NOR that clears the output, as in the earlier counter). The first takes vdd through at the first clock edge after en, so ens rises and the bias starts, and the second passes it on at the next edge, where rst falls. The bitstream latch is a pass gate, an inverter and clocked feedback on ck and ckb (8 MOSFETs against the 18 of sg13g2_dlhq_1), transparent while clk is low and closed at the rising clk edge where the decimator samples bs, and it takes vb so that bs follows v. The nor3 gates that delayed p1d and p2d became inverters with a 0.5 um PMOS (2 MOSFETs against 6), on the same cap_cmim. clkgen has 92 MOSFETs and the flattened modulator 213 (`make count`).
+With a 2-clock reset, the enable synchroniser and the count share two static flip-flops of the project's own (20 MOSFETs each: transmission gates, clocked feedback, a kit NAND that clears the master and a kit NOR that clears the output, as in the earlier counter). The first takes vdd through at the first clock edge after en, so ens rises and the bias starts, and the second passes it on at the next edge, where rst falls. The bitstream latch is a pass gate, an inverter and clocked feedback on ck and ckb (8 MOSFETs against the 18 of sg13g2_dlhq_1), transparent while clk is low and closed at the rising clk edge where the decimator samples bs, and it takes vb so that bs follows v. The nor3 gates that delayed p1d and p2d became inverters with a 0.5 um PMOS (2 MOSFETs against 6), on the same cap_cmim. clkgen has 92 MOSFETs and the flattened modulator 213 (`make count`). With it, `make cost` gave 361 time points and 1,290 Newton iterations a clock at tt (35 clocks, no restart), so a modulator run of 215 MOSFETs (the harness adds an inverter on bs) takes about 277,000 device evaluations a clock, against 406,000 before. dc_pos at tt read 0.012% FS, with 386,770 Newton iterations over its 291 clocks and no restart.
 
 The count's clock is not stopped after the count. The flip of the earlier counter came 8 ns after a clock edge with the clocks settled, so stopping them would not have removed it.
 
