@@ -16,27 +16,16 @@ demo: setup
 	signoff sim signoff/olive_loop.toml dc_pos --corner tt
 	$(PYTHON) -m olive.demo $(DEMO_RUN) doc/dc_pos_tt.png 0.15
 
-# cost of one modulator clock at tt from a 35-clock run, as ngspice's time points and newton iterations
-# summed over every run of olive/transient.py, beside the cpu seconds of the whole command with
-# model loading. The run starts at power-up with uic, so it solves no operating point.
+# cost of one modulator clock at tt from a 35-clock run: time points and newton iterations summed over every
+# ngspice process of olive/transient.py, the mosfets of the netlist that the run simulated and their product,
+# the device evaluations, beside the cpu seconds of the whole command with model loading. The run starts at
+# power-up with uic, so it solves no operating point.
 COST_RUN := build/signoff/olive_loop.sim.clock_cost/spec/clock_cost/tt
 
-cost:
+cost: setup
 	mkdir -p build
 	/usr/bin/time -o build/clock_cost.time -f "%U %S" signoff sim signoff/olive_loop.toml clock_cost --corner tt > build/clock_cost.log
-	awk -v period_us=3.90625 ' \
-		FNR == NR { cpu = $$1 + $$2; next } \
-		$$2 == "=" { figure[$$1] = $$3 } \
-		END { \
-			clocks = figure["simulated_us"] / period_us; \
-			if (clocks <= 0 || figure["newton_iterations"] == "" || figure["time_points"] == "" || figure["restarts"] == "") { \
-				print "cost: the run printed no counts" > "/dev/stderr"; exit 1 } \
-			printf "clocks = %.2f\n", clocks; \
-			printf "restarts = %d\n", figure["restarts"]; \
-			printf "time points per clock = %.0f\n", figure["time_points"] / clocks; \
-			printf "newton iterations per clock = %.0f\n", figure["newton_iterations"] / clocks; \
-			printf "cpu per clock = %.2f s\n", cpu / clocks }' \
-		build/clock_cost.time $(COST_RUN)/command.log
+	$(PYTHON) -m olive.cost $(COST_RUN) build/clock_cost.time
 
 count:
 	$(PYTHON) -m olive.netlist modulator cells/*.sp
