@@ -9,7 +9,11 @@ rddd vddd_source vddd 0.5
 * phases as in ota1_step, rst clears the sr latch for two clocks
 .param period=3.90625u
 .param width={period/2-22n}
-vp1 p1_drive 0 pulse({vddd} 0 {width} 2n 2n {period-width-4n} {period})
+* the rise of p1 starts the latch's regeneration, so it is drawn as eight straight pieces with a breakpoint
+* 10 ns ahead, as the modulator's clock edges, to keep the time step short there under the 20 ns cap
+vp1 p1_drive 0 pwl(0 {vddd} {width} {vddd} {width+2n} 0 {period-12n} 0 {period-2n} 0
++ {period-1.75n} {1*vddd/8} {period-1.5n} {2*vddd/8} {period-1.25n} {3*vddd/8} {period-1n} {4*vddd/8}
++ {period-0.75n} {5*vddd/8} {period-0.5n} {6*vddd/8} {period-0.25n} {7*vddd/8} {period} {vddd}) r=0
 rp1 p1_drive p1 100
 vp2 p2_drive 0 pulse(0 {vddd} {period/2} 2n 2n {width} {period})
 rp2 p2_drive p2 100
@@ -18,9 +22,9 @@ rp2db p2db_drive p2db 100
 vrst rst_drive 0 pwl(0 {vddd} {1.75*period} {vddd} {1.75*period+2n} 0)
 rrst rst_drive rst 100
 
-* differential input about vcmo through 1 kohm, -5 mV to +5 mV and back in steps of 0.25 mV a clock
+* differential input about vcmo through 1 kohm, -2 mV to +2 mV and back in steps of 0.25 mV a clock
 * the corners sit in p1 after a decision, so no two decisions see the same input and none sees exactly 0 V
-vdrive drive 0 pwl(0 -5m {2.25*period} -5m {42.25*period} 5m {82.25*period} -5m)
+vdrive drive 0 pwl(0 -2m {2.25*period} -2m {18.25*period} 2m {34.25*period} -2m)
 einp inp_drive 0 vol='0.55 + v(drive)/2'
 einn inn_drive 0 vol='0.55 - v(drive)/2'
 rinp inp_drive x2p 1k
@@ -44,9 +48,9 @@ set wr_singlescale
 set wr_vecnames
 optran 1 1 1 0 1u 0
 save p1 v rst drive vddd
-* the latch's regeneration at the rise of p1 aborted the run with a 20 ns step cap at ff_hot and with 5 ns at tt,
-* and a 2 ns cap ran at all four corners
-tran 0.5n 322.6u 6u 2n
+* with plain 2 ns ramps on p1, the latch's regeneration aborted the run with a 20 ns step cap at ff_hot and with
+* 5 ns at tt
+tran 0.5n 135.1u 6u 20n
 let p1_level = v(p1)/v(vddd)
 let v_level = v(v)/v(vddd)
 let rst_level = v(rst)/v(vddd)

@@ -120,7 +120,9 @@ The feedback factor is the ratio of the return ratio to the OTA's own gain with 
 
 ## model: comparator and swing benches
 
-The comparator ramp first started its record after rst had fallen, and the measurement refused it, so the record now starts at 6 us. Ramp corners in mid p2 gave two decisions at the same input, so the corners now sit in p1, just after a decision. The first swing benches reached OTA1's positive limit only in their last clock, because the limits (about ±1.1 V differential at tt) lie well beyond the 0.7 V of room that the loop design assumes. The runs now take 9 clocks down and 14 up for OTA1 and 10 and 16 for OTA2, so that the outputs still limit at ff_hot and 1.32 V.
+The comparator ramp first started its record after rst had fallen, and the measurement refused it, so the record now starts at 6 us. Ramp corners in mid p2 gave two decisions at the same input, so the corners now sit in p1, just after a decision. The first swing benches reached OTA1's positive limit only in their last clock, because the limits (about ±1.1 V differential at tt) lie well beyond the 0.7 V of room that the loop design assumes. The runs then took 9 clocks down and 14 up for OTA1 and 10 and 16 for OTA2, so that the outputs still limit at ff_hot and 1.32 V.
+
+Those benches, with the comparator ramp, cost each model run far more than the model itself. The swing benches now hold rst for six clocks in place of eight and run 8 clocks down and 12 up for OTA1, 9 and 14 for OTA2, under a 20 ns step cap in place of 5 ns. At ff_hot each run still reaches its limit with three held clocks to spare. At a limit the output creeps on by 1 to 8 mV a clock while the common-mode loop settles, so the shorter runs read limits up to 3.7 mV lower (OTA2's positive limit at tt, 1.1198 against 1.1235 V). Six clocks of rst leave the common mode within about 10 mV of where eight left it (three left it 83 mV low). Slew rates moved by 0.6% at most. The model's SNDR falls under its limit only for OTA1 limits under ±0.4 V or a slew rate under 0.15 V/us, far from either change. Newton iterations at tt fell from 78,660 to 34,643 for OTA1 and from 90,259 to 42,718 for OTA2 (block benches at tt, ff_hot and ss_cold, before and after).
 
 ## model: a planted slip for the sndr row
 
@@ -129,6 +131,8 @@ The one-bit second-order loop is hard to upset through its OTAs. With the block 
 ## cmp_offset: aborts in the latch's regeneration, and an undecided band
 
 The comparator's ramp bench first ran with a 20 ns step cap and aborted with a time step too small at the rise of p1 at ff_hot (175.8 us, solution not a number). A 5 ns cap ran there but aborted the same way at tt (179.7 us), and trapezoidal integration with a 5 ns cap aborted at ss_hot. A 0.5 ns step with a 2 ns cap ran at all four corners, for about 115 CPU-seconds a run. At ff_hot, with the 5 ns cap, the decisions turned back and forth five times between -0.7 and +0.6 mV on the rising ramp, where the measurement took exactly one change. The trip point is now the middle of the band in which the decisions turn, and the measurement fails when that band is wider than 2 mV. Against a one-bit loop, an offset of that size is of no consequence.
+
+The 2 ns cap held the bench at about 177,000 time points and 400,000 Newton iterations, the largest block bench of each model run. The rise of p1 is now drawn as eight straight pieces with a breakpoint 10 ns ahead, as in the modulator's clock edges, and the cap is 20 ns. The full ±5 mV ramp then ran past both earlier failures, at ff_hot and at tt, and the ramp is now ±2 mV, which gives settled decisions on both sides of the band at every corner. The bench ran at all four corners with 44,000 to 51,000 Newton iterations. The trip is 0 mV at tt, ss_cold and ss_hot, as before. At ff_hot it reads 0 mV with a band of 1.5 mV, against 0.125 mV and 0.75 mV before, and the ±2 mV ramp with the old 2 ns cap and plain edges read 0.375 mV with the same 1.5 mV band. The decisions near 0 V at ff_hot thus turn with the history of the ramp by about ±0.4 mV whatever the step, and the trip is that uncertain there.
 
 ## CI: the 30 minutes aimed at
 
