@@ -30,8 +30,10 @@ cost: setup
 count:
 	$(PYTHON) -m olive.netlist modulator cells/*.sp
 
+# one pytest worker a core, since the model's tests each build it in verilator and would otherwise leave
+# the other cores idle ahead of the sign-off runs
 test: setup
-	$(PYTHON) -m pytest -rxX tests
+	$(PYTHON) -m pytest -n auto -rxX tests
 
 # the drawn cells from their scripts, and their pictures for the docs
 layout:
@@ -50,12 +52,25 @@ extracted:
 	signoff extract signoff/ota1.toml ota1
 	$(PYTHON) -m olive.fingers build/extracted/ota1.spice build/extracted/ota1_fingers.spice
 
-# signoff starts the runs in the order of the locked rows, so with a worker a core the 480-clock transfer
-# run would wait for the eight dc runs; one worker more lets it start with them
-CHECK_JOBS := 9
+# the analog configurations run one after the other on one worker, beside the models configuration on the
+# other seven, so that the whole stays within 8 cores; their logs are printed when the models run ends
+MODELS_CONFIG := signoff/olive_loop.toml
+ANALOG_CONFIGS := $(filter-out $(MODELS_CONFIG),$(CONFIGS))
+CHECK_JOBS := 7
+ANALOG_JOBS := 1
 
 check: test extracted
-	@for config in $(CONFIGS); do echo "signoff run -j $(CHECK_JOBS) $$config"; signoff run -j $(CHECK_JOBS) $$config || exit 1; done
+	@mkdir -p build/check
+	@( status=0; for config in $(ANALOG_CONFIGS); do \
+		echo "signoff run -j $(ANALOG_JOBS) $$config"; signoff run -j $(ANALOG_JOBS) $$config || status=1; \
+	done; exit $$status ) > build/check/analog.log 2>&1 & analog=$$!; \
+	echo "signoff run -j $(CHECK_JOBS) $(MODELS_CONFIG), with $(ANALOG_CONFIGS) beside it in build/check/analog.log"; \
+	signoff run -j $(CHECK_JOBS) $(MODELS_CONFIG); models=$$?; \
+	wait $$analog; analog=$$?; \
+	cat build/check/analog.log; \
+	[ $$models -eq 0 ] || echo "check: $(MODELS_CONFIG) failed"; \
+	[ $$analog -eq 0 ] || echo "check: an analog configuration failed"; \
+	[ $$models -eq 0 ] && [ $$analog -eq 0 ]
 
 # copy of the locked limits, committed; run by hand when the lock changes
 lock:

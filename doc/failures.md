@@ -137,3 +137,7 @@ The 2 ns cap held the bench at about 177,000 time points and 400,000 Newton iter
 ## CI: the 30 minutes aimed at
 
 CI aims at 30 minutes on 8 cores. The transfer staircase is 483 clocks in one ngspice process, and at the cost of a clock at tt (373 time points, 1,367 Newton iterations and 3.96 CPU-seconds on an idle core, `make cost`) it takes 32 minutes alone, so no packing of the other runs brings `.ci/run` under 30 minutes. About 89% of ngspice's time is the evaluation of the MOSFET models, about 7.6 us for each MOSFET at each Newton iteration, so the cost of a clock follows the device count times the iterations. Three attempts were recorded. The step cap, trapezoidal integration, the chained segments, the inverter load on bs and the joined fingers of the extracted OTA1 took the first build's 52 minutes (3136 s) to 48 minutes (2855 s, commit a3d484b). The smaller counter (clkgen from 174 to 140 MOSFETs) let rst rise again in two modulator runs and was dropped. Looser tolerances made the runs abort several times each at the ss corners and were dropped. With the model and the decimator in, `.ci/run` took 3509 s on commit 887c791, of which 1290 s went to the planted faults, nearly all of it the four 160-clock model_agree runs of the bitstream-latch fault. A clock generator of well under 100 MOSFETs that holds the 4-clock reset without the kit's flip-flops is the lever left, and it has not been found.
+
+## CI: idle cores around the sign-off runs
+
+`make check` ran pytest on one core and the three configurations one after another, each `signoff run` with 9 workers, so seven cores idled through the tests and the two analog configurations queued behind the models run. The setup was measured once on this machine while other simulations shared it. `make test` on a Python without the project's packages took 239 s (312 CPU-seconds), of which pip took about 55 s, most of it compiling pydsm, and pytest 184 s for 494 tests. A second `make setup` took 2.6 s and `make extracted` 2.2 s. The slowest tests are the model's, which build it in Verilator for each case (5 to 19 s each). pytest now runs one worker a core through pytest-xdist, and 494 tests passed with 4 workers in 108 s (323 CPU-seconds). The analog configurations now run on one worker beside the models configuration on seven, and `make check` fails when any of them fails. `.ci/run` prints its wall time and the CPU time of everything it ran as its last two lines.
