@@ -74,6 +74,10 @@ Trapezoidal integration came back once the runs were chained (see the next entry
 
 Looser tolerances were tried later, against a run at half the relative tolerance and an eighth of the step cap, with a 2 mV offset added to the comparator in the copy under test so that the first decision after rst is no tie. Over 20 clocks at tt, a truncation-error allowance (trtol) of 15 with a 400 ns cap and two-piece clock edges moved x1 by 24 uV and x2 by 55 uV at most, with the same bits, and took 23% fewer Newton iterations than ngspice's 7 with a 100 ns cap and eight-piece edges. In a `.ci/run`, stopped after 33 minutes, the dc runs at the ss corners then aborted 5 to 14 times each (0 to 2 before), almost always 10 to 16 ns after a rising clock edge, where p2d falls. Over 123 clocks of dc_pos at ss_cold, trtol = 15 aborted 4 to 9 times with either edge shape, either cap or xmu = 0.4, trtol = 10 aborted 2 and 8 times (two-piece and eight-piece edges), and two-piece edges at trtol = 7 aborted 1 and 3 times. Each abort costs about 4,500 Newton iterations. reltol = 2e-4 aborted after 16 clocks at tt, and 3e-4 and 5e-4 changed decisions within two clocks of the end of rst. abstol = 1e-10 with vntol = 1e-5 aborted one to four times in five of eight 35-clock runs, mostly in the supply ramp. The runs keep ngspice's tolerances, the eight-piece edges and the 100 ns cap.
 
+## modulator: fewer breakpoints a clock, tried and dropped
+
+The harness draws each clk and en edge in eight pieces with a breakpoint 10 ns ahead, about 20 breakpoints a clock. Edges of four and of two pieces, each with the early breakpoint kept, were run against it over the 35 clocks of clock_cost at 0.15 V, from power-up at tt and at ss_cold, and compared by the bits and both integrators' differential outputs 20 ns ahead of every clock after en. Four pieces took 1,304 Newton iterations a clock at tt against 1,366, with the same bits and the integrators within 1.1 uV, and 1,423 against 1,566 at ss_cold, where it aborted once in the supply ramp against twice. The bits at ss_cold were the same, but x2 differed by 27 uV, more than the 20 uV allowed, and the saving at ss_cold is mostly the abort that did not happen (about 4,500 iterations each). Two pieces aborted once at tt, which made the run dearer than eight pieces (1,413 a clock), and at ss_cold it aborted twice at 115 and 121 us and 10 of the 33 bits after en came out different. The harness keeps eight pieces.
+
 ## modulator: a fresh ngspice for every 4 clocks
 
 Each 4-clock segment was its own ngspice process, which parsed the kit's models and loaded the snapshot again, about 1.7 CPU-seconds against about 25 for the segment's own work at tt, and every loaded segment started its integration afresh. The runs now go on in one process, with a snapshot every 4 clocks taken after a `stop when` and the next segment started with `resume`. A new process starts only after an abort, first for a short run from the last snapshot that ends halfway to the failure, then for the rest from that run's snapshot. KLU was tried beside this and cut the CPU time of a 12-clock run from power-up by 5% in one run and 14% in another, but ngspice crashed at the first `resume` after loading a snapshot taken with KLU, so every restart failed; the runs keep the default sparse solver.
