@@ -76,7 +76,7 @@ Looser tolerances were tried later, against a run at half the relative tolerance
 
 ## modulator: fewer breakpoints a clock, tried and dropped
 
-The harness draws each clk and en edge in eight pieces with a breakpoint 10 ns ahead, about 20 breakpoints a clock. Edges of four and of two pieces, each with the early breakpoint kept, were run against it over the 35 clocks of clock_cost at 0.15 V, from power-up at tt and at ss_cold, and compared by the bits and both integrators' differential outputs 20 ns ahead of every clock after en. Four pieces took 1,304 Newton iterations a clock at tt against 1,366, with the same bits and the integrators within 1.1 uV, and 1,423 against 1,566 at ss_cold, where it aborted once in the supply ramp against twice. The bits at ss_cold were the same, but x2 differed by 27 uV, more than the 20 uV allowed, and the saving at ss_cold is mostly the abort that did not happen (about 4,500 iterations each). Two pieces aborted once at tt, which made the run dearer than eight pieces (1,413 a clock), and at ss_cold it aborted twice at 115 and 121 us and 10 of the 33 bits after en came out different. The harness keeps eight pieces.
+The harness draws each clk and en edge in eight pieces with a breakpoint 10 ns ahead, about 20 breakpoints a clock. Edges of four and of two pieces, each with the early breakpoint kept, were run against it over the 35 clocks of clock_cost at 0.15 V, from power-up at tt and at ss_cold, and compared by the bits and both integrators' differential outputs 20 ns ahead of every clock after en. Four pieces took 1,304 Newton iterations a clock at tt against 1,366, with the integrators within 1.1 uV and the same bits except the first clock after en, where bs still held its power-up state under rst, and 1,423 against 1,566 at ss_cold, where it aborted once in the supply ramp against twice. The bits at ss_cold were the same, but x2 differed by 27 uV, more than the 20 uV allowed, and the saving at ss_cold is mostly the abort that did not happen (about 4,500 iterations each). Two pieces aborted once at tt, which made the run dearer than eight pieces (1,413 a clock), and at ss_cold it aborted twice at 115 and 121 us and 10 of the 33 bits after en came out different. The harness keeps eight pieces.
 
 ## modulator: a fresh ngspice for every 4 clocks
 
