@@ -134,6 +134,10 @@ Trapezoidal integration came back once the runs were chained (see the next entry
 
 Looser tolerances were tried later, against a run at half the relative tolerance and an eighth of the step cap, with a 2 mV offset added to the comparator in the copy under test so that the first decision after rst is no tie. Over 20 clocks at tt, a truncation-error allowance (trtol) of 15 with a 400 ns cap and two-piece clock edges moved x1 by 24 uV and x2 by 55 uV at most, with the same bits, and took 23% fewer Newton iterations than ngspice's 7 with a 100 ns cap and eight-piece edges. In a `.ci/run`, stopped after 33 minutes, the dc runs at the ss corners then aborted 5 to 14 times each (0 to 2 before), almost always 10 to 16 ns after a rising clock edge, where p2d falls. Over 123 clocks of dc_pos at ss_cold, trtol = 15 aborted 4 to 9 times with either edge shape, either cap or xmu = 0.4, trtol = 10 aborted 2 and 8 times (two-piece and eight-piece edges), and two-piece edges at trtol = 7 aborted 1 and 3 times. Each abort costs about 4,500 Newton iterations. reltol = 2e-4 aborted after 16 clocks at tt, and 3e-4 and 5e-4 changed decisions within two clocks of the end of rst. abstol = 1e-10 with vntol = 1e-5 aborted one to four times in five of eight 35-clock runs, mostly in the supply ramp. The runs keep ngspice's tolerances, the eight-piece edges and the 100 ns cap.
 
+## modulator: fewer breakpoints a clock, tried and dropped
+
+The harness draws each clk and en edge in eight pieces with a breakpoint 10 ns ahead, about 20 breakpoints a clock. Edges of four and of two pieces, each with the early breakpoint kept, were run against it over the 35 clocks of clock_cost at 0.15 V, from power-up at tt and at ss_cold, and compared by the bits and both integrators' differential outputs 20 ns ahead of every clock after en. Four pieces took 1,304 Newton iterations a clock at tt against 1,366, with the integrators within 1.1 uV and the same bits except the first clock after en, where bs still held its power-up state under rst, and 1,423 against 1,566 at ss_cold, where it aborted once in the supply ramp against twice. The bits at ss_cold were the same, but x2 differed by 27 uV, more than the 20 uV allowed, and the saving at ss_cold is mostly the abort that did not happen (about 4,500 iterations each). Two pieces aborted once at tt, which made the run dearer than eight pieces (1,413 a clock), and at ss_cold it aborted twice at 115 and 121 us and 10 of the 33 bits after en came out different. The harness keeps eight pieces.
+
 ## modulator: a fresh ngspice for every 4 clocks
 
 Each 4-clock segment was its own ngspice process, which parsed the kit's models and loaded the snapshot again, about 1.7 CPU-seconds against about 25 for the segment's own work at tt, and every loaded segment started its integration afresh. The runs now go on in one process, with a snapshot every 4 clocks taken after a `stop when` and the next segment started with `resume`. A new process starts only after an abort, first for a short run from the last snapshot that ends halfway to the failure, then for the rest from that run's snapshot. KLU was tried beside this and cut the CPU time of a 12-clock run from power-up by 5% in one run and 14% in another, but ngspice crashed at the first `resume` after loading a snapshot taken with KLU, so every restart failed; the runs keep the default sparse solver.
@@ -180,7 +184,9 @@ The feedback factor is the ratio of the return ratio to the OTA's own gain with 
 
 ## model: comparator and swing benches
 
-The comparator ramp first started its record after rst had fallen, and the measurement refused it, so the record now starts at 6 us. Ramp corners in mid p2 gave two decisions at the same input, so the corners now sit in p1, just after a decision. The first swing benches reached OTA1's positive limit only in their last clock, because the limits (about ±1.1 V differential at tt) lie well beyond the 0.7 V of room that the loop design assumes. The runs now take 9 clocks down and 14 up for OTA1 and 10 and 16 for OTA2, so that the outputs still limit at ff_hot and 1.32 V.
+The comparator ramp first started its record after rst had fallen, and the measurement refused it, so the record now starts at 6 us. Ramp corners in mid p2 gave two decisions at the same input, so the corners now sit in p1, just after a decision. The first swing benches reached OTA1's positive limit only in their last clock, because the limits (about ±1.1 V differential at tt) lie well beyond the 0.7 V of room that the loop design assumes. The runs then took 9 clocks down and 14 up for OTA1 and 10 and 16 for OTA2, so that the outputs still limit at ff_hot and 1.32 V.
+
+Those benches, with the comparator ramp, cost each model run far more than the model itself. The swing benches now hold rst for six clocks in place of eight and run 8 clocks down and 12 up for OTA1, 9 and 14 for OTA2, under a 20 ns step cap in place of 5 ns. At ff_hot each run still reaches its limit with three held clocks to spare. At a limit the output creeps on by 1 to 8 mV a clock while the common-mode loop settles, so the shorter runs read limits up to 3.7 mV lower (OTA2's positive limit at tt, 1.1198 against 1.1235 V). Six clocks of rst leave the common mode within about 10 mV of where eight left it (three left it 83 mV low). Slew rates moved by 0.6% at most. The model's SNDR falls under its limit only for OTA1 limits under ±0.4 V or a slew rate under 0.15 V/us, far from either change. Newton iterations at tt fell from 78,660 to 34,643 for OTA1 and from 90,259 to 42,718 for OTA2 (block benches at tt, ff_hot and ss_cold, before and after).
 
 ## model: a planted slip for the sndr row
 
@@ -190,6 +196,12 @@ The one-bit second-order loop is hard to upset through its OTAs. With the block 
 
 The comparator's ramp bench first ran with a 20 ns step cap and aborted with a time step too small at the rise of p1 at ff_hot (175.8 us, solution not a number). A 5 ns cap ran there but aborted the same way at tt (179.7 us), and trapezoidal integration with a 5 ns cap aborted at ss_hot. A 0.5 ns step with a 2 ns cap ran at all four corners, for about 115 CPU-seconds a run. At ff_hot, with the 5 ns cap, the decisions turned back and forth five times between -0.7 and +0.6 mV on the rising ramp, where the measurement took exactly one change. The trip point is now the middle of the band in which the decisions turn, and the measurement fails when that band is wider than 2 mV. Against a one-bit loop, an offset of that size is of no consequence.
 
+The 2 ns cap held the bench at about 177,000 time points and 400,000 Newton iterations, the largest block bench of each model run. The rise of p1 is now drawn as eight straight pieces with a breakpoint 10 ns ahead, as in the modulator's clock edges, and the cap is 20 ns. The full ±5 mV ramp then ran past both earlier failures, at ff_hot and at tt, and the ramp is now ±2 mV, which gives settled decisions on both sides of the band at every corner. The bench ran at all four corners with 44,000 to 51,000 Newton iterations. The trip is 0 mV at tt, ss_cold and ss_hot, as before. At ff_hot it reads 0 mV with a band of 1.5 mV, against 0.125 mV and 0.75 mV before, and the ±2 mV ramp with the old 2 ns cap and plain edges read 0.375 mV with the same 1.5 mV band. The decisions near 0 V at ff_hot thus turn with the history of the ramp by about ±0.4 mV whatever the step, and the trip is that uncertain there.
+
 ## CI: the 30 minutes aimed at
 
 CI aims at 30 minutes on 8 cores. The transfer staircase is 483 clocks in one ngspice process, and at the cost of a clock at tt (373 time points, 1,367 Newton iterations and 3.96 CPU-seconds on an idle core, `make cost`) it takes 32 minutes alone, so no packing of the other runs brings `.ci/run` under 30 minutes. About 89% of ngspice's time is the evaluation of the MOSFET models, about 7.6 us for each MOSFET at each Newton iteration, so the cost of a clock follows the device count times the iterations. Three attempts were recorded. The step cap, trapezoidal integration, the chained segments, the inverter load on bs and the joined fingers of the extracted OTA1 took the first build's 52 minutes (3136 s) to 48 minutes (2855 s, commit a3d484b). The smaller counter (clkgen from 174 to 140 MOSFETs) let rst rise again in two modulator runs and was dropped. Looser tolerances made the runs abort several times each at the ss corners and were dropped. With the model and the decimator in, `.ci/run` took 3509 s on commit 887c791, of which 1290 s went to the planted faults, nearly all of it the four 160-clock model_agree runs of the bitstream-latch fault. A clock generator of well under 100 MOSFETs that holds the 4-clock reset without the kit's flip-flops is the lever left, and it has not been found.
+
+## CI: idle cores around the sign-off runs
+
+`make check` ran pytest on one core and the three configurations one after another, each `signoff run` with 9 workers, so seven cores idled through the tests and the two analog configurations queued behind the models run. The setup was measured once on this machine while other simulations shared it. `make test` on a Python without the project's packages took 239 s (312 CPU-seconds), of which pip took about 55 s, most of it compiling pydsm, and pytest 184 s for 494 tests. A second `make setup` took 2.6 s and `make extracted` 2.2 s. The slowest tests are the model's, which build it in Verilator for each case (5 to 19 s each). pytest now runs one worker a core through pytest-xdist, and 494 tests passed with 4 workers in 108 s (323 CPU-seconds). The analog configurations now run on one worker beside the models configuration on seven, and `make check` fails when any of them fails. signoff starts the models runs in the order of the locked rows, so with seven workers the transfer run waits for the first of the eight dc runs to end, where the nine workers before let it start with them. `.ci/run` prints its wall time and the CPU time of everything it ran as its last two lines.
