@@ -41,6 +41,17 @@ AGREE_INPUT_V = 0.15
 SETTLING_CYCLES = modulator_post.SETTLING_CYCLES
 WINDOW_CYCLES = 128
 
+# model_range: dc inputs at half and the whole of the input range, each read over a long sinc2 window
+RANGE_INPUTS_FS = (0.8, -0.8, 0.4, -0.4)
+RANGE_SETTLING_CLOCKS = 64
+RANGE_CLOCKS = 4096
+
+# model_states: a dc input of no short limit cycle, and the cycles compared from the first decision after rst
+STATES_INPUT_V = -0.09
+STATES_CYCLES = 64
+# x1 and x2 within this many reference units of zero count as a tie (3 mV differential)
+TIE_UNITS = 0.01
+
 # rst holds both integrators for the first clock edges after enable, and the transistor run counts its cycles
 # from enable, so the model starts integrating that many cycles later
 RESET_CLOCKS = 4
@@ -273,9 +284,14 @@ def stimulus(dc=0.0, tone=None, step=None):
 
 
 def run(figures, work, clocks, dc=0.0, tone=None, step=None, seeds=None, traces=False, noise_scale=1.0,
-        log=print):
-    """Build the model for these figures in work, run it for clocks and return its bits (and traces if asked)."""
+        first_bit=None, log=print):
+    """Build the model for these figures in work, run it for clocks and return its bits (and traces if asked).
+
+    first_bit, when given, is taken as the decision of the first clock in place of the comparator's.
+    """
     figures = check_figures(figures)
+    if first_bit is not None and (isinstance(first_bit, bool) or first_bit not in (0, 1)):
+        raise ModelError(f"first bit {first_bit!r} is neither 0 nor 1")
     seeds = check_seeds(seeds)
     if isinstance(clocks, bool) or not isinstance(clocks, (int, np.integer)) or clocks < 1:
         raise ModelError(f"clock count {clocks!r} is not a positive integer")
@@ -296,6 +312,8 @@ def run(figures, work, clocks, dc=0.0, tone=None, step=None, seeds=None, traces=
         f"{drive['cycles_per_clock'] * CLOCK_HZ:.6g} Hz, {clocks} clocks")
     if step is not None:
         log(f"stimulus steps to {drive['step_dc']:.6g} FS at clock {drive['step_clock']}")
+    if first_bit is not None:
+        log(f"first decision given as {first_bit}")
 
     work = Path(work).resolve()
     executable = build(work, values)
@@ -310,6 +328,8 @@ def run(figures, work, clocks, dc=0.0, tone=None, step=None, seeds=None, traces=
         command += ["--step-clock", str(drive["step_clock"]), "--step-dc", repr(drive["step_dc"])]
     if traces:
         command += ["--trace", str(trace_path)]
+    if first_bit is not None:
+        command += ["--first-bit", str(int(first_bit))]
     result = subprocess.run(command, cwd=work, capture_output=True, text=True)
     if result.returncode != 0:
         raise ModelError(f"the model run failed with exit code {result.returncode}: {result.stderr.strip()}")
@@ -377,6 +397,121 @@ def agreement_mean(figures, work, input_v=AGREE_INPUT_V, seeds=None, noise_scale
     bits = run(figures, work, clocks, dc=input_v / REFERENCE_V, seeds=seeds, noise_scale=noise_scale, log=log)
     window = bitstream.cycle_window(bits, SETTLING_CYCLES - RESET_CLOCKS, WINDOW_CYCLES)
     return bitstream.sinc2_mean(window)
+
+
+def worst_error(means):
+    """The level and error in % FS of the mean farthest from its dc input, from a dict of input to mean in FS."""
+    if not means:
+        raise ModelError("no dc levels to compare")
+    errors = {}
+    for level, mean in means.items():
+        if not math.isfinite(level) or not math.isfinite(mean):
+            raise ModelError(f"dc level {level!r} read {mean!r}, not a number")
+        errors[level] = 100.0 * abs(mean - level)
+    level = max(errors, key=errors.get)
+    return level, errors[level]
+
+
+def range_means(figures, work, inputs=RANGE_INPUTS_FS, seeds=None, log=print):
+    """Sinc2-weighted means of the model with its noise at dc inputs in FS, each after its settling clocks."""
+    means = {}
+    for level in inputs:
+        bits = run(figures, work, RANGE_SETTLING_CLOCKS + RANGE_CLOCKS, dc=level, seeds=seeds, log=log)
+        means[level] = bitstream.sinc2_mean(bitstream.cycle_window(bits, RANGE_SETTLING_CLOCKS, RANGE_CLOCKS))
+        log(f"dc {level:+.3g} FS reads {means[level]:.6g} FS")
+    return means
+
+
+def reference_units(values_v):
+    """Differential volts in reference units, where one unit is the 0.3 V differential reference."""
+    return np.asarray(values_v, dtype=float) / REFERENCE_V
+
+
+def transistor_decisions(bits, x1, x2, count, reset_clocks=RESET_CLOCKS, tie_units=TIE_UNITS):
+    """The transistors' decisions and states from the first decision after rst, lined up with the model's clocks.
+
+    bits, x1 and x2 are read at the rise of every clk after enable, x1 and x2 in reference units. The state read at
+    the rise of cycle n is the end of p2 of cycle n - 1. The comparator decides on it in p1 of cycle n, and the bs
+    latch takes that decision in p2, so it is read at the rise of cycle n + 1. Model clock m decides on the state of
+    cycle m + reset_clocks - 1, and its decision is read at cycle m + reset_clocks. The first decision must be the
+    tie at x2 = 0 that rst leaves, and every later one must follow the sign of x2 wherever x2 is clear of zero.
+    """
+    bits, x1, x2 = (np.asarray(values) for values in (bits, x1, x2))
+    if not len(bits) == len(x1) == len(x2):
+        raise ModelError("the transistors' bits and states differ in length")
+    if isinstance(count, bool) or not isinstance(count, (int, np.integer)) or count < 2:
+        raise ModelError(f"cycle count {count!r} is not an integer of 2 or more")
+    if len(bits) < reset_clocks + count:
+        raise ModelError(f"the run has {len(bits)} cycles after enable, {reset_clocks + count} are needed")
+    if not np.all((bits == 0) | (bits == 1)):
+        raise ModelError("a transistor bit is neither 0 nor 1")
+    decisions = bits[reset_clocks:reset_clocks + count].astype(int)
+    first = reset_clocks - 1
+    states = {"x1": x1[first:first + count].astype(float), "x2": x2[first:first + count].astype(float)}
+    for name, values in states.items():
+        if not np.all(np.isfinite(values)):
+            raise ModelError(f"a transistor {name} sample is not finite")
+    if abs(states["x2"][0]) > tie_units or abs(states["x1"][0]) > tie_units:
+        raise ModelError(f"x1 and x2 read {states['x1'][0]:.4g} and {states['x2'][0]:.4g} units at cycle {first}, "
+                         f"where rst leaves the tie at zero")
+    if abs(states["x1"][1]) <= tie_units:
+        raise ModelError(f"x1 is still at zero a cycle after the first decision, so rst ended later than "
+                         f"cycle {first}")
+    clear = np.abs(states["x2"]) > tie_units
+    wrong = np.flatnonzero(clear & (decisions != (states["x2"] >= 0)))
+    if len(wrong):
+        m = int(wrong[0])
+        raise ModelError(f"the transistors decided {decisions[m]} on x2 = {states['x2'][m]:.4g} units at cycle "
+                         f"{m + first}, so bits and states are not lined up")
+    return decisions, states
+
+
+def compare_states(model_bits, model_states, transistor_bits, transistor_states):
+    """Per-cycle comparison from the decision after the first, which both sides share.
+
+    Bits are the decisions of each clock and states the x1 and x2 on which they were taken, in reference units.
+    The states are compared over the cycles whose decisions followed matched decisions alone, up to and including
+    the first state on which the two differ, and the RMS of each state over the whole window.
+    """
+    model_bits, transistor_bits = np.asarray(model_bits), np.asarray(transistor_bits)
+    count = len(transistor_bits)
+    if count < 2 or len(model_bits) != count:
+        raise ModelError(f"{len(model_bits)} model decisions against {count} of the transistors")
+    for side, states in (("model", model_states), ("transistor", transistor_states)):
+        for name in ("x1", "x2"):
+            values = np.asarray(states.get(name, ()), dtype=float)
+            if values.shape != (count,) or not np.all(np.isfinite(values)):
+                raise ModelError(f"the {side} {name} trace is missing, short or not finite")
+    if model_bits[0] != transistor_bits[0]:
+        raise ModelError("the model was not given the transistors' first decision")
+    differ = np.flatnonzero(model_bits[1:] != transistor_bits[1:])
+    matched = int(differ[0]) if len(differ) else count - 1
+    last = matched + 1 if len(differ) else count - 1
+    figures = {"matched_bits": float(matched)}
+    for name in ("x1", "x2"):
+        model_values = np.asarray(model_states[name], dtype=float)
+        transistor_values = np.asarray(transistor_states[name], dtype=float)
+        difference = model_values[1:last + 1] - transistor_values[1:last + 1]
+        model_rms = float(np.sqrt(np.mean(model_values[1:] ** 2)))
+        transistor_rms = float(np.sqrt(np.mean(transistor_values[1:] ** 2)))
+        if not transistor_rms > 0:
+            raise ModelError(f"the transistor {name} trace is zero over the window")
+        figures[f"{name}_diff_max_units"] = float(np.abs(difference).max())
+        figures[f"{name}_rms_model_units"] = model_rms
+        figures[f"{name}_rms_transistor_units"] = transistor_rms
+        figures[f"{name}_rms_diff_pct"] = 100.0 * abs(model_rms / transistor_rms - 1.0)
+    return figures
+
+
+def states_run(figures, work, transistor_bits, transistor_x1_v, transistor_x2_v, input_v=STATES_INPUT_V,
+               count=STATES_CYCLES, log=print):
+    """The model without noise against the transistors' per-cycle decisions and states at a dc input."""
+    decisions, states = transistor_decisions(transistor_bits, reference_units(transistor_x1_v),
+                                             reference_units(transistor_x2_v), count)
+    bits, traces = run(figures, work, count, dc=input_v / REFERENCE_V, traces=True, noise_scale=0.0,
+                       first_bit=int(decisions[0]), log=log)
+    model_states = {name: reference_units(traces[name]) for name in ("x1", "x2")}
+    return compare_states(bits, model_states, decisions, states), bits, model_states, decisions, states
 
 
 def read_figures(path):

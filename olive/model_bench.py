@@ -1,14 +1,17 @@
 import argparse
+import csv
 import math
 import os
 import sys
 from pathlib import Path
 
-from olive import blocks, model, modulator_post, transient
+from olive import bitstream, blocks, model, modulator_post, transient
 from olive.waves import MeasurementError, read_wrdata, print_figures
 
 NOISE_AGREEMENT_DB = 1.0
 AGREE_DECK = Path("benches/model_agree.sp")
+STATES_DECK = Path("benches/model_states.sp")
+STATES_COLUMNS = ["time", "clk", "en", "bs", "x1p", "x1n", "x2p", "x2n", "rst"]
 
 
 def run_folder():
@@ -50,13 +53,22 @@ def check_noise_agreement(difference_db, allowed_db=NOISE_AGREEMENT_DB):
                                f"total, more than {allowed_db:g} dB")
 
 
+def range_name(level):
+    return f"range_mean_fs_{'minus' if level < 0 else 'plus'}_{abs(level):g}".replace(".", "p")
+
+
 def tone(folder, root):
     figures, noise_total = block_figures(folder, root)
     log = ModelLog(folder / "model.log")
     sndr = model.tone_sndr(figures, folder / "model_tone", log=log, spectrum_csv=folder / "spectrum_m6dbfs.csv")
     noise = model.inband_noise(figures, folder / "model_noise", log=log)
     difference = noise_difference_db(noise["model_noise_uvrms"], noise_total)
+    means = model.range_means(figures, folder / "model_range", log=log)
+    worst_level, worst_error = model.worst_error(means)
+    print_figures({range_name(level): mean for level, mean in means.items()})
     print_figures({
+        "range_worst_input_fs": worst_level,
+        "range_error_pct_fs": worst_error,
         "sndr_db": sndr,
         "model_noise_uvrms": noise["model_noise_uvrms"],
         "model_quantization_uvrms": noise["model_quantization_uvrms"],
@@ -87,12 +99,48 @@ def agree(folder, root):
     })
 
 
+def cycle_states(waves):
+    """bs and both integrators' differential outputs at the rise of every clk after enable."""
+    modulator_post.single_reset(waves)
+    time = waves["time"]
+    starts = bitstream.cycle_starts(time, waves["clk"], waves["en"])
+    bits = bitstream.logic_at(time, waves["bs"], starts, "bs", bitstream.swing(waves["clk"])).astype(int)
+    x1 = bitstream.sample(time, waves["x1p"] - waves["x1n"], starts)
+    x2 = bitstream.sample(time, waves["x2p"] - waves["x2n"], starts)
+    return bits, x1, x2
+
+
+def write_states(path, model_bits, model_states, transistor_bits, transistor_states):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["clock", "bit_model", "bit_transistor", "x1_model", "x1_transistor", "x2_model",
+                         "x2_transistor"])
+        for clock in range(len(model_bits)):
+            writer.writerow([clock, int(model_bits[clock]), int(transistor_bits[clock]),
+                             f"{model_states['x1'][clock]:.6g}", f"{transistor_states['x1'][clock]:.6g}",
+                             f"{model_states['x2'][clock]:.6g}", f"{transistor_states['x2'][clock]:.6g}"])
+
+
+def states(folder, root):
+    figures, _ = block_figures(folder, root)
+    run = folder / "modulator"
+    run.mkdir(parents=True, exist_ok=True)
+    transient.simulate(root / STATES_DECK, run, root)
+    bits, x1, x2 = cycle_states(read_wrdata(run / modulator_post.MODULATOR_DATA, STATES_COLUMNS))
+    log = ModelLog(folder / "model.log")
+    found, model_bits, model_states, decisions, transistor_states = model.states_run(
+        figures, folder / "model_states", bits, x1, x2, log=log)
+    write_states(folder / "states.csv", model_bits, model_states, decisions, transistor_states)
+    print(f"first_decision = {int(decisions[0])}")
+    print_figures(found)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m olive.model_bench",
                                      description="block figures at the corner, then the model")
-    parser.add_argument("command", choices=["tone", "agree"])
+    parser.add_argument("command", choices=["tone", "agree", "states"])
     args = parser.parse_args(argv)
-    commands = {"tone": tone, "agree": agree}
+    commands = {"tone": tone, "agree": agree, "states": states}
     try:
         commands[args.command](run_folder(), Path.cwd())
     except (OSError, MeasurementError) as error:

@@ -38,6 +38,8 @@ module modulator_model #(
 ) (
     input  logic clk,
     input  real  u,
+    input  logic forced,
+    input  logic forced_v,
     output logic v,
     output real  x1,
     output real  x2,
@@ -139,7 +141,8 @@ module modulator_model #(
                    + WHITE_SIGMA_V * normal(white_state) + flicker_sum;
 
     // quantizer and dac
-    assign v = x2 + CMP_OFFSET_V >= 0.0;
+    // a forced decision stands in for the tie at x2 = 0 right after reset, which only the transistors can settle
+    assign v = forced ? forced_v : x2 + CMP_OFFSET_V >= 0.0;
     assign dac = v ? VREF : -VREF;
 
     // both integrators in p2

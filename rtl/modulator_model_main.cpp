@@ -17,6 +17,7 @@ struct Options {
     double cycles_per_clock = 0.0;
     long step_clock = -1;
     double step_dc = 0.0;
+    int first_bit = -1;
     std::string bits_path;
     std::string trace_path;
 };
@@ -55,6 +56,12 @@ Options parse(int argc, char** argv) {
             options.step_clock = static_cast<long>(number(value, "--step-clock"));
         else if (flag == "--step-dc")
             options.step_dc = number(value, "--step-dc");
+        else if (flag == "--first-bit") {
+            const std::string bit = value;
+            if (bit != "0" && bit != "1")
+                fail("--first-bit must be 0 or 1, not " + bit);
+            options.first_bit = bit == "1" ? 1 : 0;
+        }
         else if (flag == "--bits")
             options.bits_path = value;
         else if (flag == "--trace")
@@ -94,6 +101,8 @@ int main(int argc, char** argv) {
         const bool stepped = options.step_clock >= 0 && n >= options.step_clock;
         model->u = (stepped ? options.step_dc : options.dc)
                    + options.amplitude * std::sin(2.0 * M_PI * options.cycles_per_clock * n);
+        model->forced = n == 0 && options.first_bit >= 0;
+        model->forced_v = options.first_bit == 1;
         model->clk = 0;
         model->eval();
         if (!std::isfinite(model->x1) || !std::isfinite(model->x2) || !std::isfinite(model->noise))
