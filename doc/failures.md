@@ -133,3 +133,25 @@ The comparator's ramp bench first ran with a 20 ns step cap and aborted with a t
 ## CI: the 30 minutes aimed at
 
 CI aims at 30 minutes on 8 cores. The transfer staircase is 483 clocks in one ngspice process, and at the cost of a clock at tt (373 time points, 1,367 Newton iterations and 3.96 CPU-seconds on an idle core, `make cost`) it takes 32 minutes alone, so no packing of the other runs brings `.ci/run` under 30 minutes. About 89% of ngspice's time is the evaluation of the MOSFET models, about 7.6 us for each MOSFET at each Newton iteration, so the cost of a clock follows the device count times the iterations. Three attempts were recorded. The step cap, trapezoidal integration, the chained segments, the inverter load on bs and the joined fingers of the extracted OTA1 took the first build's 52 minutes (3136 s) to 48 minutes (2855 s, commit a3d484b). The smaller counter (clkgen from 174 to 140 MOSFETs) let rst rise again in two modulator runs and was dropped. Looser tolerances made the runs abort several times each at the ss corners and were dropped. With the model and the decimator in, `.ci/run` took 3509 s on commit 887c791, of which 1290 s went to the planted faults, nearly all of it the four 160-clock model_agree runs of the bitstream-latch fault. A clock generator of well under 100 MOSFETs that holds the 4-clock reset without the kit's flip-flops is the lever left, and it has not been found.
+
+## model_states: lining up the cycles
+
+The first comparison took the state of model clock 0 from cycle 4 after enable, as model_agree starts its bits. In a dc_neg-style run at tt, x1 and x2 were still within 0.0011 units of zero at cycle 3 and x1 had already taken its first step (-0.6475 units, against a1 (u - 1) = -0.65) at cycle 4, so the comparison refused the record. The state read at the rise of cycle n is the end of p2 of cycle n - 1, and the bs latch shows the decision taken on it one cycle later, so model clock m takes its state from cycle m + 3 and its decision from cycle m + 4. The comparison now checks both facts on every record: the first state must be the tie at zero, x1 must have left zero a cycle later, and every decision must follow the sign of x2 wherever x2 is more than 0.01 units from zero. The tests first ran the ideal loop at exactly -0.3 FS, where it lands on x2 = 0 and rounding decides the bit, and now use -0.2913 FS, where x2 stays 0.013 units or more from zero.
+
+## model_states: where model and transistors part
+
+At -0.09 V at tt the transistors' x1 sits 0.0011 units (0.3 mV differential) off zero at the tie after rst and drifts to about 0.0025 units over 90 clocks, which the model does not carry. x2 integrates c1 times that difference, about 0.0005 units a clock, and the decisions first differ at the 48th, where the transistors' x2 was 0.006 units from zero. Both sides take the opposite decision a few clocks later and follow the same states again. model_states therefore counts the matched decisions before the first difference and compares the states up to it, and the RMS of x1 and x2 over the whole window.
+
+## model: a planted slip for a model row at tt
+
+A slip in a schematic cell was looked for that moves a figure which the model takes from a block bench enough to fail a model row at tt that runs no transistor modulator. The rows considered were the model's in-band noise at zero input against the specification's 20 uVrms and the model's dc error over the input range (model_range, 1% FS at ±0.4 and ±0.8 FS). None was found. OTA1, Cs1 and Ci1, which set the noise and the loop's response, are simulated from their drawn and extracted cells, so the schematic cells reach the model only through the bias currents of OTA1, the figures of OTA2, the comparator's offset and the p2 width of the clock generator, which is being trimmed in its own work and was left alone. The runs below are `signoff sim` at tt on a patched copy, with the model figures taken from the printed block figures.
+
+| candidate | block figures | model |
+|---|---|---|
+| none (model_tone at tt) | noise bench 13.29 uVrms, OTA1 15.6 uA, slew 1.42 V/us, GBW 6.45 MHz | SNDR 78.04 dB, noise 12.94 uVrms, range error 0.064% FS |
+| bias reference diode at l=0.13u in place of 1 um | OTA1 8.6 uA, slew 0.81 V/us, GBW 3.78 MHz, 60.0 degrees | SNDR 77.79 dB, noise 13.21 uVrms, range error 0.065% FS |
+| bias reference diode four times wide (w=64u) | noise bench 13.96 uVrms, closed-loop bandwidth 1.69 MHz against 3.58 | not run |
+| vbn diode with the finger width written as w (w=1.5u in place of 6u) | OTA1 output common mode 0.711 V, refused by the loop bench | none |
+| sw1 transfer switches at w=0.2u in place of 2u | noise bench 13.20 uVrms | not run |
+
+The noise bench moved by 5% at most, because OTA1's in-band noise is the flicker noise of its drawn input pair and the folded white noise scales as kT over the compensation capacitor whatever the current. The model alone, with the block figures of tt and one figure changed, shows how far a figure must move: the range error passes 1% FS only for an OTA1 slew rate of 0.12 V/us (2.8% FS), or 0.15 V/us with a GBW of 0.7 MHz (1.03% FS), against 0.30 V/us for a bias diode ten times wide (the entry above); OTA2's output limits must fall to 0.1 V differential before the SNDR falls under 72 dB (71.7 dB), and at 0.2 V it was 78.1 dB; an OTA2 slew rate of 0.1 V/us, an OTA2 gain of 30 dB and a comparator offset of 50 mV left the SNDR of a -1.9 dBFS tone within 0.6 dB of 80.3 dB. No planted slip for the model is in the configuration, and model_range stays as a row that holds the model's accuracy to the ends of the input range.
