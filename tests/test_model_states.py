@@ -67,6 +67,15 @@ def test_a_factor_of_two_in_x1(reference):
     assert found["x1_rms_diff_pct"] == pytest.approx(100.0)
 
 
+def test_a_factor_of_two_in_x2(reference):
+    bits, states = reference
+    doubled = {"x1": states["x1"], "x2": 2.0 * states["x2"]}
+    found = model.compare_states(bits, states, bits, doubled)
+    assert found["x2_rms_diff_pct"] == pytest.approx(50.0)
+    assert found["x2_diff_max_units"] == pytest.approx(np.abs(states["x2"][1:]).max())
+    assert found["x1_rms_diff_pct"] == 0.0
+
+
 def test_a_swapped_sign_of_x1(reference):
     bits, states = reference
     swapped = {"x1": -states["x1"], "x2": states["x2"]}
@@ -279,3 +288,15 @@ def test_a_slow_first_integrator_misreads_the_ends_of_the_range(tmp_path):
     level, error = model.worst_error(means)
     assert abs(level) == 0.8
     assert error > 1.0
+
+
+def test_a_missing_or_garbled_transistor_record_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="no such data file"):
+        model_bench.read_wrdata(tmp_path / "modulator.txt", model_bench.STATES_COLUMNS)
+    path = tmp_path / "modulator.txt"
+    path.write_text("time clk en bs x1p x1n x2n rst\n0 0 0 0 0.55 0.55 0.55 1.2\n")
+    with pytest.raises(MeasurementError, match="x2p"):
+        model_bench.read_wrdata(path, model_bench.STATES_COLUMNS)
+    path.write_text("time clk en bs x1p x1n x2p x2n rst\n0 0 0 0 0.55 0.55 nan 0.55 1.2\n")
+    with pytest.raises(MeasurementError, match="not a number|not a finite"):
+        model_bench.read_wrdata(path, model_bench.STATES_COLUMNS)
