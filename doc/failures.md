@@ -153,5 +153,7 @@ A slip in a schematic cell was looked for that moves a figure which the model ta
 | bias reference diode four times wide (w=64u) | noise bench 13.96 uVrms, closed-loop bandwidth 1.69 MHz against 3.58 | not run |
 | vbn diode with the finger width written as w (w=1.5u in place of 6u) | OTA1 output common mode 0.711 V, refused by the loop bench | none |
 | sw1 transfer switches at w=0.2u in place of 2u | noise bench 13.20 uVrms | not run |
+| OTA2's compensation capacitors at OTA1's 2 pF, not scaled by 1/4 | OTA2 GBW 1.73 MHz against 6.49, slew 0.86 V/us, 97.7 degrees | SNDR 78.04 dB and range error 0.064% FS, every bit as without the slip |
+| comparator input device on inn at w=0.5u in place of 1u | the decisions never changed on the comparator's ramp, refused | none |
 
 The noise bench moved by 5% at most, because OTA1's in-band noise is the flicker noise of its drawn input pair and the folded white noise scales as kT over the compensation capacitor whatever the current. The model alone, with the block figures of tt and one figure changed, shows how far a figure must move: the range error passes 1% FS only for an OTA1 slew rate of 0.12 V/us (2.8% FS), or 0.15 V/us with a GBW of 0.7 MHz (1.03% FS), against 0.30 V/us for a bias diode ten times wide (the entry above); OTA2's output limits must fall to 0.1 V differential before the SNDR falls under 72 dB (71.7 dB), and at 0.2 V it was 78.1 dB; an OTA2 slew rate of 0.1 V/us, an OTA2 gain of 30 dB and a comparator offset of 50 mV left the SNDR of a -1.9 dBFS tone within 0.6 dB of 80.3 dB. No planted slip for the model is in the configuration, and model_range stays as a row that holds the model's accuracy to the ends of the input range.
