@@ -144,7 +144,7 @@ At -0.09 V at tt the transistors' x1 sits 0.0011 units (0.3 mV differential) off
 
 ## model: a planted slip for a model row at tt
 
-A slip in a schematic cell was looked for that moves a figure which the model takes from a block bench enough to fail a model row at tt that runs no transistor modulator. The rows considered were the model's in-band noise at zero input against the specification's 20 uVrms and the model's dc error over the input range (model_range, 1% FS at ±0.4 and ±0.8 FS). None was found. OTA1, Cs1 and Ci1, which set the noise and the loop's response, are simulated from their drawn and extracted cells, so the schematic cells reach the model only through the bias currents of OTA1, the figures of OTA2, the comparator's offset and the p2 width of the clock generator, which is being trimmed in its own work and was left alone. The runs below are `signoff sim` at tt on a patched copy, with the model figures taken from the printed block figures.
+A slip in a schematic cell was looked for that moves a figure which the model takes from a block bench enough to fail a model row at tt that runs no transistor modulator. The rows considered were the model's in-band noise at zero input against the specification's 20 uVrms and the model's dc error over the input range (model_range, 1% FS at ±0.4 and ±0.8 FS). None was found. OTA1, Cs1 and Ci1, which set the noise and the loop's response, are simulated from their drawn and extracted cells, so the schematic cells reach the model only through the bias currents of OTA1, the figures of OTA2, the comparator's offset and the p2 width of the clock generator, which is being trimmed in its own work and was left alone. The noise bench takes Cs1 for its kT/C term from the text of the schematic caps1, not from the extracted cell, so a slip there would move the model's kT/C without changing the simulated circuit. By hand, Cs1 at half its value would raise the noise estimate at tt from 13.3 to about 15.9 uVrms and the model's zero-input noise to about 15.2, under 20, and it was not tried. The runs below are `signoff sim` at tt on a patched copy, with the model figures taken from the printed block figures.
 
 | candidate | block figures | model |
 |---|---|---|
