@@ -52,11 +52,13 @@ extracted:
 	signoff extract signoff/ota1.toml ota1
 	$(PYTHON) -m olive.fingers build/extracted/ota1.spice build/extracted/ota1_fingers.spice
 
-# the analog configurations run one after the other on one worker, beside the models configuration on the
-# other seven, so that the whole stays within 8 cores; their logs are printed when the models run ends
+# the analog configurations run one after the other on one worker, beside the models configuration, and their
+# logs are printed when the models run ends. signoff starts the runs in the order of the locked rows, so the
+# models configuration takes nine workers, which lets the 483-clock transfer run start with the eight dc runs;
+# the analog configurations end within minutes, after which eight simulations share the 8 cores
 MODELS_CONFIG := signoff/olive_loop.toml
 ANALOG_CONFIGS := $(filter-out $(MODELS_CONFIG),$(CONFIGS))
-CHECK_JOBS := 7
+CHECK_JOBS := 9
 ANALOG_JOBS := 1
 
 check: test extracted

@@ -34,10 +34,12 @@ xwx2n x2n 0 cparasitic c=10f
 
 xcmp x2p x2n p1 rst v vb vddd 0 cmp
 
-* next stage, the dac select gates and the bs latch of clkgen
+* next stage, the dac select gates and the bs latch's pass gate and inverter of clkgen
 xselp selp p2db vb vddd 0 sg13g2_nor2_1
 xseln seln p2db v vddd 0 sg13g2_nor2_1
-xbs bs v p2 vddd 0 sg13g2_dlhq_1
+xbsnn vb p2 bsn 0 sg13_lv_nmos w=0.42u l=0.13u ng=1 $ as the pass gate of the bs latch in clkgen
+xbsnp vb p2db bsn vddd sg13_lv_pmos w=0.42u l=0.13u ng=1 $ as the pass gate of the bs latch in clkgen
+xbs bs bsn vddd 0 sg13g2_inv_1
 
 * the latch starts cleared, as rst leaves it
 .nodeset v(v)=0 v(vb)={vddd}
