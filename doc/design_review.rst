@@ -6,7 +6,8 @@ Each entry below is a failing case that the review showed by hand arithmetic or 
 loop equations, with the fix taken into the plan and the bench or run of this project that covers
 it. No limit was eased for any of them. Entries DR1 to DR10 come from the first review and DR11 from a
 second reading of the plan. DR12 to DR16 come from a review of the plan for drawing, the model and
-the decimator, after the first build, and DR17 from building the model. The repairs that followed
+the decimator, after the first build, and DR17 from building the model. DR18, DR19 and DR26 to
+DR28 come from the review of the built design and of the plan for its next stages. The repairs that followed
 the review of the first build are listed after them.
 
 .. list-table::
@@ -32,8 +33,8 @@ the review of the first build are listed after them.
        MOSFETs, which makes one modulator clock 4 to 9 CPU-seconds and CI several times too long.
      - blocking
      - Non-overlap of at least 3 ns and delays of at least 2 ns at ff_hot come from kit gates
-       loaded by cap_cmim. The clock generator has 174 MOSFETs, over the planned 100, because the
-       4-clock reset needs three kit flip-flops of 32 each.
+       loaded by cap_cmim. The clock generator first had 174 MOSFETs, over the planned 100, because
+       the 4-clock reset needed three kit flip-flops of 32 each. It has 92 since DR18 and DR26.
      - clkgen_timing prints non-overlap and the p1d and p2d delays at ff_hot and ss_cold. The
        README gives the device count of the flattened modulator.
    * - DR3
@@ -183,7 +184,60 @@ the review of the first build are listed after them.
        complement, which moves model_agree from 0.05% FS to 99.95% FS at tt. The block figures do
        not see it, so the model's own mean is unchanged. Against DR9, this fault reruns a modulator
        run of 160 clocks at each of the four corners, about 640 clocks more in every sign-off run.
+       Under DR27 the same slip is caught by bitstream_polarity in clkgen_timing, without a
+       modulator run.
      - The clkgen_bs_inverted fault entry. Design failures, "model: a planted slip for the sndr row".
+
+   * - DR18
+     - CI took 52 to 58 minutes and 262 CPU-minutes on 8 cores, past what a 2-core machine can land
+       in 120 minutes. The 297-MOSFET modulator cost 406,000 device evaluations a clock (MOSFETs
+       times Newton iterations), 174 of its MOSFETs in clkgen, and the bitstream-latch fault reran
+       four 160-clock modulator runs.
+     - serious
+     - clkgen has 92 MOSFETs on two static flip-flops of its own and a 2-clock reset (DR26), the
+       modulator 213. A clock at tt takes 1,290 Newton iterations, about 277,000 device evaluations
+       with the bench's inverter on bs. No planted fault runs a modulator transient, the block
+       benches inside the model benches are shorter, and the analog configurations run beside the
+       models configuration.
+     - `make cost` prints device evaluations a clock. `.ci/run` prints its wall and CPU time, and
+       the README gives both from the run that made its figures.
+   * - DR19
+     - model_agree at +0.15 V cannot fail for a working model. The loop falls into a period-8
+       pattern there and every 64-cycle boxcar of the window holds whole periods, so large errors
+       in a1, c1, a2 or the noise left the mean within one bit.
+     - serious
+     - The locked row stays. model_states runs the model without noise and the transistors at
+       -0.09 V from the same enable and compares them cycle by cycle: decisions matched, the
+       largest x1 and x2 differences over the matched cycles and the RMS of each over 63 cycles,
+       with limits reasoned from what the model leaves out. model_range holds the model's DC error
+       at ±0.4 and ±0.8 FS. No circuit slip was found that moves a model figure enough to fail a
+       reasoned model row at tt, and that fault stays on the pending list with the seven slips
+       tried.
+     - model_states at tt, tests/test_model_states.py with a swapped sign, a factor of 2 and a
+       one-cycle slip. Design failures, "model: a planted slip for a model row at tt".
+   * - DR26
+     - A 100-MOSFET clock generator leaves room for about a 2-clock reset, while the 4-clock reset
+       was the plan's choice for the start-up of the bias and the CMFB, and cm_start samples clocks
+       20 to 40, after the latch-up of DR3 would have passed.
+     - serious
+     - start_summing_cm and start_tail_headroom read the summing nodes' common mode and OTA1's tail
+       headroom at the end of the first p2 after rst. With rst of 1 clock the summing nodes reached
+       1.04 V at ss_cold with 1.3 mV of tail headroom, the DR3 latch-up. From 2 clocks on every
+       corner held both rows, so rst lasts 2 clocks. The earlier own counter's second reset was a
+       numerical flip of a latch in one time step, not a circuit fault.
+     - cm_start at the four corners, clkgen_reset (rst rises after the count and the count with en
+       rising while clk is high) at the four corners, `make startup` with en at five phases of clk,
+       outside CI (doc/startup.md). Design failures, "clkgen: the second reset was a numerical flip".
+   * - DR27, DR28
+     - At 300,000 device evaluations a clock alone CI would still take about 40 minutes, because
+       the planted faults ran modulator transients and every model bench first ran about 316 s of
+       block benches. A 40-clock reset row inside clkgen_timing would add to every model bench.
+     - serious
+     - The bitstream-latch fault is caught by bitstream_polarity in clkgen_timing. The comparator
+       ramp and the swing benches take about a fifth of their Newton iterations, and clkgen_timing
+       about 29%. The reset row has its own deck, clkgen_reset.
+     - `.ci/run`'s printed wall and CPU time. Design failures, "model: comparator and swing
+       benches".
 
 Repairs after the first build
 -----------------------------

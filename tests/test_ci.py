@@ -37,13 +37,15 @@ def check(project, failing=""):
                           cwd=project, env=environment, capture_output=True, text=True)
 
 
-def test_check_runs_every_configuration_within_eight_workers(project):
+def test_check_runs_every_configuration_with_transfer_started_at_once(project):
     result = check(project)
     assert result.returncode == 0, result.stdout + result.stderr
     runs = [line.split() for line in result.stdout.splitlines() if line.startswith("stub: signoff run")]
     configs = {words[-1]: int(words[4]) for words in runs}
     assert set(configs) == {"signoff/olive_loop.toml", "signoff/ota1.toml", "signoff/caps1.toml"}
-    assert configs["signoff/olive_loop.toml"] + max(configs["signoff/ota1.toml"], configs["signoff/caps1.toml"]) <= 8
+    # the eight dc runs come ahead of transfer in the locked rows
+    assert configs["signoff/olive_loop.toml"] >= 9
+    assert configs["signoff/ota1.toml"] == configs["signoff/caps1.toml"] == 1
 
 
 @pytest.mark.parametrize("failing", ["signoff/caps1.toml", "signoff/ota1.toml", "signoff/olive_loop.toml"])

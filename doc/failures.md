@@ -204,7 +204,7 @@ CI aims at 30 minutes on 8 cores. The transfer staircase is 483 clocks in one ng
 
 ## CI: idle cores around the sign-off runs
 
-`make check` ran pytest on one core and the three configurations one after another, each `signoff run` with 9 workers, so seven cores idled through the tests and the two analog configurations queued behind the models run. The setup was measured once on this machine while other simulations shared it. `make test` on a Python without the project's packages took 239 s (312 CPU-seconds), of which pip took about 55 s, most of it compiling pydsm, and pytest 184 s for 494 tests. A second `make setup` took 2.6 s and `make extracted` 2.2 s. The slowest tests are the model's, which build it in Verilator for each case (5 to 19 s each). pytest now runs one worker a core through pytest-xdist, and 494 tests passed with 4 workers in 108 s (323 CPU-seconds). The analog configurations now run on one worker beside the models configuration on seven, and `make check` fails when any of them fails. signoff starts the models runs in the order of the locked rows, so with seven workers the transfer run waits for the first of the eight dc runs to end, where the nine workers before let it start with them. `.ci/run` prints its wall time and the CPU time of everything it ran as its last two lines.
+`make check` ran pytest on one core and the three configurations one after another, each `signoff run` with 9 workers, so seven cores idled through the tests and the two analog configurations queued behind the models run. The setup was measured once on this machine while other simulations shared it. `make test` on a Python without the project's packages took 239 s (312 CPU-seconds), of which pip took about 55 s, most of it compiling pydsm, and pytest 184 s for 494 tests. A second `make setup` took 2.6 s and `make extracted` 2.2 s. The slowest tests are the model's, which build it in Verilator for each case (5 to 19 s each). pytest now runs one worker a core through pytest-xdist, and 494 tests passed with 4 workers in 108 s (323 CPU-seconds). The analog configurations now run on one worker beside the models configuration, and `make check` fails when any of them fails. A first cut gave the models configuration seven workers so that the whole stayed on 8 cores, but signoff starts the runs in the order of the locked rows, and the 483-clock transfer run, the longest, would then wait for the first of the eight dc runs to end. The models configuration keeps nine workers, so that transfer starts with the dc runs, and the two analog configurations share the cores for their first minutes. `.ci/run` prints its wall time and the CPU time of everything it ran as its last two lines.
 
 
 ## model_states: lining up the cycles
