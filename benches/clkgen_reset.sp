@@ -4,8 +4,8 @@
 * en rises while clk is high, where the modulator runs and clkgen_timing do not raise it
 .param enable_time={2.2*period}
 
-* trapezoidal integration and a 100 ns step cap, as in the modulator runs
-.option method=trap
+* gear integration and a 100 ns step cap, as in the modulator runs
+.option method=gear
 
 * supplies, ramped up from zero in 1 us
 vdd vdd_source 0 pwl(0 0 1u {vdd})

@@ -1,7 +1,9 @@
 * modulator with its bench sources, shared by the modulator decks
 
-* trapezoidal integration for the modulator runs alone
-.option method=trap
+* gear integration, as in every bench
+* trapezoidal integration took about a fifth fewer newton iterations, but its ringing on the latches' small
+* nodes flipped a held flip-flop in one short step, and the loop was reset again
+.option method=gear
 .param period=3.90625u
 .param enable_time={2.7*period}
 

@@ -94,10 +94,10 @@ Each block is one subcircuit in `cells/`. The counts are from `make count` on th
 | caps1, caps2 | cap_cmim arrays of both integrators, bottom plates toward the switches | 0 |
 | sw1, sw2 | NMOS switches below 0.45 V, transmission gates at x1 and at the OTA outputs | 14, 20 |
 | cmp | StrongARM latch with NMOS inputs, buffers and a NAND SR latch cleared by rst | 29 |
-| clkgen | kit cells: non-overlapping phases with cap_cmim-loaded delays, a Gray-coded enable counter, DAC select and the bs latch | 174 |
-| modulator | top cell with estimated wire loads (cparasitic) | 295 in all |
+| clkgen | kit gates: non-overlapping phases with cap_cmim-loaded delays, two static flip-flops of its own that synchronise en and count the 2-clock reset, DAC select and an 8-MOSFET bs latch | 92 |
+| modulator | top cell with estimated wire loads (cparasitic) | 213 in all |
 
-The clock generator is over its target of 100 MOSFETs, because a 4-clock reset needs three kit flip-flops of 32 MOSFETs each. While en is low, every latch is reset, p1 is held and the bias is off. The first clock edge after en raises ens and starts the bias, and rst ties the summing nodes to vcm and shorts each OTA's outputs until the fourth edge.
+While en is low, every latch is reset, p1 is held and the bias is off. The first clock edge after en raises ens and starts the bias, and rst ties the summing nodes to vcm and shorts each OTA's outputs until the second edge. The reset length was chosen from the start-up rows: with one clock the OTAs are not yet biased when the summing nodes are released, and at both slow corners they rose above 1 V with the tail at vdd, while two clocks and more held both rows at every corner (Design failures, "clkgen: the reset length"). The earlier counter of the project's own, let rst rise again in two runs through a numerical flip of a latch in one time step, and clkgen_reset now runs the clock generator 42 clocks past the count at every corner to catch such a flip.
 
 ### Layout
 
@@ -140,16 +140,17 @@ The project needs `signoff`, the sign-off tool of this workplace, with ngspice 4
 | `make model-runs` | outside CI: overload recovery from 1.0 FS to 0.5 FS (model and transistors, tt), a 0.9 FS point at ss_cold (model and transistors) and the model's SNDR from -80 to 0 dBFS at tt, written to `doc/model_runs.md` |
 | `make datasheet` | outside CI, after `make model-runs`: the model at the four corners and both OTA loops, and the datasheet's plots in `doc/` |
 | `make demo` | installs the Python packages, runs dc_pos at tt (the modulator converting +0.15 V from enable) and writes `doc/dc_pos_tt.png` with the bitstream and both integrator outputs |
-| `make check` | installs the Python packages, runs pytest (listed misses are printed as xfail) and then `signoff run` on every configuration in `signoff/` |
+| `make check` | installs the Python packages, runs pytest with a worker a core (listed misses are printed as xfail), extracts OTA1, and then `signoff run` on the models configuration with nine workers, beside the analog configurations on one, failing if any fails |
 | `make loop` | the loop design: NTF, coefficients, capacitor values and integrator peaks |
 | `make count` | device count of the flattened modulator |
-| `make cost` | cost of one modulator clock at tt from a 35-clock run: time points and Newton iterations from ngspice's rusage, summed over every ngspice process of the run, beside CPU seconds |
+| `make cost` | cost of one modulator clock at tt from a 35-clock run: time points and Newton iterations from ngspice's rusage, summed over every ngspice process of the run, the MOSFETs of the netlist that the run simulated, device evaluations a clock (MOSFETs times Newton iterations) and CPU seconds |
+| `make startup` | outside CI: the modulator from enable with en at five phases of clk at ss_cold and ff_hot, written to `doc/startup.md` |
 | `make layout` | draws `layout/ota1.mag` and `layout/caps1.mag` from their Tcl scripts in Magic |
 | `make plots` | draws `doc/ota1_layout.png` and `doc/caps1_layout.png` from the `.mag` files |
 | `make crossings` | the block benches and one dc_pos run at the crossings of the supply and temperature ranges, outside CI, and `doc/crossings.md` from their logs |
 | `make lock` | copies the locked limits into `signoff/` |
 
-`.ci/run` calls `make check`. Python 3 with numpy, scipy, matplotlib, pytest and pydsm is needed, and `make` installs them with pip. pydsm, a port of Schreier's Delta-Sigma Toolbox, comes as source only and compiles an extension against the cblas headers, so `.ci/run` installs libopenblas-dev (and make and a C compiler where they are missing) with apt. Verilator, Icarus Verilog, Yosys, OpenROAD with its flow in `$FLOW_HOME`, Magic and ngspice must be on PATH.
+`.ci/run` calls `make check`. Python 3 with numpy, scipy, matplotlib, pytest, pytest-xdist and pydsm is needed, and `make` installs them with pip. pydsm, a port of Schreier's Delta-Sigma Toolbox, comes as source only and compiles an extension against the cblas headers, so `.ci/run` installs libopenblas-dev (and make and a C compiler where they are missing) with apt. Verilator, Icarus Verilog, Yosys, OpenROAD with its flow in `$FLOW_HOME`, Magic and ngspice must be on PATH.
 
 ## Layout of the repository
 

@@ -98,12 +98,12 @@ The model's figures at each corner (DC gain, GBW, feedback factor, slew rate and
 
 ## Start-up and reset
 
-While en is low, the bias carries no current, the clock generator holds p1 high and p2 low, every latch of the counter is cleared and the decimator is held clear. en is taken through a synchroniser, and the first rising clk edge after en rises starts the bias. rst is then held for four clk edges. During rst every summing node is tied to vcm and the two outputs of each OTA are shorted together while the OTAs are biased, so that the common-mode loops bring the outputs to vcmo while each integrating capacitor keeps its common-mode charge and loses its differential charge. The comparator's SR latch is cleared too. The integrating capacitors are never shorted across, because that would park the input pair's gates at vcmo, where the tail has no headroom at the slow, cold, low-supply corner.
+While en is low, the bias carries no current, the clock generator holds p1 high and p2 low, both flip-flops of the counter are cleared and the decimator is held clear. en is taken through a synchroniser, and the first rising clk edge after en rises starts the bias. rst falls at the next rising clk edge, so the OTAs are biased for one clock of rst. During rst every summing node is tied to vcm and the two outputs of each OTA are shorted together while the OTAs are biased, so that the common-mode loops bring the outputs to vcmo while each integrating capacitor keeps its common-mode charge and loses its differential charge. The comparator's SR latch is cleared too. The integrating capacitors are never shorted across, because that would park the input pair's gates at vcmo, where the tail has no headroom at the slow, cold, low-supply corner.
 
 | event | time after the rising clk edge that first samples en high |
 |---|---|
 | bias starts, p1 and p2 begin to alternate | that edge |
-| rst falls, integration starts | 4 clk edges later, 15.6 us |
+| rst falls, integration starts | the next clk edge, 3.9 us later |
 | integrator outputs within 50 mV of vcmo in common mode | by clock 20 (cm_start row) |
 | first bs bit counted by the decimator | 2 clk edges after sinc3 samples en high |
 | first valid decimator word | 129 clk edges after sinc3 samples en high, 504 us |
@@ -120,7 +120,7 @@ sinc3 is a third-order CIC decimator with R = 32. Three integrators run at 256 k
 | word m loaded, covering bits 32m - 65 to 32m + 28 | A + 2 + 32m + 31 |
 | first word with valid high (word 3) | A + 129, 504 us after A |
 
-The newest bit reaches the word 3 clocks after it is sampled, and the group delay is 49.5 clocks (193 us). Words 0 to 2 still hold part of the cleared state and are loaded with valid low. bs is sampled at the rising edge of clk. The modulator's bs latch is transparent only while p2 is high, inside the low half of clk, so bs is stable across that edge.
+The newest bit reaches the word 3 clocks after it is sampled, and the group delay is 49.5 clocks (193 us). Words 0 to 2 still hold part of the cleared state and are loaded with valid low. bs is sampled at the rising edge of clk. The modulator's bs latch is transparent while clk is low and closes at the rising clk edge, several nanoseconds before the comparator's next decision, which comes after p2d has fallen, so bs is stable across that edge. bitstream_polarity holds bs at that edge to the comparator's decision at the four corners.
 
 | figure | value | source |
 |---|---|---|
@@ -180,7 +180,7 @@ The SNDR figures come from `modulator_model` (rtl/modulator_model.sv), a real-nu
 | kT/C noise | 4kT/Cs1 at the corner's temperature, Cs1 from the design | cells/caps1.sp |
 | OTA1 noise | the folded white term, and the in-band 1/f and white densities of the noise bench | noise |
 
-The finite gain does not vary over the output swing, so the model has no distortion from gain compression. Switches, references and capacitor ratios are ideal, the second integrator's noise is left out, and the reset is modelled as integration that starts four clocks after enable. The noise generators are seeded, and the seeds are printed with the run. At zero input the model's in-band noise is checked against the noise bench's total, within 1 dB, in every model_tone run.
+The finite gain does not vary over the output swing, so the model has no distortion from gain compression. Switches, references and capacitor ratios are ideal, the second integrator's noise is left out, and the reset is modelled as integration that starts two clocks after enable. The noise generators are seeded, and the seeds are printed with the run. At zero input the model's in-band noise is checked against the noise bench's total, within 1 dB, in every model_tone run.
 
 ## Plots
 
