@@ -195,8 +195,9 @@ the review of the first build are listed after them.
        four 160-clock modulator runs.
      - serious
      - clkgen has 92 MOSFETs on two static flip-flops of its own and a 2-clock reset (DR26), the
-       modulator 213. A clock at tt takes 1,290 Newton iterations, about 277,000 device evaluations
-       with the bench's inverter on bs. No planted fault runs a modulator transient, the block
+       modulator 213. A clock at tt takes 1,667 Newton iterations with gear integration, 358,000
+       device evaluations with the bench's inverter on bs, over the 300,000 aimed at (1,290 and
+       277,000 with trapezoidal integration, whose ringing flipped a latch). No planted fault runs a modulator transient, the block
        benches inside the model benches are shorter, and the analog configurations run beside the
        models configuration.
      - `make cost` prints device evaluations a clock. `.ci/run` prints its wall and CPU time, and

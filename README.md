@@ -16,15 +16,15 @@ Olive-Loop is the readout converter of a sensor-interface chip on IHP SG13G2: a 
 
 ## Results
 
-Every figure below comes from the sign-off run `signoff run signoff/olive_loop.toml` made by `.ci/run` on a clean clone of commit 887c791 (later commits change docs, and write each clear of the decimator's registers as one assignment, after which `signoff sim` of sinc3_bench, sinc3_reset and sinc3_flow gave the same figures and the planted narrow integrator still failed sinc3_bench), at the corners of the locked limits: tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C). OTA1 and caps1 were simulated from their extracted layouts (OTA1 with its fingers joined, see Layout) in every bench that uses them, and every other cell from its schematic. The source column says which rows depend on the drawn cells. signoff's own table labels every row "schematic" in this configuration, although its run notes list only the undrawn cells as simulated from SPICE. The modulator rows are transistor-level transients of the whole modulator with its clock generator, and the sndr rows come from the model with block figures that the same bench simulated at the same corner. The transistor figures are those of the earlier sign-off run on commit a3d484b to every printed digit, since no circuit or bench of theirs has changed. The offset row's figure is quantised by its 64-cycle sinc2 window: the ten samples read 0, 0.57, 1.14 or 1.70 mV, and in the ideal loop such a window misreads a DC input by up to 1.4 mV (0.27 mV at 128 cycles, where the earlier build read a worst sample of 0.43 mV). The [datasheet](doc/datasheet.md) gathers these figures with the decimator's and the plots.
+Every figure below comes from the sign-off run `signoff run signoff/olive_loop.toml` made by `.ci/run` on a clean clone of commit 3132083 (later commits change only docs), at the corners of the locked limits: tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C). OTA1 and caps1 were simulated from their extracted layouts (OTA1 with its fingers joined, see Layout) in every bench that uses them, and every other cell from its schematic. The source column says which rows depend on the drawn cells. signoff's own table labels every row "schematic" in this configuration, although its run notes list only the undrawn cells as simulated from SPICE. The modulator rows are transistor-level transients of the whole modulator with its 92-MOSFET clock generator and gear integration, and the sndr rows come from the model with block figures that the same bench simulated at the same corner. The offset row's figure is quantised by its 64-cycle sinc2 window: the ten samples read 0, 0.57 or 1.14 mV, and in the ideal loop such a window misreads a DC input by up to 1.4 mV. The [datasheet](doc/datasheet.md) gathers the earlier build's figures with the decimator's and the plots, and has not been drawn again for this build.
 
 | row | limit | source | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| dc_pos, error at +0.15 V (% FS) | 1.0 max | extracted OTA1 and caps1 in the modulator | 0.036 | 0.036 | 0.024 | 0.036 |
-| dc_neg, error at -0.09 V (% FS) | 1.0 max | as dc_pos | 0.022 | 0.034 | 0.022 | 0.034 |
+| dc_pos, error at +0.15 V (% FS) | 1.0 max | extracted OTA1 and caps1 in the modulator | 0.012 | 0.036 | 0.048 | 0.024 |
+| dc_neg, error at -0.09 V (% FS) | 1.0 max | as dc_pos | 0.022 | 0.010 | 0.022 | 0.034 |
 | transfer, worst of 0, +0.2, -0.2 V (% FS) | 1.0 max | as dc_pos | 0.032 | | | |
-| offset, worst of 10 mismatch samples (mV), 64-cycle window | 6.0 max | as dc_pos | 1.70 | | | |
-| cm_start, output common mode from clock 20 (mV) | 50 max | as dc_pos | 18.3 | 11.9 | 15.4 | 28.6 |
+| offset, worst of 10 mismatch samples (mV), 64-cycle window | 6.0 max | as dc_pos | 1.14 | | | |
+| cm_start, output common mode from clock 20 (mV) | 50 max | as dc_pos | 18.0 | 9.8 | 15.6 | 28.5 |
 | supply, vdd and vddd while converting (uA) | 25 max | as dc_pos | 22.5 | | | |
 | switches, largest on-resistance (kohm) | 50 max | schematic | | 22.8 | | |
 | ota1_pm (deg) | 55 min | extracted OTA1 and caps1 | 71.9 | 83.8 | 71.2 | 63.1 |
@@ -33,35 +33,44 @@ Every figure below comes from the sign-off run `signoff run signoff/olive_loop.t
 | ota2_cm_pm (deg) | 55 min | schematic | 80.7 | 85.1 | 81.0 | 76.7 |
 | ota1_settle, 0.3 V step to 0.1% (us) | 1.0 max | extracted OTA1 and caps1 | 0.59 | 0.63 | 0.72 | 0.56 |
 | noise, in-band estimate (uVrms) | 20 max, 14 stretch | extracted OTA1 and caps1, Cs1 from the design | 13.3 | 12.2 | 13.8 | 15.1 |
-| sndr, model, -6 dBFS tone (dB) | 72 min, 76 stretch at tt | model, block figures from extracted OTA1 and caps1 | 78.0 | 78.9 | 77.3 | 76.9 |
-| model_agree, model against transistors at +0.15 V (% FS) | 1.0 max | model and modulator as dc_pos | 0.048 | 0 | 0 | 0 |
+| sndr, model, -6 dBFS tone (dB) | 72 min, 76 stretch at tt | model, block figures from extracted OTA1 and caps1 | 78.0 | 78.9 | 77.3 | 76.6 |
+| model_agree, model against transistors at +0.15 V (% FS) | 1.0 max | model and modulator as dc_pos | 0.048 | 0 | 0.048 | 0.048 |
 | sinc3_bench, mismatched words | 0 max | RTL in Verilator | 0 | | | |
 | sinc3_reset, unknown outputs | 0 max | RTL in Icarus | 0 | | | |
 | sinc3_route, violations after detailed routing | 0 max | stock OpenROAD flow | 0 | | | |
 | sinc3 setup and hold slack, slow corner (ns) | 0 min | stock OpenROAD flow, 5% derate | 46.27, 0.38 | | | |
 | sinc3 setup and hold slack, fast corner (ns) | 0 min | stock OpenROAD flow, 5% derate | 48.33, 0.13 | | | |
 
-Rows of the project beside the specification's, from the same run (schematic cells):
+Rows of the project beside the specification's, from the same run:
 
-| row | limit | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|
-| transfer_switches, p2 transfer and reference switches of sw1 (kohm) | 10 max | | 3.86 | | |
-| clock_nonoverlap, p1 to p2 at 10% of vddd (ns) | 3 min | 6.2 | 12.1 | 11.3 | 3.6 |
-| clock_p1d_delay (ns) | 2 min | 6.3 | 12.0 | 11.3 | 3.7 |
-| clock_p2d_delay (ns) | 2 min | 6.1 | 11.8 | 11.1 | 3.6 |
-| reset_clocks, clock edges from en to the end of rst | 4 | 4 | 4 | 4 | 4 |
+| row | limit | source | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|
+| transfer_switches, p2 transfer and reference switches of sw1 (kohm) | 10 max | schematic | | 3.86 | | |
+| clock_nonoverlap, p1 to p2 at 10% of vddd (ns) | 3 min | schematic | 6.83 | 10.73 | 11.64 | 4.95 |
+| clock_p1d_delay (ns) | 2 min | schematic | 6.88 | 10.59 | 11.61 | 5.05 |
+| clock_p2d_delay (ns) | 2 min | schematic | 6.74 | 10.36 | 11.38 | 4.95 |
+| reset_clocks, clock edges from en to the end of rst | exactly 2 | schematic | 2 | 2 | 2 | 2 |
+| bitstream_polarity, clocks with bs unlike the decision | 0 max | schematic | 0 | 0 | 0 | 0 |
+| reset_once, rises of rst over 42 clocks past the count | 0 max | schematic | 0 | 0 | 0 | 0 |
+| reset_clocks_late_enable, as reset_clocks with en rising while clk is high | exactly 2 | schematic | 2 | 2 | 2 | 2 |
+| start_summing_cm, OTA1's summing nodes at the first p2 after rst (V) | 0.15 to 0.45 | as dc_pos | 0.350 | 0.366 | 0.352 | 0.404 |
+| start_tail_headroom, vdd less OTA1's tail there (V) | 0.1 min | as dc_pos | 0.527 | 0.310 | 0.408 | 0.692 |
+| model_range, model DC error at ±0.4 and ±0.8 FS (% FS) | 1.0 max | model, as sndr | 0.064 | | | |
+| model_states_bits, decisions matched of 63 | 16 min | model without noise, transistors as dc_neg | 47 | | | |
+| model_states_x1, x2, largest differences (reference units) | 0.01, 0.05 max | as model_states_bits | 0.0019, 0.0168 | | | |
+| model_states_x1_rms, x2_rms, RMS differences (%) | 2, 5 max | as model_states_bits | 0.13, 0.31 | | | |
 
-The drawn cells have their own configurations of kind analog, `signoff/ota1.toml` and `signoff/caps1.toml`, which ended SIGNOFF PASS in the same `.ci/run`: zero DRC errors in the kit's deck, an LVS match, and one row each on the extracted cell at the four corners (OTA1's DC gain into 2 pF, 55 dB min; the Ci1 to Cs1 ratio of caps1, within 0.5% of 2, at most 0.0038% off). `signoff/olive_loop.toml` ended SIGNOFF PASS too, with an empty pending list. Four planted faults, each a patch to a copy whose first lines say that it is a deliberate test bug, were caught in the same run: a Cs1 unit's bottom plate on the other side's net (LVS of caps1), OTA2 without its nulling resistors (ota2_pm), the bitstream latch fed from the comparator's complement (model_agree, whose block figures do not see it, so the model's mean stays at +0.5 FS while the transistors' flips), and the decimator's third integrator one bit narrow (sinc3_bench).
+The drawn cells have their own configurations of kind analog, `signoff/ota1.toml` and `signoff/caps1.toml`, which ended SIGNOFF PASS in the same `.ci/run`: zero DRC errors in the kit's deck, an LVS match, and one row each on the extracted cell at the four corners (OTA1's DC gain into 2 pF, 55 dB min; the Ci1 to Cs1 ratio of caps1, within 0.5% of 2). `signoff/olive_loop.toml` ended SIGNOFF PASS, with one row on the pending list (the model fault below). Four planted faults, each a patch to a copy whose first lines say that it is a deliberate test bug, were caught in the same run, none of them by a modulator transient: a Cs1 unit's bottom plate on the other side's net (LVS of caps1), OTA2 without its nulling resistors (ota2_pm), the bitstream latch fed from the comparator's decision instead of its complement (bitstream_polarity in clkgen_timing), and the decimator's third integrator one bit narrow (sinc3_bench). No circuit slip was found that moves a figure the model takes from a block bench far enough to fail a model row at tt: OTA1, Cs1 and Ci1 are simulated from their layouts, and seven slips in the schematic cells are recorded in Design failures, "model: a planted slip for a model row at tt". That fault stays on the pending list.
 
-The model, `rtl/modulator_model.sv`, runs the loop's difference equations in Verilator with settling, slew, finite gain and output limits for each OTA, the comparator's offset, and kT/C and OTA1 noise from seeded generators. model_tone and model_agree simulate its figures at their own corner (both OTA loops, a large-step swing bench for each OTA, the comparator on a slow ramp, the noise bench and the clock generator) and print every figure that the model used. At zero input the model's in-band noise came within 0.6 dB of the noise bench's total at every corner (12.9 against 13.3 uVrms at tt). The loop design and its ideal SQNR are checked against pydsm's NTF synthesis and simulation in `tests/test_pydsm.py`. The decimator `rtl/sinc3.sv` is a third-order CIC with R = 32, giving 17-bit words at 8 kS/s, and went through the stock OpenROAD flow at 1,244 cells. The [datasheet](doc/datasheet.md) has the figures, the start-up sequence, the decimator's timing, overload recovery and the plots, and doc/model_runs.md the runs outside CI.
+The model, `rtl/modulator_model.sv`, runs the loop's difference equations in Verilator with settling, slew, finite gain and output limits for each OTA, the comparator's offset, and kT/C and OTA1 noise from seeded generators. model_tone and model_agree simulate its figures at their own corner (both OTA loops, a large-step swing bench for each OTA, the comparator on a slow ramp, the noise bench and the clock generator) and print every figure that the model used. At zero input the model's in-band noise came within 0.6 dB of the noise bench's total at every corner (12.9 against 13.3 uVrms at tt). model_states runs the model without its noise and the transistors at -0.09 V from the same enable, at tt, and compares them cycle by cycle (47 decisions matched, x1 and x2 within 0.0019 and 0.017 reference units). model_range holds the model's DC error at ±0.4 and ±0.8 FS to 1% FS at tt (0.064% FS). The loop design and its ideal SQNR are checked against pydsm's NTF synthesis and simulation in `tests/test_pydsm.py`. The decimator `rtl/sinc3.sv` is a third-order CIC with R = 32, giving 17-bit words at 8 kS/s, and went through the stock OpenROAD flow at 1,244 cells. The [datasheet](doc/datasheet.md) has the figures, the start-up sequence, the decimator's timing, overload recovery and the plots, and doc/model_runs.md the runs outside CI.
 
 The scaling of OTA2 reads in the loop benches: OTA1 (extracted) and OTA2 (schematic) have 62.9 dB of DC gain at tt and 6.45 and 6.49 MHz of GBW (64.5 dB, 6.90 and 6.94 MHz at ss_cold, 60.9 dB, 4.86 and 4.89 MHz at ss_hot, 60.9 dB, 5.97 and 6.02 MHz at ff_hot), with 15.6 uA in OTA1 and 3.9 uA in OTA2. The first-stage loads keep only 46 mV of headroom at ff_hot. In ota1_step the output first kicks against the step, then slews at 1.42 V/us at tt (1.22 to 1.61 V/us over the corners) and overshoots by 22.5% at tt, 29.7% at ss_cold, 20.7% at ss_hot and 10.9% at ff_hot before it settles. Design failures, "ota1_step: 22% overshoot after the slew", gives the cause.
 
 The noise row is an estimate, not a transient figure: `.noise` of OTA1 in its integrator held in p2, integrated from 1 Hz to 1 kHz (8.4 uVrms at tt), the white density of the same run sampled over the closed-loop bandwidth and folded into the band (5.4 uVrms), and kT/C of Cs1 at 85 C (8.8 uVrms at tt, with the corner's MIM factor). The shot noise of the pair's gate leakage, which a held node integrates without limit in `.noise` (about 97 uVrms at tt), is printed apart and left out. In the clocked circuit it enters as a current into Ci1, and a hand estimate (2qI for the 76 pA that the loop bench gave at tt, referred to the input through Cs1 at 256 kHz) puts it near 0.3 uVrms in band. The stretch figure of 14 uVrms is missed at ff_hot.
 
-The corners were also crossed outside CI (`make crossings`, doc/crossings.md): every block bench at ss, -20 C, 1.32 V; ff, 85 C, 1.08 V; ff, -20 C, 1.32 V; sf and fs at -20 C, 1.08 V; and the passives against the transistors, and dc_pos at ff, 85 C, 1.08 V. Every row was met there except the noise stretch figure at ff, 85 C, 1.08 V (15.07 uVrms). The smallest non-overlap, 3.50 ns, came at ff, -20 C, 1.32 V.
+The corners were also crossed outside CI (`make crossings`, doc/crossings.md): every block bench at ss, -20 C, 1.32 V; ff, 85 C, 1.08 V; ff, -20 C, 1.32 V; sf and fs at -20 C, 1.08 V; and the passives against the transistors, and dc_pos at ff, 85 C, 1.08 V. Every row was met there except the noise stretch figure at ff, 85 C, 1.08 V (15.07 uVrms). The smallest non-overlap, 3.50 ns, came at ff, -20 C, 1.32 V. doc/crossings.md comes from the build with the 174-MOSFET clock generator and its 4-clock reset. The 92-MOSFET clock generator was run at the seven crossings in clkgen_timing alone, where every row was met (smallest non-overlap 4.24 ns at ff, -20 C, 1.32 V); the other benches were not run again there.
 
-Cost and time: the modulator runs use trapezoidal integration with a 100 ns step cap and a breakpoint 10 ns ahead of every clock edge, and the bench loads bs with a kit inverter in place of the decimator's flip-flop, so a run holds 297 MOSFETs. One modulator clock at tt takes 373 time points and 1,367 Newton iterations (`make cost`, 35 clocks, OTA1 with joined fingers), against 490 and 1,752 with gear and about 800 and 2,450 with the first build's 10 ns cap. In this sign-off run the 483-clock transfer run took 681,928 Newton iterations and 185,586 time points, and dc_pos at tt 414,311 and 112,356 over 291 clocks. Each modulator run goes on in one ngspice process through `olive/transient.py`, with a snapshot every 4 clocks; only an abort starts a new process, from the last snapshot, and each run prints its restart count. Here 17 of the 28 modulator runs needed no restart, ten needed one or two, and mismatch sample 8 of the offset run needed four, at an edge where it failed again and again until the restart began just ahead of the failure (Design failures). Each model_agree run adds 160 clocks of the modulator (231,302 Newton iterations at tt) to its block benches. signoff starts the runs in the order of the locked rows, and `make check` runs it with 9 workers on the 8 cores so that transfer starts with the eight dc runs. The whole `.ci/run` took 3509 s (58 minutes) on this machine, above the 30 minutes aimed at. The spec check took 2050 s, and the planted faults 1290 s after it, nearly all of that the four model_agree runs of the bitstream-latch fault. The earlier sign-off run on commit a3d484b, without the model and the decimator, took 2855 s. The same machine ran the same 12-clock deck alone in 33 and in 52 CPU-seconds at two times of one day, so its seconds are not comparable from run to run, and the counts above are. The 483-clock transfer run alone, at 3.96 CPU-seconds a clock on an idle core (`make cost`), takes 32 minutes, so CI cannot come under 30 minutes at this cost per clock (Design failures, "CI: the 30 minutes aimed at"). The clock generator, with 174 of the 295 MOSFETs of the modulator, was not shrunk, because the 4-clock reset needs three kit flip-flops of 32 MOSFETs each. A counter on 20-MOSFET flip-flops of the project's own and looser integration tolerances were tried after this run and dropped (Design failures, "clkgen: a smaller counter, tried and dropped" and "modulator: trapezoidal integration and the step cap").
+Cost and time: the modulator runs use gear integration with a 100 ns step cap and a breakpoint 10 ns ahead of every clock edge, and the bench loads bs with a kit inverter in place of the decimator's flip-flop, so a run holds 215 MOSFETs. One modulator clock at tt takes 473 time points and 1,667 Newton iterations (`make cost`, 35 clocks, no restart, OTA1 with joined fingers), 358,000 device evaluations (MOSFETs times Newton iterations), against 406,000 for the 297-MOSFET modulator with trapezoidal integration. The aim of 300,000 is missed. Trapezoidal integration gave 1,290 Newton iterations a clock with the new clock generator (277,000 device evaluations), but its ringing flipped the enable synchroniser in one mismatch sample of the offset run, and a latch that flips in the integration could as well turn a decision unseen, so the runs went back to gear (Design failures, "clkgen: a flip in the offset run, and gear integration"). Clock edges of four and two pieces were tried and dropped (Design failures, "modulator: fewer breakpoints a clock, tried and dropped"). The whole `.ci/run` of that sign-off run took 1733 s (28.9 minutes) on 8 cores and 206.3 CPU-minutes of user and system time, as its last two lines print, against the 3136 s and 262 CPU-minutes of the build with the kit flip-flops. The wall time is within the 30 minutes aimed at, and the CPU time is 6.3 minutes over the 200 aimed at, so a 2-core machine would need about 103 minutes, within its 120-minute limit. Each modulator run goes on in one ngspice process through `olive/transient.py`, with a snapshot every 4 clocks; only an abort starts a new process, from the last snapshot, and each run prints its restart count.
 
 ![bitstream and integrator outputs, dc_pos at tt](doc/dc_pos_tt.png)
 

@@ -31,7 +31,7 @@ Each candidate cause was checked against these nodes. An overlap of clock and co
 
 A numerical flip of the latch is what remains, and a second run shows it. The same segment was loaded from that run's snapshot at 250.169 us and run on to 265.7 us. ngspice took the same time points to the picosecond up to 265634.906 ns, and the same 0.68 ns step after it (the step had shrunk from 3.06 ns there in both runs), yet the flip-flop stayed at 1. With the same circuit state and the same step, Newton's iteration settled on the other stable state of the latch in one run and not in the other, whose integration history had been restarted from the snapshot, and the truncation-error test accepted the jump. dc_pos at tt, run again the same way, gave rst again at 761.725 us, as in CI. There the second and third flip-flops (qb and qc, both holding 1 with their d at 1) went to 0 together in one step of 0.36 ns that followed a 1.76 ns step, 4.6 ns after a rising clk edge, with clkn at 0 V, clkp at 1.20 V, enb within 17 mV of 0 V and vddd at 1.200 V, and ens fell with them, so the count ran again. In both runs the flip fell in the step where p2d began to fall and the time step shrank. The kit flip-flops flipped the same way once, in a single 2.35 ns step at reltol 2e-4 (modulator: a silent second reset).
 
-A flip-flop of any kind can be caught this way, so the fix is a check rather than a circuit. clkgen_reset runs the clock generator with the modulator's loads for 42 clocks past the count, with the modulator runs' trapezoidal integration, 100 ns step cap and eight-piece clock edges, at the four corners, and reset_once holds the rises of rst after the count to 0. The modulator measurements already fail on a second reset.
+A flip-flop of any kind can be caught this way, so the first fix was a check rather than a circuit. The flip came again in the 92-MOSFET synchroniser, and its cause was then traced to the ringing of trapezoidal integration (clkgen: a flip in the offset run, and gear integration). clkgen_reset runs the clock generator with the modulator's loads for 42 clocks past the count, with the modulator runs' trapezoidal integration, 100 ns step cap and eight-piece clock edges, at the four corners, and reset_once holds the rises of rst after the count to 0. The modulator measurements already fail on a second reset.
 
 ## clkgen: the reset length
 
@@ -69,6 +69,12 @@ The count's clock is not stopped after the count. The flip of the earlier counte
 A cut of 90 MOSFETs set both flip-flops through NAND gates on en, so that ensb and rst came straight from them and the enable inverter went. The master's NAND still parks the master at 0 while en is low, so the set output held a 0 underneath, and when en rose while clk was high the output took that 0 at once: in the start-up runs with en at 0.05 and 0.3 of a period after a rising edge, rst fell with en, before any clock edge, at ss_cold and ff_hot. clkgen_timing and the modulator runs raise en while clk is low and passed. The flip-flops are cleared to 0 again, and clkgen_reset now raises en while clk is high and prints the clock edges to the end of rst, which reset_clocks_late_enable holds at 2.
 
 The first cut of clkgen_timing, shortened to 7 periods, ended 5 ns after a falling clk edge, and at ff_hot the measurement refused a p1 edge that had not finished. The run now ends at 6.9 periods, in the middle of a p1, with en at 1.3 periods, and its step cap went from 2 ns to 10 ns. At tt the old deck (10 periods, 2 ns cap) took 51,218 Newton iterations and 22,370 time points, 6.9 periods with the 2 ns cap 36,088 and 15,598, and with the 10 ns cap 14,750 and 4,924, with the same nonoverlap, delays and reset count to 3 ps (6.831 against 6.833 ns of nonoverlap; 4.945 ns at ff_hot in both). These three runs took the plain 2 ns clock ramp of the deck then, which aborted at the start of a clock edge at sf, -20 C, 1.08 V, as the earlier counter's had. The clock edges are drawn in eight pieces again, as in 256dbaf, and the deck then took 14,674 Newton iterations and 5,186 time points at tt, and met every row at the four corners and the seven crossings.
+
+## clkgen: a flip in the offset run, and gear integration
+
+In the first `.ci/run` with the 92-MOSFET clock generator (commit 20117b5), mismatch sample 1 of the offset run at tt failed: rst rose again at 82.03 us, 20 clocks after it had fallen. The run was repeated alone to 83.5 us with the same mismatch netlist and the clock generator's inner nodes saved, and it failed the same way. The enable synchroniser's output (ens) fell at 78.131 us, 5 ns after a rising clk edge, with clkn at 0 V, clkp at 1.2 V, enb at 0 V and vddd at 1.200 V. Its master (m 1.20 V, closed and held by its own feedback) went to 0.24 V within one step of 0.34 ns that followed a step of 1.8 ns, where p2d began to fall, and the slave, open, followed. ens low stopped the phases for one clock, and at the next edge the second flip-flop took the low ens and raised rst. After the jump the latch nodes alternated in sign from point to point (m read 0.028, -0.003, 0.001, -0.001 V), the ringing of trapezoidal integration on a stiff node, and the same alternation, smaller, followed the clock edge before it. This is the flip of the earlier counter (clkgen: the second reset was a numerical flip), now in the synchroniser.
+
+The same 83.5 us ran without the flip with gear integration (34,913 Newton iterations, no restart) and with trapezoidal integration at xmu = 0.4 (41,203 with one restart), against 28,053 with plain trapezoidal integration. A latch that flips in the integration can equally turn the comparator's decision or the bs latch, which no row would see, so the modulator runs and clkgen_reset take gear again, at the cost of about a fifth more Newton iterations. `make cost` then gave 473 time points and 1,667 Newton iterations a clock at tt over 35 clocks with no restart, 358,000 device evaluations a clock for the 215 MOSFETs of the run, against 277,000 with trapezoidal integration and 406,000 for the 297-MOSFET modulator.
 
 ## clkgen: operating point at ss_cold
 
@@ -201,6 +207,8 @@ The 2 ns cap held the bench at about 177,000 time points and 400,000 Newton iter
 ## CI: the 30 minutes aimed at
 
 CI aims at 30 minutes on 8 cores. The transfer staircase is 483 clocks in one ngspice process, and at the cost of a clock at tt (373 time points, 1,367 Newton iterations and 3.96 CPU-seconds on an idle core, `make cost`) it takes 32 minutes alone, so no packing of the other runs brings `.ci/run` under 30 minutes. About 89% of ngspice's time is the evaluation of the MOSFET models, about 7.6 us for each MOSFET at each Newton iteration, so the cost of a clock follows the device count times the iterations. Three attempts were recorded. The step cap, trapezoidal integration, the chained segments, the inverter load on bs and the joined fingers of the extracted OTA1 took the first build's 52 minutes (3136 s) to 48 minutes (2855 s, commit a3d484b). The smaller counter (clkgen from 174 to 140 MOSFETs) let rst rise again in two modulator runs and was dropped. Looser tolerances made the runs abort several times each at the ss corners and were dropped. With the model and the decimator in, `.ci/run` took 3509 s on commit 887c791, of which 1290 s went to the planted faults, nearly all of it the four 160-clock model_agree runs of the bitstream-latch fault. A clock generator of well under 100 MOSFETs that holds the 4-clock reset without the kit's flip-flops is the lever left, and it has not been found.
+
+With the 92-MOSFET clock generator, gear integration, no planted fault on a modulator run and shorter block benches in the model benches, `.ci/run` on a clean clone of commit 3132083 took 1733 s and 206.3 CPU-minutes, within the 30 minutes and 6.3 CPU-minutes over the 200 aimed at. A clock costs 358,000 device evaluations against the 300,000 aimed at. Three attempts at the cost of a clock are recorded: the clock generator on two flip-flops of its own (277,000 with trapezoidal integration, lost again with the move to gear), clock edges of four and two pieces (dropped), and trapezoidal integration at xmu = 0.4 (more Newton iterations than gear over the run that had flipped).
 
 ## CI: idle cores around the sign-off runs
 
