@@ -37,8 +37,8 @@ xcmp x2p x2n p1 rst v vb vddd 0 cmp
 * next stage, the dac select gates and the bs latch's pass gate and inverter of clkgen
 xselp selp p2db vb vddd 0 sg13g2_nor2_1
 xseln seln p2db v vddd 0 sg13g2_nor2_1
-xbsnn vb p2 bsn 0 sg13_lv_nmos w=0.42u l=0.13u ng=1 $ as the pass gate of the bs latch in clkgen
-xbsnp vb p2db bsn vddd sg13_lv_pmos w=0.42u l=0.13u ng=1 $ as the pass gate of the bs latch in clkgen
+xbsnn vb p2 bsn 0 sg13_lv_nmos w=0.42u l=0.13u ng=1 $ size of the bs latch's pass gate in clkgen, which is driven by ck and ckb
+xbsnp vb p2db bsn vddd sg13_lv_pmos w=0.42u l=0.13u ng=1 $ size of the bs latch's pass gate in clkgen, which is driven by ck and ckb
 xbs bs bsn vddd 0 sg13g2_inv_1
 
 * the latch starts cleared, as rst leaves it
