@@ -195,9 +195,10 @@ the review of the first build are listed after them.
        four 160-clock modulator runs.
      - serious
      - clkgen has 92 MOSFETs on two static flip-flops of its own and a 2-clock reset (DR26), the
-       modulator 213. A clock at tt takes 1,667 Newton iterations with gear integration, 358,000
-       device evaluations with the bench's inverter on bs, over the 300,000 aimed at (1,290 and
-       277,000 with trapezoidal integration, whose ringing flipped a latch). No planted fault runs a modulator transient, the block
+       modulator 213. With gear integration and trtol at 20 a clock at tt takes 1,384 Newton
+       iterations, 297,000 device evaluations with the bench's inverter on bs (1,667 and 358,000
+       at the default trtol of 7; trapezoidal integration, whose ringing flipped a latch, gave
+       1,290 and 277,000). No planted fault runs a modulator transient, the block
        benches inside the model benches are shorter, and the analog configurations run beside the
        models configuration.
      - `make cost` prints device evaluations a clock. `.ci/run` prints its wall and CPU time, and
@@ -212,7 +213,7 @@ the review of the first build are listed after them.
        largest x1 and x2 differences over the matched cycles and the RMS of each over 63 cycles,
        with limits reasoned from what the model leaves out. model_range holds the model's DC error
        at ±0.4 and ±0.8 FS. No circuit slip was found that moves a model figure enough to fail a
-       reasoned model row at tt, and that fault stays on the pending list with the seven slips
+       reasoned model row at tt, and that fault stays on the pending list with the eight slips
        tried.
      - model_states at tt, tests/test_model_states.py with a swapped sign, a factor of 2 and a
        one-cycle slip. Design failures, "model: a planted slip for a model row at tt".

@@ -60,7 +60,7 @@ Rows of the project beside the specification's, from the same run:
 | model_states_x1, x2, largest differences (reference units) | 0.01, 0.05 max | as model_states_bits | 0.0019, 0.0168 | | | |
 | model_states_x1_rms, x2_rms, RMS differences (%) | 2, 5 max | as model_states_bits | 0.13, 0.31 | | | |
 
-The drawn cells have their own configurations of kind analog, `signoff/ota1.toml` and `signoff/caps1.toml`, which ended SIGNOFF PASS in the same `.ci/run`: zero DRC errors in the kit's deck, an LVS match, and one row each on the extracted cell at the four corners (OTA1's DC gain into 2 pF, 55 dB min; the Ci1 to Cs1 ratio of caps1, within 0.5% of 2). `signoff/olive_loop.toml` ended SIGNOFF PASS, with one row on the pending list (the model fault below). Four planted faults, each a patch to a copy whose first lines say that it is a deliberate test bug, were caught in the same run, none of them by a modulator transient: a Cs1 unit's bottom plate on the other side's net (LVS of caps1), OTA2 without its nulling resistors (ota2_pm), the bitstream latch fed from the comparator's decision instead of its complement (bitstream_polarity in clkgen_timing), and the decimator's third integrator one bit narrow (sinc3_bench). No circuit slip was found that moves a figure the model takes from a block bench far enough to fail a model row at tt: OTA1, Cs1 and Ci1 are simulated from their layouts, and seven slips in the schematic cells are recorded in Design failures, "model: a planted slip for a model row at tt". That fault stays on the pending list.
+The drawn cells have their own configurations of kind analog, `signoff/ota1.toml` and `signoff/caps1.toml`, which ended SIGNOFF PASS in the same `.ci/run`: zero DRC errors in the kit's deck, an LVS match, and one row each on the extracted cell at the four corners (OTA1's DC gain into 2 pF, 55 dB min; the Ci1 to Cs1 ratio of caps1, within 0.5% of 2). `signoff/olive_loop.toml` ended SIGNOFF PASS, with one row on the pending list (the model fault below). Four planted faults, each a patch to a copy whose first lines say that it is a deliberate test bug, were caught in the same run, none of them by a modulator transient: a Cs1 unit's bottom plate on the other side's net (LVS of caps1), OTA2 without its nulling resistors (ota2_pm), the bitstream latch fed from the comparator's decision instead of its complement (bitstream_polarity in clkgen_timing), and the decimator's third integrator one bit narrow (sinc3_bench). No circuit slip was found that moves a figure the model takes from a block bench far enough to fail a model row at tt: OTA1, Cs1 and Ci1 are simulated from their layouts, and eight slips (seven in the schematic cells and one in the layout script of OTA1) are recorded in Design failures, "model: a planted slip for a model row at tt". That fault stays on the pending list.
 
 The model, `rtl/modulator_model.sv`, runs the loop's difference equations in Verilator with settling, slew, finite gain and output limits for each OTA, the comparator's offset, and kT/C and OTA1 noise from seeded generators. model_tone and model_agree simulate its figures at their own corner (both OTA loops, a large-step swing bench for each OTA, the comparator on a slow ramp, the noise bench and the clock generator) and print every figure that the model used. At zero input the model's in-band noise came within 0.6 dB of the noise bench's total at every corner (12.9 against 13.3 uVrms at tt). model_states runs the model without its noise and the transistors at -0.09 V from the same enable, at tt, and compares them cycle by cycle (47 decisions matched, x1 and x2 within 0.0019 and 0.017 reference units). model_range holds the model's DC error at ±0.4 and ±0.8 FS to 1% FS at tt (0.064% FS). The loop design and its ideal SQNR are checked against pydsm's NTF synthesis and simulation in `tests/test_pydsm.py`. The decimator `rtl/sinc3.sv` is a third-order CIC with R = 32, giving 17-bit words at 8 kS/s, and went through the stock OpenROAD flow at 1,244 cells. The [datasheet](doc/datasheet.md) has the figures, the start-up sequence, the decimator's timing, overload recovery and the plots, and doc/model_runs.md the runs outside CI.
 

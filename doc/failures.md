@@ -210,6 +210,20 @@ CI aims at 30 minutes on 8 cores. The transfer staircase is 483 clocks in one ng
 
 With the 92-MOSFET clock generator, gear integration, no planted fault on a modulator run and shorter block benches in the model benches, `.ci/run` on a clean clone of commit 3132083 took 1733 s and 206.3 CPU-minutes, within the 30 minutes and 6.3 CPU-minutes over the 200 aimed at. A clock costs 358,000 device evaluations against the 300,000 aimed at. Three attempts at the cost of a clock are recorded: the clock generator on two flip-flops of its own (277,000 with trapezoidal integration, lost again with the move to gear), clock edges of four and two pieces (dropped), and trapezoidal integration at xmu = 0.4 (more Newton iterations than gear over the run that had flipped).
 
+## modulator: the truncation-error tolerance
+
+With gear integration a modulator clock at tt took 473 time points and 1,667 Newton iterations (`make cost`), 358,000 device evaluations against the 300,000 aimed at. Most of the steps between edges were set by the truncation-error estimate, which ngspice scales by trtol (7 by default), while reltol at 1e-4 holds the Newton solution. The 35-clock cost run was repeated with trtol at 14, 20, 30 and 50, each at one corner at a time. The iterations a clock did not fall steadily with trtol.
+
+| trtol | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| 7 | 1,667 | 1,679 | not run | 1,658 |
+| 14 | 1,370 | 1,476 | 1,372 | 1,419 |
+| 20 | 1,384 | 1,393 | 1,277 | 1,333 |
+| 30 | 1,246 | 1,641, two restarts | not run | 1,237 |
+| 50 | 1,396 | not run | not run | not run |
+
+At 30 the run aborted twice at ss_cold and restarted from its snapshots, and at 50 the longer steps took more Newton iterations each, so trtol is 20 in the modulator harness. model_states at tt was run at trtol 7, 20 and 30. Against trtol 7, the transistors' x1 at the end of p2 moved by at most 1.5e-5 reference units and x2 by 1.6e-4 over the 64 compared cycles at 20, every decision was the same, and the row's largest differences from the model moved by 1.1e-5 units (x1) and 1.1e-4 units (x2). A clock at tt now takes 366 time points and 1,384 Newton iterations, 297,000 device evaluations.
+
 ## CI: idle cores around the sign-off runs
 
 `make check` ran pytest on one core and the three configurations one after another, each `signoff run` with 9 workers, so seven cores idled through the tests and the two analog configurations queued behind the models run. The setup was measured once on this machine while other simulations shared it. `make test` on a Python without the project's packages took 239 s (312 CPU-seconds), of which pip took about 55 s, most of it compiling pydsm, and pytest 184 s for 494 tests. A second `make setup` took 2.6 s and `make extracted` 2.2 s. The slowest tests are the model's, which build it in Verilator for each case (5 to 19 s each). pytest now runs one worker a core through pytest-xdist, and 494 tests passed with 4 workers in 108 s (323 CPU-seconds). The analog configurations now run on one worker beside the models configuration, and `make check` fails when any of them fails. A first cut gave the models configuration seven workers so that the whole stayed on 8 cores, but signoff starts the runs in the order of the locked rows, and the 483-clock transfer run, the longest, would then wait for the first of the eight dc runs to end. The models configuration keeps nine workers, so that transfer starts with the dc runs, and the two analog configurations share the cores for their first minutes. `.ci/run` prints its wall time and the CPU time of everything it ran as its last two lines.
@@ -236,5 +250,6 @@ A slip in a schematic cell was looked for that moves a figure which the model ta
 | sw1 transfer switches at w=0.2u in place of 2u | noise bench 13.20 uVrms | not run |
 | OTA2's compensation capacitors at OTA1's 2 pF, not scaled by 1/4 | OTA2 GBW 1.73 MHz against 6.49, slew 0.86 V/us, 97.7 degrees | SNDR 78.04 dB and range error 0.064% FS, every bit as without the slip |
 | comparator input device on inn at w=0.5u in place of 1u | the decisions never changed on the comparator's ramp, refused | none |
+| OTA1's input pair at l=0.16u in place of 1.6u in the layout script, for ten times the flicker power | the extraction refused the cell, since the gate straps drawn for 1.6 um fingers short inp to inn | none |
 
 The noise bench moved by 5% at most, because OTA1's in-band noise is the flicker noise of its drawn input pair and the folded white noise scales as kT over the compensation capacitor whatever the current. The model alone, with the block figures of tt and one figure changed, shows how far a figure must move: the range error passes 1% FS only for an OTA1 slew rate of 0.12 V/us (2.8% FS), or 0.15 V/us with a GBW of 0.7 MHz (1.03% FS), against 0.30 V/us for a bias diode ten times wide (the entry above); OTA2's output limits must fall to 0.1 V differential before the SNDR falls under 72 dB (71.7 dB), and at 0.2 V it was 78.1 dB; an OTA2 slew rate of 0.1 V/us, an OTA2 gain of 30 dB and a comparator offset of 50 mV left the SNDR of a -1.9 dBFS tone within 0.6 dB of 80.3 dB. No planted slip for the model is in the configuration, and model_range stays as a row that holds the model's accuracy to the ends of the input range.
