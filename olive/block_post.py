@@ -1,8 +1,7 @@
 import numpy as np
 
-from olive import bitstream
 from olive.ota_post import settling
-from olive.waves import MeasurementError
+from olive.waves import MeasurementError, check_time, crossings, sample
 
 # a limited output moves by less than this share of an unlimited clock's step
 SATURATED_SHARE = 0.1
@@ -18,8 +17,8 @@ TRIP_BAND_V = 2e-3
 
 def phase_intervals(time, level, threshold=0.5):
     """(rise, fall) of every whole high interval of a normalised logic level."""
-    rises = bitstream.crossings(time, level, threshold, rising=True)
-    falls = bitstream.crossings(time, level, threshold, rising=False)
+    rises = crossings(time, level, threshold, rising=True)
+    falls = crossings(time, level, threshold, rising=False)
     intervals = []
     for rise in rises:
         later = falls[falls > rise]
@@ -29,8 +28,8 @@ def phase_intervals(time, level, threshold=0.5):
 
 
 def single_fall(time, level, name):
-    falls = bitstream.crossings(time, level, 0.5, rising=False)
-    rises = bitstream.crossings(time, level, 0.5, rising=True)
+    falls = crossings(time, level, 0.5, rising=False)
+    rises = crossings(time, level, 0.5, rising=True)
     if len(falls) != 1 or len(rises) != 0:
         raise MeasurementError(f"{name} must fall once and stay low, it falls {len(falls)} and rises {len(rises)} times")
     return float(falls[0])
@@ -54,7 +53,7 @@ def swing(columns):
     slew rate. The last run of each direction must end with the output held, moving by less than a tenth of
     that direction's first step over its last clock, and its furthest output at the end of a p2 is the limit.
     """
-    time = bitstream.check_time(columns["time"])
+    time = check_time(columns["time"])
     output = np.asarray(columns["out_diff"], dtype=float)
     if not np.all(np.isfinite(output)):
         raise MeasurementError("the output record holds values that are not a number")
@@ -63,8 +62,8 @@ def swing(columns):
     if len(phases) < 2 * MIN_PHASES:
         raise MeasurementError(f"{len(phases)} whole p2 phases after rst, at least {2 * MIN_PHASES} needed")
     middles = [(rise + fall) / 2 for rise, fall in phases]
-    directions = [1 if level > 0.5 else -1 for level in bitstream.sample(time, columns["direction_level"], middles)]
-    ends = bitstream.sample(time, output, [fall - PHASE_END_MARGIN_S for _, fall in phases])
+    directions = [1 if level > 0.5 else -1 for level in sample(time, columns["direction_level"], middles)]
+    ends = sample(time, output, [fall - PHASE_END_MARGIN_S for _, fall in phases])
     runs = runs_of(directions)
 
     figures = {}
@@ -130,14 +129,14 @@ def comparator_trip(columns):
 
     Each p1 after rst is a decision on the input at the rise of p1, read from v before p1 falls.
     """
-    time = bitstream.check_time(columns["time"])
+    time = check_time(columns["time"])
     reset_end = single_fall(time, columns["rst_level"], "rst")
     phases = [phase for phase in phase_intervals(time, columns["p1_level"]) if phase[0] > reset_end]
     if len(phases) < 2 * MIN_PHASES:
         raise MeasurementError(f"{len(phases)} whole p1 phases after rst, at least {2 * MIN_PHASES} needed")
     rises = np.array([rise for rise, _ in phases])
-    inputs = bitstream.sample(time, columns["input_v"], rises)
-    decisions = bitstream.sample(time, columns["v_level"], [fall - PHASE_END_MARGIN_S for _, fall in phases]) > 0.5
+    inputs = sample(time, columns["input_v"], rises)
+    decisions = sample(time, columns["v_level"], [fall - PHASE_END_MARGIN_S for _, fall in phases]) > 0.5
 
     slopes = np.diff(inputs)
     if np.any(slopes == 0):
@@ -160,7 +159,7 @@ def comparator_trip(columns):
 
 def p2_width(time, p2, supply, after):
     """Shortest whole p2 phase after a time, at half of the supply."""
-    time = bitstream.check_time(time)
+    time = check_time(time)
     if not supply > 0:
         raise MeasurementError(f"supply of {supply:g} V")
     level = np.asarray(p2, dtype=float) / supply

@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from olive import bitstream, blocks, model, modulator_post, transient
-from olive.waves import MeasurementError, read_wrdata, print_figures
+from olive.waves import MeasurementError, logic_at, print_figures, read_wrdata, sample, swing
 
 NOISE_AGREEMENT_DB = 1.0
 AGREE_DECK = Path("benches/model_agree.sp")
@@ -104,9 +104,9 @@ def cycle_states(waves):
     modulator_post.single_reset(waves)
     time = waves["time"]
     starts = bitstream.cycle_starts(time, waves["clk"], waves["en"])
-    bits = bitstream.logic_at(time, waves["bs"], starts, "bs", bitstream.swing(waves["clk"])).astype(int)
-    x1 = bitstream.sample(time, waves["x1p"] - waves["x1n"], starts)
-    x2 = bitstream.sample(time, waves["x2p"] - waves["x2n"], starts)
+    bits = logic_at(time, waves["bs"], starts, "bs", swing(waves["clk"])).astype(int)
+    x1 = sample(time, waves["x1p"] - waves["x1n"], starts)
+    x2 = sample(time, waves["x2p"] - waves["x2n"], starts)
     return bits, x1, x2
 
 

@@ -8,7 +8,7 @@ import numpy as np
 
 from olive import bitstream, model, modulator_post, spectrum, transient
 from olive.model_bench import ModelLog, block_figures, run_folder
-from olive.waves import MeasurementError, print_figures, read_wrdata
+from olive.waves import MeasurementError, logic_at, print_figures, read_wrdata, sample, swing
 
 # the output room that the loop design leaves each ota, 0.35 V a side about vcmo, as a differential level
 ROOM_V = 0.7
@@ -26,9 +26,9 @@ def cycle_states(waves):
     modulator_post.single_reset(waves)
     time = waves["time"]
     starts = bitstream.cycle_starts(time, waves["clk"], waves["en"])
-    bits = bitstream.logic_at(time, waves["bs"], starts, "bs", bitstream.swing(waves["clk"]))
-    x1 = bitstream.sample(time, waves["x1p"] - waves["x1n"], starts)
-    x2 = bitstream.sample(time, waves["x2p"] - waves["x2n"], starts)
+    bits = logic_at(time, waves["bs"], starts, "bs", swing(waves["clk"]))
+    x1 = sample(time, waves["x1p"] - waves["x1n"], starts)
+    x2 = sample(time, waves["x2p"] - waves["x2n"], starts)
     return bits.astype(int), x1, x2
 
 

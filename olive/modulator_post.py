@@ -6,7 +6,8 @@ from pathlib import Path
 import numpy as np
 
 from olive import bitstream
-from olive.waves import MeasurementError, read_wrdata, print_figures
+from olive.waves import (MeasurementError, check_time, crossings, logic_threshold, print_figures, read_wrdata,
+                         sample, swing)
 
 FULL_SCALE_V = 0.3
 MODULATOR_DATA = "modulator.txt"
@@ -36,13 +37,13 @@ def run_folder():
 def single_reset(waves):
     """Time at which rst falls after enable, once; a second reset would restart the loop unseen."""
     time = waves["time"]
-    threshold = bitstream.logic_threshold(waves["rst"], "rst", bitstream.swing(waves["clk"]))
+    threshold = logic_threshold(waves["rst"], "rst", swing(waves["clk"]))
     starts = bitstream.cycle_starts(time, waves["clk"], waves["en"])
-    falls = bitstream.crossings(time, waves["rst"], threshold, rising=False)
+    falls = crossings(time, waves["rst"], threshold, rising=False)
     falls = falls[falls > starts[0]]
     if len(falls) == 0:
         raise MeasurementError("rst never falls after enable")
-    rises = bitstream.crossings(time, waves["rst"], threshold, rising=True)
+    rises = crossings(time, waves["rst"], threshold, rising=True)
     rises = rises[rises > falls[0]]
     if len(rises):
         raise MeasurementError(f"rst rises again at {rises[0]:.6g} s after it fell at {falls[0]:.6g} s")
@@ -82,8 +83,8 @@ def offset(waves):
 
 def phase_ends(waves, starts, name, clock_swing):
     time = waves["time"]
-    threshold = bitstream.logic_threshold(waves[name], name, clock_swing)
-    ends = bitstream.crossings(time, waves[name], threshold, rising=False)
+    threshold = logic_threshold(waves[name], name, clock_swing)
+    ends = crossings(time, waves[name], threshold, rising=False)
     found = []
     for cycle in range(CM_FIRST_CYCLE, CM_LAST_CYCLE + 1):
         stop = starts[cycle + 1] if cycle + 1 < len(starts) else np.inf
@@ -98,16 +99,16 @@ def phase_ends(waves, starts, name, clock_swing):
 
 def cm_start(waves):
     time = waves["time"]
-    clock_swing = bitstream.swing(waves["clk"])
+    clock_swing = swing(waves["clk"])
     starts = bitstream.cycle_starts(time, waves["clk"], waves["en"])
     if len(starts) <= CM_LAST_CYCLE:
         raise MeasurementError(f"the run has {len(starts)} cycles after enable, cycle {CM_LAST_CYCLE} never starts")
 
     # common mode at every phase end
     ends = np.concatenate([phase_ends(waves, starts, name, clock_swing) for name in ("p1", "p2")])
-    target = bitstream.sample(time, waves["vcmo"], ends)
-    first = (bitstream.sample(time, waves["x1p"], ends) + bitstream.sample(time, waves["x1n"], ends)) / 2 - target
-    second = (bitstream.sample(time, waves["x2p"], ends) + bitstream.sample(time, waves["x2n"], ends)) / 2 - target
+    target = sample(time, waves["vcmo"], ends)
+    first = (sample(time, waves["x1p"], ends) + sample(time, waves["x1n"], ends)) / 2 - target
+    second = (sample(time, waves["x2p"], ends) + sample(time, waves["x2n"], ends)) / 2 - target
     figures = {
         "cm_error_mv": 1000.0 * max(np.abs(first).max(), np.abs(second).max()),
         "x1_cm_error_mv": 1000.0 * np.abs(first).max(),
@@ -116,14 +117,14 @@ def cm_start(waves):
 
     # summing nodes and tail after reset
     reset_fall = single_reset(waves)
-    p2_threshold = bitstream.logic_threshold(waves["p2"], "p2", clock_swing)
-    p2_ends = bitstream.crossings(time, waves["p2"], p2_threshold, rising=False)
+    p2_threshold = logic_threshold(waves["p2"], "p2", clock_swing)
+    p2_ends = crossings(time, waves["p2"], p2_threshold, rising=False)
     p2_ends = p2_ends[p2_ends > reset_fall]
     if len(p2_ends) == 0:
         raise MeasurementError(f"p2 never ends after rst falls at {reset_fall:.6g} s")
     at = p2_ends[:1]
-    summing = (bitstream.sample(time, waves["gp"], at) + bitstream.sample(time, waves["gn"], at)) / 2
-    headroom = bitstream.sample(time, waves["vdd"], at) - bitstream.sample(time, waves["tail"], at)
+    summing = (sample(time, waves["gp"], at) + sample(time, waves["gn"], at)) / 2
+    headroom = sample(time, waves["vdd"], at) - sample(time, waves["tail"], at)
     figures["summing_cm_v"] = float(summing[0])
     figures["tail_headroom_v"] = float(headroom[0])
     return figures
@@ -131,7 +132,7 @@ def cm_start(waves):
 
 def time_average(time, values, start, stop):
     """Mean over time of a waveform with uneven steps, between two interpolated ends."""
-    time = bitstream.check_time(time)
+    time = check_time(time)
     values = np.asarray(values, dtype=float)
     if not time[0] <= start < stop <= time[-1]:
         raise MeasurementError(f"no data over {start:.6g} to {stop:.6g} s")

@@ -43,3 +43,64 @@ def read_wrdata(path, names):
 def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+
+def check_time(time):
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or len(time) < 2:
+        raise MeasurementError("a waveform needs at least two time points")
+    if np.any(np.diff(time) < 0):
+        step = int(np.argmax(np.diff(time) < 0))
+        raise MeasurementError(f"time runs backwards after {time[step]:.6g} s")
+    return time
+
+
+def swing(values):
+    values = np.asarray(values, dtype=float)
+    return float(values.max() - values.min())
+
+
+def logic_threshold(values, name, clock_swing=None):
+    """Midpoint of a logic waveform's own low and high levels."""
+    values = np.asarray(values, dtype=float)
+    low, high = float(values.min()), float(values.max())
+    if not high > low:
+        raise MeasurementError(f"{name} stays at {low:.6g} V and never switches")
+
+    # refuse a column that swings less than half of clk, because a stuck output
+    # sliced at its own ripple reads as random bits
+    if clock_swing is not None and high - low < 0.5 * clock_swing:
+        raise MeasurementError(
+            f"{name} swings {high - low:.6g} V, less than half of the {clock_swing:.6g} V of clk")
+    return (low + high) / 2
+
+
+def crossings(time, values, threshold, rising=True):
+    """Interpolated times at which values crosses threshold in one direction."""
+    time = check_time(time)
+    values = np.asarray(values, dtype=float)
+    if values.shape != time.shape:
+        raise MeasurementError("a waveform and its time axis differ in length")
+    above = values >= threshold
+    if rising:
+        steps = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        steps = np.flatnonzero(above[:-1] & ~above[1:])
+    start, stop = values[steps], values[steps + 1]
+    fraction = (threshold - start) / (stop - start)
+    return time[steps] + fraction * (time[steps + 1] - time[steps])
+
+
+def sample(time, values, at):
+    time = check_time(time)
+    at = np.asarray(at, dtype=float)
+    outside = at[(at < time[0]) | (at > time[-1])]
+    if outside.size:
+        raise MeasurementError(
+            f"a sample at {outside[0]:.6g} s lies outside the data ({time[0]:.6g} to {time[-1]:.6g} s)")
+    return np.interp(at, time, np.asarray(values, dtype=float))
+
+
+def logic_at(time, values, at, name, clock_swing=None):
+    threshold = logic_threshold(values, name, clock_swing)
+    return sample(time, values, at) >= threshold

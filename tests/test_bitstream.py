@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from olive import bitstream
-from olive.waves import MeasurementError
+from olive.waves import MeasurementError, crossings, logic_threshold, sample
 
 PERIOD = 3.906e-6
 EDGE = 2e-9
@@ -98,18 +98,21 @@ def test_sinc2_mean_refuses_bad_bits(bits):
 
 # levels and crossings
 
+# waveform helpers of olive.waves
+
+
 def test_threshold_is_the_midpoint_of_the_own_swing():
-    assert bitstream.logic_threshold(np.array([0.2, 1.32, 0.7]), "clk") == pytest.approx(0.76)
-    assert bitstream.logic_threshold(np.array([0.0, 1.08]), "clk") == pytest.approx(0.54)
+    assert logic_threshold(np.array([0.2, 1.32, 0.7]), "clk") == pytest.approx(0.76)
+    assert logic_threshold(np.array([0.0, 1.08]), "clk") == pytest.approx(0.54)
 
 
 def test_threshold_refuses_a_flat_or_stuck_signal():
     with pytest.raises(MeasurementError, match="never switches"):
-        bitstream.logic_threshold(np.full(10, 1.2), "bs")
+        logic_threshold(np.full(10, 1.2), "bs")
     ripple = 1.2 + 1e-4 * np.sin(np.arange(100))
     with pytest.raises(MeasurementError, match="less than half"):
-        bitstream.logic_threshold(ripple, "bs", clock_swing=1.2)
-    assert bitstream.logic_threshold(np.array([0.0, 0.7]), "bs", clock_swing=1.2) == pytest.approx(0.35)
+        logic_threshold(ripple, "bs", clock_swing=1.2)
+    assert logic_threshold(np.array([0.0, 0.7]), "bs", clock_swing=1.2) == pytest.approx(0.35)
 
 
 def test_crossings_on_slow_edges_at_the_own_midpoint():
@@ -119,9 +122,9 @@ def test_crossings_on_slow_edges_at_the_own_midpoint():
     changes = [(1e-6, 1), (3e-6, 0), (5e-6, 1), (7e-6, 0)]
     time = uneven_grid(9e-6, [t + d for t, _ in changes for d in (0.0, ramp)], per_period=40)
     clk = logic_wave(time, changes, 0, 0.2, 1.32, edge=ramp)
-    threshold = bitstream.logic_threshold(clk, "clk")
-    rising = bitstream.crossings(time, clk, threshold, rising=True)
-    falling = bitstream.crossings(time, clk, threshold, rising=False)
+    threshold = logic_threshold(clk, "clk")
+    rising = crossings(time, clk, threshold, rising=True)
+    falling = crossings(time, clk, threshold, rising=False)
     assert rising == pytest.approx(np.array(rises) + ramp / 2, abs=1e-15)
     assert falling == pytest.approx(np.array([3e-6, 7e-6]) + ramp / 2, abs=1e-15)
 
@@ -129,18 +132,18 @@ def test_crossings_on_slow_edges_at_the_own_midpoint():
 def test_crossings_interpolate_between_samples():
     time = np.array([0.0, 1.0, 2.0, 3.0])
     values = np.array([0.0, 0.2, 1.0, 0.0])
-    assert bitstream.crossings(time, values, 0.5, rising=True) == pytest.approx([1.375])
-    assert bitstream.crossings(time, values, 0.5, rising=False) == pytest.approx([2.5])
+    assert crossings(time, values, 0.5, rising=True) == pytest.approx([1.375])
+    assert crossings(time, values, 0.5, rising=False) == pytest.approx([2.5])
 
 
 def test_time_running_backwards_fails():
     with pytest.raises(MeasurementError, match="backwards"):
-        bitstream.crossings(np.array([0.0, 2.0, 1.0]), np.array([0.0, 1.0, 0.0]), 0.5)
+        crossings(np.array([0.0, 2.0, 1.0]), np.array([0.0, 1.0, 0.0]), 0.5)
 
 
 def test_sample_outside_the_data_fails():
     with pytest.raises(MeasurementError, match="outside"):
-        bitstream.sample(np.array([0.0, 1.0]), np.array([0.0, 1.0]), [1.5])
+        sample(np.array([0.0, 1.0]), np.array([0.0, 1.0]), [1.5])
 
 
 # cycles and bits
