@@ -3,10 +3,9 @@
 * gear integration, as in every bench
 * trapezoidal integration took about a fifth fewer newton iterations, but its ringing on the latches' small
 * nodes flipped a held flip-flop in one short step, and the loop was reset again
-* trtol at 20 in place of 7 lets the step grow where the circuit is quiet. It took the newton iterations of
-* a clock at tt from 1,667 to 1,384 (1,277 to 1,393 at the other corners), and over the 71 clocks of
-* model_states at tt it moved x1 by 1.5e-5 and x2 by 1.6e-4 reference units with every decision the same
-.option method=gear trtol=20
+* trtol stays at its default of 7. At 20 a clock took a sixth fewer newton iterations, but every run at tt
+* reset the loop again when the step before a phase edge grew to 2 ns
+.option method=gear
 .param period=3.90625u
 .param enable_time={2.7*period}
 

@@ -17,7 +17,7 @@ xcin2 gn on cap_cmim w=12.85u l=12.85u
 xcin3 gn on cap_cmim w=12.85u l=12.85u
 xcin4 gn on cap_cmim w=12.85u l=12.85u
 
-* bottom-plate parasitics, estimated as in caps1
+* bottom-plate parasitics, 1% of the capacitance on each bottom plate
 xparap ap vss cparasitic c=2.5f
 xparan an vss cparasitic c=2.5f
 xpardp dp vss cparasitic c=2.5f

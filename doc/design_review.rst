@@ -195,10 +195,10 @@ the review of the first build are listed after them.
        four 160-clock modulator runs.
      - serious
      - clkgen has 92 MOSFETs on two static flip-flops of its own and a 2-clock reset (DR26), the
-       modulator 213. With gear integration and trtol at 20 a clock at tt takes 1,384 Newton
-       iterations, 297,000 device evaluations with the bench's inverter on bs (1,667 and 358,000
-       at the default trtol of 7; trapezoidal integration, whose ringing flipped a latch, gave
-       1,290 and 277,000). No planted fault runs a modulator transient, the block
+       modulator 213. A clock at tt takes 1,667 Newton iterations with gear integration, 358,000
+       device evaluations with the bench's inverter on bs, over the 300,000 aimed at.
+       Trapezoidal integration (1,290 and 277,000) and gear at trtol 20 (1,384 and 297,000) each
+       flipped the clock generator's flip-flops in one step. No planted fault runs a modulator transient, the block
        benches inside the model benches are shorter, and the analog configurations run beside the
        models configuration.
      - `make cost` prints device evaluations a clock. `.ci/run` prints its wall and CPU time, and

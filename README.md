@@ -70,7 +70,7 @@ The noise row is an estimate, not a transient figure: `.noise` of OTA1 in its in
 
 The corners were also crossed outside CI (`make crossings`, doc/crossings.md): every block bench at ss, -20 C, 1.32 V; ff, 85 C, 1.08 V; ff, -20 C, 1.32 V; sf and fs at -20 C, 1.08 V; and the passives against the transistors, and dc_pos at ff, 85 C, 1.08 V. Every row was met there except the noise stretch figure at ff, 85 C, 1.08 V (15.07 uVrms). The smallest non-overlap, 3.50 ns, came at ff, -20 C, 1.32 V. doc/crossings.md comes from the build with the 174-MOSFET clock generator and its 4-clock reset. The 92-MOSFET clock generator was run at the seven crossings in clkgen_timing alone, where every row was met (smallest non-overlap 4.24 ns at ff, -20 C, 1.32 V); the other benches were not run again there.
 
-Cost and time: the modulator runs use gear integration with a 100 ns step cap and a breakpoint 10 ns ahead of every clock edge, and the bench loads bs with a kit inverter in place of the decimator's flip-flop, so a run holds 215 MOSFETs. One modulator clock at tt takes 473 time points and 1,667 Newton iterations (`make cost`, 35 clocks, no restart, OTA1 with joined fingers), 358,000 device evaluations (MOSFETs times Newton iterations), against 406,000 for the 297-MOSFET modulator with trapezoidal integration. The aim of 300,000 is missed. Trapezoidal integration gave 1,290 Newton iterations a clock with the new clock generator (277,000 device evaluations), but its ringing flipped the enable synchroniser in one mismatch sample of the offset run, and a latch that flips in the integration could as well turn a decision unseen, so the runs went back to gear (Design failures, "clkgen: a flip in the offset run, and gear integration"). Clock edges of four and two pieces were tried and dropped (Design failures, "modulator: fewer breakpoints a clock, tried and dropped"). The whole `.ci/run` of that sign-off run took 1733 s (28.9 minutes) on 8 cores and 206.3 CPU-minutes of user and system time, as its last two lines print, against the 3136 s and 262 CPU-minutes of the build with the kit flip-flops. The wall time is within the 30 minutes aimed at, and the CPU time is 6.3 minutes over the 200 aimed at, so a 2-core machine would need about 103 minutes, within its 120-minute limit. Each modulator run goes on in one ngspice process through `olive/transient.py`, with a snapshot every 4 clocks; only an abort starts a new process, from the last snapshot, and each run prints its restart count.
+Cost and time: the modulator runs use gear integration with a 100 ns step cap and a breakpoint 10 ns ahead of every clock edge, and the bench loads bs with a kit inverter in place of the decimator's flip-flop, so a run holds 215 MOSFETs. One modulator clock at tt takes 473 time points and 1,667 Newton iterations (`make cost`, 35 clocks, no restart, OTA1 with joined fingers), 358,000 device evaluations (MOSFETs times Newton iterations), against 406,000 for the 297-MOSFET modulator with trapezoidal integration. The aim of 300,000 is missed. Trapezoidal integration gave 1,290 Newton iterations a clock with the new clock generator (277,000 device evaluations), but its ringing flipped the enable synchroniser in one mismatch sample of the offset run, and a latch that flips in the integration could as well turn a decision unseen, so the runs went back to gear (Design failures, "clkgen: a flip in the offset run, and gear integration"). Clock edges of four and two pieces were tried and dropped (Design failures, "modulator: fewer breakpoints a clock, tried and dropped"). Gear at trtol 20 took a clock to 297,000 device evaluations, but in `.ci/run` every modulator run at tt reset the loop again, so the runs keep the default trtol (Design failures, "modulator: the truncation-error tolerance"). The whole `.ci/run` of that sign-off run took 1733 s (28.9 minutes) on 8 cores and 206.3 CPU-minutes of user and system time, as its last two lines print, against the 3136 s and 262 CPU-minutes of the build with the kit flip-flops. The wall time is within the 30 minutes aimed at, and the CPU time is 6.3 minutes over the 200 aimed at, so a 2-core machine would need about 103 minutes, within its 120-minute limit. Each modulator run goes on in one ngspice process through `olive/transient.py`, with a snapshot every 4 clocks; only an abort starts a new process, from the last snapshot, and each run prints its restart count.
 
 ![bitstream and integrator outputs, dc_pos at tt](doc/dc_pos_tt.png)
 
@@ -115,7 +115,7 @@ OTA1 with its CMFB and the first-integrator array caps1 are drawn in Magic, each
 | cell | arrangement | area |
 |---|---|---|
 | ota1 | rows from the bottom: Miller units, nulling resistors (two straight 75 um rppd segments each), NMOS loads and second stage, input pair, PMOS tail and sources, CMFB switches, CMFB capacitors. The pair is an ABBA-ABBA row of two-finger units with a dummy finger at each end tied to tail, the loads repeat the pattern with dummies on vss, the CMFB mirror sits beside the tail, and the n half mirrors the p half | 16,010 um2 |
-| caps1 | 4 rows of 6 units of 0.5 pF (`C D A B C D` over `D C B A D C`, A and B Cs1, C and D Ci1), so every capacitor's centroid is the array's centre, inside a ring of 20 dummies with both plates on vss. Top plates run on TopMetal2 and TopMetal1, bottom plates on Metal5 and Metal4, and the two never cross | 31,813 um2 |
+| caps1 | 4 rows of 6 units of 0.5 pF (`C D A B C D` over `D C B A D C`, A and B Cs1, C and D Ci1), so every capacitor's centroid is the array's centre, inside a ring of 24 dummies with both plates on vss. Top plates run on TopMetal2 and TopMetal1, bottom plates on Metal5 and Metal4, and the two never cross | 31,813 um2 |
 
 Every port and every internal net that a bench probes (tail, d1p, d1n, ncm, vctl, czp, czn, sap, san, sbp, sbn) is labelled in the top cell, so that the benches reach them by name on the extracted netlist. `tests/test_probes.py` checks this against the `.mag` files. `make plots` draws the two pictures below from the `.mag` files.
 

@@ -208,11 +208,11 @@ The 2 ns cap held the bench at about 177,000 time points and 400,000 Newton iter
 
 CI aims at 30 minutes on 8 cores. The transfer staircase is 483 clocks in one ngspice process, and at the cost of a clock at tt (373 time points, 1,367 Newton iterations and 3.96 CPU-seconds on an idle core, `make cost`) it takes 32 minutes alone, so no packing of the other runs brings `.ci/run` under 30 minutes. About 89% of ngspice's time is the evaluation of the MOSFET models, about 7.6 us for each MOSFET at each Newton iteration, so the cost of a clock follows the device count times the iterations. Three attempts were recorded. The step cap, trapezoidal integration, the chained segments, the inverter load on bs and the joined fingers of the extracted OTA1 took the first build's 52 minutes (3136 s) to 48 minutes (2855 s, commit a3d484b). The smaller counter (clkgen from 174 to 140 MOSFETs) let rst rise again in two modulator runs and was dropped. Looser tolerances made the runs abort several times each at the ss corners and were dropped. With the model and the decimator in, `.ci/run` took 3509 s on commit 887c791, of which 1290 s went to the planted faults, nearly all of it the four 160-clock model_agree runs of the bitstream-latch fault. A clock generator of well under 100 MOSFETs that holds the 4-clock reset without the kit's flip-flops is the lever left, and it has not been found.
 
-With the 92-MOSFET clock generator, gear integration, no planted fault on a modulator run and shorter block benches in the model benches, `.ci/run` on a clean clone of commit 3132083 took 1733 s and 206.3 CPU-minutes, within the 30 minutes and 6.3 CPU-minutes over the 200 aimed at. A clock costs 358,000 device evaluations against the 300,000 aimed at. Three attempts at the cost of a clock are recorded: the clock generator on two flip-flops of its own (277,000 with trapezoidal integration, lost again with the move to gear), clock edges of four and two pieces (dropped), and trapezoidal integration at xmu = 0.4 (more Newton iterations than gear over the run that had flipped).
+With the 92-MOSFET clock generator, gear integration, no planted fault on a modulator run and shorter block benches in the model benches, `.ci/run` on a clean clone of commit 3132083 took 1733 s and 206.3 CPU-minutes, within the 30 minutes and 6.3 CPU-minutes over the 200 aimed at. A clock costs 358,000 device evaluations against the 300,000 aimed at. Four attempts at the cost of a clock are recorded: the clock generator on two flip-flops of its own (277,000 with trapezoidal integration, lost again with the move to gear), clock edges of four and two pieces (dropped), trapezoidal integration at xmu = 0.4 (more Newton iterations than gear over the run that had flipped), and gear at trtol 20 (297,000, but rst rose again in every modulator run at tt, see "modulator: the truncation-error tolerance").
 
 ## modulator: the truncation-error tolerance
 
-With gear integration a modulator clock at tt took 473 time points and 1,667 Newton iterations (`make cost`), 358,000 device evaluations against the 300,000 aimed at. Most of the steps between edges were set by the truncation-error estimate, which ngspice scales by trtol (7 by default), while reltol at 1e-4 holds the Newton solution. The 35-clock cost run was repeated with trtol at 14, 20, 30 and 50, each at one corner at a time. The iterations a clock did not fall steadily with trtol.
+With gear integration a modulator clock at tt took 473 time points and 1,667 Newton iterations (`make cost`), 358,000 device evaluations against the 300,000 aimed at. Most steps between edges are set by the truncation-error estimate, which ngspice scales by trtol (7 by default), while reltol at 1e-4 holds the Newton solution. The 35-clock cost run was repeated with trtol at 14, 20, 30 and 50, one corner at a time.
 
 | trtol | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -222,7 +222,9 @@ With gear integration a modulator clock at tt took 473 time points and 1,667 New
 | 30 | 1,246 | 1,641, two restarts | not run | 1,237 |
 | 50 | 1,396 | not run | not run | not run |
 
-At 30 the run aborted twice at ss_cold and restarted from its snapshots, and at 50 the longer steps took more Newton iterations each, so trtol is 20 in the modulator harness. model_states at tt was run at trtol 7, 20 and 30. Against trtol 7, the transistors' x1 at the end of p2 moved by at most 1.5e-5 reference units and x2 by 1.6e-4 over the 64 compared cycles at 20, every decision was the same, and the row's largest differences from the model moved by 1.1e-5 units (x1) and 1.1e-4 units (x2). A clock at tt now takes 366 time points and 1,384 Newton iterations, 297,000 device evaluations.
+At trtol 20, model_states at tt (71 clocks at -0.09 V) gave every decision of trtol 7, with x1 within 1.5e-5 and x2 within 1.6e-4 reference units, and a clock at tt took 1,384 Newton iterations (297,000 device evaluations). `.ci/run` on commit cc0d817 with trtol 20 then took 1448 s and 167.7 CPU-minutes but failed. Every modulator run at tt saw rst rise again after the count: dc_pos and supply at 210.944 us, dc_neg at 605.5 us, transfer at 835.9 us, model_agree at 210.944 us and five of the ten offset samples. The runs at ss_cold, ss_hot and ff_hot held, and the tt runs also aborted more often (two restarts in dc_pos, three in dc_neg).
+
+The supply run at tt was repeated to 214 us with the clock generator's inner nodes saved, and rst rose at 210.944 us as in CI. clk had risen 4 ns before and p2 had fallen. After a step of 1.96 ns, with every input flat and vddd at 1.200 V, both flip-flops changed state in the next step of 0.28 ns: the held master node of the enable synchroniser fell from 1.20 to 0.13 V and ens from 1.20 to 0.10 V. This happened where p2d begins to fall, as its inverter discharges 0.56 pF. Nothing in the circuit drives a held master while clk is high, so the flip is numerical. A few femtofarads against a step of a few hundred picoseconds hold a latch's node only weakly in the integration, and a Newton solve through a large current step elsewhere can settle in the other state of every latch. At trtol 7 the steps before the phase edges stay short, and the modulator runs keep the default.
 
 ## CI: idle cores around the sign-off runs
 
