@@ -4,7 +4,7 @@ DEMO_RUN := build/signoff/olive_loop.sim.dc_pos/spec/dc_pos/tt
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: setup loop demo cost count test check lock clean layout plots crossings extracted startup \
-	sinc3 sinc3-bench sinc3-reset sinc3-flow model-runs model-recovery model-dc09 model-levels datasheet
+	sinc3 sinc3-bench sinc3-reset sinc3-flow power model-runs model-recovery model-dc09 model-levels datasheet
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -128,6 +128,13 @@ sinc3-reset:
 
 sinc3-flow: setup
 	$(PYTHON) -m olive.sinc3_flow
+
+# decimator power at tt, outside CI, after make sinc3-flow and a model_tone run at tt: the routed netlist
+# run on the model's -6 dBFS bitstream in Icarus, and the flow's power report from that activity at 256 kHz
+POWER_FLOW ?= build/sinc3_flow/flow/results/ihp-sg13g2/sinc3/base
+POWER_BITS ?= build/signoff/olive_loop.sim.model_tone/spec/model_tone/tt/model_tone/bits.txt
+power: setup
+	$(PYTHON) -m olive.sinc3_power $(POWER_FLOW) $(POWER_BITS) build/sinc3_power
 
 # model and modulator runs outside CI, and doc/model_runs.md from their logs
 # the recovery run goes in the background, so that two simulations run at a time; each run's data for the

@@ -23,9 +23,5 @@ export PLACE_DENSITY = 0.6
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
-# tracks on the cells' pin grid
+# tracks on the cells' pin pitch
 export MAKE_TRACKS = $(SINC3_ROOT)/flow/make_tracks.tcl
-export FASTROUTE_TCL = $(SINC3_ROOT)/flow/fastroute.tcl
-
-# decap cells are left out of the fill after routing, where they are not clean on this kit
-export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

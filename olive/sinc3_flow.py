@@ -65,6 +65,17 @@ def route_violations(metrics):
     return int(drc), int(antenna)
 
 
+def drv_counts(metrics):
+    """Nets over the liberty's slew, capacitance and fanout limits in the flow's final report."""
+    counts = {}
+    for name in ("slew", "cap", "fanout"):
+        value = metric(metrics, f"finish__timing__drv__max_{name}")
+        if value < 0 or value != int(value):
+            raise FlowError(f"max {name} violations are not a count: {value!r}")
+        counts[name] = int(value)
+    return counts
+
+
 def cell_figures(metrics):
     """Standard cells, their area with fillers left out, and the die area, from the final report."""
     cells = metric(metrics, "finish__design__instance__count__stdcell")
@@ -107,7 +118,7 @@ def flow_variables(make_arguments, names):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="sinc3 through the stock OpenROAD flow, timed one corner at a time")
+    parser = argparse.ArgumentParser(description="sinc3 through the kit's OpenROAD flow, timed one corner at a time")
     parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "sinc3_flow").resolve()
     work = folder / "flow"
@@ -136,7 +147,9 @@ def main(argv=None):
                 raise FlowError(f"the flow wrote no {results / name}")
         check_derates((results / "6_final.sdc").read_text())
         drc, antenna = route_violations(read_json(logs / "5_2_route.json"))
-        cells, area, die = cell_figures(read_json(logs / "6_report.json"))
+        final = read_json(logs / "6_report.json")
+        cells, area, die = cell_figures(final)
+        drv = drv_counts(final)
 
         slacks = {}
         for corner in CORNERS:
@@ -162,6 +175,8 @@ def main(argv=None):
     print(f"drc_violations = {drc}")
     print(f"antenna_violations = {antenna}")
     print(f"route_violations = {drc + antenna}")
+    for name, count in drv.items():
+        print(f"max_{name}_violations = {count}")
     for corner in CORNERS:
         setup, hold = slacks[corner]
         print(f"setup_slack_{corner}_ns = {setup:.4f}")

@@ -72,6 +72,27 @@ def test_cell_figures_refuse_missing_or_swapped_metrics(metrics):
         sinc3_flow.cell_figures(metrics)
 
 
+DRV = {"finish__timing__drv__max_slew": 2, "finish__timing__drv__max_cap": 0, "finish__timing__drv__max_fanout": 5}
+
+
+def test_drv_counts_by_name():
+    assert sinc3_flow.drv_counts(DRV) == {"slew": 2, "cap": 0, "fanout": 5}
+    swapped = dict(DRV, **{"finish__timing__drv__max_slew": 5, "finish__timing__drv__max_fanout": 2})
+    assert sinc3_flow.drv_counts(swapped) == {"slew": 5, "cap": 0, "fanout": 2}
+
+
+@pytest.mark.parametrize("change", [
+    {"finish__timing__drv__max_cap": None},
+    {"finish__timing__drv__max_slew": -1},
+    {"finish__timing__drv__max_fanout": 1.5},
+    {"finish__timing__drv__max_slew": "0"},
+])
+def test_drv_counts_refuse_missing_or_garbled_metrics(change):
+    metrics = {key: value for key, value in dict(DRV, **change).items() if value is not None}
+    with pytest.raises(FlowError):
+        sinc3_flow.drv_counts(metrics)
+
+
 def test_derates_must_be_in_the_final_sdc():
     sinc3_flow.check_derates(FINAL_SDC)
     with pytest.raises(FlowError):

@@ -127,19 +127,31 @@ The newest bit reaches the word 3 clocks after it is sampled, and the group dela
 | mismatched words against unbounded integers, 38 cases | 0 | sinc3_bench, RTL in Verilator |
 | droop of a 1 kHz tone | 0.668 dB (0.673 dB in theory) | sinc3_bench |
 | unknown outputs after reset | 0 | sinc3_reset, RTL in Icarus |
-| standard cells | 1,244 | sinc3_flow, stock OpenROAD flow |
+| standard cells | 1,244 | sinc3_flow, the kit's OpenROAD flow |
 | cell area, die area | 17,817 um2, 43,976 um2 | sinc3_flow |
 | route violations | 0 | sinc3_flow |
+| nets over the maximum slew, capacitance and fanout | 0, 0, 0 | sinc3_flow, the flow's final report |
 | setup and hold slack, slow corner (1.08 V, 125 C) | 46.27 ns, 0.38 ns | sinc3_flow, 100 ns clock, 5% derate |
 | setup and hold slack, fast corner (1.32 V, -40 C) | 48.33 ns, 0.13 ns | sinc3_flow, 100 ns clock, 5% derate |
 
-The flow is constrained at 100 ns, 39 times faster than the 256 kHz clock, and times each corner with only that corner's Liberty loaded. Its parasitics come from the flow's single extraction. en and rst_n are asynchronous but are timed as inputs in the window of bs.
+The flow is the kit's OpenROAD flow with its own platform files, except the routing tracks. The kit's make_tracks.tcl gives each metal layer the pitch of the other direction, 0.42 um across the vertical Metal2 and Metal4 where the kit's LEF and the cells' pins have 0.48 um, and `flow/make_tracks.tcl` sets the LEF's pitches on every layer. Both route with no violation, and the kit's tracks took 371 CPU-seconds of detailed routing against 126. The flow is constrained at 100 ns, 39 times faster than the 256 kHz clock, and times each corner with only that corner's Liberty loaded. Its parasitics come from the flow's single extraction. en and rst_n are asynchronous but are timed as inputs in the window of bs.
+
+## Power
+
+| part | supply current | power at 1.2 V | source |
+|---|---|---|---|
+| modulator, vdd and vddd while converting | 22.5 uA | 27.0 uW | supply at tt, transistors |
+| decimator, internal, switching and leakage | | 3.32, 0.99, 0.85 uW | `make power`, see below |
+| decimator | | 5.16 uW | as above |
+| whole IP | | 32.2 uW | sum |
+
+The whole IP at tt draws 32.2 uW, 2.2 uW over the 30 uW aimed at, and the decimator takes 16% of it. The decimator's figure is the flow's power report at the typical Liberty corner (1.2 V, 25 C) with the routed parasitics and a 3.906 us clock. Every pin takes its activity from a gate-level run of the routed netlist in Icarus, fed with the model's bitstream of the -6 dBFS tone at tt (16,384 clocks after 512, 0.59 changes of bs a clock). The clock tree takes 2.00 uW of it and the leakage 0.85 uW, which grows with temperature, so 85 C will read higher. The modulator's figure includes the switching charge of the capacitors and the clock generator.
 
 ## Power-down
 
 Taking en low stops the bias mirrors, holds the phases and clears the counter, so that the next rise of en starts a fresh conversion from the reset above. No state of the loop survives a power-down.
 
-The supply current with en low has not been simulated. With the bias off, every OTA and the comparator carry no current, and what remains is the leakage of the lv devices and the clock generator's gates, which still see clk.
+The supply current with en low has not been simulated. With the bias off, every OTA and the comparator carry no current. The bias reference diode still sinks the 1 uA that the ibias pin draws, 1.2 uW from vdd at 1.2 V, unless the source of that current is switched off as well. What remains besides is the leakage of the lv devices and the clock generator's gates, which still see clk, and the decimator, which keeps its clock and its leakage.
 
 ## Input range and overload
 

@@ -253,3 +253,7 @@ A slip in a schematic cell was looked for that moves a figure which the model ta
 | OTA1's input pair at l=0.16u in place of 1.6u in the layout script, for ten times the flicker power | the extraction refused the cell, since the gate straps drawn for 1.6 um fingers short inp to inn | none |
 
 The noise bench moved by 5% at most, because OTA1's in-band noise is the flicker noise of its drawn input pair and the folded white noise scales as kT over the compensation capacitor whatever the current. The model alone, with the block figures of tt and one figure changed, shows how far a figure must move: the range error passes 1% FS only for an OTA1 slew rate of 0.12 V/us (2.8% FS), or 0.15 V/us with a GBW of 0.7 MHz (1.03% FS), against 0.30 V/us for a bias diode ten times wide (the entry above); OTA2's output limits must fall to 0.1 V differential before the SNDR falls under 72 dB (71.7 dB), and at 0.2 V it was 78.1 dB; an OTA2 slew rate of 0.1 V/us, an OTA2 gain of 30 dB and a comparator offset of 50 mV left the SNDR of a -1.9 dBFS tone within 0.6 dB of 80.3 dB. No planted slip for the model is in the configuration, and model_range stays as a row that holds the model's accuracy to the ends of the input range.
+
+## sinc3_flow: the kit's routing tracks
+
+The flow first replaced three of the kit's platform files: make_tracks.tcl, fastroute.tcl (layer adjustment 0.3 in place of 0.05) and the fill list (no decap cells). With the kit's files for all three, the flow routed with no violation and the same slacks to 0.03 ns, but detailed routing took 371 CPU-seconds against 121. The kit's make_tracks.tcl gives each layer the pitch of the other direction, 0.42 um across the vertical Metal2 and Metal4, whose pitch in the kit's LEF and the cells' pin pitch are 0.48 um, and 0.48 um across the horizontal layers, whose LEF pitch is 0.42 um. The flow now takes the kit's fastroute.tcl and fill list, and its own make_tracks.tcl sets the LEF's pitches on every layer. That run routed with no violation in 126 CPU-seconds of detailed routing, with 1,244 cells, and the slacks of the earlier build to 0.01 ns.
