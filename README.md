@@ -37,9 +37,9 @@ Every figure below comes from the sign-off run `signoff run signoff/olive_loop.t
 | model_agree, model against transistors at +0.15 V (% FS) | 1.0 max | model and modulator as dc_pos | 0.048 | 0 | 0.048 | 0.048 |
 | sinc3_bench, mismatched words | 0 max | RTL in Verilator | 0 | | | |
 | sinc3_reset, unknown outputs | 0 max | RTL in Icarus | 0 | | | |
-| sinc3_route, violations after detailed routing | 0 max | stock OpenROAD flow | 0 | | | |
-| sinc3 setup and hold slack, slow corner (ns) | 0 min | stock OpenROAD flow, 5% derate | 46.27, 0.38 | | | |
-| sinc3 setup and hold slack, fast corner (ns) | 0 min | stock OpenROAD flow, 5% derate | 48.33, 0.13 | | | |
+| sinc3_route, violations after detailed routing | 0 max | the kit's OpenROAD flow | 0 | | | |
+| sinc3 setup and hold slack, slow corner (ns) | 0 min | the kit's OpenROAD flow, 5% derate | 46.27, 0.38 | | | |
+| sinc3 setup and hold slack, fast corner (ns) | 0 min | the kit's OpenROAD flow, 5% derate | 48.33, 0.13 | | | |
 
 Rows of the project beside the specification's, from the same run:
 
@@ -70,7 +70,8 @@ The project needs `signoff`, the sign-off tool of this workplace, with ngspice 4
 
 | command | what it does |
 |---|---|
-| `make sinc3` | the decimator's Verilator bench, its Icarus reset test and the stock OpenROAD flow, as CI runs them |
+| `make sinc3` | the decimator's Verilator bench, its Icarus reset test and the OpenROAD flow, as CI runs them |
+| `make power` | outside CI, after `make sinc3-flow` and model_tone at tt: the decimator's power at 256 kHz from the model's -6 dBFS bitstream run on the routed netlist |
 | `make model-runs` | outside CI: overload recovery from 1.0 FS to 0.5 FS (model and transistors, tt), a 0.9 FS point at ss_cold (model and transistors) and the model's SNDR from -80 to 0 dBFS at tt, written to `doc/model_runs.md` |
 | `make datasheet` | outside CI, after `make model-runs`: the model at the four corners and both OTA loops, and the datasheet's plots in `doc/` |
 | `make demo` | installs the Python packages, runs dc_pos at tt (the modulator converting +0.15 V from enable) and writes `doc/dc_pos_tt.png` with the bitstream and both integrator outputs |
@@ -95,7 +96,7 @@ The project needs `signoff`, the sign-off tool of this workplace, with ngspice 4
 | `olive/` | measurement code run after the benches, the restartable transient of the modulator benches, the model's runner and command benches, and the decimator's bench and flow scripts |
 | `design/` | loop design |
 | `rtl/` | the sinc3 decimator, the real-number model of the modulator and the model's Verilator harness |
-| `flow/` | the decimator's configuration, constraints and scripts for the stock OpenROAD flow |
+| `flow/` | the decimator's configuration, constraints, track file and report scripts for the kit's OpenROAD flow. The flow takes every platform file of the kit except make_tracks.tcl, whose pitches are swapped between the layer directions against the kit's LEF and tripled the detailed routing time |
 | `layout/` | Magic scripts of the drawn cells, the `.mag` files that they write, and the plot script |
 | `signoff/` | the configuration, the copy of the locked limits and the pending list |
 | `tests/` | pytest cases, planted faults in `tests/faults/`, the configurations of the crossings and the model runs in `tests/cases/` |

@@ -12,7 +12,7 @@ The drawn cells have their own configurations of kind analog, `signoff/ota1.toml
 
 ## Model
 
-The model, `rtl/modulator_model.sv`, runs the loop's difference equations in Verilator with settling, slew, finite gain and output limits for each OTA, the comparator's offset, and kT/C and OTA1 noise from seeded generators. model_tone and model_agree simulate its figures at their own corner (both OTA loops, a large-step swing bench for each OTA, the comparator on a slow ramp, the noise bench and the clock generator) and print every figure that the model used. At zero input the model's in-band noise came within 0.6 dB of the noise bench's total at every corner (12.9 against 13.3 uVrms at tt). model_states runs the model without its noise and the transistors at -0.09 V from the same enable, at tt, and compares them cycle by cycle (47 decisions matched, x1 and x2 within 0.0019 and 0.017 reference units). model_range holds the model's DC error at ±0.4 and ±0.8 FS to 1% FS at tt (0.064% FS). The loop design and its ideal SQNR are checked against pydsm's NTF synthesis and simulation in `tests/test_pydsm.py`. The decimator `rtl/sinc3.sv` is a third-order CIC with R = 32, giving 17-bit words at 8 kS/s, and went through the stock OpenROAD flow at 1,244 cells. The [datasheet](datasheet.md) has the figures, the start-up sequence, the decimator's timing, overload recovery and the plots, and doc/model_runs.md the runs outside CI.
+The model, `rtl/modulator_model.sv`, runs the loop's difference equations in Verilator with settling, slew, finite gain and output limits for each OTA, the comparator's offset, and kT/C and OTA1 noise from seeded generators. model_tone and model_agree simulate its figures at their own corner (both OTA loops, a large-step swing bench for each OTA, the comparator on a slow ramp, the noise bench and the clock generator) and print every figure that the model used. At zero input the model's in-band noise came within 0.6 dB of the noise bench's total at every corner (12.9 against 13.3 uVrms at tt). model_states runs the model without its noise and the transistors at -0.09 V from the same enable, at tt, and compares them cycle by cycle (47 decisions matched, x1 and x2 within 0.0019 and 0.017 reference units). model_range holds the model's DC error at ±0.4 and ±0.8 FS to 1% FS at tt (0.064% FS). The loop design and its ideal SQNR are checked against pydsm's NTF synthesis and simulation in `tests/test_pydsm.py`. The decimator `rtl/sinc3.sv` is a third-order CIC with R = 32, giving 17-bit words at 8 kS/s, and went through the kit's OpenROAD flow at 1,244 cells. The [datasheet](datasheet.md) has the figures, the start-up sequence, the decimator's timing, overload recovery and the plots, and doc/model_runs.md the runs outside CI.
 
 ## OTA scaling
 
