@@ -1,12 +1,12 @@
 .subckt sw1 inp inn refp refn vcm bp tp gp op bn tn gn on p1 p1d p2 selp seln rst rstb vdd vss
 
 * input sampling on p1d
-* 1 um keeps 10.2 kohm at 0.42 V, ss, -20 C, 1.08 V
+* 1 um gives 11.0 kohm at 0.42 V at ss, -20 C, 1.08 V, where every figure below is taken
 xinp bp p1d inp vss sg13_lv_nmos w=1u l=0.13u ng=1
 xinn bn p1d inn vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * top plates to vcm on p1
-* 1 um gives 3.1 kohm at 0.30 V with little charge injection
+* 1 um gives 4.7 kohm at 0.35 V with little charge injection
 xtopp tp p1 vcm vss sg13_lv_nmos w=1u l=0.13u ng=1
 xtopn tn p1 vcm vss sg13_lv_nmos w=1u l=0.13u ng=1
 

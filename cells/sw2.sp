@@ -13,7 +13,7 @@ xshan ap p2d an vss sg13_lv_nmos w=2u l=0.13u ng=1
 xshap ap p2db an vdd sg13_lv_pmos w=8u l=0.13u ng=1
 
 * top plates to vcm on p1
-* 0.5 um gives 7.2 kohm at 0.30 V into 0.5 pF
+* 0.5 um gives 11.6 kohm at 0.35 V into 0.5 pF at ss, -20 C, 1.08 V, as every figure below
 xtopp tp p1 vcm vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xtopn tn p1 vcm vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
@@ -28,14 +28,14 @@ xdcmp dp p1d vcm vss sg13_lv_nmos w=1u l=0.13u ng=1
 xdcmn dn p1d vcm vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * a2 reference by v
-* 1 um gives 16 kohm at 0.45 V into 0.25 pF
+* 1 um gives 19.5 kohm at 0.45 V into 0.25 pF
 xrefpp dp selp refp vss sg13_lv_nmos w=1u l=0.13u ng=1
 xrefnn dn selp refn vss sg13_lv_nmos w=1u l=0.13u ng=1
 xrefpn dp seln refn vss sg13_lv_nmos w=1u l=0.13u ng=1
 xrefnp dn seln refp vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * summing nodes to vcm on rst
-* 0.5 um gives 11 kohm at 0.35 V into 1 pF
+* 0.5 um gives 11.6 kohm at 0.35 V into 1 pF
 xrstp gp rst vcm vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xrstn gn rst vcm vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 

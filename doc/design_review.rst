@@ -6,8 +6,7 @@ Each entry below is a failing case that the review showed by hand arithmetic or 
 loop equations, with the fix taken into the plan and the bench or run of this project that covers
 it. No limit was eased for any of them. Entries DR1 to DR10 come from the first review and DR11 from a
 second reading of the plan. DR12 to DR16 come from a review of the plan for drawing, the model and
-the decimator, after the first build, and DR17 from building the model. DR18, DR19 and DR26 to
-DR28 come from the review of the built design and of the plan for its next stages. The repairs that followed
+the decimator, after the first build, and DR17 from building the model. DR18 to DR28 come from the review of the built design and of the plan for its next stages. The repairs that followed
 the review of the first build are listed after them.
 
 .. list-table::
@@ -240,6 +239,18 @@ the review of the first build are listed after them.
        about 29%. The reset row has its own deck, clkgen_reset.
      - `.ci/run`'s printed wall and CPU time. Design failures, "model: comparator and swing
        benches".
+   * - DR25
+     - The flow replaced the kit's make_tracks.tcl and fastroute.tcl and dropped decap cells while
+       the docs called it the stock flow, its slacks came from an own report that reads no maximum
+       slew, capacitance or fanout, and the decimator's power was estimated nowhere.
+     - minor
+     - The flow takes the kit's fastroute.tcl and fill list. Its own make_tracks.tcl stays, because
+       the kit's swaps the pitches of the two layer directions against the kit's LEF and tripled
+       the detailed routing time. The flow's own counts of slew, capacitance and fanout violations
+       are rows of 0. `make power` runs the routed netlist in Icarus on the model's -6 dBFS
+       bitstream and takes the flow's power report from that activity.
+     - sinc3_flow. The datasheet's power table. Design failures, "sinc3_flow: the kit's routing
+       tracks".
 
 Repairs after the first build
 -----------------------------
