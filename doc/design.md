@@ -34,6 +34,8 @@ While en is low, every latch is reset, p1 is held and the bias is off. The first
 
 OTA1 with its CMFB and the first-integrator array caps1 are drawn in Magic, each by one Tcl script in `layout/` that places the kit's device generators and draws straight wires (`make layout` writes the `.mag` files, which are committed). Every bench of the models configuration simulates both cells from their extracted netlists (capacitance only), and the estimated wire loads inside them are gone. Those on the nets between cells stay in `cells/modulator.sp`.
 
+The extraction writes every finger of OTA1 as its own device, and `make extracted` joins the fingers of each device again into `build/extracted/ota1_fingers.spice`. That joined netlist is the canonical OTA1 of the models configuration, and every modulator, loop, step and noise bench simulates it. The ota1 configuration simulates signoff's own finger-by-finger extraction for its gain row. The two are not identical, because the kit's overlap capacitance depends on the finger count: the loop bench at tt read 5.130 MHz of crossover on the joined netlist against 5.107 MHz finger by finger.
+
 | cell | arrangement | area |
 |---|---|---|
 | ota1 | rows from the bottom: Miller units, nulling resistors (two straight 75 um rppd segments each), NMOS loads and second stage, input pair, PMOS tail and sources, CMFB switches, CMFB capacitors. The pair is an ABBA-ABBA row of two-finger units with a dummy finger at each end tied to tail, the loads repeat the pattern with dummies on vss, the CMFB mirror sits beside the tail, and the n half mirrors the p half | 16,010 um2 |
