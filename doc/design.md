@@ -34,7 +34,7 @@ While en is low, every latch is reset, p1 is held and the bias is off. The first
 
 OTA1 with its CMFB and the first-integrator array caps1 are drawn in Magic, each by one Tcl script in `layout/` that places the kit's device generators and draws straight wires (`make layout` writes the `.mag` files, which are committed). Every bench of the models configuration simulates both cells from their extracted netlists (capacitance only), and the estimated wire loads inside them are gone. Those on the nets between cells stay in `cells/modulator.sp`.
 
-The extraction writes every finger of OTA1 as its own device, and `make extracted` joins the fingers of each device again into `build/extracted/ota1_fingers.spice`. That joined netlist is the canonical OTA1 of the models configuration, and every modulator, loop, step and noise bench simulates it. The ota1 configuration simulates signoff's own finger-by-finger extraction for its gain row. The two are not identical, because the kit's overlap capacitance depends on the finger count: the loop bench at tt read 5.130 MHz of crossover on the joined netlist against 5.107 MHz finger by finger.
+The extraction writes every finger of OTA1 as its own device, and `make extracted` joins the fingers of each device again into `build/extracted/ota1_fingers.spice`. That joined netlist is the canonical OTA1 of the models configuration, and every modulator, loop, step and noise bench simulates it. The ota1 configuration simulates signoff's own finger-by-finger extraction for its gain row. The two are not identical, because the kit's overlap capacitance depends on the finger count: ota1_loop at tt read 3.10 MHz of loop crossover, 6.45 MHz of GBW and 71.9 degrees on the joined netlist, and 3.06 MHz, 6.44 MHz and 71.2 degrees finger by finger.
 
 | cell | arrangement | area |
 |---|---|---|
