@@ -43,11 +43,16 @@ rrstb high rstb 100
 xsw1 inp inn refp refn vcm bp tp gp x1p bn tn gn x1n p1 p1d p2 selp seln rst rstb vdd 0 sw1
 xcaps1 bp tp gp x1p bn tn gn x1n 0 caps1
 
-* a 0 V source in series with the ota's inn input is the noise input, so the input-referred figure is
-* ota1's differential input noise with its integrator around it
+* a 0 V source in series with the ota's inn input is the noise input
+* the pair's gate capacitance sits behind it, so its gain leaves that capacitance out and ngspice's input-referred
+* density reads high by the pair's share of the noise gain, and only the output density is taken from this run
 vnoise_in ogp gp dc 0 ac 1
 vdd_meter vdd vdd_ota 0
 xota1 gn ogp x1p x1n vbp vbn vcmn vcmo p1d p1db p2d p2db vdd_ota 0 ota1
+
+* a differential ac current into the first-stage outputs stands in for the ota's own noise, for the divider from
+* the output to the summing node, which a source in series with the gate cannot see through the pair's capacitance
+iprobe xota1.d1n xota1.d1p dc 0 ac 0
 
 * next stage, the second integrator's switches and capacitors with its summing side held
 xsw2 x1p x1n refp refn vcm ap2 dp2 tp2 gp2 x2p an2 dn2 tn2 gn2 x2n p1 p1d p1db p2 p2d p2db selp seln rst rstb vdd 0 sw2
@@ -112,12 +117,29 @@ let headroom_cmctl_v = v(xota1.ncm) - @n.xrcmctl.nsg13_lv_nmos[vdss]
 let idd_ota_ua = 1e6*i(vdd_meter)
 wrdata op_point.txt vocm_v vdiff_v vctl_v headroom_tail_v headroom_tailcm_v headroom_loadp_v headroom_loadn_v headroom_srcp_v headroom_srcn_v headroom_cmctl_v idd_ota_ua
 
-* noise from 1 Hz to 100 MHz with every device's sources written out
+echo "note: noise figures are an estimate from .noise in the held p2 state plus kT/C at 85 C, not a transient figure"
+
+* feedback divider, summing node over output, for a source inside the ota
+alter vnoise_in acmag = 0
+alter iprobe acmag = 1
+ac dec 10 1 1g
+let divider_re = real(v(gp, gn)/v(x1p, x1n))
+let divider_im = imag(v(gp, gn)/v(x1p, x1n))
+wrdata divider.txt divider_re divider_im
+alter iprobe acmag = 0
+alter vnoise_in acmag = 1
+
+* noise from 1 Hz to 1 GHz with every device's sources written out
+* the sweep goes past 100 MHz because ota1's own noise at the summing node falls only about as 1/f up there
 * the gate and junction leakage shot noise integrates on the held summing nodes without limit, which the clocked
 * integrator resets every period, so the estimate keeps these sources apart
-echo "note: noise figures are an estimate from .noise in the held p2 state plus kT/C at 85 C, not a transient figure"
-noise v(x1p, x1n) vnoise_in dec 10 1 100meg 1
+noise v(x1p, x1n) vnoise_in dec 10 1 1g 1
 setplot noise1
 wrdata noise_density.txt all
+
+* the summing node itself, for the cross-check of the terms
+noise v(gp, gn) vnoise_in dec 10 1 1g 1
+setplot noise3
+wrdata summing_density.txt all
 .endc
 .end

@@ -9,7 +9,14 @@ from olive.waves import MeasurementError
 BOLTZMANN = 1.380649e-23
 KTC_KELVIN = 358.15
 OSR = 128
+CLOCK_HZ = 256e3
 BAND_HZ = (1.0, 1e3)
+# flat part of the noise gain and of the feedback divider, and how flat the divider must be there
+REFERENCE_HZ = 1e4
+FLAT_HZ = (1e3, 1e5)
+FLAT_TOLERANCE = 0.01
+# the sweep must end where the folded density is this far under its peak
+TAIL_FRACTION = 0.01
 CMIM_EDGE_F_PER_M = 40e-18 / 1e-6
 
 
@@ -20,11 +27,57 @@ def ktc_uvrms(cs1_farad, osr=OSR, kelvin=KTC_KELVIN):
     return math.sqrt(4.0 * BOLTZMANN * kelvin / (cs1_farad * osr)) * 1e6
 
 
-def folded_uvrms(white_density, closed_loop_hz, osr=OSR):
-    """White noise sampled over the closed-loop bandwidth and folded into the band."""
-    if not white_density > 0 or not closed_loop_hz > 0:
-        raise MeasurementError("white density and closed-loop bandwidth must be positive")
-    return math.sqrt(white_density * (math.pi / 2.0) * closed_loop_hz / osr) * 1e6
+def density_sweep(frequency, density_v2):
+    """A noise sweep as rising frequencies and finite, non-negative densities."""
+    frequency = np.asarray(frequency, dtype=float)
+    density_v2 = np.asarray(density_v2, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != density_v2.shape or len(frequency) < 4:
+        raise MeasurementError("a noise sweep needs at least 4 points of frequency and density")
+    if not np.all(np.isfinite(frequency)) or not np.all(np.isfinite(density_v2)):
+        raise MeasurementError("a noise sweep holds values that are not finite")
+    if not frequency[0] > 0 or np.any(np.diff(frequency) <= 0):
+        raise MeasurementError("the noise sweep's frequencies do not rise from above 0 Hz")
+    if np.any(density_v2 < 0):
+        raise MeasurementError("a noise density is negative")
+    return frequency, density_v2
+
+
+def power_law_integral(frequency, density_v2, low):
+    """Integral of a density from low to the sweep's end, each step taken as a power law between its points."""
+    frequency, density_v2 = density_sweep(frequency, density_v2)
+    if not frequency[0] <= low < frequency[-1]:
+        raise MeasurementError(f"noise sweep {frequency[0]:g} to {frequency[-1]:g} Hz does not reach above {low:g} Hz")
+    points = np.r_[low, frequency[frequency > low]]
+    values = np.exp(np.interp(np.log(points), np.log(frequency), np.log(np.maximum(density_v2, 1e-300))))
+    total = 0.0
+    for f0, f1, s0, s1 in zip(points[:-1], points[1:], values[:-1], values[1:]):
+        ratio = f1 / f0
+        slope = math.log(s1 / s0) / math.log(ratio)
+        if abs(slope + 1.0) < 1e-9:
+            total += s0 * f0 * math.log(ratio)
+        else:
+            total += s0 * f0 * (ratio ** (slope + 1.0) - 1.0) / (slope + 1.0)
+    return total
+
+
+def folded_uvrms(frequency, density_v2, clock_hz=CLOCK_HZ, osr=OSR):
+    """Noise above half the clock rate, aliased into the band by the sampling, in uVrms.
+
+    density_v2 is the sampled node's density in V^2/Hz, so it carries the closed-loop response. Every stretch of
+    the clock rate above fs/2 folds onto the first Nyquist band, of which the signal band is 1 / osr.
+    """
+    frequency, density_v2 = density_sweep(frequency, density_v2)
+    above = frequency >= clock_hz / 2.0
+    if not np.any(above) or not frequency[0] <= clock_hz / 2.0:
+        raise MeasurementError(f"noise sweep {frequency[0]:g} to {frequency[-1]:g} Hz does not reach above "
+                               f"half the clock rate")
+    peak = float(np.max(density_v2[above]))
+    if not peak > 0:
+        raise MeasurementError("no noise above half the clock rate")
+    if not density_v2[-1] <= peak * TAIL_FRACTION:
+        raise MeasurementError(f"the density at {frequency[-1]:g} Hz is still {density_v2[-1] / peak:.2g} of its "
+                               f"peak above fs/2, so the sweep ends before the closed loop has rolled it off")
+    return math.sqrt(power_law_integral(frequency, density_v2, clock_hz / 2.0) / osr) * 1e6
 
 
 def inband_uvrms(frequency, density_v2, band=BAND_HZ):
@@ -56,9 +109,9 @@ def flicker_fit(frequency, density_v2, window=FIT_HZ):
 
 
 def closed_loop_bandwidth(frequency, gain):
-    """-3 dB frequency of the noise gain, against its value a decade and a half below the peak of its flat part."""
+    """-3 dB frequency of the noise gain, against its value at the reference frequency."""
     gain = np.abs(np.asarray(gain, dtype=float))
-    reference_index = int(np.searchsorted(frequency, 1e4))
+    reference_index = int(np.searchsorted(frequency, REFERENCE_HZ))
     reference = gain[reference_index]
     below = np.nonzero(gain[reference_index:] < reference / math.sqrt(2.0))[0]
     if len(below) == 0:
@@ -70,12 +123,24 @@ def closed_loop_bandwidth(frequency, gain):
     return 10.0 ** (x0 + (target - y0) * (x1 - x0) / (y1 - y0))
 
 
-def white_density(frequency, density_v2, closed_loop_hz):
-    """Smallest input-referred density between 10 kHz and a third of the closed-loop bandwidth."""
-    window = (frequency >= 1e4) & (frequency <= closed_loop_hz / 3.0)
-    if not np.any(window):
-        raise MeasurementError("no noise points between 10 kHz and a third of the closed-loop bandwidth")
-    return float(np.min(density_v2[window]))
+def value_at(frequency, values, at=REFERENCE_HZ):
+    """A response's value at one frequency, interpolated on log frequency."""
+    frequency = np.asarray(frequency, dtype=float)
+    if not frequency[0] <= at <= frequency[-1]:
+        raise MeasurementError(f"the sweep {frequency[0]:g} to {frequency[-1]:g} Hz does not reach {at:g} Hz")
+    return float(np.interp(math.log(at), np.log(frequency), np.asarray(values, dtype=float)))
+
+
+def pair_capacitance(gain, divider, ci1_farad):
+    """Capacitance that one side's input device adds at the summing node, in farads.
+
+    gain is that of a source in series with the gate, (Ci1 + Cs1 + Cx) / Ci1, which leaves out the gate's own
+    capacitance, and divider is the summing node over the output for a source inside the ota,
+    Ci1 / (Ci1 + Cs1 + Cx + Cp), which takes it in, so Cp = Ci1 (1 / divider - gain).
+    """
+    if not gain > 0 or not divider > 0 or not ci1_farad > 0:
+        raise MeasurementError(f"gain {gain!r}, divider {divider!r} and Ci1 {ci1_farad!r} must be positive")
+    return ci1_farad * (1.0 / divider - gain)
 
 
 def cap_factor(deck_text, kit_models):
@@ -98,8 +163,9 @@ def cap_factor(deck_text, kit_models):
     return value / 1.5e-15
 
 
-def cs1_from_netlist(netlist_text, factor=1.0):
-    """Cs1 of one side: the cap_cmim units of caps1 from bp to tp, 1.5 fF/um2 times the corner factor plus edge."""
+def caps1_side(netlist_text, plates, factor=1.0):
+    """One side's capacitor of caps1 between two ports, from its cap_cmim units: 1.5 fF/um2 times the corner
+    factor, plus edge."""
     body = re.search(r"^\.subckt\s+caps1\b.*?$(.*?)^\.ends", netlist_text, re.M | re.S | re.I)
     if not body:
         raise MeasurementError("no caps1 subcircuit in the netlist")
@@ -107,7 +173,7 @@ def cs1_from_netlist(netlist_text, factor=1.0):
     units = 0
     for line in body[1].split("\n"):
         words = line.split()
-        if len(words) >= 4 and words[0].lower().startswith("x") and words[1] == "tp" and words[2] == "bp" and words[3] == "cap_cmim":
+        if len(words) >= 4 and words[0].lower().startswith("x") and tuple(words[1:3]) == plates and words[3] == "cap_cmim":
             sizes = dict(re.findall(r"(\w+)=([0-9.]+)u", line))
             if "w" not in sizes or "l" not in sizes:
                 raise MeasurementError(f"cap_cmim without w and l: {line.strip()}")
@@ -115,8 +181,16 @@ def cs1_from_netlist(netlist_text, factor=1.0):
             total += factor * 1.5e-15 * (w * l) / 1e-12 + factor * CMIM_EDGE_F_PER_M * 2.0 * (w + l)
             units += 1
     if units == 0:
-        raise MeasurementError("caps1 has no cap_cmim from tp to bp")
+        raise MeasurementError(f"caps1 has no cap_cmim from {plates[0]} to {plates[1]}")
     return total
+
+
+def cs1_from_netlist(netlist_text, factor=1.0):
+    return caps1_side(netlist_text, ("tp", "bp"), factor)
+
+
+def ci1_from_netlist(netlist_text, factor=1.0):
+    return caps1_side(netlist_text, ("gp", "op"), factor)
 
 
 LEAKAGE_SOURCES = ("_ibd", "_ibs", "_igd", "_igs", "_igig")
@@ -174,39 +248,107 @@ def source_columns(names):
     return leakage, [name for name in sources if name not in leakage]
 
 
-def estimate(frequency, input_density, output_density, cs1_farad, leakage_density=None, ota_density=None):
-    """The three terms and their root-sum-square, every one in uVrms.
+def ota_terms(frequency, summing_v2):
+    """In-band and folded ota noise from a summing-node density in V^2/Hz, and the in-band law fitted to it.
 
-    input_density and output_density are the total input- and output-referred densities in V/rtHz, their ratio
-    the noise gain. ota_density is the output density of every source but leakage (the total when not given),
-    leakage_density that of the leakage sources, printed apart.
+    Below about 30 Hz the held summing nodes leak through the pair's gate conductance, so the in-band part is
+    the b / f + c law fitted from 30 Hz to 10 kHz and carried down to 1 Hz.
+    """
+    frequency, summing_v2 = density_sweep(frequency, summing_v2)
+    if frequency[0] > BAND_HZ[0] * 1.0001 or frequency[-1] < BAND_HZ[1] * 0.9999:
+        raise MeasurementError(f"noise sweep {frequency[0]:g} to {frequency[-1]:g} Hz does not cover the band")
+    flicker, floor = flicker_fit(frequency, summing_v2)
+    low, high = BAND_HZ
+    return {
+        "inband_ota_uvrms": math.sqrt(flicker * math.log(high / low) + floor * (high - low)) * 1e6,
+        "folded_uvrms": folded_uvrms(frequency, summing_v2),
+        "flicker_1hz_uv_rthz": math.sqrt(flicker) * 1e6,
+        "white_nv_rthz": math.sqrt(floor) * 1e9,
+    }
+
+
+def flat_divider(frequency, divider):
+    """The divider at the reference frequency, refused unless it is positive everywhere and a ratio of
+    capacitors under 1, flat over FLAT_HZ, where the pair's capacitance is read."""
+    frequency = np.asarray(frequency, dtype=float)
+    divider = np.abs(np.asarray(divider, dtype=float))
+    if frequency.shape != divider.shape:
+        raise MeasurementError("the densities and the divider are not taken at the same frequencies")
+    if not np.all(np.isfinite(divider)) or np.any(divider <= 0):
+        raise MeasurementError("the feedback divider must be positive and finite")
+    value = value_at(frequency, divider)
+    inside = (frequency >= FLAT_HZ[0]) & (frequency <= FLAT_HZ[1])
+    if not value < 1:
+        raise MeasurementError(f"the feedback divider at {REFERENCE_HZ:g} Hz is {value:.4g}, not under 1")
+    spread = float(np.max(np.abs(divider[inside] / value - 1.0)))
+    if not spread <= FLAT_TOLERANCE:
+        raise MeasurementError(f"the feedback divider moves by {spread:.1%} between {FLAT_HZ[0]:g} and "
+                               f"{FLAT_HZ[1]:g} Hz, so it is not a ratio of capacitors")
+    return value
+
+
+def estimate(frequency, input_density, output_density, divider, cs1_farad, ci1_farad, leakage_density=None,
+             ota_density=None):
+    """The three terms and their root-sum-square, in uVrms, with the figures they were taken from.
+
+    input_density and output_density are the total input- and output-referred densities in V/rtHz of the run
+    whose input is a source in series with the gate, and divider is the summing node over the output for a source
+    inside the ota, at the same frequencies. ota_density is the output density of the ota's own sources (the
+    total when not given), leakage_density that of the leakage sources, printed apart.
+
+    The output density over the noise gain with the pair's capacitance, 1 / divider, is the ota's input-referred
+    density carried through the closed loop: its in-band part is the ota's in-band noise, and its part above fs/2
+    is folded into the band. The divider is taken at every frequency, because below about 100 Hz the held
+    summing nodes leak through the pair's gate conductance, and above a few MHz Cs1 is reached through the
+    resistance of its switches.
     """
     frequency = np.asarray(frequency, dtype=float)
     input_density = np.asarray(input_density, dtype=float)
     output_density = np.asarray(output_density, dtype=float)
+    if not frequency.shape == input_density.shape == output_density.shape:
+        raise MeasurementError("the densities are not taken at the same frequencies")
     if np.any(input_density <= 0) or np.any(output_density <= 0):
         raise MeasurementError("noise densities must be positive")
+    divider_flat = flat_divider(frequency, divider)
     gain = output_density / input_density
     leakage_v2 = np.zeros_like(frequency) if leakage_density is None else np.asarray(leakage_density, dtype=float) ** 2
     ota_output_v2 = output_density ** 2 if ota_density is None else np.asarray(ota_density, dtype=float) ** 2
     if np.any(ota_output_v2 <= 0):
         raise MeasurementError("no ota noise left once leakage is taken apart")
-    ota_v2 = ota_output_v2 / gain ** 2
-    f_cl = closed_loop_bandwidth(frequency, gain)
-    white = white_density(frequency, ota_v2, f_cl)
 
-    # below about 30 Hz the held summing nodes leak and the noise gain drifts away from its flat value,
-    # so the in-band ota noise is the b / f + c law fitted from 30 Hz to 10 kHz and carried down to 1 Hz
-    flicker, floor = flicker_fit(frequency, ota_v2)
-    terms = {
-        "ktc_uvrms": ktc_uvrms(cs1_farad),
-        "inband_ota_uvrms": inband_uvrms(frequency, flicker / frequency + floor),
-        "folded_uvrms": folded_uvrms(white, f_cl),
-    }
+    gain_flat = value_at(frequency, gain)
+    terms = {"ktc_uvrms": ktc_uvrms(cs1_farad)}
+    divider = np.abs(np.asarray(divider, dtype=float))
+    found = ota_terms(frequency, ota_output_v2 * divider ** 2)
+    terms["inband_ota_uvrms"] = found.pop("inband_ota_uvrms")
+    terms["folded_uvrms"] = found.pop("folded_uvrms")
     terms["inband_uvrms"] = math.sqrt(sum(value ** 2 for value in terms.values()))
-    terms["white_nv_rthz"] = math.sqrt(white) * 1e9
-    terms["held_leakage_uvrms"] = inband_uvrms(frequency, leakage_v2 / gain ** 2)
-    terms["flicker_1hz_uv_rthz"] = math.sqrt(flicker) * 1e6
-    terms["f_cl_mhz"] = f_cl / 1e6
+    terms.update(found)
+    terms["held_leakage_uvrms"] = inband_uvrms(frequency, leakage_v2 * divider ** 2)
+    terms["f_cl_mhz"] = closed_loop_bandwidth(frequency, gain) / 1e6
+    terms["noise_gain"] = 1.0 / divider_flat
+    terms["series_source_gain"] = gain_flat
+    terms["pair_pf"] = pair_capacitance(gain_flat, divider_flat, ci1_farad) * 1e12
     terms["cs1_pf"] = cs1_farad * 1e12
+    terms["ci1_pf"] = ci1_farad * 1e12
     return terms
+
+
+def summing_check(frequency, summing_density, terms):
+    """The same two ota terms from a .noise of the summing node itself, the total with the same kT/C, and how far
+    the estimate's terms and total are from them.
+
+    summing_density is the summing node's density in V/rtHz from the ota's own sources.
+    """
+    summing_v2 = np.asarray(summing_density, dtype=float) ** 2
+    found = ota_terms(frequency, summing_v2)
+    check = {
+        "summing_inband_ota_uvrms": found["inband_ota_uvrms"],
+        "summing_folded_uvrms": found["folded_uvrms"],
+        "summing_uvrms": math.sqrt(terms["ktc_uvrms"] ** 2 + found["inband_ota_uvrms"] ** 2
+                                   + found["folded_uvrms"] ** 2),
+    }
+    check["summing_inband_diff_pct"] = 100.0 * abs(terms["inband_ota_uvrms"] / found["inband_ota_uvrms"] - 1.0)
+    check["summing_folded_diff_pct"] = 100.0 * abs(terms["folded_uvrms"] / found["folded_uvrms"] - 1.0)
+    check["summing_diff_pct"] = 100.0 * abs(terms["inband_uvrms"] / check["summing_uvrms"] - 1.0)
+    return check

@@ -9,6 +9,7 @@ from olive.waves import MeasurementError, read_wrdata, print_figures
 
 VOCM_TARGET_V = 0.55
 VOCM_WINDOW_V = 0.1
+OTA_SOURCE = ".xota1."
 
 
 def run_folder():
@@ -245,18 +246,36 @@ def step(folder):
     }
 
 
+def noise_sources(folder, name):
+    """Frequency, the totals, and the densities in V/rtHz of one noise run's leakage sources and of ota1's own.
+
+    The switches, references and bias are left out of ota1's sources: in the held p2 state the first ones make
+    the kT/C of Cs1, which has its own term, and they rule the summing node above about 30 MHz.
+    """
+    path = folder / f"{name}_names.txt"
+    header = noise_estimate.clean_density_file(folder / f"{name}.txt", path)
+    leakage, others = noise_estimate.source_columns(header)
+    ota = [column for column in others if OTA_SOURCE in column.lower()]
+    if not leakage or not ota:
+        raise MeasurementError(f"{path}: no leakage or no {OTA_SOURCE} sources, so the contributions were not written")
+    columns = read_wrdata(path, ["frequency", "inoise_spectrum", "onoise_spectrum"] + leakage + ota)
+    columns["leakage"] = np.sqrt(sum(columns[column] ** 2 for column in leakage))
+    columns["ota"] = np.sqrt(sum(columns[column] ** 2 for column in ota))
+    return columns
+
+
 def noise(folder):
     point = read_point(folder / "op_point.txt")
     check_operating_point(point)
-    path = folder / "noise_density_names.txt"
-    header = noise_estimate.clean_density_file(folder / "noise_density.txt", path)
-    leakage, others = noise_estimate.source_columns(header)
-    if not leakage or not others:
-        raise MeasurementError(f"{path}: no device noise sources, so the contributions were not written")
-    columns = read_wrdata(path, ["frequency", "inoise_spectrum", "onoise_spectrum"] + leakage + others)
-    leakage_density = np.sqrt(sum(columns[name] ** 2 for name in leakage))
-    ota_density = np.sqrt(sum(columns[name] ** 2 for name in others))
-    # cs1 comes from the design, since a drawn caps1 extracts with its dummies and wiring
+    output = noise_sources(folder, "noise_density")
+    summing = noise_sources(folder, "summing_density")
+    divider_columns = read_wrdata(folder / "divider.txt", ["frequency", "divider_re", "divider_im"])
+    for columns, name in ((summing, "summing_density.txt"), (divider_columns, "divider.txt")):
+        if not np.allclose(columns["frequency"], output["frequency"], rtol=1e-9):
+            raise MeasurementError(f"{folder / name}: not swept at the frequencies of noise_density.txt")
+    divider = np.abs(complex_columns(divider_columns, "divider"))
+
+    # cs1 and ci1 come from the design, since a drawn caps1 extracts with its dummies and wiring
     deck = folder / "run.sp"
     netlist = Path("cells/caps1.sp")
     for required in (deck, netlist):
@@ -265,9 +284,11 @@ def noise(folder):
     models = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2/libs.tech/ngspice/models")
     factor = noise_estimate.cap_factor(deck.read_text(), models)
     cs1 = noise_estimate.cs1_from_netlist(netlist.read_text(), factor)
+    ci1 = noise_estimate.ci1_from_netlist(netlist.read_text(), factor)
     print("note: estimate from .noise in the held p2 state plus kT/C at 85 C, not a transient figure")
-    figures = noise_estimate.estimate(columns["frequency"], columns["inoise_spectrum"], columns["onoise_spectrum"],
-                                      cs1, leakage_density, ota_density)
+    figures = noise_estimate.estimate(output["frequency"], output["inoise_spectrum"], output["onoise_spectrum"],
+                                      divider, cs1, ci1, output["leakage"], output["ota"])
+    figures.update(noise_estimate.summing_check(output["frequency"], summing["ota"], figures))
     figures["vocm_v"] = point["vocm_v"]
     return figures
 

@@ -2,6 +2,7 @@ import math
 
 import numpy as np
 import pytest
+from scipy import integrate
 
 from olive import noise
 from olive.waves import MeasurementError
@@ -35,13 +36,110 @@ def test_ktc_halves_with_four_times_the_capacitor():
     assert noise.ktc_uvrms(8e-12) == pytest.approx(noise.ktc_uvrms(2e-12) / 2)
 
 
+FS = 256e3
+
+
+def lorentzian(frequency, white, corner):
+    return white / (1 + (frequency / corner) ** 2)
+
+
+def folded_closed_form(white, corner, osr=128):
+    """Lorentzian from fs/2 up, over osr, in uVrms."""
+    return math.sqrt(white * corner * (math.pi / 2 - math.atan(FS / 2 / corner)) / osr) * 1e6
+
+
 def test_folded_term_against_the_formula():
     gamma, alpha, beta, gm, cc, osr = 0.7, 0.6, 0.59, 80e-6, 2e-12, 128
     density = 8 * K * T * gamma * (1 + alpha) / gm
     f_cl = beta * gm / (2 * math.pi * cc)
-    expected = math.sqrt(2 * K * T * gamma * (1 + alpha) * beta / (cc * osr)) * 1e6
-    assert noise.folded_uvrms(density, f_cl, osr) == pytest.approx(expected, rel=1e-9)
-    assert expected == pytest.approx(4.9, abs=0.3)
+    frequency = np.logspace(0, 10, 101)
+    whole = math.sqrt(2 * K * T * gamma * (1 + alpha) * beta / (cc * osr)) * 1e6
+    above = whole * math.sqrt(1 - 2 / math.pi * math.atan(FS / 2 / f_cl))
+    assert noise.folded_uvrms(frequency, lorentzian(frequency, density, f_cl), FS, osr) == pytest.approx(above, rel=0.01)
+    assert whole == pytest.approx(4.9, abs=0.3)
+
+
+# a density that rises from its floor towards the closed-loop bandwidth, against scipy's quadrature of the same law,
+# folds well above what its floor alone would
+def test_folded_term_follows_the_density_over_the_closed_loop():
+    def rising(f):
+        return 6.5e-16 * (1 + (f / 1e6) ** 2) / ((1 + (f / 4e6) ** 2) * (1 + (f / 2e7) ** 2))
+
+    frequency = np.logspace(0, 10, 101)
+    exact, _ = integrate.quad(lambda x: rising(np.exp(x)) * np.exp(x), math.log(FS / 2), math.log(1e10), limit=200)
+    folded = noise.folded_uvrms(frequency, rising(frequency))
+    assert folded == pytest.approx(math.sqrt(exact / 128) * 1e6, rel=0.01)
+    assert folded > 2 * noise.folded_uvrms(frequency, lorentzian(frequency, 6.5e-16, 4e6))
+
+
+@pytest.mark.parametrize("scale, ratio", [(4.0, 2.0), (0.25, 0.5)])
+def test_folded_term_scales_with_the_root_of_the_density(scale, ratio):
+    frequency = np.logspace(0, 10, 101)
+    density = lorentzian(frequency, 1e-15, 3e6)
+    assert noise.folded_uvrms(frequency, scale * density) == pytest.approx(ratio * noise.folded_uvrms(frequency, density), rel=1e-9)
+    assert noise.folded_uvrms(frequency, density) == pytest.approx(folded_closed_form(1e-15, 3e6), rel=0.01)
+
+
+def test_folded_term_of_a_sweep_that_stops_too_soon_fails():
+    frequency = np.logspace(0, 7, 71)
+    with pytest.raises(MeasurementError, match="rolled it off"):
+        noise.folded_uvrms(frequency, lorentzian(frequency, 1e-15, 3e6))
+
+
+@pytest.mark.parametrize("garble", ["nan", "negative", "falling", "short", "above", "shape"])
+def test_garbled_folded_input_fails(garble):
+    frequency = np.logspace(0, 10, 101)
+    density = lorentzian(frequency, 1e-15, 3e6)
+    if garble == "nan":
+        density[50] = np.nan
+    elif garble == "negative":
+        density[60] = -density[60]
+    elif garble == "falling":
+        frequency = frequency[::-1]
+    elif garble == "short":
+        frequency, density = frequency[:3], density[:3]
+    elif garble == "above":
+        frequency, density = frequency[60:], density[60:]
+    else:
+        density = density[:-1]
+    with pytest.raises(MeasurementError):
+        noise.folded_uvrms(frequency, density)
+
+
+@pytest.mark.parametrize("slope", [0.0, -1.0, -2.0, 1.0])
+def test_power_law_integral_is_exact_on_a_power_law(slope):
+    frequency = np.logspace(2, 8, 13)
+    density = 1e-12 * (frequency / 1e2) ** slope
+    low, high = 3e3, 1e8
+    if slope == -1.0:
+        expected = 1e-12 * 1e2 * math.log(high / low)
+    else:
+        expected = 1e-12 * 1e2 * ((high / 1e2) ** (slope + 1) - (low / 1e2) ** (slope + 1)) / (slope + 1)
+    assert noise.power_law_integral(frequency, density, low) == pytest.approx(expected, rel=1e-9)
+
+
+# pair capacitance from the divider and the series-source gain
+CI, CS, CX, CP = 4e-12, 2e-12, 0.1e-12, 0.84e-12
+
+
+def test_pair_capacitance_of_known_capacitors():
+    gain = (CI + CS + CX) / CI
+    divider = CI / (CI + CS + CX + CP)
+    assert noise.pair_capacitance(gain, divider, CI) == pytest.approx(CP, rel=1e-9)
+    assert noise.pair_capacitance(gain, divider, 2 * CI) == pytest.approx(2 * CP, rel=1e-9)
+
+
+def test_swapped_gain_and_divider_give_no_pair():
+    gain = (CI + CS + CX) / CI
+    divider = CI / (CI + CS + CX + CP)
+    assert noise.pair_capacitance(1 / divider, 1 / gain, CI) < 0
+
+
+@pytest.mark.parametrize("gain, divider, ci1", [(0.0, 0.5, CI), (1.5, 0.0, CI), (1.5, 0.5, 0.0),
+                                                 (1.5, float("nan"), CI)])
+def test_pair_capacitance_without_a_figure_fails(gain, divider, ci1):
+    with pytest.raises(MeasurementError):
+        noise.pair_capacitance(gain, divider, ci1)
 
 
 def test_inband_of_a_flat_density():
@@ -121,26 +219,142 @@ def test_deck_without_cap_corner_fails(tmp_path):
         noise.cap_factor(".lib nokit/cornerMOS.lib mos_tt\n", tmp_path)
 
 
-def test_estimate_adds_the_terms():
-    frequency = np.logspace(0, 8, 321)
-    density = np.sqrt(1e-12 / frequency + 9e-16)
-    output = density * np.abs(1.5 / (1 + 1j * frequency / 3e6))
-    terms = noise.estimate(frequency, density, output, 2e-12)
+# a synthetic ota in its integrator: input-referred density b / f + c through a one-pole closed loop, seen at
+# the output through the divider with the pair's capacitance, and by a source in series with the gate without it
+FLICKER_V2, FLOOR_V2, F_CL = 1e-11, 6.5e-16, 3.5e6
+
+
+def synthetic_ota(frequency, pair=CP):
+    closed_loop = np.abs(1 / (1 + 1j * frequency / F_CL))
+    density = np.sqrt(FLICKER_V2 / frequency + FLOOR_V2)
+    divider = np.full_like(frequency, CI / (CI + CS + CX + pair))
+    output = density * closed_loop / divider
+    series_gain = (CI + CS + CX) / CI * closed_loop
+    return density, output / series_gain, output, divider, density * closed_loop
+
+
+def folded_expected():
+    white = FLOOR_V2 * F_CL * (math.pi / 2 - math.atan(FS / 2 / F_CL))
+    flicker = FLICKER_V2 / 2 * math.log(1 + (F_CL / (FS / 2)) ** 2)
+    return math.sqrt((white + flicker) / 128) * 1e6
+
+
+def test_estimate_refers_the_ota_through_the_pair_and_adds_the_terms():
+    frequency = np.logspace(0, 10, 101)
+    _, series_input, output, divider, _ = synthetic_ota(frequency)
+    terms = noise.estimate(frequency, series_input, output, divider, 2e-12, CI)
     total = math.sqrt(terms["ktc_uvrms"] ** 2 + terms["inband_ota_uvrms"] ** 2 + terms["folded_uvrms"] ** 2)
     assert terms["inband_uvrms"] == pytest.approx(total)
-    assert terms["inband_ota_uvrms"] == pytest.approx(math.sqrt(1e-12 * math.log(1000) + 9e-16 * 999) * 1e6, rel=1e-3)
-    assert terms["f_cl_mhz"] == pytest.approx(3.0, rel=0.02)
-    assert terms["folded_uvrms"] == pytest.approx(math.sqrt(9e-16 * math.pi / 2 * 3e6 / 128) * 1e6, rel=0.05)
+    assert terms["inband_ota_uvrms"] == pytest.approx(math.sqrt(FLICKER_V2 * math.log(1000) + FLOOR_V2 * 999) * 1e6, rel=1e-3)
+    assert terms["folded_uvrms"] == pytest.approx(folded_expected(), rel=0.01)
+    assert terms["pair_pf"] == pytest.approx(CP * 1e12, rel=1e-3)
+    assert terms["flicker_1hz_uv_rthz"] == pytest.approx(math.sqrt(FLICKER_V2) * 1e6, rel=1e-3)
+    assert terms["white_nv_rthz"] == pytest.approx(math.sqrt(FLOOR_V2) * 1e9, rel=1e-2)
+    assert terms["f_cl_mhz"] == pytest.approx(F_CL / 1e6, rel=0.02)
+
+
+# the series source's own input density is high by the pair's share of the noise gain
+def test_series_source_density_would_read_high_by_the_pair():
+    frequency = np.logspace(0, 10, 101)
+    density, series_input, *_ = synthetic_ota(frequency)
+    assert series_input[20] / density[20] == pytest.approx((CI + CS + CX + CP) / (CI + CS + CX), rel=1e-9)
+
+
+def test_twice_the_pair_leaves_the_ota_terms_and_doubles_the_pair():
+    frequency = np.logspace(0, 10, 101)
+    one = noise.estimate(frequency, *synthetic_ota(frequency)[1:4], 2e-12, CI)
+    two = noise.estimate(frequency, *synthetic_ota(frequency, 2 * CP)[1:4], 2e-12, CI)
+    assert two["pair_pf"] == pytest.approx(2 * one["pair_pf"], rel=1e-3)
+    assert two["inband_ota_uvrms"] == pytest.approx(one["inband_ota_uvrms"], rel=1e-6)
+
+
+def test_summing_node_check_agrees_with_its_own_density():
+    frequency = np.logspace(0, 10, 101)
+    _, series_input, output, divider, summing = synthetic_ota(frequency)
+    terms = noise.estimate(frequency, series_input, output, divider, 2e-12, CI)
+    check = noise.summing_check(frequency, summing, terms)
+    assert check["summing_diff_pct"] == pytest.approx(0.0, abs=0.01)
+    assert check["summing_inband_diff_pct"] == pytest.approx(0.0, abs=0.01)
+    assert check["summing_folded_diff_pct"] == pytest.approx(0.0, abs=0.01)
+    assert check["summing_uvrms"] == pytest.approx(terms["inband_uvrms"], rel=1e-4)
+
+
+# a summing node at twice the density reads the terms 50% low, and at half the density 100% high
+@pytest.mark.parametrize("scale, expected", [(2.0, 50.0), (0.5, 100.0)])
+def test_summing_node_check_tells_a_factor_of_two(scale, expected):
+    frequency = np.logspace(0, 10, 101)
+    _, series_input, output, divider, summing = synthetic_ota(frequency)
+    terms = noise.estimate(frequency, series_input, output, divider, 2e-12, CI)
+    check = noise.summing_check(frequency, scale * summing, terms)
+    assert check["summing_inband_diff_pct"] == pytest.approx(expected, rel=1e-3)
+    assert check["summing_folded_diff_pct"] == pytest.approx(expected, rel=1e-3)
+
+
+# only the folded part off: a summing node whose density rises past the closed loop moves the folded term and the
+# total, and leaves the in-band term
+def test_summing_node_check_reads_each_term_and_the_total():
+    frequency = np.logspace(0, 10, 101)
+    _, series_input, output, divider, summing = synthetic_ota(frequency)
+    terms = noise.estimate(frequency, series_input, output, divider, 2e-12, CI)
+    rising = summing * np.sqrt(1 + (frequency / 3e6) ** 2 / (1 + (frequency / 3e8) ** 2))
+    check = noise.summing_check(frequency, rising, terms)
+    assert check["summing_inband_diff_pct"] < 0.1
+    assert check["summing_folded_diff_pct"] > 10
+    expected = math.sqrt(terms["ktc_uvrms"] ** 2 + check["summing_inband_ota_uvrms"] ** 2
+                         + check["summing_folded_uvrms"] ** 2)
+    assert check["summing_uvrms"] == pytest.approx(expected)
+    assert check["summing_diff_pct"] == pytest.approx(100 * abs(terms["inband_uvrms"] / expected - 1))
+    assert 0 < check["summing_diff_pct"] < check["summing_folded_diff_pct"]
+
+
+# a held node that leaks below 100 Hz lowers the divider there and raises the output alike, so the summing node
+# and the terms stay where they are
+def test_a_divider_that_falls_at_low_frequency_keeps_the_terms():
+    frequency = np.logspace(0, 10, 101)
+    _, series_input, output, divider, _ = synthetic_ota(frequency)
+    leak = np.abs(1j * frequency / 100.0 / (1 + 1j * frequency / 100.0))
+    flat = noise.estimate(frequency, series_input, output, divider, 2e-12, CI)
+    leaky = noise.estimate(frequency, series_input, output / leak, divider * leak, 2e-12, CI, ota_density=output / leak)
+    assert leaky["inband_ota_uvrms"] == pytest.approx(flat["inband_ota_uvrms"], rel=1e-6)
+    assert leaky["folded_uvrms"] == pytest.approx(flat["folded_uvrms"], rel=1e-6)
+
+
+def test_a_divider_that_is_not_flat_where_the_pair_is_read_fails():
+    frequency = np.logspace(0, 10, 101)
+    _, series_input, output, divider, _ = synthetic_ota(frequency)
+    with pytest.raises(MeasurementError, match="not a ratio of capacitors"):
+        noise.estimate(frequency, series_input, output, divider * (1 + frequency / 1e6), 2e-12, CI)
+
+
+@pytest.mark.parametrize("divider", [0.0, 1.2, float("nan")])
+def test_a_divider_outside_zero_to_one_fails(divider):
+    frequency = np.logspace(0, 10, 101)
+    _, series_input, output, _, _ = synthetic_ota(frequency)
+    with pytest.raises(MeasurementError, match="divider"):
+        noise.estimate(frequency, series_input, output, np.full_like(frequency, divider), 2e-12, CI)
+
+
+def test_a_divider_at_other_frequencies_fails():
+    frequency = np.logspace(0, 10, 101)
+    _, series_input, output, divider, _ = synthetic_ota(frequency)
+    with pytest.raises(MeasurementError, match="same frequencies"):
+        noise.estimate(frequency, series_input, output, divider[:-1], 2e-12, CI)
 
 
 def test_leakage_is_kept_out_of_the_ota_term():
-    frequency = np.logspace(0, 8, 321)
-    ota = np.sqrt(1e-12 / frequency + 9e-16)
-    leakage = np.sqrt(1e-9 / frequency ** 2)
-    total = np.sqrt(ota ** 2 + leakage ** 2)
-    gain = np.abs(1.5 / (1 + 1j * frequency / 3e6))
-    with_leakage = noise.estimate(frequency, total, total * gain, 2e-12)
-    without = noise.estimate(frequency, total, total * gain, 2e-12, leakage * gain, ota * gain)
-    assert without["inband_ota_uvrms"] == pytest.approx(math.sqrt(1e-12 * math.log(1000) + 9e-16 * 999) * 1e6, rel=1e-3)
+    frequency = np.logspace(0, 10, 101)
+    _, series_input, output, divider, _ = synthetic_ota(frequency)
+    leakage = np.sqrt(1e-7 / frequency ** 2)
+    total = np.sqrt(output ** 2 + leakage ** 2)
+    gain = output / series_input
+    with_leakage = noise.estimate(frequency, total / gain, total, divider, 2e-12, CI)
+    without = noise.estimate(frequency, total / gain, total, divider, 2e-12, CI, leakage, output)
+    assert without["inband_ota_uvrms"] == pytest.approx(math.sqrt(FLICKER_V2 * math.log(1000) + FLOOR_V2 * 999) * 1e6, rel=1e-3)
     assert without["held_leakage_uvrms"] > 10 * without["inband_ota_uvrms"]
     assert with_leakage["inband_ota_uvrms"] != pytest.approx(without["inband_ota_uvrms"], rel=0.05)
+
+
+def test_ci1_from_the_netlist():
+    assert noise.ci1_from_netlist(CAPS1) == pytest.approx(1.5e-15 * 18.2 ** 2 + 40e-18 * 4 * 18.2, rel=1e-9)
+    with pytest.raises(MeasurementError, match="gp to op"):
+        noise.ci1_from_netlist(CAPS1.replace("xcip1 gp op", "xcip1 gp gn"))
