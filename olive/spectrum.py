@@ -69,6 +69,40 @@ def power_spectrum(values, window="blackmanharris7"):
     return spectrum
 
 
+def tone_level_dbfs(power, count, window="blackmanharris7"):
+    """Bins of power_spectrum as the level that a tone on each bin reads, in dBFS of a full-scale sine.
+
+    power_spectrum keeps noise at its variance, so a coherent tone's own bin holds only the window's coherent
+    gain squared over its noise bandwidth of the tone's power (2/3 with hann), and is raised by that here.
+    """
+    power = np.asarray(power, dtype=float)
+    if power.ndim != 1 or len(power) < 2 or not np.all(np.isfinite(power)) or np.any(power < 0):
+        raise MeasurementError("a power spectrum must be finite and not negative")
+    if isinstance(count, bool) or not isinstance(count, (int, np.integer)) or count // 2 + 1 != len(power):
+        raise MeasurementError(f"{len(power)} bins are not the spectrum of a record of {count!r} points")
+    shape, _ = window_of(window)
+    weights = shape(count, sym=False)
+    coherent = np.sum(weights) ** 2 / (count * np.sum(weights ** 2))
+    return 10.0 * np.log10(2.0 * power / coherent + 1e-30)
+
+
+def first_clean_bin(window):
+    """First bin above dc outside the window's main lobe, where the band of sndr and inband_rms starts."""
+    return window_of(window)[1]
+
+
+def band_start_hz(count, clock_hz, window):
+    return first_clean_bin(window) * clock_hz / count
+
+
+def record_for_band(start_hz, clock_hz, window):
+    """Shortest record of a power of two points whose band, above the window's dc main lobe, starts by start_hz."""
+    if not start_hz > 0 or not clock_hz > 0:
+        raise MeasurementError(f"band start {start_hz!r} Hz and clock {clock_hz!r} Hz must be positive")
+    needed = first_clean_bin(window) * clock_hz / start_hz
+    return 2 ** int(math.ceil(math.log2(needed) - 1e-12))
+
+
 def band_edge(count, osr=OSR):
     """Last bin inside the band of a record of count points."""
     if not osr >= 1:
@@ -91,17 +125,19 @@ def largest_tone(spectrum, first, last):
     return first + int(np.argmax(spectrum[first:last + 1]))
 
 
-def sndr(values, osr=OSR, tone_bin=None, window="blackmanharris7"):
+def sndr(values, osr=OSR, tone_bin=None, window="blackmanharris7", first_bin=None):
     """In-band SNDR of a tone.
 
     The tone's power is the sum of its main lobe around tone_bin (or the largest in-band peak), and noise plus
-    distortion is every other in-band bin above the dc main lobe. A tone off a bin leaks beyond its main lobe,
-    so its lobe is taken one bin wider.
+    distortion is every other in-band bin from first_bin (default the first bin above the dc main lobe). A tone
+    off a bin leaks beyond its main lobe, so its lobe is taken one bin wider.
     """
     spectrum = power_spectrum(values, window)
     _, half_width = window_of(window)
     edge = band_edge(len(values), osr)
-    dc_bins = half_width
+    dc_bins = half_width if first_bin is None else int(first_bin)
+    if dc_bins < half_width:
+        raise MeasurementError(f"bin {dc_bins} lies inside the dc main lobe of {half_width} bins")
     if tone_bin is None:
         tone_bin = largest_tone(spectrum, dc_bins + half_width, edge)
     if not dc_bins + half_width <= tone_bin <= edge:
@@ -122,6 +158,7 @@ def sndr(values, osr=OSR, tone_bin=None, window="blackmanharris7"):
         "noise_power": noise_power,
         "amplitude": math.sqrt(2.0 * signal_power),
         "tone_bin": int(tone_bin),
+        "first_bin": int(dc_bins),
         "noise_bins": int(np.count_nonzero(in_band)),
     }
 

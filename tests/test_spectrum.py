@@ -115,3 +115,60 @@ def test_silent_band_fails():
 def test_band_with_no_bins_fails():
     with pytest.raises(MeasurementError):
         spectrum.inband_rms(white(1.0, 9, 128), 128)
+
+
+# coherent gain: a tone on a bin reads its level in its own bin, with either window
+@pytest.mark.parametrize("window", ["hann", "blackmanharris7"])
+@pytest.mark.parametrize("amplitude, dbfs", [(0.5, -6.02), (0.25, -12.04)])
+def test_tone_level_in_its_bin(window, amplitude, dbfs):
+    levels = spectrum.tone_level_dbfs(spectrum.power_spectrum(tone(amplitude, 101), window), COUNT, window)
+    assert int(np.argmax(levels)) == 101
+    assert levels[101] == pytest.approx(dbfs, abs=0.01)
+
+
+@pytest.mark.parametrize("power, count", [(np.ones(10), 64), (-np.ones(33), 64), (np.r_[np.ones(32), np.nan], 64),
+                                          (np.ones(33), 64.0)])
+def test_tone_level_of_a_garbled_spectrum_fails(power, count):
+    with pytest.raises(MeasurementError):
+        spectrum.tone_level_dbfs(power, count, "hann")
+
+
+# where the band starts, and the record that starts it by 1 Hz at 256 kHz
+def test_band_start_of_the_records():
+    assert spectrum.band_start_hz(65536, 256e3, "hann") == pytest.approx(7.8125)
+    assert spectrum.band_start_hz(2 ** 19, 256e3, "hann") == pytest.approx(0.9765625)
+    assert spectrum.record_for_band(1.0, 256e3, "hann") == 2 ** 19
+    assert spectrum.record_for_band(1.0, 256e3, "blackmanharris7") == 2 ** 21
+    assert spectrum.record_for_band(7.8125, 256e3, "hann") == 65536
+
+
+@pytest.mark.parametrize("start_hz, clock_hz", [(0.0, 256e3), (1.0, -1.0), (float("nan"), 256e3)])
+def test_record_for_a_bad_band_fails(start_hz, clock_hz):
+    with pytest.raises(MeasurementError):
+        spectrum.record_for_band(start_hz, clock_hz, "hann")
+
+
+LONG = 2 ** 19
+
+
+# a large dc offset leaves the band from the first clean bin untouched with hann, since its lobe ends before it
+def test_dc_stays_out_of_the_band_of_a_long_record():
+    values = tone(0.5, 216, LONG) + white(1e-4, 10, LONG)
+    clean = spectrum.sndr(values, 128, 216, "hann")
+    offset = spectrum.sndr(values + 0.05, 128, 216, "hann")
+    assert clean["first_bin"] == 2
+    assert offset["sndr_db"] == pytest.approx(clean["sndr_db"], abs=0.01)
+    with pytest.raises(MeasurementError, match="dc main lobe"):
+        spectrum.sndr(values, 128, 216, "hann", first_bin=1)
+
+
+# a weak tone at 1.5 Hz is noise in the band from bin 2 of the long record, and is left out from bin 16 (7.8 Hz),
+# the start of a 65536-clock record's band
+def test_noise_between_1_and_8_hz_is_counted_only_in_the_long_band():
+    low = tone(1e-3, 3, LONG, 0.1)
+    values = tone(0.5, 216, LONG) + white(1e-5, 11, LONG) + low
+    whole = spectrum.sndr(values, 128, 216, "hann")
+    short = spectrum.sndr(values, 128, 216, "hann", first_bin=16)
+    assert whole["noise_power"] == pytest.approx(1e-3 ** 2 / 2, rel=0.05)
+    assert short["noise_power"] < 0.01 * whole["noise_power"]
+    assert whole["sndr_db"] == pytest.approx(10 * math.log10(0.5 ** 2 / 1e-3 ** 2), abs=0.2)
