@@ -36,6 +36,8 @@ NOISE_AGREEMENT = 0.1
 
 TONE_CLOCKS = 65536
 TONE_DBFS = -6.0
+# the same tone over a record whose band, above hann's dc lobe, starts by the 1 Hz of the noise row
+LONG_TONE_CLOCKS = spectrum.record_for_band(BAND_HZ[0], CLOCK_HZ, "hann")
 NOISE_CLOCKS = 2 ** 21
 AGREE_INPUT_V = 0.15
 SETTLING_CYCLES = modulator_post.SETTLING_CYCLES
@@ -360,6 +362,32 @@ def tone_sndr(figures, work, seeds=None, noise_scale=1.0, log=print, spectrum_cs
     log(f"tone bin {bin_index} ({frequency:.6g} Hz), amplitude {result['amplitude']:.6g} FS, "
         f"{result['noise_bins']} noise bins")
     return result["sndr_db"]
+
+
+def long_tone_sndr(figures, work, seeds=None, noise_scale=1.0, log=print, clocks=LONG_TONE_CLOCKS):
+    """SNDR of the same -6 dBFS tone over a record whose band starts by 1 Hz, and over the same record with the
+    band started where the 65536-clock record starts it."""
+    if clocks % TONE_CLOCKS:
+        raise ModelError(f"a record of {clocks} clocks does not hold the {TONE_CLOCKS}-clock tone coherently")
+    bin_index = tone_bin() * (clocks // TONE_CLOCKS)
+    frequency = bin_index * CLOCK_HZ / clocks
+    bits = run(figures, work, clocks, tone=(TONE_DBFS, frequency), seeds=seeds, noise_scale=noise_scale, log=log)
+    levels = spectrum.bit_levels(bits)
+    whole = spectrum.sndr(levels, OSR, tone_bin=bin_index, window="hann")
+    short_start = spectrum.band_start_hz(TONE_CLOCKS, CLOCK_HZ, "hann")
+    short = spectrum.sndr(levels, OSR, tone_bin=bin_index, window="hann",
+                          first_bin=round(short_start * clocks / CLOCK_HZ))
+    start = whole["first_bin"] * CLOCK_HZ / clocks
+    if not start <= BAND_HZ[0]:
+        raise ModelError(f"the band of a {clocks}-clock record starts at {start:.4g} Hz, above {BAND_HZ[0]:g} Hz")
+    log(f"tone bin {bin_index} of {clocks} ({frequency:.6g} Hz), band from {start:.4g} Hz, "
+        f"{whole['noise_bins']} noise bins")
+    return {
+        "sndr_1hz_db": whole["sndr_db"],
+        "sndr_1hz_band_start_hz": start,
+        "sndr_1hz_short_band_db": short["sndr_db"],
+        "sndr_1hz_below_short_band_pct": 100.0 * (1.0 - short["noise_power"] / whole["noise_power"]),
+    }
 
 
 def inband_noise(figures, work, seeds=None, log=print):

@@ -61,6 +61,7 @@ def tone(folder, root):
     figures, noise_total = block_figures(folder, root)
     log = ModelLog(folder / "model.log")
     sndr = model.tone_sndr(figures, folder / "model_tone", log=log, spectrum_csv=folder / "spectrum_m6dbfs.csv")
+    long_tone = model.long_tone_sndr(figures, folder / "model_long_tone", log=log)
     noise = model.inband_noise(figures, folder / "model_noise", log=log)
     difference = noise_difference_db(noise["model_noise_uvrms"], noise_total)
     means = model.range_means(figures, folder / "model_range", log=log)
@@ -70,6 +71,7 @@ def tone(folder, root):
         "range_worst_input_fs": worst_level,
         "range_error_pct_fs": worst_error,
         "sndr_db": sndr,
+        **long_tone,
         "model_noise_uvrms": noise["model_noise_uvrms"],
         "model_quantization_uvrms": noise["model_quantization_uvrms"],
         "noise_diff_db": abs(difference),

@@ -25,12 +25,12 @@ TYPICAL = {
     "ota2_out_neg_v": 0.7,
     "cmp_offset_mv": 0.0,
     "ktc_cs1_pf": 1.9991,
-    "folded_uvrms": 5.3732,
-    "flicker_1hz_uv_rthz": 3.1666,
-    "white_nv_rthz": 25.625,
-    "inband_ota_uvrms": 8.394,
+    "folded_uvrms": 6.8853,
+    "flicker_1hz_uv_rthz": 2.7096,
+    "white_nv_rthz": 21.302,
+    "inband_ota_uvrms": 7.1534,
 }
-BENCH_INBAND_UVRMS = 13.29
+BENCH_INBAND_UVRMS = 13.262
 
 IDEAL_OTA = {"dc_gain_db": 300.0, "gbw_mhz": 1e9, "beta": 0.5, "slew_v_per_us": 1e12, "out_pos_v": 1e6,
              "out_neg_v": 1e6}
@@ -235,6 +235,40 @@ def test_tone_sndr_of_the_ideal_loop(work, coefficients):
     v, _, _ = loop.simulate(u, coefficients["a1"], coefficients["c1"], coefficients["a2"])
     ideal = loop.sqnr_db(v, model.OSR, tone_bin)
     assert model.tone_sndr(IDEAL, work, noise_scale=0.0, log=quiet) == pytest.approx(ideal, abs=0.3)
+
+
+# the same tone over the long record, whose band starts by 1 Hz; the ideal loop's quantization noise is shaped
+# away from dc, so its bins under 7.8 Hz hold almost nothing
+def test_long_tone_sndr_of_the_ideal_loop(work, coefficients):
+    loop = model.loop_module()
+    clocks = model.LONG_TONE_CLOCKS
+    tone_bin = model.tone_bin() * clocks // model.TONE_CLOCKS
+    u = 10 ** (model.TONE_DBFS / 20) * np.sin(2 * np.pi * tone_bin * np.arange(clocks) / clocks)
+    v, _, _ = loop.simulate(u, coefficients["a1"], coefficients["c1"], coefficients["a2"])
+    ideal = spectrum.sndr(v, model.OSR, tone_bin, "hann")["sndr_db"]
+    result = model.long_tone_sndr(IDEAL, work, noise_scale=0.0, log=quiet)
+    assert clocks == 2 ** 19
+    assert result["sndr_1hz_band_start_hz"] == pytest.approx(0.9765625)
+    assert result["sndr_1hz_db"] == pytest.approx(ideal, abs=0.3)
+    assert result["sndr_1hz_short_band_db"] >= result["sndr_1hz_db"]
+    assert 0.0 <= result["sndr_1hz_below_short_band_pct"] < 1.0
+
+
+# with the model's noise the bins from 1 to 7.8 Hz hold the ota's flicker noise, so the long band reads lower
+def test_long_tone_counts_the_flicker_under_8_hz(tmp_path):
+    result = model.long_tone_sndr(TYPICAL, tmp_path, log=quiet)
+    assert result["sndr_1hz_db"] < result["sndr_1hz_short_band_db"]
+    assert result["sndr_1hz_below_short_band_pct"] > 3.0
+
+
+def test_long_tone_of_a_record_that_breaks_the_tone_fails(tmp_path):
+    with pytest.raises(model.ModelError, match="coherently"):
+        model.long_tone_sndr(IDEAL, tmp_path, log=quiet, clocks=3 * 2 ** 17 + 1)
+
+
+def test_long_tone_of_a_record_that_starts_above_1_hz_fails(tmp_path):
+    with pytest.raises(model.ModelError, match="above 1 Hz"):
+        model.long_tone_sndr(IDEAL, tmp_path, noise_scale=0.0, log=quiet, clocks=2 ** 18)
 
 
 # refused figures and failed runs
