@@ -9,7 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from olive import bitstream, model, ota_post
+from olive import bitstream, model, ota_post, spectrum
 from olive.model_runs import read_run
 from olive.waves import MeasurementError
 
@@ -49,6 +49,17 @@ def read_csv(path, columns):
     return [np.atleast_1d(table[name]) for name in columns]
 
 
+def spectrum_levels(frequency, power, window="hann"):
+    """dBFS of each bin of a model spectrum, raised by the window's coherent gain, so that a tone reads its level."""
+    frequency = np.asarray(frequency, dtype=float)
+    if frequency.ndim != 1 or len(frequency) < 3 or frequency[0] != 0.0:
+        raise MeasurementError("a spectrum's frequencies must start at 0 Hz")
+    steps = np.diff(frequency)
+    if not np.all(steps > 0) or not np.allclose(steps, steps[0], rtol=1e-6):
+        raise MeasurementError("a spectrum's frequencies are not evenly spaced")
+    return spectrum.tone_level_dbfs(power, 2 * (len(frequency) - 1), window)
+
+
 def spectrum_plot(runs, out):
     sndr = {corner: read_run(runs, "model_tone", corner)["sndr_db"] for corner in CORNERS}
     worst = min(sndr, key=sndr.get)
@@ -56,13 +67,13 @@ def spectrum_plot(runs, out):
     for corner in dict.fromkeys(("tt", worst)):
         frequency, power = read_csv(corner_folder(runs, "model_tone", corner) / "spectrum_m6dbfs.csv",
                                     ["frequency_hz", "power_fs2"])
-        axis.semilogx(frequency[1:], 10 * np.log10(power[1:] + 1e-30), linewidth=0.6,
+        axis.semilogx(frequency[1:], spectrum_levels(frequency, power)[1:], linewidth=0.6,
                       label=f"{corner}, SNDR {sndr[corner]:.1f} dB")
     axis.axvline(model.BAND_HZ[1], color="gray", linewidth=0.8, linestyle="--")
     axis.set_xlim(10, model.CLOCK_HZ / 2)
     axis.set_ylim(-170, 0)
     axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("power (dBFS, Hann)")
+    axis.set_ylabel("level (dBFS, Hann, coherent gain taken out)")
     axis.set_title("model, -6 dBFS tone, 65536 clocks")
     axis.grid(True, linewidth=0.3)
     axis.legend(loc="lower right", fontsize=8)
