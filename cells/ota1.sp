@@ -8,6 +8,8 @@ xtailcm tail ncm vdd vdd sg13_lv_pmos w=24u l=1u ng=12
 * input pair in weak inversion, bulk on the tail for headroom at ss_cold
 * 160 um by 1.6 um gives 256 um2 a device against flicker noise, and a gbw of 6.5 MHz at tt, 4.9 MHz at ss_hot
 * in the ota1_loop schematic runs
+* each device with its gate wiring adds 0.99 pF at its summing node at tt, 0.94 to 1.01 pF over the corners
+* (noise bench, extracted), so the integrator's noise gain is 1.81 where cs1, ci1 and the switches alone give 1.56
 xinp d1p inp tail tail sg13_lv_pmos w=160u l=1.6u ng=8
 xinn d1n inn tail tail sg13_lv_pmos w=160u l=1.6u ng=8
 

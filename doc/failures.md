@@ -253,3 +253,15 @@ A slip in a schematic cell was looked for that moves a figure which the model ta
 | OTA1's input pair at l=0.16u in place of 1.6u in the layout script, for ten times the flicker power | the extraction refused the cell, since the gate straps drawn for 1.6 um fingers short inp to inn | none |
 
 The noise bench moved by 5% at most, because OTA1's in-band noise is the flicker noise of its drawn input pair and the folded white noise scales as kT over the compensation capacitor whatever the current. The model alone, with the block figures of tt and one figure changed, shows how far a figure must move: the range error passes 1% FS only for an OTA1 slew rate of 0.12 V/us (2.8% FS), or 0.15 V/us with a GBW of 0.7 MHz (1.03% FS), against 0.30 V/us for a bias diode ten times wide (the entry above); OTA2's output limits must fall to 0.1 V differential before the SNDR falls under 72 dB (71.7 dB), and at 0.2 V it was 78.1 dB; an OTA2 slew rate of 0.1 V/us, an OTA2 gain of 30 dB and a comparator offset of 50 mV left the SNDR of a -1.9 dBFS tone within 0.6 dB of 80.3 dB. No planted slip for the model is in the configuration, and model_range stays as a row that holds the model's accuracy to the ends of the input range.
+
+## noise: terms that cancelled
+
+The first noise estimate referred OTA1's output noise to its input through the gain of the 0 V source in series with the gate. The pair's gate capacitance sits behind that source, so the gain, (Ci1 + Cs1 + Cx) / Ci1 = 1.56 at tt, leaves it out, while OTA1's own sources see the noise gain 1 / divider = 1.81. The in-band term read 8.35 uVrms at tt against 7.15 uVrms (14 to 22% high over the four corners). The folded term took the lowest white density of the sweep (25.6 nV/rtHz at tt) over a one-pole bandwidth, but OTA1's density at the summing node rises towards the 3.6 MHz closed-loop bandwidth and falls only about as 1/f above 100 MHz, and that term read 5.4 against 6.9 uVrms. The two errors cancelled in the total (13.3 against 13.1 uVrms from the summing node at tt, 15.1 against 14.1 at ff_hot).
+
+The noise bench now drives an ac current into OTA1's first-stage outputs and reads the divider from its output to its summing node at every frequency, and each device of the pair adds 0.94 to 1.01 pF there over the corners (extracted; 0.99 pF at tt from the schematic too). The output density of OTA1's own sources times that divider gives the in-band term, through the b / f + c law fitted from 30 Hz to 10 kHz, and the folded term, as its part above half the clock rate over the OSR, with the sweep carried to 1 GHz. The switches, references and bias are left out of OTA1's sources, since in the held p2 state they make the kT/C of Cs1 and rule the summing node above about 30 MHz. A second .noise of the summing node itself gives the same two terms for the project rows noise_summing_inband and noise_summing_total.
+
+The folded term stays 3 to 8% above the summing node's (6.89 against 6.53 uVrms at tt, 7.92 against 7.34 at ff_hot), because above about 30 MHz the second-stage sources reach the summing node through the Miller capacitors and the pair's gate-drain capacitance as well as through Ci1, which a current into the first-stage outputs does not share. Neither is exactly what p2 samples up there. In an exploratory run at tt, with the bench extended by a probe of the voltage across Cs1, that voltage, filtered by the resistance of the switches, folded 5.90 uVrms. The estimate keeps the divider's figure, the highest of the three.
+
+## model: where the SNDR band starts
+
+The sndr row's 65536-clock record has 3.9 Hz bins, and the Hann window's dc main lobe covers bins 0 and 1, so its band runs from 7.8 Hz to 1 kHz while the noise estimate's runs from 1 Hz. model_tone therefore also runs the same -6 dBFS tone (bin 216 of 524,288, 105.5 Hz) and counts its noise from the third bin, 0.98 Hz. Over that record, 11.5 to 13.2% of the in-band noise and distortion lies under 7.8 Hz, mostly OTA1's flicker noise, and the SNDR from 0.98 Hz reads 0.30 to 0.61 dB under the same record's from 7.8 Hz. A Blackman-Harris window of 7 terms would need 2,097,152 clocks for the same start, and a record of 262,144 clocks with Hann starts at 1.95 Hz.
