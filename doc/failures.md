@@ -264,4 +264,4 @@ The folded term stays 3 to 8% above the summing node's (6.89 against 6.53 uVrms 
 
 ## model: where the SNDR band starts
 
-The sndr row's 65536-clock record has 3.9 Hz bins, and the Hann window's dc main lobe covers bins 0 and 1, so its band runs from 7.8 Hz to 1 kHz while the noise estimate's runs from 1 Hz. model_tone therefore also runs the same -6 dBFS tone (bin 216 of 524,288, 105.5 Hz) and counts its noise from the third bin, 0.98 Hz. Over that record, 11.5 to 13.2% of the in-band noise and distortion lies under 7.8 Hz, mostly OTA1's flicker noise, and the SNDR from 0.98 Hz reads 0.30 to 0.61 dB under the same record's from 7.8 Hz. A Blackman-Harris window of 7 terms would need 2,097,152 clocks for the same start, and a record of 262,144 clocks with Hann starts at 1.95 Hz.
+The sndr row's 65536-clock record has 3.9 Hz bins, and the Hann window's dc main lobe covers bins 0 and 1, so its band runs from 7.8 Hz to 1 kHz while the noise estimate's runs from 1 Hz. model_tone therefore also runs the same -6 dBFS tone (bin 216 of 524,288, 105.5 Hz) and counts its noise from the third bin, 0.98 Hz. Over that record, 11.5 to 13.2% of the in-band noise and distortion lies under 7.8 Hz, mostly OTA1's flicker noise, and the SNDR from 0.98 Hz reads 0.53 to 0.61 dB under the same record's from 7.8 Hz. A Blackman-Harris window of 7 terms would need 2,097,152 clocks for the same start, and a record of 262,144 clocks with Hann starts at 1.95 Hz.
