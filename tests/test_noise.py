@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 from scipy import integrate
 
-from olive import noise
+from olive import noise, ota_post
 from olive.waves import MeasurementError
 
 K = 1.380649e-23
@@ -358,3 +358,32 @@ def test_ci1_from_the_netlist():
     assert noise.ci1_from_netlist(CAPS1) == pytest.approx(1.5e-15 * 18.2 ** 2 + 40e-18 * 4 * 18.2, rel=1e-9)
     with pytest.raises(MeasurementError, match="gp to op"):
         noise.ci1_from_netlist(CAPS1.replace("xcip1 gp op", "xcip1 gp gn"))
+
+
+# ota1's own sources, apart from the switches' and the leakage, from a noise run's file
+NAMES = ("frequency inoise_spectrum onoise_spectrum onoise_n.xota1.x5.nsg13_lv_pmos onoise_n.xota1.x5.nsg13_lv_pmos_idid "
+         "onoise_n.xota1.x5.nsg13_lv_pmos_igs onoise_n.xsw1.xtrp.nsg13_lv_nmos onoise_n.xsw1.xtrp.nsg13_lv_nmos_idid")
+
+
+def write_run(folder, names=NAMES, rows=("1 2 3 1 3 9 1 4", "10 2 3 1 6 9 1 8")):
+    (folder / "noise_density.txt").write_text(names + "\n" + "\n".join(rows) + "\n")
+
+
+def test_ota_sources_leave_out_the_switches_and_leakage(tmp_path):
+    write_run(tmp_path)
+    columns = ota_post.noise_sources(tmp_path, "noise_density")
+    assert columns["ota"].tolist() == [3.0, 6.0]
+    assert columns["leakage"].tolist() == [9.0, 9.0]
+
+
+@pytest.mark.parametrize("names, rows", [(NAMES.replace("xota1", "xota2"), None), (None, ("1 2 3 1 3 9 1",)),
+                                         (None, ("1 2 3 1 x 9 1 4",))])
+def test_a_run_without_ota_sources_or_garbled_fails(tmp_path, names, rows):
+    write_run(tmp_path, names or NAMES, rows or ("1 2 3 1 3 9 1 4", "10 2 3 1 6 9 1 8"))
+    with pytest.raises(MeasurementError):
+        ota_post.noise_sources(tmp_path, "noise_density")
+
+
+def test_a_missing_run_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="no such data file"):
+        ota_post.noise_sources(tmp_path, "summing_density")
