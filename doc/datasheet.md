@@ -96,6 +96,8 @@ The figures below come from the sign-off run of `.ci/run` on a clean clone of co
 
 The model's figures at each corner (DC gain, GBW, feedback factor, slew rate and output limits of both OTAs, the comparator's offset and the noise densities) are printed by model_tone in the same run. The comparator's offset read 0 mV at tt, ss_cold and ss_hot, and 0.125 mV at ff_hot, on a ramp of 0.25 mV a clock. The noise estimate at ff_hot misses the stretch figure, and the crossings outside CI (doc/crossings.md) gave 15.07 uVrms at ff, 85 C, 1.08 V.
 
+The SNDR comes from the model over 65,536 clocks with a Hann window, so its band runs from 7.8 Hz to 1 kHz. It leaves out the noise between 1 and 7.8 Hz, mostly OTA1's flicker noise, which was 11.5 to 13.2% of the in-band noise over the four corners in model_tone's long record. That record holds the same tone over 524,288 clocks, whose band starts at 0.98 Hz, and the project row sndr_from_1hz holds it to the same 72 dB. Starting the band at 0.98 Hz rather than 7.8 Hz costs 0.53 to 0.61 dB on that record.
+
 ## Start-up and reset
 
 While en is low, the bias carries no current, the clock generator holds p1 high and p2 low, both flip-flops of the counter are cleared and the decimator is held clear. en is taken through a synchroniser, and the first rising clk edge after en rises starts the bias. rst falls at the next rising clk edge, so the OTAs are biased for one clock of rst. During rst every summing node is tied to vcm and the two outputs of each OTA are shorted together while the OTAs are biased, so that the common-mode loops bring the outputs to vcmo while each integrating capacitor keeps its common-mode charge and loses its differential charge. The comparator's SR latch is cleared too. The integrating capacitors are never shorted across, because that would park the input pair's gates at vcmo, where the tail has no headroom at the slow, cold, low-supply corner.
