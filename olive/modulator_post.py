@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from olive import bitstream
+from olive import bitstream, sinc3_dc
 from olive.waves import (MeasurementError, check_time, crossings, logic_threshold, print_figures, read_wrdata,
                          sample, swing)
 
@@ -60,6 +60,16 @@ def dc(waves, vin):
     mean = window_mean(waves, SETTLING_CYCLES, DC_CYCLES)
     expected = vin / FULL_SCALE_V
     return {"mean_fs": mean, "input_fs": expected, "error_pct_fs": 100.0 * abs(mean - expected)}
+
+
+def dc_words(waves, vin, folder, binary=None):
+    """The run's bitstream through the decimator's RTL, built once in the run folder unless a binary is given."""
+    work = Path(folder) / sinc3_dc.BUILD_FOLDER
+    if binary is None:
+        binary = sinc3_dc.build(work)
+    figures = sinc3_dc.words(waves, vin / FULL_SCALE_V, binary, work)
+    figures.update(sinc3_dc.bs_margins(waves))
+    return figures
 
 
 def transfer(waves):
@@ -158,10 +168,15 @@ def supply(waves):
     return {"idd_ua": 1e6 * (analog + digital), "idd_analog_ua": 1e6 * analog, "idd_digital_ua": 1e6 * digital}
 
 
-def measure(mode, vin=None, folder=None):
+def measure(mode, vin=None, folder=None, decimator=None):
+    """Figures of one mode. For dc, decimator names a built sinc3 testbench, or False to leave the words out."""
     folder = run_folder() if folder is None else Path(folder)
     if mode == "dc":
-        return dc(read_wrdata(folder / MODULATOR_DATA, BITSTREAM_COLUMNS), vin)
+        waves = read_wrdata(folder / MODULATOR_DATA, BITSTREAM_COLUMNS)
+        figures = dc(waves, vin)
+        if decimator is not False:
+            figures.update(dc_words(waves, vin, folder, decimator))
+        return figures
     if mode == "transfer":
         return transfer(read_wrdata(folder / MODULATOR_DATA, BITSTREAM_COLUMNS))
     if mode == "offset":
@@ -177,7 +192,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m olive.modulator_post",
                                      description="figures of a modulator run from its data file")
     modes = parser.add_subparsers(dest="mode", required=True)
-    dc_parser = modes.add_parser("dc", help="sinc2-weighted mean against a DC input")
+    dc_parser = modes.add_parser("dc", help="sinc2-weighted mean and the decimator's words against a DC input")
     dc_parser.add_argument("vin", type=float, help="differential input in V")
     for mode in ("transfer", "offset", "cm_start", "supply"):
         modes.add_parser(mode)

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from olive import demo, modulator_post
+from olive import demo, modulator_post, sinc3_dc, sinc3_sim
 from olive.waves import MeasurementError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -80,11 +80,11 @@ def write_data(path, columns):
     return path
 
 
-def modulator_run(bits, leading=(1, 0, 1), **options):
-    """clk, en and bs, with bs moving to the next bit 0.3 of a period after each clock rise."""
+def modulator_run(bits, leading=(1, 0, 1), delay=0.3, **options):
+    """clk, en and bs, with bs moving to the next bit delay periods after each clock rise."""
     run = Run(len(bits), **options)
     every_bit = list(leading) + list(bits)
-    changes = [(run.rises[k - 1] + 0.3 * PERIOD, every_bit[k]) for k in range(1, len(every_bit))]
+    changes = [(run.rises[k - 1] + delay * PERIOD, every_bit[k]) for k in range(1, len(every_bit))]
     run.logic("bs", changes, every_bit[0])
     run.function("x1p", lambda time, columns: 0.55 + 0.1 * np.sin(2 * np.pi * time / (9 * PERIOD)))
     run.function("x1n", lambda time, columns: 1.1 - columns["x1p"])
@@ -132,7 +132,7 @@ def dc_bits(window):
 ])
 def test_dc_known_means(tmp_path, window, vin, mean, error):
     write_modulator(tmp_path, dc_bits(window))
-    figures = modulator_post.measure("dc", vin, tmp_path)
+    figures = modulator_post.measure("dc", vin, tmp_path, decimator=False)
     assert figures["mean_fs"] == pytest.approx(mean, abs=1e-12)
     assert figures["input_fs"] == pytest.approx(vin / 0.3, abs=1e-12)
     assert figures["error_pct_fs"] == pytest.approx(error, abs=1e-9)
@@ -141,17 +141,20 @@ def test_dc_known_means(tmp_path, window, vin, mean, error):
 def test_dc_window_starts_at_cycle_32(tmp_path):
     # a single 1 at the edge of the window moves the mean by 2/16512
     write_modulator(tmp_path, [0] * 31 + [1] + [0] * 256)
-    assert modulator_post.measure("dc", 0.0, tmp_path)["mean_fs"] == pytest.approx(-1.0, abs=1e-12)
+    assert modulator_post.measure("dc", 0.0, tmp_path, decimator=False)["mean_fs"] == pytest.approx(-1.0, abs=1e-12)
     write_modulator(tmp_path, [0] * 32 + [1] + [0] * 255)
-    assert modulator_post.measure("dc", 0.0, tmp_path)["mean_fs"] == pytest.approx(-1 + 2 / 16512, abs=1e-12)
+    assert (modulator_post.measure("dc", 0.0, tmp_path, decimator=False)["mean_fs"]
+            == pytest.approx(-1 + 2 / 16512, abs=1e-12))
     write_modulator(tmp_path, [0] * 287 + [1])
-    assert modulator_post.measure("dc", 0.0, tmp_path)["mean_fs"] == pytest.approx(-1 + 2 / 16512, abs=1e-12)
+    assert (modulator_post.measure("dc", 0.0, tmp_path, decimator=False)["mean_fs"]
+            == pytest.approx(-1 + 2 / 16512, abs=1e-12))
 
 
 @pytest.mark.parametrize("level", [1.08, 1.32])
 def test_dc_at_corner_supplies(tmp_path, level):
     write_modulator(tmp_path, dc_bits([1] * 64 + [0] * 192), level=level)
-    assert modulator_post.measure("dc", 0.15, tmp_path)["mean_fs"] == pytest.approx(STEP_MEAN, abs=1e-12)
+    assert (modulator_post.measure("dc", 0.15, tmp_path, decimator=False)["mean_fs"]
+            == pytest.approx(STEP_MEAN, abs=1e-12))
 
 
 def test_dc_command_line(tmp_path):
@@ -159,10 +162,12 @@ def test_dc_command_line(tmp_path):
     result = post("dc", "-0.09", folder=tmp_path)
     assert result.returncode == 0, result.stderr
     figures = figures_from(result.stdout)
-    assert set(figures) == {"mean_fs", "input_fs", "error_pct_fs"}
+    assert set(figures) == {"mean_fs", "input_fs", "error_pct_fs", *WORD_FIGURES}
     assert figures["mean_fs"] == pytest.approx(0.5, abs=1e-6)
     assert figures["input_fs"] == pytest.approx(-0.3, abs=1e-6)
     assert figures["error_pct_fs"] == pytest.approx(80.0, abs=1e-4)
+    assert figures["word_error_pct_fs"] == pytest.approx(80.0, abs=1e-4)
+    assert figures["first_valid_clocks"] == sinc3_dc.FIRST_VALID_CLOCKS
 
 
 def test_run_folder_defaults_to_the_current_directory(tmp_path):
@@ -170,6 +175,158 @@ def test_run_folder_defaults_to_the_current_directory(tmp_path):
     result = post("dc", "0.15", cwd=tmp_path)
     assert result.returncode == 0, result.stderr
     assert figures_from(result.stdout)["mean_fs"] == pytest.approx(0.5, abs=1e-6)
+
+
+# dc words through the decimator
+
+WORD_FIGURES = {"valid_words", "word_error_pct_fs", "word_worst_fs", "first_valid_clocks",
+                "first_valid_after_rst_clocks", "bs_setup_ns", "bs_hold_ns"}
+
+
+@pytest.fixture(scope="module")
+def sinc3_binary(tmp_path_factory):
+    return sinc3_dc.build(tmp_path_factory.mktemp("sinc3"))
+
+
+def reference_words(bits):
+    """Valid words in FS of the bits after enable, by numpy convolution of three 32-tap boxcars.
+
+    The decimator takes the bits from the third clock edge after enable, writes word k after 32 (k + 1) of them,
+    and its comb reads the newest bit three clocks late.
+    """
+    boxcar = np.ones(32)
+    kernel = np.convolve(np.convolve(boxcar, boxcar), boxcar)
+    levels = 2.0 * np.asarray(bits[2:], dtype=float) - 1.0
+    words = []
+    for k in range(3, len(levels) // 32):
+        newest = 32 * (k + 1) - 4
+        history = levels[max(0, newest - len(kernel) + 1):newest + 1][::-1]
+        words.append(float(np.dot(kernel[:len(history)], history)) / 2 ** 15)
+    return np.array(words)
+
+
+def dc_waves(folder, bits, **options):
+    write_modulator(folder, bits, **options)
+    return modulator_post.read_wrdata(Path(folder) / "modulator.txt", modulator_post.BITSTREAM_COLUMNS)
+
+
+def test_words_of_a_known_bitstream(tmp_path, sinc3_binary):
+    waves = dc_waves(tmp_path, dc_bits([1, 1, 1, 0] * 64))
+    clocks, values = sinc3_dc.valid_words(waves, sinc3_binary, tmp_path)
+    assert clocks == [129, 161, 193, 225, 257]
+    assert list(values) == [0.5] * 5
+
+    figures = modulator_post.measure("dc", 0.15, tmp_path, decimator=sinc3_binary)
+    assert set(figures) == {"mean_fs", "input_fs", "error_pct_fs", *WORD_FIGURES}
+    assert figures["word_error_pct_fs"] == 0.0
+    assert figures["valid_words"] == 5
+    assert figures["first_valid_clocks"] == sinc3_dc.FIRST_VALID_CLOCKS == 130
+
+    # the synthetic rst falls after the fourth clock edge from enable, two later than on the chip
+    assert figures["first_valid_after_rst_clocks"] == 126
+    assert modulator_post.measure("dc", -0.09, tmp_path, decimator=sinc3_binary)["word_error_pct_fs"] == (
+        pytest.approx(80.0, abs=1e-9))
+
+
+@pytest.mark.parametrize("order", ["half_first", "zero_first"])
+def test_word_error_is_the_worst_word(tmp_path, sinc3_binary, order):
+    if order == "half_first":
+        window = [1, 1, 1, 0] * 24 + [1, 0] * 80
+    else:
+        window = [1, 0] * 48 + [1, 1, 1, 0] * 40
+    bits = dc_bits(window)
+    write_modulator(tmp_path, bits)
+    expected = reference_words(bits)
+    errors = np.abs(expected - 0.4)
+    figures = modulator_post.measure("dc", 0.12, tmp_path, decimator=sinc3_binary)
+    assert figures["word_error_pct_fs"] == pytest.approx(100 * errors.max(), abs=1e-9)
+    assert figures["word_worst_fs"] == pytest.approx(expected[np.argmax(errors)], abs=1e-12)
+    assert figures["word_error_pct_fs"] > 100 * errors.min() + 20
+
+
+def test_swapped_polarity_reads_the_negative_word(tmp_path, sinc3_binary):
+    write_modulator(tmp_path, [1 - bit for bit in dc_bits([1, 1, 1, 0] * 64)])
+    figures = modulator_post.measure("dc", 0.15, tmp_path, decimator=sinc3_binary)
+    assert figures["word_worst_fs"] == -0.5
+    assert figures["word_error_pct_fs"] == pytest.approx(100.0, abs=1e-9)
+    assert figures["error_pct_fs"] == pytest.approx(100.0, abs=1e-9)
+
+
+def test_words_take_bs_at_the_rising_edge(tmp_path, sinc3_binary):
+    bits = [1] * 32 + np.random.default_rng(3).integers(0, 2, 256).tolist()
+    waves = dc_waves(tmp_path, bits)
+    _, values = sinc3_dc.valid_words(waves, sinc3_binary, tmp_path)
+    assert np.array_equal(values, reference_words(bits))
+
+    # a bit taken one clock late or early gives other words
+    assert not np.array_equal(values, reference_words([1] + bits[:-1]))
+    assert not np.array_equal(values, reference_words(bits[1:] + [0]))
+
+
+@pytest.mark.parametrize("delay, setup, hold", [(0.3, 0.7, 0.3), (0.9, 0.1, 0.9)])
+def test_bs_margins_around_the_sampling_edge(tmp_path, delay, setup, hold):
+    waves = dc_waves(tmp_path, dc_bits([1, 1, 0, 1] * 64), delay=delay)
+    margins = sinc3_dc.bs_margins(waves)
+    assert margins["bs_setup_ns"] == pytest.approx(setup * PERIOD * 1e9, abs=1e-3)
+    assert margins["bs_hold_ns"] == pytest.approx(hold * PERIOD * 1e9, abs=1e-3)
+
+
+def test_too_few_words_fail(tmp_path, sinc3_binary):
+    waves = dc_waves(tmp_path, dc_bits([1, 1, 1, 0] * 64)[:250])
+    with pytest.raises(MeasurementError, match="4 valid words"):
+        sinc3_dc.words(waves, 0.5, sinc3_binary, tmp_path)
+
+
+def test_words_off_the_reference_fail(tmp_path, sinc3_binary, monkeypatch):
+    waves = dc_waves(tmp_path, dc_bits([1, 1, 1, 0] * 64))
+    run_case = sinc3_sim.run_case
+
+    def one_word_off(*arguments):
+        trace = run_case(*arguments)
+        clock = next(n for n, (valid, _) in enumerate(trace) if valid)
+        trace[clock] = (1, trace[clock][1] + 1)
+        return trace
+
+    monkeypatch.setattr(sinc3_sim, "run_case", one_word_off)
+    with pytest.raises(MeasurementError, match="differs from the integer reference"):
+        sinc3_dc.words(waves, 0.5, sinc3_binary, tmp_path)
+
+
+def test_a_garbled_trace_fails(tmp_path):
+    waves = dc_waves(tmp_path, dc_bits([1, 1, 1, 0] * 64))
+    binary = tmp_path / "garbled"
+    binary.write_text("#!/bin/sh\n"
+                      "trace=$(echo \"$2\" | sed 's/^+trace=//')\n"
+                      "count=$(head -n 1 $(echo \"$1\" | sed 's/^+stimulus=//'))\n"
+                      "yes '1 zz' | head -n $count > $trace\n"
+                      "echo \"clocks = $count\"\n")
+    binary.chmod(0o755)
+    with pytest.raises(MeasurementError, match="trace line 1"):
+        sinc3_dc.words(waves, 0.5, binary, tmp_path)
+
+
+def test_a_failed_build_fails(tmp_path, monkeypatch):
+    broken = tmp_path / "sinc3.sv"
+    broken.write_text("module sinc3 (input logic clk;\nendmodule\n")
+    monkeypatch.setattr(sinc3_sim, "SOURCES", [broken, sinc3_sim.SOURCES[1]])
+    with pytest.raises(MeasurementError, match="build failed"):
+        sinc3_dc.build(tmp_path / "build")
+
+
+def test_one_build_a_run_folder(sinc3_binary):
+    before = sinc3_binary.stat().st_mtime_ns
+    assert sinc3_dc.build(sinc3_binary.parents[1]) == sinc3_binary
+    assert sinc3_binary.stat().st_mtime_ns == before
+
+
+def test_missing_verilator_fails_without_a_figure(tmp_path):
+    write_modulator(tmp_path, dc_bits([1, 1, 1, 0] * 64))
+    environment = dict(os.environ, PYTHONPATH=str(ROOT), SIGNOFF_DIR=str(tmp_path), PATH=str(tmp_path))
+    result = subprocess.run([sys.executable, "-m", "olive.modulator_post", "dc", "0.15"], cwd=ROOT,
+                            env=environment, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 1
+    assert "verilator is not on PATH" in result.stderr
+    assert result.stdout == ""
 
 
 # transfer
@@ -477,9 +634,9 @@ def arguments(mode):
 
 
 @pytest.mark.parametrize("mode", MODES)
-def test_healthy_runs_pass(tmp_path, mode):
+def test_healthy_runs_pass(tmp_path, mode, sinc3_binary):
     healthy(mode, tmp_path)
-    figures = modulator_post.measure(mode, 0.15, tmp_path)
+    figures = modulator_post.measure(mode, 0.15, tmp_path, decimator=sinc3_binary if mode == "dc" else None)
     assert figures
 
 
