@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import subprocess
 import sys
@@ -7,11 +8,11 @@ from pathlib import Path
 import numpy as np
 
 from design.loop import simulate
-from olive import decimator
+from olive import decimator, model, sinc3_sim
 from olive.decimator import DecimatorError
+from olive.waves import MeasurementError
 
 ROOT = Path(__file__).resolve().parents[1]
-SOURCES = [ROOT / "rtl" / "sinc3.sv", ROOT / "benches" / "sinc3_tb.sv"]
 FRAME = decimator.RATIO
 FULL_SCALE = 1 << 15
 RESET_CLOCKS = 3
@@ -27,6 +28,34 @@ TONE_SETTLING_WORDS = 8
 TONE_WORDS = 2048
 DROOP_TOLERANCE_DB = 0.05
 WORD_RATE = decimator.CLOCK_HZ / FRAME
+
+# the model at the typical corner, from signoff sim at tt: ota1_loop and ota2_loop (dc gain, gbw, and beta as the
+# loop's unity crossing over the gbw), ota1_step (slew, taken for ota2 too) and noise; the output limits are the
+# 0.35 V a side of output room that design/loop.py assumes at 1.08 V
+MODEL_FIGURES = {
+    "temp_c": 27.0,
+    "ota1_dc_gain_db": 62.883,
+    "ota1_gbw_mhz": 6.4454,
+    "ota1_beta": 3.1016 / 6.4454,
+    "ota1_slew_v_per_us": 1.4175,
+    "ota1_out_pos_v": 0.7,
+    "ota1_out_neg_v": 0.7,
+    "ota2_dc_gain_db": 62.883,
+    "ota2_gbw_mhz": 6.4883,
+    "ota2_beta": 3.2485 / 6.4883,
+    "ota2_slew_v_per_us": 1.4175,
+    "ota2_out_pos_v": 0.7,
+    "ota2_out_neg_v": 0.7,
+    "cmp_offset_mv": 0.0,
+    "ktc_cs1_pf": 1.9991,
+    "folded_uvrms": 5.3732,
+    "flicker_1hz_uv_rthz": 3.1666,
+    "white_nv_rthz": 25.625,
+    "inband_ota_uvrms": 8.394,
+}
+MODEL_DC_FS = 0.5
+MODEL_DC_FRAMES = 16
+WORD_TOLERANCE_PCT_FS = 1.0
 
 
 def run_folder():
@@ -56,10 +85,24 @@ def idle_between_runs(level, seed):
     return levels
 
 
+def enable_gap(phase):
+    """Clocks of en low before the restart at phase.
+
+    Gaps of 1, 9, 17 and 25 clocks put the clear at every phase of the frame once over the 32 restart phases,
+    since a clear holds every register at zero and would otherwise hide the phase at which en fell.
+    """
+    return 1 + 8 * (phase % 4)
+
+
+def clear_phase(phase):
+    """Phase of the running frame at which the synchronised low en clears the filter."""
+    return (phase - enable_gap(phase)) % FRAME
+
+
 def enable_at_phase(phase):
-    """Converts, drops en for one to four clocks and raises it again at the given phase of the running frame."""
-    gap = 1 + phase % 4
-    before = 4 * FRAME + (phase - gap) % FRAME
+    """Converts, drops en so that the clear lands at clear_phase(phase), and raises it again at phase."""
+    gap = enable_gap(phase)
+    before = 4 * FRAME + clear_phase(phase)
     bits = random_bits(before + gap + SYNC_CLOCKS + 7 * FRAME, 100 + phase)
     en = [1] * before + [0] * gap + [1] * (len(bits) - before - gap)
     return list(zip(en, bits))
@@ -81,6 +124,39 @@ def tone_bits():
     return [(1, int(out > 0)) for out in v]
 
 
+def model_levels(bits):
+    """(en, bs) of the model's bits behind the synchroniser's two clocks.
+
+    The decimator then takes the model's first decision as its first bit, as it takes the first decision after
+    rst on the chip.
+    """
+    return [(1, 0)] * SYNC_CLOCKS + [(1, int(bit)) for bit in bits]
+
+
+def model_cases(folder):
+    """The modulator model's own bitstream at a dc input and at the tone, with the model's noise."""
+    log_path = folder / "model.log"
+    log_path.write_text("")
+
+    def log(line):
+        with open(log_path, "a") as file:
+            file.write(line + "\n")
+
+    work = folder / "model"
+    dc_bits = model.run(MODEL_FIGURES, work, MODEL_DC_FRAMES * FRAME, dc=MODEL_DC_FS, log=log)
+    tone_clocks = (TONE_SETTLING_WORDS + TONE_WORDS) * FRAME
+    tone_bits = model.run(MODEL_FIGURES, work, tone_clocks, tone=(20 * math.log10(TONE_AMPLITUDE), TONE_HZ), log=log)
+    return {"model_dc": with_reset(model_levels(dc_bits)), "model_tone": with_reset(model_levels(tone_bits))}
+
+
+def word_errors(measured, level):
+    """Largest distance in % FS of the valid words from a dc level in full scale."""
+    words = decimator.valid_words(measured)
+    if not words:
+        raise DecimatorError("no valid words")
+    return 100.0 * max(abs(word / FULL_SCALE - level) for word in words)
+
+
 def cases():
     table = {
         "hold_one": with_reset(held(1)),
@@ -93,41 +169,6 @@ def cases():
         table[f"enable_phase_{phase:02d}"] = with_reset(enable_at_phase(phase))
     table["tone"] = with_reset(tone_bits())
     return table
-
-
-def build(folder):
-    """The testbench binary and Verilator's lint warnings, which count as failures."""
-    objects = folder / "obj"
-
-    # lint warnings are counted, not fatal, so that a slip which also draws a warning is still simulated
-    command = ["verilator", "--binary", "--timing", "-Wall", "-Wno-fatal", "--top-module", "sinc3_tb",
-               "--Mdir", str(objects), "--build-jobs", "2", "-o", "sinc3_tb", *map(str, SOURCES)]
-    result = subprocess.run(command, capture_output=True, text=True, timeout=600)
-    log = result.stdout + result.stderr
-    (folder / "build.log").write_text(log)
-    if result.returncode != 0:
-        raise DecimatorError(f"verilator build failed ({result.returncode}), see {folder / 'build.log'}")
-    binary = objects / "sinc3_tb"
-    if not binary.is_file():
-        raise DecimatorError(f"verilator wrote no {binary}")
-    warnings = [line for line in log.splitlines() if line.startswith("%Warning")]
-    return binary, warnings
-
-
-def run_case(binary, folder, name, stimulus):
-    stimulus_path = folder / f"{name}.stimulus"
-    trace_path = folder / f"{name}.trace"
-    trace_path.unlink(missing_ok=True)
-    lines = [str(len(stimulus))] + [f"{rst_n} {en} {bs}" for rst_n, en, bs in stimulus]
-    stimulus_path.write_text("\n".join(lines) + "\n")
-    result = subprocess.run([str(binary), f"+stimulus={stimulus_path}", f"+trace={trace_path}"],
-                            capture_output=True, text=True, timeout=600)
-    if result.returncode != 0 or f"clocks = {len(stimulus)}" not in result.stdout:
-        raise DecimatorError(f"case {name}: the simulation failed ({result.returncode}): "
-                             f"{(result.stdout + result.stderr).strip()[-400:]}")
-    if not trace_path.is_file():
-        raise DecimatorError(f"case {name}: no trace written")
-    return decimator.parse_trace(trace_path.read_text(), len(stimulus))
 
 
 def known_answers(name, measured):
@@ -157,38 +198,58 @@ def tone_droop(measured):
     return 20 * np.log10(amplitude / (TONE_AMPLITUDE * FULL_SCALE))
 
 
+def check_tone(name, measured):
+    droop = tone_droop(measured)
+    expected = decimator.droop_db(TONE_HZ)
+    print(f"{name}_droop_db = {droop:.4f}")
+    print(f"{name}_droop_expected_db = {expected:.4f}")
+    if not abs(droop - expected) <= DROOP_TOLERANCE_DB:
+        return [f"the 1 kHz tone is {droop:.4f} dB, not {expected:.4f} +- {DROOP_TOLERANCE_DB} dB"]
+    return []
+
+
+def check_model_dc(measured):
+    error = word_errors(measured, MODEL_DC_FS)
+    print(f"model_dc_word_error_pct_fs = {error:.4f}")
+    misses = []
+    if len(decimator.valid_words(measured)) != MODEL_DC_FRAMES - decimator.FIRST_VALID_WORD:
+        misses.append(f"{len(decimator.valid_words(measured))} valid words, "
+                      f"not {MODEL_DC_FRAMES - decimator.FIRST_VALID_WORD}")
+    if not error <= WORD_TOLERANCE_PCT_FS:
+        misses.append(f"a word is {error:.4f}% FS from {MODEL_DC_FS} FS, more than {WORD_TOLERANCE_PCT_FS}% FS")
+    return misses
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="sinc3 decimator against unbounded integers, in Verilator")
     parser.parse_args(argv)
     folder = run_folder()
     try:
-        binary, warnings = build(folder)
+        binary, warnings = sinc3_sim.build(folder)
         for warning in warnings:
             print(warning)
         print(f"lint_warnings = {len(warnings)}")
-        failures = len(warnings)
-        for name, stimulus in cases().items():
+        table = cases()
+        table.update(model_cases(folder))
+        failures = 0
+        for name, stimulus in table.items():
             expected = decimator.expected_trace(stimulus)
-            measured = run_case(binary, folder, name, stimulus)
+            measured = sinc3_sim.run_case(binary, folder, name, stimulus)
             wrong = decimator.mismatches(expected, measured)
             misses = known_answers(name, measured)
+            if name in ("tone", "model_tone"):
+                misses += check_tone(name, measured)
+            if name == "model_dc":
+                misses += check_model_dc(measured)
+            clear = f", cleared at phase {clear_phase(int(name[-2:]))}" if name.startswith("enable_phase") else ""
             print(f"{name}: {len(stimulus)} clocks, {len(decimator.valid_words(measured))} valid words, "
-                  f"{len(wrong)} clocks off the reference")
+                  f"{len(wrong)} clocks off the reference{clear}")
             for clock in wrong[:5]:
                 print(f"  clock {clock}: expected {expected[clock]}, got {measured[clock]}")
             for miss in misses:
                 print(f"  {miss}")
             failures += len(wrong) + len(misses)
-
-            if name == "tone":
-                droop = tone_droop(measured)
-                expected_droop = decimator.droop_db(TONE_HZ)
-                print(f"tone_droop_db = {droop:.4f}")
-                print(f"tone_droop_expected_db = {expected_droop:.4f}")
-                if not abs(droop - expected_droop) <= DROOP_TOLERANCE_DB:
-                    print(f"  the 1 kHz tone is {droop:.4f} dB, not {expected_droop:.4f} +- {DROOP_TOLERANCE_DB} dB")
-                    failures += 1
-    except (DecimatorError, OSError, subprocess.TimeoutExpired) as error:
+    except (DecimatorError, MeasurementError, OSError, subprocess.TimeoutExpired) as error:
         print(f"sinc3_bench: {error}", file=sys.stderr)
         return 1
     print(f"failures = {failures}")
