@@ -166,11 +166,23 @@ In one run with reltol 2e-4, the enable synchroniser's flip-flops flipped in a s
 
 ## sinc3_bench: a planted slip that never reached simulation
 
-With Verilator's -Wall warnings fatal, the narrow third integrator stopped the build at a WIDTHTRUNC warning, so the bench printed no figure at all. The bench now builds with `-Wall -Wno-fatal` and counts every lint warning as a failure beside the mismatched clocks, so that a slip that also draws a warning is still simulated. The narrow integrator then gives 2 warnings and 39,109 mismatched clocks.
+With Verilator's -Wall warnings fatal, the narrow third integrator stopped the build at a WIDTHTRUNC warning, so the bench printed no figure at all. The bench now builds with `-Wall -Wno-fatal`, so that a slip that also draws a warning is still simulated, and prints the warnings as lint_warnings, which the row sinc3_lint holds at 0. The mismatched clocks and the known-answer misses alone make the failures of the row sinc3_bench. With the model's bitstream in the bench, the narrow integrator gives 2 warnings and 74,845 failures in `signoff sim` at tt on a patched copy, so both rows catch it. The combs loaded at phase 30 in place of 31 draw no warning and give 143,037 failures.
 
 ## sinc3_bench: re-enable phases off by two
 
 The clock at which en was dropped was counted from the synchronised enable, so the cases that enable at every phase of the frame landed on phases 2 to 33 instead of 0 to 31. The count now starts at the first rise of en. `tests/test_sinc3_bench.py` holds the case.
+
+## sinc3_bench: clears at eight phases only
+
+The cases that re-enable at every phase of the frame dropped en for 1 to 4 clocks, so the clear landed at phases 3, 7, 11 and so on up to 31, and never at 0, just after a word, or at 30, just before one. A clear holds every register at zero, so the restart phase alone could not show a slip at the clear. The gaps are now 1, 9, 17 and 25 clocks, which put the clear at each of the 32 phases once over the 32 restart phases (phase 0 at restart phase 9, phase 30 at restart phase 23).
+
+## sinc3_reset: the reset first acted at a clock edge
+
+rst_n started at 0 with no edge, so the asynchronous reset acted only at the first rising clk edge, at 1,953 ns, and word and valid were unknown from the start of checking until then without any check firing, since none ran before an output changed. A decimator on a synchronous reset passed too. rst_n now starts at 1 and falls at 1 ns, the outputs are sampled every 10 ns from 2 ns as well as at each change, and every sample while rst_n is low must read 0. On a copy with every flip-flop on a synchronous reset, the test gave 392 unknown outputs and 587 samples in reset other than 0, and with the word left out of the asynchronous reset (tests/faults/sinc3_word_not_reset.patch) 1,367 and 1,953.
+
+## dc_pos, dc_neg: bs moves while clk is high
+
+The dc posts take bs at every rising clk edge into the decimator's RTL and print the shortest time from a bs crossing to the next sampling edge (bs_setup_ns) and from an edge to the next crossing (bs_hold_ns). On the saved runs of commit e62be70 bs normally moves 0.7 to 0.9 ns after the falling clk edge, when the latch opens. In some clocks it moved while clk was high, though the latch should then be closed: 5.1 to 5.5 ns after the rising edge at 18 clocks of dc_pos and 19 of dc_neg at tt, 8.5 to 8.8 ns after it at 6 clocks of dc_neg at ss_hot, and 9.0 ns after it at clock 4 after en in dc_pos at ss_cold. Those times match the start of the phase edges that follow a rising clk edge. The decimator's flip-flops take bs at the rising edge, before such a move, but the hold margin at those clocks is 5 to 9 ns rather than half a period. The cause was not looked for, because the saved runs do not hold the latch's clocks ck and ckb.
 
 ## sinc3_flow: die larger than needed
 
