@@ -8,6 +8,7 @@ from olive.waves import MeasurementError, crossings, logic_at, logic_threshold, 
 
 FULL_SCALE_WORD = 1 << 15
 RESET_CLOCKS = 3
+# the 289 clock edges of a dc run after en hold five valid words
 MIN_WORDS = 5
 BUILD_FOLDER = "sinc3"
 
