@@ -182,7 +182,7 @@ rst_n started at 0 with no edge, so the asynchronous reset acted only at the fir
 
 ## dc_pos, dc_neg: bs moves while clk is high
 
-The dc posts take bs at every rising clk edge into the decimator's RTL and print the shortest time from a bs crossing to the next sampling edge (bs_setup_ns) and from an edge to the next crossing (bs_hold_ns). On the saved runs of commit e62be70 bs normally moves 0.7 to 0.9 ns after the falling clk edge, when the latch opens. In some clocks it moved while clk was high, though the latch should then be closed: 5.1 to 5.5 ns after the rising edge at 18 clocks of dc_pos and 19 of dc_neg at tt, 8.5 to 8.8 ns after it at 6 clocks of dc_neg at ss_hot, and 9.0 ns after it at clock 4 after en in dc_pos at ss_cold. The decimator's flip-flops take bs at the rising edge, before such a move, but the hold margin at those clocks is 5 to 9 ns rather than half a period. Those runs took the harness at trtol 20, and at tt rst also rose again in both (at clocks 52, 159 and 241 after en in dc_pos, 153 and 189 in dc_neg). dc_pos at tt run again through `signoff sim` with the harness at its default trtol of 7 showed no such move, with a shortest hold of 1953.5 ns, and ss_cold and ss_hot were not run again. The cause was not looked for further, because the runs do not save the latch's clocks ck and ckb. The post stops at the second reset before it reaches the words, and the words of those tt runs, taken apart, were 0.08 to 1.8% FS off in dc_pos and 0.06 to 3.3% FS off in dc_neg.
+The dc posts take bs at every rising clk edge into the decimator's RTL and print the shortest time from a bs crossing to the next sampling edge (bs_setup_ns) and from an edge to the next crossing (bs_hold_ns). On the saved runs of commit e62be70 bs normally moves 0.7 to 0.9 ns after the falling clk edge, when the latch opens. In some clocks it moved while clk was high, though the latch should then be closed: 5.1 to 5.5 ns after the rising edge at 18 clocks of dc_pos and 19 of dc_neg at tt, 8.5 to 8.8 ns after it at 6 clocks of dc_neg at ss_hot, and 9.0 ns after it at clock 4 after en in dc_pos at ss_cold. The decimator's flip-flops take bs at the rising edge, before such a move, but the hold margin at those clocks is 5 to 9 ns rather than half a period. Those runs took the harness at trtol 20, and at tt rst also rose again in both (at clocks 52, 159 and 241 after en in dc_pos, 153 and 189 in dc_neg). dc_pos and dc_neg at tt, run again through `signoff sim` with the harness at its default trtol of 7, showed no such move, with a shortest hold of 1953.5 ns in both, and ss_cold and ss_hot were not run again. The cause was not looked for further, because the runs do not save the latch's clocks ck and ckb. The post stops at the second reset before it reaches the words, and the words of those tt runs, taken apart, were 0.08 to 1.8% FS off in dc_pos and 0.06 to 3.3% FS off in dc_neg.
 
 ## sinc3_flow: die larger than needed
 
