@@ -282,7 +282,8 @@ def stimulus(dc=0.0, tone=None, step=None):
     level_dbfs, frequency_hz = tone
     if not level_dbfs <= 0.0 or not 0.0 < frequency_hz < CLOCK_HZ / 2:
         raise ModelError(f"tone of {level_dbfs!r} dBFS at {frequency_hz!r} Hz is out of range")
-    return {"dc": float(dc), "amplitude": 10.0 ** (level_dbfs / 20.0), "cycles_per_clock": frequency_hz / CLOCK_HZ}
+    return {"dc": float(dc), "amplitude": float(10.0 ** (level_dbfs / 20.0)),
+            "cycles_per_clock": float(frequency_hz / CLOCK_HZ)}
 
 
 def run(figures, work, clocks, dc=0.0, tone=None, step=None, seeds=None, traces=False, noise_scale=1.0,

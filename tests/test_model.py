@@ -360,3 +360,9 @@ def test_run_prints_its_figures_and_seeds(work):
     for name in model.RANGES:
         assert f"figure {name} = " in text
     assert "seeds ktc = 5, folded = 6, white = 7, flicker = 8" in text
+
+
+def test_stimulus_passes_plain_numbers_for_numpy_levels():
+    drive = model.stimulus(tone=(np.float64(-6.0), np.float64(1000.0)))
+    assert type(drive["amplitude"]) is float and type(drive["cycles_per_clock"]) is float
+    assert repr(drive["amplitude"]) == repr(10.0 ** (-6.0 / 20.0))
