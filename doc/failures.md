@@ -236,7 +236,7 @@ With gear integration a modulator clock at tt took 473 time points and 1,667 New
 
 At trtol 20, model_states at tt (71 clocks at -0.09 V) gave every decision of trtol 7, with x1 within 1.5e-5 and x2 within 1.6e-4 reference units, and a clock at tt took 1,384 Newton iterations (297,000 device evaluations). `.ci/run` on commit cc0d817 with trtol 20 then took 1448 s and 167.7 CPU-minutes but failed. Every modulator run at tt saw rst rise again after the count: dc_pos and supply at 210.944 us, dc_neg at 605.5 us, transfer at 835.9 us, model_agree at 210.944 us and five of the ten offset samples. The runs at ss_cold, ss_hot and ff_hot held, and the tt runs also aborted more often (two restarts in dc_pos, three in dc_neg).
 
-The supply run at tt was repeated to 214 us with the clock generator's inner nodes saved, and rst rose at 210.944 us as in CI. clk had risen 4 ns before and p2 had fallen. After a step of 1.96 ns, with every input flat and vddd at 1.200 V, both flip-flops changed state in the next step of 0.28 ns: the held master node of the enable synchroniser fell from 1.20 to 0.13 V and ens from 1.20 to 0.10 V. This happened where p2d begins to fall, as its inverter discharges 0.56 pF. Nothing in the circuit drives a held master while clk is high, so the flip is numerical. A few femtofarads against a step of a few hundred picoseconds hold a latch's node only weakly in the integration, and a Newton solve through a large current step elsewhere can settle in the other state of every latch. At trtol 7 the steps before the phase edges stay short, and the modulator runs keep the default.
+The supply run at tt was repeated to 214 us with the clock generator's inner nodes saved, and rst rose at 210.944 us as in CI. clk had risen 4 ns before and p2 had fallen. After a step of 1.96 ns, with every input flat and vddd at 1.200 V, both flip-flops changed state in the next step of 0.28 ns: the held master node of the enable synchroniser fell from 1.20 to 0.13 V and ens from 1.20 to 0.10 V. This happened where p2d begins to fall, as its inverter discharges 0.56 pF. Nothing in the circuit drives a held master while clk is high, so the flip is numerical. A few femtofarads against a step of a few hundred picoseconds hold a latch's node only weakly in the integration, and a Newton solve through a large current step elsewhere can settle in the other state of every latch. The bs latch, which is closed while clk is high, moved in the same way in those runs: bs changed 5 to 9 ns after a rising clk edge in 18 clocks of dc_pos and 19 of dc_neg at tt, 6 of dc_neg at ss_hot and 1 of dc_pos at ss_cold, read by the decimator's post on the saved data, and in none of the dc_pos and dc_neg runs at tt with the default trtol. At trtol 7 the steps before the phase edges stay short, and the modulator runs keep the default.
 
 ## CI: idle cores around the sign-off runs
 
