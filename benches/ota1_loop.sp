@@ -1,4 +1,4 @@
-ota1 loop gain in its integrator, held in the charge-transfer phase
+ota1 loop gain in its integrator, held in the charge-transfer phase and then in the sampling phase
 
 * supplies
 vdd vdd_source 0 {vdd}
@@ -23,18 +23,21 @@ iibias ibias_drive 0 1u
 ribias ibias ibias_drive 1k
 xbias ibias vbp vbn vcmn ens ensb vdd 0 bias
 
-* logic levels held for p2 with the reference switches on selp, each through 100 ohm
+* logic levels each through 100 ohm, held for p2 with the reference switches on selp, or for p1 with sampling = 1
+.param sampling = 0
 vhigh high 0 {vddd}
 vlow low 0 0
+vphase1 phase1 0 {sampling*vddd}
+vphase2 phase2 0 {(1 - sampling)*vddd}
 rens high ens 100
 rensb low ensb 100
-rp1 low p1 100
-rp1d low p1d 100
-rp1db high p1db 100
-rp2 high p2 100
-rp2d high p2d 100
-rp2db low p2db 100
-rselp high selp 100
+rp1 phase1 p1 100
+rp1d phase1 p1d 100
+rp1db phase2 p1db 100
+rp2 phase2 p2 100
+rp2d phase2 p2d 100
+rp2db phase1 p2db 100
+rselp phase2 selp 100
 rseln low seln 100
 rrst low rst 100
 rrstb high rstb 100
@@ -64,14 +67,16 @@ rx2n vcmo_drive x2n 1k
 * the summing nodes settle at vcm, and the cmfb control node at vcmn plus the output common-mode error,
 * which is where the switched capacitors leave it once the ph1 and ph2 charges balance
 vhold_cm hold_cm 0 0.3
-vhold_cmo hold_cmo 0 0.55
 bhold_ctl hold_ctl 0 v = v(vcmn) + (v(x1p) + v(x1n))/2 - v(vcmo)
 lhold_gp gp hold_cm 1e15
 lhold_gn gn hold_cm 1e15
 lhold_ctl xota1.vctl hold_ctl 1e15
 lhold_gp2 gp2 hold_cm 1e15
 lhold_gn2 gn2 hold_cm 1e15
-lhold_ap2 ap2 hold_cmo 1e15
+* in p2 the c1 plates float, shorted together, while in p1 sw2 ties them to x1, so their hold follows x1p there
+* and carries no current at the operating point
+bhold_ap2 hold_ap2 0 v = {sampling}*v(x1p) + (1 - {sampling})*0.55
+lhold_ap2 ap2 hold_ap2 1e15
 
 * cmfb loop from the impedance at vctl, a gate-only node: current is injected live, then with the mirror node
 * shorted to ground by 1 F, which kills the loop without moving the operating point, and t = z_dead / z_live - 1
@@ -105,7 +110,7 @@ set wr_singlescale
 set wr_vecnames
 optran 1 1 1 0 1u 0
 
-* operating point, no transient fallback
+* charge-transfer phase, operating point with no transient fallback
 op
 let vocm_v = (v(x1p) + v(x1n))/2
 let vdiff_v = v(x1p) - v(x1n)
@@ -118,7 +123,9 @@ let headroom_srcp_v = v(vdd) - v(x1p) - abs(@n.xrsrcp.nsg13_lv_pmos[vdss])
 let headroom_srcn_v = v(vdd) - v(x1n) - abs(@n.xrsrcn.nsg13_lv_pmos[vdss])
 let headroom_cmctl_v = v(xota1.ncm) - @n.xrcmctl.nsg13_lv_nmos[vdss]
 let idd_ota_ua = 1e6*i(vdd_meter)
-wrdata op_point.txt vocm_v vdiff_v vctl_v headroom_tail_v headroom_tailcm_v headroom_loadp_v headroom_loadn_v headroom_srcp_v headroom_srcn_v headroom_cmctl_v idd_ota_ua
+let p1_level = v(p1)/v(vddd)
+let p2_level = v(p2)/v(vddd)
+wrdata op_point.txt vocm_v vdiff_v vctl_v headroom_tail_v headroom_tailcm_v headroom_loadp_v headroom_loadn_v headroom_srcp_v headroom_srcn_v headroom_cmctl_v idd_ota_ua p1_level p2_level
 
 * differential loop, voltage injection then current injection
 alter @vbreakp[acmag] = 1
@@ -169,5 +176,80 @@ ac dec 20 1 1g
 let z_re = real(v(xota1.vctl))
 let z_im = imag(v(xota1.vctl))
 wrdata cm_dead.txt z_re z_im
+
+* sampling phase
+* reset parses the netlist again with sampling = 1, and the options and injections are set again after it
+alterparam sampling = 1
+reset
+optran 1 1 1 0 1u 0
+op
+let vocm_v = (v(x1p) + v(x1n))/2
+let vdiff_v = v(x1p) - v(x1n)
+let vctl_v = v(xota1.vctl)
+let headroom_tail_v = v(vdd) - v(xota1.tail) - abs(@n.xrtail.nsg13_lv_pmos[vdss])
+let headroom_tailcm_v = v(vdd) - v(xota1.tail) - abs(@n.xrtailcm.nsg13_lv_pmos[vdss])
+let headroom_loadp_v = v(xota1.d1p) - @n.xrloadp.nsg13_lv_nmos[vdss]
+let headroom_loadn_v = v(xota1.d1n) - @n.xrloadn.nsg13_lv_nmos[vdss]
+let headroom_srcp_v = v(vdd) - v(x1p) - abs(@n.xrsrcp.nsg13_lv_pmos[vdss])
+let headroom_srcn_v = v(vdd) - v(x1n) - abs(@n.xrsrcn.nsg13_lv_pmos[vdss])
+let headroom_cmctl_v = v(xota1.ncm) - @n.xrcmctl.nsg13_lv_nmos[vdss]
+let idd_ota_ua = 1e6*i(vdd_meter)
+let p1_level = v(p1)/v(vddd)
+let p2_level = v(p2)/v(vddd)
+wrdata p1_op_point.txt vocm_v vdiff_v vctl_v headroom_tail_v headroom_tailcm_v headroom_loadp_v headroom_loadn_v headroom_srcp_v headroom_srcn_v headroom_cmctl_v idd_ota_ua p1_level p2_level
+
+* differential loop, voltage injection then current injection
+alter @icm_probe[acmag] = 0
+alter ccm_kill capacitance = 1e-21
+alter @ibreakp[acmag] = 0
+alter @ibreakn[acmag] = 0
+alter @vbreakp[acmag] = 1
+alter @vbreakn[acmag] = 1
+alter @vbreakn[acphase] = 180
+ac dec 20 1 1g
+let vx = (v(gp) - v(gn))/2
+let vy = (v(ogp) - v(ogn))/2
+let ixy = -(i(vbreakp) - i(vbreakn))/2
+let vout = v(x1p) - v(x1n)
+let vx_re = real(vx)
+let vx_im = imag(vx)
+let vy_re = real(vy)
+let vy_im = imag(vy)
+let i_re = real(ixy)
+let i_im = imag(ixy)
+let vout_re = real(vout)
+let vout_im = imag(vout)
+wrdata p1_dm_voltage.txt vx_re vx_im vy_re vy_im i_re i_im vout_re vout_im
+
+alter @vbreakp[acmag] = 0
+alter @vbreakn[acmag] = 0
+alter @ibreakp[acmag] = 1
+alter @ibreakn[acmag] = 1
+alter @ibreakn[acphase] = 180
+ac dec 20 1 1g
+let vx = (v(gp) - v(gn))/2
+let vy = (v(ogp) - v(ogn))/2
+let ixy = -(i(vbreakp) - i(vbreakn))/2
+let vx_re = real(vx)
+let vx_im = imag(vx)
+let vy_re = real(vy)
+let vy_im = imag(vy)
+let i_re = real(ixy)
+let i_im = imag(ixy)
+wrdata p1_dm_current.txt vx_re vx_im vy_re vy_im i_re i_im
+
+* common-mode loop, impedance at vctl live and with the mirror node shorted
+alter @ibreakp[acmag] = 0
+alter @ibreakn[acmag] = 0
+alter @icm_probe[acmag] = 1
+ac dec 20 1 1g
+let z_re = real(v(xota1.vctl))
+let z_im = imag(v(xota1.vctl))
+wrdata p1_cm_live.txt z_re z_im
+alter ccm_kill capacitance = 1
+ac dec 20 1 1g
+let z_re = real(v(xota1.vctl))
+let z_im = imag(v(xota1.vctl))
+wrdata p1_cm_dead.txt z_re z_im
 .endc
 .end

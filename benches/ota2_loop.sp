@@ -1,4 +1,4 @@
-ota2 loop gain in its integrator with the comparator, held in the charge-transfer phase
+ota2 loop gain in its integrator with the comparator, held in the charge-transfer phase and then in the sampling phase
 
 * supplies
 vdd vdd_source 0 {vdd}
@@ -23,23 +23,26 @@ iibias ibias_drive 0 1u
 ribias ibias ibias_drive 1k
 xbias ibias vbp vbn vcmn ens ensb vdd 0 bias
 
-* logic levels held for p2 with the reference switches on selp, each through 100 ohm
+* logic levels each through 100 ohm, held for p2 with the reference switches on selp, or for p1 with sampling = 1
+.param sampling = 0
 vhigh high 0 {vddd}
 vlow low 0 0
+vphase1 phase1 0 {sampling*vddd}
+vphase2 phase2 0 {(1 - sampling)*vddd}
 rens high ens 100
 rensb low ensb 100
-rp1 low p1 100
-rp1d low p1d 100
-rp1db high p1db 100
-rp2 high p2 100
-rp2d high p2d 100
-rp2db low p2db 100
-rselp high selp 100
+rp1 phase1 p1 100
+rp1d phase1 p1d 100
+rp1db phase2 p1db 100
+rp2 phase2 p2 100
+rp2d phase2 p2d 100
+rp2db phase1 p2db 100
+rselp phase2 selp 100
 rseln low seln 100
 rrst low rst 100
 rrstb high rstb 100
 
-* first integrator outputs, which sw2 leaves unconnected in p2
+* first integrator outputs, which sw2 leaves unconnected in p2 and samples onto c1 in p1
 rx1p vcmo_drive x1p 1k
 rx1n vcmo_drive x1n 1k
 
@@ -55,8 +58,13 @@ ibreakp 0 ogp dc 0 ac 0
 ibreakn 0 ogn dc 0 ac 0
 xota2 ogn ogp x2p x2n vbp vbn vcmn vcmo p1d p1db p2d p2db vdd 0 ota2
 
-* next stage, the comparator in its p2 reset
+* next stage, the comparator in its p2 reset, or decided in p1
+* balanced inputs would leave the latch at its metastable balance, so in p1 outa is held low, where a decision
+* leaves it with both input devices in triode, through 1e15 H as the capacitor-only nodes are; in p2 the hold
+* sits at the precharge level
 xcmp x2p x2n p1 rst v vb vddd 0 cmp
+bhold_cmp hold_cmp 0 v = (1 - {sampling})*v(vddd)
+lhold_cmp xcmp.outa hold_cmp 1e15
 
 * capacitor-only nodes held without noise
 * the input pair draws tens of pA of gate current, which would move a node held through 1 Tohm by volts,
@@ -69,6 +77,7 @@ bhold_ctl hold_ctl 0 v = v(vcmn) + (v(x2p) + v(x2n))/2 - v(vcmo)
 lhold_gp gp2 hold_cm 1e15
 lhold_gn gn2 hold_cm 1e15
 lhold_ctl xota2.vctl hold_ctl 1e15
+* the c1 plates float in p2, and in p1 sw2 ties them to x1, which sits at the same 0.55 V
 lhold_ap2 ap2 hold_cmo 1e15
 
 * cmfb loop from the impedance at vctl, a gate-only node: current is injected live, then with the mirror node
@@ -82,7 +91,7 @@ set wr_singlescale
 set wr_vecnames
 optran 1 1 1 0 1u 0
 
-* operating point, no transient fallback
+* charge-transfer phase, operating point with no transient fallback
 op
 let vocm_v = (v(x2p) + v(x2n))/2
 let vdiff_v = v(x2p) - v(x2n)
@@ -95,7 +104,10 @@ let headroom_srcp_v = abs(@n.xota2.xsrcp.nsg13_lv_pmos[vds]) - abs(@n.xota2.xsrc
 let headroom_srcn_v = abs(@n.xota2.xsrcn.nsg13_lv_pmos[vds]) - abs(@n.xota2.xsrcn.nsg13_lv_pmos[vdss])
 let headroom_cmctl_v = @n.xota2.xcmctl.nsg13_lv_nmos[vds] - @n.xota2.xcmctl.nsg13_lv_nmos[vdss]
 let idd_ota_ua = 1e6*(abs(@n.xota2.xtail.nsg13_lv_pmos[ids]) + abs(@n.xota2.xtailcm.nsg13_lv_pmos[ids]) + abs(@n.xota2.xcmdio.nsg13_lv_pmos[ids]) + abs(@n.xota2.xsrcp.nsg13_lv_pmos[ids]) + abs(@n.xota2.xsrcn.nsg13_lv_pmos[ids]))
-wrdata op_point.txt vocm_v vdiff_v vctl_v headroom_tail_v headroom_tailcm_v headroom_loadp_v headroom_loadn_v headroom_srcp_v headroom_srcn_v headroom_cmctl_v idd_ota_ua
+let p1_level = v(p1)/v(vddd)
+let p2_level = v(p2)/v(vddd)
+let cmp_split = abs(v(xcmp.outa) - v(xcmp.outb))/v(vddd)
+wrdata op_point.txt vocm_v vdiff_v vctl_v headroom_tail_v headroom_tailcm_v headroom_loadp_v headroom_loadn_v headroom_srcp_v headroom_srcn_v headroom_cmctl_v idd_ota_ua p1_level p2_level cmp_split
 
 * differential loop, voltage injection then current injection
 alter @vbreakp[acmag] = 1
@@ -146,5 +158,81 @@ ac dec 20 1 1g
 let z_re = real(v(xota2.vctl))
 let z_im = imag(v(xota2.vctl))
 wrdata cm_dead.txt z_re z_im
+
+* sampling phase
+* reset parses the netlist again with sampling = 1, and the options and injections are set again after it
+alterparam sampling = 1
+reset
+optran 1 1 1 0 1u 0
+op
+let vocm_v = (v(x2p) + v(x2n))/2
+let vdiff_v = v(x2p) - v(x2n)
+let vctl_v = v(xota2.vctl)
+let headroom_tail_v = abs(@n.xota2.xtail.nsg13_lv_pmos[vds]) - abs(@n.xota2.xtail.nsg13_lv_pmos[vdss])
+let headroom_tailcm_v = abs(@n.xota2.xtailcm.nsg13_lv_pmos[vds]) - abs(@n.xota2.xtailcm.nsg13_lv_pmos[vdss])
+let headroom_loadp_v = @n.xota2.xloadp.nsg13_lv_nmos[vds] - @n.xota2.xloadp.nsg13_lv_nmos[vdss]
+let headroom_loadn_v = @n.xota2.xloadn.nsg13_lv_nmos[vds] - @n.xota2.xloadn.nsg13_lv_nmos[vdss]
+let headroom_srcp_v = abs(@n.xota2.xsrcp.nsg13_lv_pmos[vds]) - abs(@n.xota2.xsrcp.nsg13_lv_pmos[vdss])
+let headroom_srcn_v = abs(@n.xota2.xsrcn.nsg13_lv_pmos[vds]) - abs(@n.xota2.xsrcn.nsg13_lv_pmos[vdss])
+let headroom_cmctl_v = @n.xota2.xcmctl.nsg13_lv_nmos[vds] - @n.xota2.xcmctl.nsg13_lv_nmos[vdss]
+let idd_ota_ua = 1e6*(abs(@n.xota2.xtail.nsg13_lv_pmos[ids]) + abs(@n.xota2.xtailcm.nsg13_lv_pmos[ids]) + abs(@n.xota2.xcmdio.nsg13_lv_pmos[ids]) + abs(@n.xota2.xsrcp.nsg13_lv_pmos[ids]) + abs(@n.xota2.xsrcn.nsg13_lv_pmos[ids]))
+let p1_level = v(p1)/v(vddd)
+let p2_level = v(p2)/v(vddd)
+let cmp_split = abs(v(xcmp.outa) - v(xcmp.outb))/v(vddd)
+wrdata p1_op_point.txt vocm_v vdiff_v vctl_v headroom_tail_v headroom_tailcm_v headroom_loadp_v headroom_loadn_v headroom_srcp_v headroom_srcn_v headroom_cmctl_v idd_ota_ua p1_level p2_level cmp_split
+
+* differential loop, voltage injection then current injection
+alter @icm_probe[acmag] = 0
+alter ccm_kill capacitance = 1e-21
+alter @ibreakp[acmag] = 0
+alter @ibreakn[acmag] = 0
+alter @vbreakp[acmag] = 1
+alter @vbreakn[acmag] = 1
+alter @vbreakn[acphase] = 180
+ac dec 20 1 1g
+let vx = (v(gp2) - v(gn2))/2
+let vy = (v(ogp) - v(ogn))/2
+let ixy = -(i(vbreakp) - i(vbreakn))/2
+let vout = v(x2p) - v(x2n)
+let vx_re = real(vx)
+let vx_im = imag(vx)
+let vy_re = real(vy)
+let vy_im = imag(vy)
+let i_re = real(ixy)
+let i_im = imag(ixy)
+let vout_re = real(vout)
+let vout_im = imag(vout)
+wrdata p1_dm_voltage.txt vx_re vx_im vy_re vy_im i_re i_im vout_re vout_im
+
+alter @vbreakp[acmag] = 0
+alter @vbreakn[acmag] = 0
+alter @ibreakp[acmag] = 1
+alter @ibreakn[acmag] = 1
+alter @ibreakn[acphase] = 180
+ac dec 20 1 1g
+let vx = (v(gp2) - v(gn2))/2
+let vy = (v(ogp) - v(ogn))/2
+let ixy = -(i(vbreakp) - i(vbreakn))/2
+let vx_re = real(vx)
+let vx_im = imag(vx)
+let vy_re = real(vy)
+let vy_im = imag(vy)
+let i_re = real(ixy)
+let i_im = imag(ixy)
+wrdata p1_dm_current.txt vx_re vx_im vy_re vy_im i_re i_im
+
+* common-mode loop, impedance at vctl live and with the mirror node shorted
+alter @ibreakp[acmag] = 0
+alter @ibreakn[acmag] = 0
+alter @icm_probe[acmag] = 1
+ac dec 20 1 1g
+let z_re = real(v(xota2.vctl))
+let z_im = imag(v(xota2.vctl))
+wrdata p1_cm_live.txt z_re z_im
+alter ccm_kill capacitance = 1
+ac dec 20 1 1g
+let z_re = real(v(xota2.vctl))
+let z_im = imag(v(xota2.vctl))
+wrdata p1_cm_dead.txt z_re z_im
 .endc
 .end

@@ -32,6 +32,36 @@ def check_operating_point(point):
             raise MeasurementError(f"{name} = {value:.3f} V: a current source is out of saturation")
 
 
+# p1 and p2 levels, as shares of vddd, of the phase that each file prefix of the loop benches holds
+PHASE_LEVELS = {"": (0.0, 1.0), "p1_": (1.0, 0.0)}
+LEVEL_TOLERANCE = 0.1
+# in p1 the ratio of return ratio to ota gain turns by up to 3.3 deg across the feedback-factor band (ota2_loop at
+# ff_hot, 5.8% off its median), so p1_beta is read to 10%; the model takes only the p2 figure, read to 5%
+P1_BETA_SPREAD = 0.1
+
+
+def check_phase(point, prefix):
+    """Refuse an operating point whose clock levels are not those of the phase that its file is named for.
+
+    The loop benches reach the sampling phase by changing a parameter and parsing the netlist again, and a change
+    that did not take would print the charge-transfer figures a second time under the sampling phase's names.
+    Where the comparator loads the bench, it must be precharged in p2 and decided in p1.
+    """
+    sampling = PHASE_LEVELS[prefix][0] > 0.5
+    for name, level in zip(("p1_level", "p2_level"), PHASE_LEVELS[prefix]):
+        if name not in point:
+            raise MeasurementError(f"{prefix}op_point.txt: no {name} column")
+        if not abs(point[name] - level) <= LEVEL_TOLERANCE:
+            raise MeasurementError(f"{prefix}op_point.txt: {name} = {point[name]:.3f} of vddd, "
+                                   f"not the {level:.0f} of the {'sampling' if sampling else 'charge-transfer'} phase")
+    if "cmp_split" in point:
+        split = point["cmp_split"]
+        if sampling and not split >= 1.0 - LEVEL_TOLERANCE:
+            raise MeasurementError(f"p1_op_point.txt: comparator outputs {split:.3f} of vddd apart, not decided")
+        if not sampling and not split <= LEVEL_TOLERANCE:
+            raise MeasurementError(f"op_point.txt: comparator outputs {split:.3f} of vddd apart, not precharged")
+
+
 def read_point(path):
     """The one row of an operating-point file; its first column is ngspice's scale and is dropped."""
     path = Path(path)
@@ -108,11 +138,11 @@ def gain_bandwidth(frequency, gain):
     return float(np.max(np.abs(gain[:k + 1]) * frequency[:k + 1]))
 
 
-def differential_responses(folder):
-    """Frequencies, the differential return ratio and the ota's own gain with its load."""
+def differential_responses(folder, prefix=""):
+    """Frequencies, the differential return ratio and the ota's own gain with its load, in p2, or in p1 with p1_."""
     names = ["frequency", "vy_re", "vy_im", "i_re", "i_im", "vout_re", "vout_im"]
-    voltage = read_wrdata(folder / "dm_voltage.txt", names)
-    current = read_wrdata(folder / "dm_current.txt", names[:5])
+    voltage = read_wrdata(folder / f"{prefix}dm_voltage.txt", names)
+    current = read_wrdata(folder / f"{prefix}dm_current.txt", names[:5])
     frequency = voltage["frequency"]
     if len(current["frequency"]) != len(frequency) or np.any(current["frequency"] != frequency):
         raise MeasurementError("the two differential runs have different frequencies")
@@ -125,16 +155,21 @@ def differential_responses(folder):
     return frequency, loop_gain, gain
 
 
-def loop(folder):
-    point = read_point(folder / "op_point.txt")
-    check_operating_point(point)
+def phase_figures(folder, prefix):
+    """Loop figures of one held phase from the files that carry its prefix."""
+    # block_post imports this module for its settling measurement
+    from olive.block_post import BETA_SPREAD, feedback_factor
 
-    frequency, loop_gain, gain = differential_responses(folder)
+    point = read_point(folder / f"{prefix}op_point.txt")
+    check_operating_point(point)
+    check_phase(point, prefix)
+
+    frequency, loop_gain, gain = differential_responses(folder, prefix)
     crossover, margin = phase_margin(frequency, loop_gain)
     gbw = gain_bandwidth(frequency, gain)
 
-    live = read_wrdata(folder / "cm_live.txt", ["frequency", "z_re", "z_im"])
-    dead = read_wrdata(folder / "cm_dead.txt", ["frequency", "z_re", "z_im"])
+    live = read_wrdata(folder / f"{prefix}cm_live.txt", ["frequency", "z_re", "z_im"])
+    dead = read_wrdata(folder / f"{prefix}cm_dead.txt", ["frequency", "z_re", "z_im"])
     if len(live["frequency"]) != len(frequency) or len(dead["frequency"]) != len(frequency):
         raise MeasurementError("the common-mode runs have different frequencies")
     cm_gain = blackman_loop_gain(complex_columns(live, "z"), complex_columns(dead, "z"))
@@ -148,8 +183,18 @@ def loop(folder):
         "cm_pm_deg": cm_margin,
         "cm_ugf_mhz": cm_crossover / 1e6,
         "loop_peak_db": 20.0 * np.log10(np.abs(loop_gain).max()),
+        "beta": feedback_factor(frequency, loop_gain, gain, crossover, P1_BETA_SPREAD if prefix else BETA_SPREAD),
     }
+    return figures, point
+
+
+def loop(folder):
+    """Figures of the charge-transfer phase under their own names, and those of the sampling phase with p1_."""
+    figures, point = phase_figures(folder, "")
     figures.update({name: value for name, value in point.items() if name.startswith(("vocm", "headroom", "idd"))})
+    sampling, point = phase_figures(folder, "p1_")
+    figures.update({f"p1_{name}": value for name, value in sampling.items()})
+    figures["p1_vocm_v"] = point["vocm_v"]
     return figures
 
 

@@ -33,20 +33,31 @@ def write(path, names, columns):
     path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.12e}" for value in row) for row in rows) + "\n")
 
 
-def write_loop_folder(folder, loop_gain, cm_gain, vocm=0.55, headroom=0.2):
-    write(folder / "op_point.txt", ["vdd_source", "vocm_v", "headroom_tail_v", "headroom_load_v"],
-          [[1.2], [vocm], [headroom], [0.3]])
+def write_phase(folder, prefix, loop_gain, cm_gain, vocm=0.55, headroom=0.2, beta=0.5, levels=None, split=None):
+    """One held phase of a loop bench, whose ota gain with its load is the return ratio over beta."""
+    levels = levels if levels is not None else ota_post.PHASE_LEVELS[prefix]
+    names = ["vdd_source", "vocm_v", "headroom_tail_v", "headroom_load_v", "p1_level", "p2_level"]
+    values = [[1.2], [vocm], [headroom], [0.3], [levels[0]], [levels[1]]]
+    if split is not None:
+        names.append("cmp_split")
+        values.append([split])
+    write(folder / f"{prefix}op_point.txt", names, values)
     voltage, current = break_point_runs(loop_gain, 0.2)
-    ota_gain = 1000.0 / (1 + 1j * FREQUENCY / 5e3)
-    vout = ota_gain * -2 * voltage[0]
-    write(folder / "dm_voltage.txt", ["frequency", "vy_re", "vy_im", "i_re", "i_im", "vout_re", "vout_im"],
+    vout = loop_gain / beta * -2 * voltage[0]
+    write(folder / f"{prefix}dm_voltage.txt", ["frequency", "vy_re", "vy_im", "i_re", "i_im", "vout_re", "vout_im"],
           [FREQUENCY, voltage[0].real, voltage[0].imag, voltage[1].real, voltage[1].imag, vout.real, vout.imag])
-    write(folder / "dm_current.txt", ["frequency", "vy_re", "vy_im", "i_re", "i_im"],
+    write(folder / f"{prefix}dm_current.txt", ["frequency", "vy_re", "vy_im", "i_re", "i_im"],
           [FREQUENCY, current[0].real, current[0].imag, current[1].real, current[1].imag])
     z_dead = 1 / (2j * np.pi * FREQUENCY * 1e-12)
     z_live = z_dead / (1 + cm_gain)
-    write(folder / "cm_live.txt", ["frequency", "z_re", "z_im"], [FREQUENCY, z_live.real, z_live.imag])
-    write(folder / "cm_dead.txt", ["frequency", "z_re", "z_im"], [FREQUENCY, z_dead.real, z_dead.imag])
+    write(folder / f"{prefix}cm_live.txt", ["frequency", "z_re", "z_im"], [FREQUENCY, z_live.real, z_live.imag])
+    write(folder / f"{prefix}cm_dead.txt", ["frequency", "z_re", "z_im"], [FREQUENCY, z_dead.real, z_dead.imag])
+
+
+def write_loop_folder(folder, loop_gain, cm_gain, vocm=0.55, headroom=0.2):
+    """Both phases with the same loops."""
+    for prefix in ("", "p1_"):
+        write_phase(folder, prefix, loop_gain, cm_gain, vocm, headroom)
 
 
 def test_tian_recovers_a_loaded_return_ratio():
@@ -95,6 +106,112 @@ def test_loop_figures_from_files(tmp_path):
     assert figures["cm_pm_deg"] == pytest.approx(exact_margin(200.0, 2e3, 5e6), abs=0.5)
     assert figures["dc_gain_db"] == pytest.approx(60.0, abs=0.01)
     assert figures["gbw_mhz"] == pytest.approx(5.0, rel=0.01)
+
+
+def sampling_and_transfer(folder, transfer_first=True):
+    """Unequal loops in p2 (beta 0.55) and p1 (beta 0.75 and twice the gain), or the two swapped."""
+    transfer = (two_pole(FREQUENCY, 550.0, 5e3, 12e6), two_pole(FREQUENCY, 200.0, 2e3, 5e6), 0.55)
+    sampling = (two_pole(FREQUENCY, 1500.0, 3.75e3, 12e6), two_pole(FREQUENCY, 400.0, 2e3, 5e6), 0.75)
+    first, second = (transfer, sampling) if transfer_first else (sampling, transfer)
+    write_phase(folder, "", *first[:2], beta=first[2])
+    write_phase(folder, "p1_", *second[:2], beta=second[2])
+    return transfer, sampling
+
+
+@pytest.mark.parametrize("transfer_first", [True, False])
+def test_each_phase_reads_its_own_files(tmp_path, transfer_first):
+    sampling_and_transfer(tmp_path, transfer_first)
+    figures = ota_post.loop(tmp_path)
+    p2, p1 = (("", "p1_") if transfer_first else ("p1_", ""))
+    known = {"": {"pm_deg": exact_margin(550.0, 5e3, 12e6), "cm_pm_deg": exact_margin(200.0, 2e3, 5e6),
+                  "beta": 0.55, "gbw_mhz": 5.0, "dc_gain_db": 60.0},
+             "p1_": {"pm_deg": exact_margin(1500.0, 3.75e3, 12e6), "cm_pm_deg": exact_margin(400.0, 2e3, 5e6),
+                     "beta": 0.75, "gbw_mhz": 7.5, "dc_gain_db": 66.02}}
+    for prefix, phase in ((p2, ""), (p1, "p1_")):
+        for name, value in known[prefix].items():
+            assert figures[f"{phase}{name}"] == pytest.approx(value, rel=0.01, abs=0.5 if name.endswith("deg") else 0)
+    assert abs(figures["pm_deg"] - figures["p1_pm_deg"]) > 10.0
+
+
+def test_ugf_of_the_sampling_phase_is_higher_by_the_feedback_factors(tmp_path):
+    sampling_and_transfer(tmp_path)
+    figures = ota_post.loop(tmp_path)
+    assert figures["ugf_mhz"] == pytest.approx(0.55 * 5.0, rel=0.08)
+    assert figures["p1_ugf_mhz"] / figures["ugf_mhz"] > 1.2
+
+
+def test_model_benches_take_the_charge_transfer_figures(tmp_path):
+    from olive import blocks
+
+    sampling_and_transfer(tmp_path)
+    figures = blocks.loop(tmp_path)
+    assert figures["beta"] == pytest.approx(0.55, rel=0.01)
+    assert figures["gbw_mhz"] == pytest.approx(5.0, rel=0.01)
+    assert figures["p1_beta"] == pytest.approx(0.75, rel=0.01)
+
+
+def test_a_sampling_loop_of_swapped_sign_has_no_margin(tmp_path):
+    write_phase(tmp_path, "", two_pole(FREQUENCY, 550.0, 5e3, 12e6), two_pole(FREQUENCY, 200.0, 2e3, 5e6))
+    write_phase(tmp_path, "p1_", -two_pole(FREQUENCY, 550.0, 5e3, 12e6), two_pole(FREQUENCY, 200.0, 2e3, 5e6))
+    figures = ota_post.loop(tmp_path)
+    assert figures["pm_deg"] > 60.0
+    assert figures["p1_pm_deg"] < 0.0
+
+
+@pytest.mark.parametrize("prefix, levels", [("p1_", (0.0, 1.0)), ("", (1.0, 0.0)), ("p1_", (1.0, 1.0)),
+                                            ("p1_", (0.5, 0.0))])
+def test_a_phase_held_at_the_wrong_levels_fails(tmp_path, prefix, levels):
+    # a sampling run whose parameter change did not take repeats the charge-transfer phase under p1_ names
+    write_loop_folder(tmp_path, two_pole(FREQUENCY, 500.0, 5e3, 8e6), two_pole(FREQUENCY, 200.0, 2e3, 5e6))
+    write_phase(tmp_path, prefix, two_pole(FREQUENCY, 500.0, 5e3, 8e6), two_pole(FREQUENCY, 200.0, 2e3, 5e6),
+                levels=levels)
+    with pytest.raises(MeasurementError, match="level"):
+        ota_post.loop(tmp_path)
+
+
+def test_an_operating_point_without_phase_levels_fails(tmp_path):
+    write_loop_folder(tmp_path, two_pole(FREQUENCY, 500.0, 5e3, 8e6), two_pole(FREQUENCY, 200.0, 2e3, 5e6))
+    write(tmp_path / "p1_op_point.txt", ["vdd_source", "vocm_v", "headroom_tail_v"], [[1.2], [0.55], [0.2]])
+    with pytest.raises(MeasurementError, match="p1_level"):
+        ota_post.loop(tmp_path)
+
+
+@pytest.mark.parametrize("p2_split, p1_split, message", [(0.0, 1.0, None), (0.0, 0.3, "not decided"),
+                                                         (1.0, 1.0, "not precharged"), (0.0, 0.0, "not decided")])
+def test_comparator_must_be_precharged_in_p2_and_decided_in_p1(tmp_path, p2_split, p1_split, message):
+    loops = (two_pole(FREQUENCY, 500.0, 5e3, 8e6), two_pole(FREQUENCY, 200.0, 2e3, 5e6))
+    write_phase(tmp_path, "", *loops, split=p2_split)
+    write_phase(tmp_path, "p1_", *loops, split=p1_split)
+    if message is None:
+        assert ota_post.loop(tmp_path)["p1_pm_deg"] > 60.0
+    else:
+        with pytest.raises(MeasurementError, match=message):
+            ota_post.loop(tmp_path)
+
+
+@pytest.mark.parametrize("name", ["p1_dm_voltage.txt", "p1_dm_current.txt", "p1_cm_live.txt", "p1_cm_dead.txt",
+                                  "p1_op_point.txt"])
+def test_missing_sampling_run_fails(tmp_path, name):
+    write_loop_folder(tmp_path, two_pole(FREQUENCY, 500.0, 5e3, 8e6), two_pole(FREQUENCY, 200.0, 2e3, 5e6))
+    (tmp_path / name).unlink()
+    with pytest.raises(MeasurementError, match="no such data file"):
+        ota_post.loop(tmp_path)
+
+
+def test_garbled_sampling_run_fails(tmp_path):
+    write_loop_folder(tmp_path, two_pole(FREQUENCY, 500.0, 5e3, 8e6), two_pole(FREQUENCY, 200.0, 2e3, 5e6))
+    path = tmp_path / "p1_dm_voltage.txt"
+    path.write_text(path.read_text().replace("e", "x", 40))
+    with pytest.raises(MeasurementError):
+        ota_post.loop(tmp_path)
+
+
+def test_sampling_phase_railed_fails(tmp_path):
+    write_loop_folder(tmp_path, two_pole(FREQUENCY, 500.0, 5e3, 8e6), two_pole(FREQUENCY, 200.0, 2e3, 5e6))
+    write_phase(tmp_path, "p1_", two_pole(FREQUENCY, 30.0, 5e4, 8e6), two_pole(FREQUENCY, 200.0, 2e3, 5e6),
+                vocm=1.15)
+    with pytest.raises(MeasurementError, match="common mode"):
+        ota_post.loop(tmp_path)
 
 
 @pytest.mark.parametrize("vocm", [0.02, 1.15])
