@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from olive import crossings
@@ -175,3 +177,28 @@ def test_missing_log_and_unasked_corner(project):
     with pytest.raises(MeasurementError):
         read_log(project / "logs" / "noise.log", "noise", CORNERS.split(","))
     assert run(project) == 2
+
+
+def test_crossings_hold_both_phases_of_the_loop_benches(monkeypatch):
+    root = Path(__file__).resolve().parents[1]
+    monkeypatch.chdir(root)
+    rows = {(row.bench, row.figure): row for row in spec_rows(read_config("tests/cases/crossings.toml"))}
+    for bench in ("ota1_loop", "ota2_loop"):
+        for figure in ("pm_deg", "cm_pm_deg", "p1_pm_deg", "p1_cm_pm_deg"):
+            assert rows[(bench, figure)].limit_text() == "at least 55 deg"
+
+
+def test_a_sampling_phase_miss_at_a_crossing_is_listed(project):
+    limits = project / "limits.toml"
+    limits.write_text(limits.read_text() + '\n[[spec]]\nname = "ota1_p1_pm"\nfigure = "ota1_loop.p1_pm_deg"\n'
+                      'min = 55.0\nunit = "deg"\n')
+    (project / "logs" / "clkgen_timing.log").write_text(CLOCK_LOG.replace("2.75", "3.25"))
+    (project / "logs" / "ota1_loop.log").write_text(
+        "ota1_loop ss_cold_hv: pm_deg=80.786, p1_pm_deg=76.1\nota1_loop ff_cold_hv: pm_deg=61.2, p1_pm_deg=54.3\n")
+    assert run(project) == 1
+    text = (project / "table.md").read_text()
+    rows = table_rows(text)
+    assert rows[("ota1_loop", "ff_cold_hv", "p1_pm_deg", "at least 55 deg")] == ("54.3", "missed")
+    assert rows[("ota1_loop", "ss_cold_hv", "p1_pm_deg", "at least 55 deg")] == ("76.1", "met")
+    assert rows[("ota1_loop", "ff_cold_hv", "pm_deg", "at least 55 deg")] == ("61.2", "met")
+    assert "- ota1_loop at ff_cold_hv: p1_pm_deg = 54.3, limit at least 55 deg." in text
