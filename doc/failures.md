@@ -253,3 +253,40 @@ A slip in a schematic cell was looked for that moves a figure which the model ta
 | OTA1's input pair at l=0.16u in place of 1.6u in the layout script, for ten times the flicker power | the extraction refused the cell, since the gate straps drawn for 1.6 um fingers short inp to inn | none |
 
 The noise bench moved by 5% at most, because OTA1's in-band noise is the flicker noise of its drawn input pair and the folded white noise scales as kT over the compensation capacitor whatever the current. The model alone, with the block figures of tt and one figure changed, shows how far a figure must move: the range error passes 1% FS only for an OTA1 slew rate of 0.12 V/us (2.8% FS), or 0.15 V/us with a GBW of 0.7 MHz (1.03% FS), against 0.30 V/us for a bias diode ten times wide (the entry above); OTA2's output limits must fall to 0.1 V differential before the SNDR falls under 72 dB (71.7 dB), and at 0.2 V it was 78.1 dB; an OTA2 slew rate of 0.1 V/us, an OTA2 gain of 30 dB and a comparator offset of 50 mV left the SNDR of a -1.9 dBFS tone within 0.6 dB of 80.3 dB. No planted slip for the model is in the configuration, and model_range stays as a row that holds the model's accuracy to the ends of the input range.
+
+## ota loop benches: the sampling phase
+
+ota1_loop and ota2_loop held each OTA in p2 only. They now solve the same bench a second time with the netlist parsed again at sampling = 1 (ngspice's alterparam and reset), which holds p1 and p1d high and p2, p2d and selp low, and write the p1 files beside the p2 files. Two failures were met on the way. The first p1 operating point of ota1_loop put x1 at 1.96 V, because ngspice expands a brace expression inside a B-source as text without enclosing parentheses, so `{1 - sampling}*0.55` became 1 - (1)*0.55 and the hold of the c1 plates pulled 38 mA. The expression now carries its own parentheses. In ota2_loop the comparator's balanced inputs left its latch at the metastable balance in p1 (outputs 0.000 of vddd apart), and a nodeset did not move it. Its outa is now held low in p1 through 1e15 H, where a decision leaves it, and the post refuses a p1 point whose comparator is not decided, a p2 point whose comparator is not precharged, and any point whose p1 and p2 levels are not those of its phase. The p2 data files match those of the earlier benches to 1e-5 at ff_hot, so the p2 figures keep their values.
+
+The p1 runs raise the Newton iterations of a loop bench at ff_hot from 770 to 2,130 for OTA1 (extracted) and from 825 to 2,435 for OTA2, and the small-signal points from 905 to 1,810 (`rusage totiter` after each phase, the signoff deck run by hand). Of OTA2's iterations, its p2 part takes 1,060 where the earlier bench took 825, with the comparator's hold and the phase sources added.
+
+## ota1: phase margin in the sampling phase
+
+In p1 OTA1 holds x1 through Ci1 alone while sw2 samples x1 onto c1. Cs1 is off the summing node, so the feedback factor is 0.72 to 0.77 against 0.52 to 0.55 in p2, and the crossover is 32 to 45% higher (the four corners and the seven crossings). OTA2 is held through Ci2 alone into the decided comparator in the same way. The phase margins below are from ota1_loop (extracted OTA1) and ota2_loop at the four corners and at ff_hot_lv (ff, 1.08 V, 85 C), the lowest of the seven crossings of `make crossings` for every margin.
+
+| run | OTA1 p2 | OTA1 p1 | OTA2 p2 | OTA2 p1 |
+|---|---|---|---|---|
+| tt | 71.9 | 68.9 | 71.6 | 73.4 |
+| ss_cold | 83.8 | 83.3 | 82.4 | 87.6 |
+| ss_hot | 71.2 | 67.8 | 70.4 | 72.2 |
+| ff_hot | 63.1 | 58.0 | 63.1 | 61.9 |
+| ff_hot_lv | 63.3 | 57.8 | 63.1 | 61.7 |
+
+Every margin holds the 55 deg rows, and the common-mode margins in p1 are 79.0 deg and more. OTA1 misses the design target of 60 deg in p1 at ff_hot and ff_hot_lv. The schematic OTA1 gives 61.4 and 61.2 deg there, so the drawn cell's parasitics cost about 3.4 deg.
+
+Copies of the tree were run with the nulling resistors lengthened (each rppd segment of the joined extracted netlist and the schematic's resistor by the same factor) and with Cc doubled to 4 pF (four more 0.5 pF units a side, so OTA2 would take two and keep k = 1/4). The settle time is the worst of ota1_step at tt, ss_cold, ss_hot, ff_hot and ff_hot_lv, extracted.
+
+| OTA1 change | p1 margin, extracted, ff_hot and ff_hot_lv (deg) | p1 margin, schematic, same (deg) | p2 margin, extracted, ff_hot (deg) | settle time, worst (us) |
+|---|---|---|---|---|
+| none, rppd 2 um by 150 um a side | 58.0, 57.8 | 61.4, 61.2 | 63.1 | 0.72 at ss_hot |
+| resistor +5%, 157.5 um | 59.8, 59.6 | 63.3, 63.1 | 64.5 | 0.72 at ss_hot |
+| resistor +10%, 165 um | 61.6, 61.4 | 65.2, 65.0 | 65.9 | 0.71 at ss_hot |
+| resistor +17%, 175 um | 63.9, 63.7 | 67.7, 67.5 | 67.7 | 0.69 at ss_cold |
+| resistor +33%, 200 um | 69.4, 69.2 | 73.4, 73.2 | 72.1 | 0.74 at ss_cold |
+| resistor +67%, 250 um | 78.7, 78.5 | 83.0, 82.8 | 80.4 | 0.82 at ss_cold |
+| resistor +100%, 300 um | 84.5, 84.5 | 88.0, 88.1 | 87.3 | 0.89 at ss_cold |
+| Cc 4 pF | 74.6, 74.3 | 77.4, 77.1 | 77.4 | 1.02 at ss_cold |
+
+Doubling Cc halves the GBW (3.0 MHz at ff_hot) and the settling row is missed at ss_cold, so Cc stays at 2 pF. A longer resistor lowers the overshoot at every corner, but from +33% on the zero comes close enough to the crossover that the recovery after the slew grows at the slow corners (0.28 us at ss_cold without the change, 0.49 us at +67%, 0.59 us at +100%), which is the slow doublet. Settle times to 0.1% jump as a ringing lobe enters or leaves the band (at tt 0.59, 0.58, 0.51, 0.53 and 0.59 us from no change to +33%), so small differences between rows are not a trend.
+
+The resistor +10% (about 21.5 kohm in place of 19.5 kohm) reaches 60 deg in p1 with 1.4 deg to spare at ff_hot and the worst crossing, extracted, and leaves the worst settle time at 0.71 us. With it ota1_loop gives p1 margins of 73.1 deg at tt, 87.6 at ss_cold and 72.1 at ss_hot (extracted), and OTA2 with its own resistor 10% longer (0.5 um by 165 um) gives 65.7 and 65.5 deg at ff_hot and ff_hot_lv in p1. The change is not made in this build. A 10% longer segment does not fit the drawn cell as it is, because each resistor's outer end would move from 79.1 um to about 86.6 um from the cell's centre, past the output trunks at 84 um and the cell's edge at 84.3 um. Segments 1.8 um wide in the same two rows would give about the same resistance inside the drawn area, but the width change was not simulated. The resistors of OTA1 and OTA2 are therefore changed with OTA1's redraw, followed by a new extraction and the loop and settling rows.
