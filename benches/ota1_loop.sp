@@ -74,7 +74,8 @@ lhold_ctl xota1.vctl hold_ctl 1e15
 lhold_gp2 gp2 hold_cm 1e15
 lhold_gn2 gn2 hold_cm 1e15
 * in p2 the c1 plates float, shorted together, while in p1 sw2 ties them to x1, so their hold follows x1p there
-* and carries no current at the operating point
+* and carries no current at the operating point; ngspice pastes a brace into a B-source expression as text, so
+* each term keeps its own parentheses
 bhold_ap2 hold_ap2 0 v = {sampling}*v(x1p) + (1 - {sampling})*0.55
 lhold_ap2 ap2 hold_ap2 1e15
 
