@@ -239,6 +239,53 @@ the review of the first build are listed after them.
        about 29%. The reset row has its own deck, clkgen_reset.
      - `.ci/run`'s printed wall and CPU time. Design failures, "model: comparator and swing
        benches".
+   * - DR20
+     - The loop benches held each OTA in p2 only. In p1 OTA1 holds x1 through Ci1 alone, its
+       feedback factor rises from 0.54 to 0.73-0.77 and its phase margin falls to 58.0 deg at
+       ff_hot (63.1 in p2), against the design target of 60 deg.
+     - serious
+     - ota1_loop and ota2_loop hold each OTA in p2 and then in p1 and print both, with project
+       rows of 55 deg on the p1 differential and common-mode margins at every corner. The drawn
+       OTA1 reads 58.0 deg in p1 at ff_hot and 57.8 deg at ff, 85 C, 1.08 V. 10% more nulling
+       resistance gives 61.6 deg with the same settling, 4 pF of Cc gives 74.6 deg but settles in
+       1.02 us at ss_cold. The longer resistor does not fit the drawn cell and waits for OTA1's
+       redraw.
+     - ota1_loop and ota2_loop at the four corners and the seven crossings. Design failures,
+       "ota1: phase margin in the sampling phase".
+   * - DR21
+     - sinc3_reset started rst_n at 0 with no edge, so the asynchronous reset first acted at the
+       first clk edge, and word and valid were unknown from 976 ns with no check firing.
+     - moderate
+     - rst_n starts at 1 and falls at 1 ns, the outputs are sampled every 10 ns from 2 ns and at
+       every change, and word and valid must be 0 while rst_n is low (sinc3_reset_clear). The
+       planted word_not_reset slip gave 1,367 unknowns. The enable cases now put the clear at
+       every frame phase.
+     - sinc3_reset, its faults. Design failures, "sinc3_reset: the reset first acted at a clock
+       edge".
+   * - DR22
+     - The decimator had only seen the ideal loop's bits, so its bit polarity, the edge at which it
+       samples bs and its first valid word after rst rested on prose.
+     - moderate
+     - dc_pos and dc_neg run their transistor bitstream, taken at every rising clk edge, through
+       rtl/sinc3.sv in Verilator and print the worst valid word's error and the clock of the first
+       valid word (130 clocks after en, 128 after rst). sinc3_bench adds the model's bitstream at
+       a DC level and a tone. A lint-free slip, the combs loaded at phase 30, is caught by the
+       comparison, and lint warnings are a row of their own.
+     - dc_pos_words, dc_neg_words and the first-word rows at the four corners; sinc3_bench and its
+       faults.
+   * - DR23
+     - The noise estimate's terms were each wrong and cancelled: the in-band OTA term was referred
+       through a gain without the pair's gate capacitance (14 to 22% high), and the folded term took
+       the lowest white density over a one-pole bandwidth (5.4 against 6.9 uVrms at tt).
+     - moderate
+     - The noise bench reads the divider from OTA1's first-stage outputs to its summing node at
+       every frequency (0.94 to 1.01 pF a pair device) and folds OTA1's own density over the closed
+       loop. The in-band term and the total agree with a summing-node .noise within 1.6% and 2.7%.
+       The folded term reads 2.7 to 7.9% above the summing node's and stays on the pending list.
+       The SNDR's band starts at 7.8 Hz on its 65,536-clock record, and sndr_from_1hz holds the
+       same tone over 524,288 clocks from 0.98 Hz.
+     - noise at the four corners with noise_summing_inband, _folded and _total; tests/test_noise.py
+       on synthetic densities. Design failures, "noise: terms that cancelled".
    * - DR25
      - The flow replaced the kit's make_tracks.tcl and fastroute.tcl and dropped decap cells while
        the docs called it the stock flow, its slacks came from an own report that reads no maximum

@@ -88,6 +88,33 @@ class ModelError(MeasurementError):
     pass
 
 
+# block figures of the typical corner from signoff sim at tt: ota1_loop and ota2_loop (dc gain, gbw, and beta as
+# the loop's unity crossing over the gbw), ota1_step (slew, taken for ota2 too, which is ota1 scaled) and noise.
+# The output limits are the 0.35 V a side of output room that design/loop.py assumes at 1.08 V. Benches that
+# need the model without simulating blocks take these
+TYPICAL_FIGURES = {
+    "temp_c": 27.0,
+    "ota1_dc_gain_db": 62.883,
+    "ota1_gbw_mhz": 6.4454,
+    "ota1_beta": 3.1016 / 6.4454,
+    "ota1_slew_v_per_us": 1.4175,
+    "ota1_out_pos_v": 0.7,
+    "ota1_out_neg_v": 0.7,
+    "ota2_dc_gain_db": 62.883,
+    "ota2_gbw_mhz": 6.4883,
+    "ota2_beta": 3.2485 / 6.4883,
+    "ota2_slew_v_per_us": 1.4175,
+    "ota2_out_pos_v": 0.7,
+    "ota2_out_neg_v": 0.7,
+    "cmp_offset_mv": 0.0,
+    "ktc_cs1_pf": 1.9991,
+    "folded_uvrms": 6.8853,
+    "flicker_1hz_uv_rthz": 2.7096,
+    "white_nv_rthz": 21.302,
+    "inband_ota_uvrms": 7.1534,
+}
+
+
 def check_figures(figures):
     """The figures with defaults filled in, refused when one is missing, unknown, not a number or out of range."""
     if not isinstance(figures, dict):

@@ -29,30 +29,6 @@ TONE_WORDS = 2048
 DROOP_TOLERANCE_DB = 0.05
 WORD_RATE = decimator.CLOCK_HZ / FRAME
 
-# the model at the typical corner, from signoff sim at tt: ota1_loop and ota2_loop (dc gain, gbw, and beta as the
-# loop's unity crossing over the gbw), ota1_step (slew, taken for ota2 too) and noise; the output limits are the
-# 0.35 V a side of output room that design/loop.py assumes at 1.08 V
-MODEL_FIGURES = {
-    "temp_c": 27.0,
-    "ota1_dc_gain_db": 62.883,
-    "ota1_gbw_mhz": 6.4454,
-    "ota1_beta": 3.1016 / 6.4454,
-    "ota1_slew_v_per_us": 1.4175,
-    "ota1_out_pos_v": 0.7,
-    "ota1_out_neg_v": 0.7,
-    "ota2_dc_gain_db": 62.883,
-    "ota2_gbw_mhz": 6.4883,
-    "ota2_beta": 3.2485 / 6.4883,
-    "ota2_slew_v_per_us": 1.4175,
-    "ota2_out_pos_v": 0.7,
-    "ota2_out_neg_v": 0.7,
-    "cmp_offset_mv": 0.0,
-    "ktc_cs1_pf": 1.9991,
-    "folded_uvrms": 5.3732,
-    "flicker_1hz_uv_rthz": 3.1666,
-    "white_nv_rthz": 25.625,
-    "inband_ota_uvrms": 8.394,
-}
 MODEL_DC_FS = 0.5
 MODEL_DC_FRAMES = 16
 WORD_TOLERANCE_PCT_FS = 1.0
@@ -143,9 +119,10 @@ def model_cases(folder):
             file.write(line + "\n")
 
     work = folder / "model"
-    dc_bits = model.run(MODEL_FIGURES, work, MODEL_DC_FRAMES * FRAME, dc=MODEL_DC_FS, log=log)
+    dc_bits = model.run(model.TYPICAL_FIGURES, work, MODEL_DC_FRAMES * FRAME, dc=MODEL_DC_FS, log=log)
     tone_clocks = (TONE_SETTLING_WORDS + TONE_WORDS) * FRAME
-    tone_bits = model.run(MODEL_FIGURES, work, tone_clocks, tone=(20 * math.log10(TONE_AMPLITUDE), TONE_HZ), log=log)
+    tone = (20 * math.log10(TONE_AMPLITUDE), TONE_HZ)
+    tone_bits = model.run(model.TYPICAL_FIGURES, work, tone_clocks, tone=tone, log=log)
     return {"model_dc": with_reset(model_levels(dc_bits)), "model_tone": with_reset(model_levels(tone_bits))}
 
 
