@@ -2,6 +2,9 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DEMO_RUN := build/signoff/olive_loop.sim.dc_pos/spec/dc_pos/tt
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+# drawn cells, and those among them whose extraction splits devices into fingers
+DRAWN := ota1 caps1
+JOINED := ota1
 
 .PHONY: setup loop demo cost count test check lock clean layout plots crossings extracted startup \
 	sinc3 sinc3-bench sinc3-reset sinc3-flow power model-runs model-recovery model-dc09 model-levels datasheet
@@ -38,19 +41,21 @@ test: setup
 # the drawn cells from their scripts, and their pictures for the docs
 layout:
 	mkdir -p build
-	for cell in ota1 caps1; do \
+	for cell in $(DRAWN); do \
 		magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl < /dev/null > build/$$cell.magic.log 2>&1 \
 			&& test -f layout/$$cell.mag || exit 1; \
 	done
 
 plots: setup
-	for cell in ota1 caps1; do $(PYTHON) layout/plot.py $$cell || exit 1; done
+	for cell in $(DRAWN); do $(PYTHON) layout/plot.py $$cell || exit 1; done
 
-# magic's netlist of ota1 with each device's fingers joined, which the models configuration simulates
+# magic's netlists of the drawn cells with each device's fingers joined, which the models configuration simulates
 extracted:
 	mkdir -p build/extracted
-	signoff extract signoff/ota1.toml ota1
-	$(PYTHON) -m olive.fingers build/extracted/ota1.spice build/extracted/ota1_fingers.spice
+	for cell in $(JOINED); do \
+		signoff extract signoff/$$cell.toml $$cell \
+			&& $(PYTHON) -m olive.fingers build/extracted/$$cell.spice build/extracted/$${cell}_fingers.spice || exit 1; \
+	done
 
 # the analog configurations run one after the other on one worker, beside the models configuration, and their
 # logs are printed when the models run ends. signoff starts the runs in the order of the locked rows, so the
