@@ -54,6 +54,10 @@ xota1 gn ogp x1p x1n vbp vbn vcmn vcmo p1d p1db p2d p2db vdd_ota 0 ota1
 * the output to the summing node, which a source in series with the gate cannot see through the pair's capacitance
 iprobe xota1.d1n xota1.d1p dc 0 ac 0
 
+* a second one into the outputs, for the second-stage sources, which also reach the summing node through the
+* miller capacitors and the pair's gate-drain capacitance
+iprobe_out x1n x1p dc 0 ac 0
+
 * next stage, the second integrator's switches and capacitors with its summing side held
 xsw2 x1p x1n refp refn vcm ap2 dp2 tp2 gp2 x2p an2 dn2 tn2 gn2 x2n p1 p1d p1db p2 p2d p2db selp seln rst rstb vdd 0 sw2
 xcaps2 ap2 dp2 tp2 gp2 x2p an2 dn2 tn2 gn2 x2n 0 caps2
@@ -141,5 +145,14 @@ wrdata noise_density.txt all
 noise v(gp, gn) vnoise_in dec 10 1 1g 1
 setplot noise3
 wrdata summing_density.txt all
+
+* the same divider for a current into the outputs, run last, since a third ac run would renumber the noise plots
+alter vnoise_in acmag = 0
+alter iprobe_out acmag = 1
+ac dec 10 1 1g
+let divider_re = real(v(gp, gn)/v(x1p, x1n))
+let divider_im = imag(v(gp, gn)/v(x1p, x1n))
+wrdata divider_out.txt divider_re divider_im
+alter iprobe_out acmag = 0
 .endc
 .end

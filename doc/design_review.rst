@@ -279,9 +279,9 @@ the review of the first build are listed after them.
        the lowest white density over a one-pole bandwidth (5.4 against 6.9 uVrms at tt).
      - moderate
      - The noise bench reads the divider from OTA1's first-stage outputs to its summing node at
-       every frequency (0.94 to 1.01 pF a pair device) and folds OTA1's own density over the closed
-       loop. The in-band term and the total agree with a summing-node .noise within 1.6% and 2.7%.
-       The folded term reads 2.7 to 7.9% above the summing node's and stays on the pending list.
+       every frequency (0.94 to 1.01 pF a pair device), and from its outputs for the second stage's
+       sources, and folds OTA1's own density over the closed loop. The in-band and folded terms agree
+       with a summing-node .noise within 0.002% and 2.7% at the four corners.
        The SNDR's band starts at 7.8 Hz on its 65,536-clock record, and sndr_from_1hz holds the
        same tone over 524,288 clocks from 0.98 Hz.
      - noise at the four corners with noise_summing_inband, _folded and _total; tests/test_noise.py

@@ -193,6 +193,40 @@ def ci1_from_netlist(netlist_text, factor=1.0):
     return caps1_side(netlist_text, ("gp", "op"), factor)
 
 
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+
+def output_devices(netlist_text, cell="ota1", outputs=("outp", "outn")):
+    """Lower-case names of the devices of cell whose noise current enters an output: a mosfet with its drain or
+    source there, any other device with a terminal there."""
+    body = re.search(rf"^\.subckt\s+{cell}\b.*?$(.*?)^\.ends", netlist_text, re.M | re.S | re.I)
+    if not body:
+        raise MeasurementError(f"no {cell} subcircuit in the netlist")
+    lines = []
+    for line in body[1].split("\n"):
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line)
+    found = set()
+    devices = 0
+    for line in lines:
+        words = line.split("$")[0].split()
+        if not words[0].lower().startswith("x"):
+            continue
+        devices += 1
+        if len(words) > 5 and words[5] in MOS_MODELS:
+            terminals = (words[1], words[3])
+        else:
+            plain = [word for word in words[1:] if "=" not in word]
+            terminals = tuple(plain[:-1])
+        if any(terminal.lower() in outputs for terminal in terminals):
+            found.add(words[0].lower())
+    if devices == 0 or not found:
+        raise MeasurementError(f"{cell} has no device on {' or '.join(outputs)}")
+    return found
+
+
 LEAKAGE_SOURCES = ("_ibd", "_ibs", "_igd", "_igs", "_igig")
 VECTOR_PREFIXES = ("onoise_", "inoise_", "frequency")
 
@@ -288,7 +322,7 @@ def flat_divider(frequency, divider):
 
 
 def estimate(frequency, input_density, output_density, divider, cs1_farad, ci1_farad, leakage_density=None,
-             ota_density=None):
+             ota_density=None, output_stage=None):
     """The three terms and their root-sum-square, in uVrms, with the figures they were taken from.
 
     input_density and output_density are the total input- and output-referred densities in V/rtHz of the run
@@ -301,6 +335,9 @@ def estimate(frequency, input_density, output_density, divider, cs1_farad, ci1_f
     is folded into the band. The divider is taken at every frequency, because below about 100 Hz the held
     summing nodes leak through the pair's gate conductance, and above a few MHz Cs1 is reached through the
     resistance of its switches.
+
+    output_stage, when given, is (density, divider) of the sources whose current enters the ota's outputs, with
+    the divider for a current into the outputs; ota_density then holds the other sources alone.
     """
     frequency = np.asarray(frequency, dtype=float)
     input_density = np.asarray(input_density, dtype=float)
@@ -319,7 +356,15 @@ def estimate(frequency, input_density, output_density, divider, cs1_farad, ci1_f
     gain_flat = value_at(frequency, gain)
     terms = {"ktc_uvrms": ktc_uvrms(cs1_farad)}
     divider = np.abs(np.asarray(divider, dtype=float))
-    found = ota_terms(frequency, ota_output_v2 * divider ** 2)
+    summing_v2 = ota_output_v2 * divider ** 2
+    if output_stage is not None:
+        stage_density, stage_divider = (np.asarray(values, dtype=float) for values in output_stage)
+        if stage_density.shape != frequency.shape or stage_divider.shape != frequency.shape:
+            raise MeasurementError("the output stage's density and divider are not taken at the same frequencies")
+        if not np.all(np.isfinite(stage_divider)) or np.any(stage_divider == 0):
+            raise MeasurementError("the divider from the outputs must be finite and not zero")
+        summing_v2 = summing_v2 + stage_density ** 2 * np.abs(stage_divider) ** 2
+    found = ota_terms(frequency, summing_v2)
     terms["inband_ota_uvrms"] = found.pop("inband_ota_uvrms")
     terms["folded_uvrms"] = found.pop("folded_uvrms")
     terms["inband_uvrms"] = math.sqrt(sum(value ** 2 for value in terms.values()))

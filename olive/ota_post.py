@@ -291,8 +291,9 @@ def step(folder):
     }
 
 
-def noise_sources(folder, name):
-    """Frequency, the totals, and the densities in V/rtHz of one noise run's leakage sources and of ota1's own.
+def noise_sources(folder, name, outputs=frozenset()):
+    """Frequency, the totals, and the densities in V/rtHz of one noise run's leakage sources and of ota1's own,
+    with those of the devices in outputs apart as well.
 
     The switches, references and bias are left out of ota1's sources: in the held p2 state the first ones make
     the kT/C of Cs1, which has its own term, and they rule the summing node above about 30 MHz.
@@ -306,19 +307,34 @@ def noise_sources(folder, name):
     columns = read_wrdata(path, ["frequency", "inoise_spectrum", "onoise_spectrum"] + leakage + ota)
     columns["leakage"] = np.sqrt(sum(columns[column] ** 2 for column in leakage))
     columns["ota"] = np.sqrt(sum(columns[column] ** 2 for column in ota))
+    stage = [column for column in ota if column.lower().split(OTA_SOURCE)[1].split(".")[0] in outputs]
+    if outputs and (not stage or len(stage) == len(ota)):
+        raise MeasurementError(f"{path}: the output-stage devices {sorted(outputs)} split no ota1 sources apart")
+    columns["ota_stage"] = np.sqrt(sum((columns[column] ** 2 for column in stage), np.zeros_like(columns["frequency"])))
+    columns["ota_first"] = np.sqrt(sum(columns[column] ** 2 for column in ota if column not in stage))
     return columns
 
 
 def noise(folder):
     point = read_point(folder / "op_point.txt")
     check_operating_point(point)
-    output = noise_sources(folder, "noise_density")
+
+    # sources whose current enters ota1's outputs go through the divider from the outputs, the rest through the
+    # divider from the first-stage outputs
+    cells = folder / "cells.spice"
+    if not cells.is_file():
+        raise MeasurementError(f"{cells}: no such file")
+    stage_devices = noise_estimate.output_devices(cells.read_text())
+    output = noise_sources(folder, "noise_density", stage_devices)
     summing = noise_sources(folder, "summing_density")
-    divider_columns = read_wrdata(folder / "divider.txt", ["frequency", "divider_re", "divider_im"])
-    for columns, name in ((summing, "summing_density.txt"), (divider_columns, "divider.txt")):
+    dividers = {}
+    for name in ("divider", "divider_out"):
+        columns = read_wrdata(folder / f"{name}.txt", ["frequency", "divider_re", "divider_im"])
         if not np.allclose(columns["frequency"], output["frequency"], rtol=1e-9):
-            raise MeasurementError(f"{folder / name}: not swept at the frequencies of noise_density.txt")
-    divider = np.abs(complex_columns(divider_columns, "divider"))
+            raise MeasurementError(f"{folder / name}.txt: not swept at the frequencies of noise_density.txt")
+        dividers[name] = np.abs(complex_columns(columns, "divider"))
+    if not np.allclose(summing["frequency"], output["frequency"], rtol=1e-9):
+        raise MeasurementError(f"{folder / 'summing_density.txt'}: not swept at the frequencies of noise_density.txt")
 
     # cs1 and ci1 come from the design, since a drawn caps1 extracts with its dummies and wiring
     deck = folder / "run.sp"
@@ -332,7 +348,8 @@ def noise(folder):
     ci1 = noise_estimate.ci1_from_netlist(netlist.read_text(), factor)
     print("note: estimate from .noise in the held p2 state plus kT/C at 85 C, not a transient figure")
     figures = noise_estimate.estimate(output["frequency"], output["inoise_spectrum"], output["onoise_spectrum"],
-                                      divider, cs1, ci1, output["leakage"], output["ota"])
+                                      dividers["divider"], cs1, ci1, output["leakage"], output["ota_first"],
+                                      (output["ota_stage"], dividers["divider_out"]))
     figures.update(noise_estimate.summing_check(output["frequency"], summing["ota"], figures))
     figures["vocm_v"] = point["vocm_v"]
     return figures

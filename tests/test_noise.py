@@ -387,3 +387,52 @@ def test_a_run_without_ota_sources_or_garbled_fails(tmp_path, names, rows):
 def test_a_missing_run_fails(tmp_path):
     with pytest.raises(MeasurementError, match="no such data file"):
         ota_post.noise_sources(tmp_path, "summing_density")
+
+
+# sources whose current enters the outputs, told apart by the netlist
+OTA1 = """.subckt ota1 inp inn outp outn vbp vbn vcmn vcmo ph1 ph1b ph2 ph2b vdd vss
+X5 vdd vbp outp vdd sg13_lv_pmos w=6.4e-05 l=1u ng=32
+X8 vss vbn d1p vss sg13_lv_nmos w=1.8e-05 l=4u ng=12
+X9 outn d1n
++ vss vss sg13_lv_nmos w=6e-06 l=1u ng=4
+X12 outp vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1 $ gate on the output only would not count
+X23 czp outp cap_cmim l=18.2u w=18.2u
+X39 net3 d1p vss rppd l=75u w=2u
+.ends ota1
+"""
+
+
+def test_output_devices_from_the_netlist():
+    assert noise.output_devices(OTA1) == {"x5", "x9", "x12", "x23"}
+    assert "x12" not in noise.output_devices(OTA1.replace("X12 outp vbp vdd", "X12 vdd outp vdd"))
+
+
+@pytest.mark.parametrize("text", [OTA1.replace("ota1", "ota2"), ".subckt ota1 a b\nX1 a b vss vss sg13_lv_nmos w=1u l=1u\n.ends\n"])
+def test_a_netlist_without_output_devices_fails(text):
+    with pytest.raises(MeasurementError):
+        noise.output_devices(text)
+
+
+def test_output_stage_sources_apart(tmp_path):
+    write_run(tmp_path, NAMES + " onoise_n.xota1.x8.nsg13_lv_nmos_idid", ("1 2 3 1 3 9 1 4 9", "10 2 3 1 6 9 1 8 9"))
+    columns = ota_post.noise_sources(tmp_path, "noise_density", {"x5"})
+    assert columns["ota_stage"].tolist() == [3.0, 6.0]
+    assert columns["ota_first"].tolist() == [9.0, 9.0]
+    with pytest.raises(MeasurementError, match="split no"):
+        ota_post.noise_sources(tmp_path, "noise_density", {"x7"})
+
+
+# a stage of sources through its own divider: with the first divider it adds as one density, and through a divider
+# that is a known multiple of it, its share of each term scales by that multiple
+def test_output_stage_through_its_own_divider():
+    frequency = np.logspace(0, 10, 101)
+    _, series_input, output, divider, _ = synthetic_ota(frequency)
+    whole = noise.estimate(frequency, series_input, output, divider, 2e-12, CI)
+    first, stage = output * math.sqrt(0.75), output * math.sqrt(0.25)
+    same = noise.estimate(frequency, series_input, output, divider, 2e-12, CI, None, first, (stage, divider))
+    for name in ("inband_ota_uvrms", "folded_uvrms", "inband_uvrms"):
+        assert same[name] == pytest.approx(whole[name], rel=1e-6)
+    doubled = noise.estimate(frequency, series_input, output, divider, 2e-12, CI, None, first, (stage, 2 * divider))
+    assert doubled["folded_uvrms"] == pytest.approx(folded_expected() * math.sqrt(0.75 + 4 * 0.25), rel=0.01)
+    with pytest.raises(MeasurementError, match="output stage"):
+        noise.estimate(frequency, series_input, output, divider, 2e-12, CI, None, first, (stage[:-1], divider))

@@ -278,7 +278,9 @@ The first noise estimate referred OTA1's output noise to its input through the g
 
 The noise bench now drives an ac current into OTA1's first-stage outputs and reads the divider from its output to its summing node at every frequency, and each device of the pair adds 0.94 to 1.01 pF there over the corners (extracted; 0.99 pF at tt from the schematic too). The output density of OTA1's own sources times that divider gives the in-band term, through the b / f + c law fitted from 30 Hz to 10 kHz, and the folded term, as its part above half the clock rate over the OSR, with the sweep carried to 1 GHz. The switches, references and bias are left out of OTA1's sources, since in the held p2 state they make the kT/C of Cs1 and rule the summing node above about 30 MHz. A second .noise of the summing node itself gives the same two terms for the project rows noise_summing_inband and noise_summing_total.
 
-The folded term stays 3 to 8% above the summing node's (6.89 against 6.53 uVrms at tt, 7.92 against 7.34 at ff_hot), because above about 30 MHz the second-stage sources reach the summing node through the Miller capacitors and the pair's gate-drain capacitance as well as through Ci1, which a current into the first-stage outputs does not share. Neither is exactly what p2 samples up there. In an exploratory run at tt, with the bench extended by a probe of the voltage across Cs1, that voltage, filtered by the resistance of the switches, folded 5.90 uVrms. The estimate keeps the divider's figure, the highest of the three.
+With that single divider the folded term read 3 to 8% above the summing node's (6.89 against 6.53 uVrms at tt, 7.92 against 7.34 at ff_hot), because above about 30 MHz the second-stage sources reach the summing node through the Miller capacitors and the pair's gate-drain capacitance as well as through Ci1, which a current into the first-stage outputs does not share. In an exploratory run at tt, with the bench extended by a probe of the voltage across Cs1, that voltage, filtered by the resistance of the switches, folded 5.90 uVrms.
+
+The bench now drives a second ac current into OTA1's outputs and writes that divider as well. The post reads from the extracted netlist which devices have a drain or source (a terminal, for capacitors and resistors) on an output, and refers their sources through the second divider and every other OTA1 source through the first. The second divider is not a ratio of capacitors: it rises from 0.42 at 10 kHz to 0.54 at 1 MHz at tt, since the first-stage outputs follow the outputs through the pair's gate-drain capacitance as the second stage's gain falls. With the split the folded term reads 6.63 against 6.53 uVrms at tt, 0.2 to 2.7% above the summing node's over the four corners (`signoff sim` of the noise bench at each corner, OTA1 and caps1 extracted), and the in-band term agrees to 0.002%.
 
 ## model: where the SNDR band starts
 
