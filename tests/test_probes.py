@@ -1,10 +1,12 @@
 import re
+import tomllib
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-DRAWN = ("ota1", "caps1")
+CONFIG = tomllib.loads((ROOT / "signoff" / "olive_loop.toml").read_text())
+DRAWN = tuple(cell["name"] for cell in CONFIG.get("cell", []) if "layout" in cell)
 
 
 def labels(cell):
@@ -46,6 +48,10 @@ def test_unlabelled_probe_is_found(tmp_path):
     known = {"tail", "vctl"}
     names, _ = probes("ccm xota1.ncm 0 1e-21\n", "ota1")
     assert sorted(names - known) == ["ncm"]
+
+
+def test_the_models_configuration_has_drawn_cells():
+    assert "ota1" in DRAWN and "caps1" in DRAWN
 
 
 def test_missing_layout_fails():
