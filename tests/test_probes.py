@@ -4,7 +4,9 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-DRAWN = ("ota1", "caps1")
+DRAWN = ("ota1", "caps1",
+         pytest.param("ota2", marks=pytest.mark.xfail(reason="ota2_loop still takes headroom and supply current "
+                                                           "from device parameters inside xota2", strict=True)))
 
 
 def labels(cell):
