@@ -56,7 +56,8 @@ vbreakp ogp gp2 dc 0 ac 0
 vbreakn ogn gn2 dc 0 ac 0
 ibreakp 0 ogp dc 0 ac 0
 ibreakn 0 ogn dc 0 ac 0
-xota2 ogn ogp x2p x2n vbp vbn vcmn vcmo p1d p1db p2d p2db vdd 0 ota2
+vdd_meter vdd vdd_ota 0
+xota2 ogn ogp x2p x2n vbp vbn vcmn vcmo p1d p1db p2d p2db vdd_ota 0 ota2
 
 * next stage, the comparator in its p2 reset, or decided in p1
 * balanced inputs would leave the latch at its metastable balance, so in p1 outa is held low, where a decision
@@ -85,6 +86,27 @@ lhold_ap2 ap2 hold_cmo 1e15
 icm_probe 0 xota2.vctl dc 0 ac 0
 ccm_kill xota2.ncm 0 1e-21
 
+* replicas of ota2's current sources for the schematic's vdsat at this corner
+* each takes its terminal voltages from labelled nets through a vcvs, so the cell is neither loaded nor probed by
+* device name, which a drawn and extracted ota2 no longer has
+erep_vdd rep_vdd 0 vdd 0 1
+erep_bp rep_bp 0 vbp 0 1
+erep_bn rep_bn 0 vbn 0 1
+erep_tail rep_tail 0 xota2.tail 0 1
+erep_ncm rep_ncm 0 xota2.ncm 0 1
+erep_vctl rep_vctl 0 xota2.vctl 0 1
+erep_d1p rep_d1p 0 xota2.d1p 0 1
+erep_d1n rep_d1n 0 xota2.d1n 0 1
+erep_outp rep_outp 0 x2p 0 1
+erep_outn rep_outn 0 x2n 0 1
+xrtail rep_tail rep_bp rep_vdd rep_vdd sg13_lv_pmos w=18u l=1u ng=9
+xrtailcm rep_tail rep_ncm rep_vdd rep_vdd sg13_lv_pmos w=6u l=1u ng=3
+xrloadp rep_d1p rep_bn 0 0 sg13_lv_nmos w=4.5u l=4u ng=3
+xrloadn rep_d1n rep_bn 0 0 sg13_lv_nmos w=4.5u l=4u ng=3
+xrsrcp rep_outp rep_bp rep_vdd rep_vdd sg13_lv_pmos w=16u l=1u ng=8
+xrsrcn rep_outn rep_bp rep_vdd rep_vdd sg13_lv_pmos w=16u l=1u ng=8
+xrcmctl rep_ncm rep_vctl 0 0 sg13_lv_nmos w=1u l=2u ng=1
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -96,14 +118,14 @@ op
 let vocm_v = (v(x2p) + v(x2n))/2
 let vdiff_v = v(x2p) - v(x2n)
 let vctl_v = v(xota2.vctl)
-let headroom_tail_v = abs(@n.xota2.xtail.nsg13_lv_pmos[vds]) - abs(@n.xota2.xtail.nsg13_lv_pmos[vdss])
-let headroom_tailcm_v = abs(@n.xota2.xtailcm.nsg13_lv_pmos[vds]) - abs(@n.xota2.xtailcm.nsg13_lv_pmos[vdss])
-let headroom_loadp_v = @n.xota2.xloadp.nsg13_lv_nmos[vds] - @n.xota2.xloadp.nsg13_lv_nmos[vdss]
-let headroom_loadn_v = @n.xota2.xloadn.nsg13_lv_nmos[vds] - @n.xota2.xloadn.nsg13_lv_nmos[vdss]
-let headroom_srcp_v = abs(@n.xota2.xsrcp.nsg13_lv_pmos[vds]) - abs(@n.xota2.xsrcp.nsg13_lv_pmos[vdss])
-let headroom_srcn_v = abs(@n.xota2.xsrcn.nsg13_lv_pmos[vds]) - abs(@n.xota2.xsrcn.nsg13_lv_pmos[vdss])
-let headroom_cmctl_v = @n.xota2.xcmctl.nsg13_lv_nmos[vds] - @n.xota2.xcmctl.nsg13_lv_nmos[vdss]
-let idd_ota_ua = 1e6*(abs(@n.xota2.xtail.nsg13_lv_pmos[ids]) + abs(@n.xota2.xtailcm.nsg13_lv_pmos[ids]) + abs(@n.xota2.xcmdio.nsg13_lv_pmos[ids]) + abs(@n.xota2.xsrcp.nsg13_lv_pmos[ids]) + abs(@n.xota2.xsrcn.nsg13_lv_pmos[ids]))
+let headroom_tail_v = v(vdd) - v(xota2.tail) - abs(@n.xrtail.nsg13_lv_pmos[vdss])
+let headroom_tailcm_v = v(vdd) - v(xota2.tail) - abs(@n.xrtailcm.nsg13_lv_pmos[vdss])
+let headroom_loadp_v = v(xota2.d1p) - @n.xrloadp.nsg13_lv_nmos[vdss]
+let headroom_loadn_v = v(xota2.d1n) - @n.xrloadn.nsg13_lv_nmos[vdss]
+let headroom_srcp_v = v(vdd) - v(x2p) - abs(@n.xrsrcp.nsg13_lv_pmos[vdss])
+let headroom_srcn_v = v(vdd) - v(x2n) - abs(@n.xrsrcn.nsg13_lv_pmos[vdss])
+let headroom_cmctl_v = v(xota2.ncm) - @n.xrcmctl.nsg13_lv_nmos[vdss]
+let idd_ota_ua = 1e6*i(vdd_meter)
 let p1_level = v(p1)/v(vddd)
 let p2_level = v(p2)/v(vddd)
 let cmp_split = abs(v(xcmp.outa) - v(xcmp.outb))/v(vddd)
@@ -168,14 +190,14 @@ op
 let vocm_v = (v(x2p) + v(x2n))/2
 let vdiff_v = v(x2p) - v(x2n)
 let vctl_v = v(xota2.vctl)
-let headroom_tail_v = abs(@n.xota2.xtail.nsg13_lv_pmos[vds]) - abs(@n.xota2.xtail.nsg13_lv_pmos[vdss])
-let headroom_tailcm_v = abs(@n.xota2.xtailcm.nsg13_lv_pmos[vds]) - abs(@n.xota2.xtailcm.nsg13_lv_pmos[vdss])
-let headroom_loadp_v = @n.xota2.xloadp.nsg13_lv_nmos[vds] - @n.xota2.xloadp.nsg13_lv_nmos[vdss]
-let headroom_loadn_v = @n.xota2.xloadn.nsg13_lv_nmos[vds] - @n.xota2.xloadn.nsg13_lv_nmos[vdss]
-let headroom_srcp_v = abs(@n.xota2.xsrcp.nsg13_lv_pmos[vds]) - abs(@n.xota2.xsrcp.nsg13_lv_pmos[vdss])
-let headroom_srcn_v = abs(@n.xota2.xsrcn.nsg13_lv_pmos[vds]) - abs(@n.xota2.xsrcn.nsg13_lv_pmos[vdss])
-let headroom_cmctl_v = @n.xota2.xcmctl.nsg13_lv_nmos[vds] - @n.xota2.xcmctl.nsg13_lv_nmos[vdss]
-let idd_ota_ua = 1e6*(abs(@n.xota2.xtail.nsg13_lv_pmos[ids]) + abs(@n.xota2.xtailcm.nsg13_lv_pmos[ids]) + abs(@n.xota2.xcmdio.nsg13_lv_pmos[ids]) + abs(@n.xota2.xsrcp.nsg13_lv_pmos[ids]) + abs(@n.xota2.xsrcn.nsg13_lv_pmos[ids]))
+let headroom_tail_v = v(vdd) - v(xota2.tail) - abs(@n.xrtail.nsg13_lv_pmos[vdss])
+let headroom_tailcm_v = v(vdd) - v(xota2.tail) - abs(@n.xrtailcm.nsg13_lv_pmos[vdss])
+let headroom_loadp_v = v(xota2.d1p) - @n.xrloadp.nsg13_lv_nmos[vdss]
+let headroom_loadn_v = v(xota2.d1n) - @n.xrloadn.nsg13_lv_nmos[vdss]
+let headroom_srcp_v = v(vdd) - v(x2p) - abs(@n.xrsrcp.nsg13_lv_pmos[vdss])
+let headroom_srcn_v = v(vdd) - v(x2n) - abs(@n.xrsrcn.nsg13_lv_pmos[vdss])
+let headroom_cmctl_v = v(xota2.ncm) - @n.xrcmctl.nsg13_lv_nmos[vdss]
+let idd_ota_ua = 1e6*i(vdd_meter)
 let p1_level = v(p1)/v(vddd)
 let p2_level = v(p2)/v(vddd)
 let cmp_split = abs(v(xcmp.outa) - v(xcmp.outb))/v(vddd)
