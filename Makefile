@@ -3,8 +3,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DEMO_RUN := build/signoff/olive_loop.sim.dc_pos/spec/dc_pos/tt
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # drawn cells, and those among them whose extraction splits devices into fingers
-DRAWN := ota1 caps1 bias
-JOINED := ota1 bias
+DRAWN := ota1 caps1 bias cmp
+JOINED := ota1 bias cmp
 
 .PHONY: setup loop demo cost count test check lock clean layout plots crossings extracted startup \
 	sinc3 sinc3-bench sinc3-reset sinc3-flow power model-runs model-recovery model-dc09 model-levels datasheet

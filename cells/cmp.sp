@@ -2,19 +2,22 @@
 
 * tail, on while clk is high
 * twice the input width so the tail drops little of the 0.55 V common mode at ss, -20 C
-xtail tail clk vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+* two fingers about one tail column, so the tail line reaches both sides of the pair alike
+xtail tail clk vss vss sg13_lv_nmos w=2u l=0.13u ng=2
 
 * input pair
 * 1 um by 0.5 um loads ota2 with 6.5 fF a side once decided, 1.6 fF in reset
-xinp dia inp tail vss sg13_lv_nmos w=1u l=0.5u ng=1
-xinn dib inn tail vss sg13_lv_nmos w=1u l=0.5u ng=1
+* two fingers of 0.5 um each, drawn a b b a about the cell's centre
+xinp dia inp tail vss sg13_lv_nmos w=1u l=0.5u ng=2
+xinn dib inn tail vss sg13_lv_nmos w=1u l=0.5u ng=2
 
 * cross-coupled pair
 * minimum devices, since regeneration speed is not critical in a 1.9 us phase
-xna outa outb dia vss sg13_lv_nmos w=1u l=0.13u ng=1
-xnb outb outa dib vss sg13_lv_nmos w=1u l=0.13u ng=1
-xpa outa outb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xpb outb outa vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+* two fingers of 0.5 um each, drawn a b b a like the input pair
+xna outa outb dia vss sg13_lv_nmos w=1u l=0.13u ng=2
+xnb outb outa dib vss sg13_lv_nmos w=1u l=0.13u ng=2
+xpa outa outb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=2
+xpb outb outa vdd vdd sg13_lv_pmos w=1u l=0.13u ng=2
 
 * precharge while clk is low
 * the inner nodes are precharged too, so no charge from the last decision is left on them
