@@ -320,3 +320,13 @@ Copies of the tree were run with the nulling resistors lengthened (each rppd seg
 Doubling Cc halves the GBW (3.0 MHz at ff_hot) and the settling row is missed at ss_cold, so Cc stays at 2 pF. A longer resistor lowers the overshoot at every corner, but from +33% on the zero comes close enough to the crossover that the recovery after the slew grows at the slow corners (0.28 us at ss_cold without the change, 0.49 us at +67%, 0.59 us at +100%), which is the slow doublet. Settle times to 0.1% jump as a ringing lobe enters or leaves the band (at tt 0.59, 0.58, 0.51, 0.53 and 0.59 us from no change to +33%), so small differences between rows are not a trend.
 
 The resistor +10% (about 21.5 kohm in place of 19.5 kohm) reaches 60 deg in p1 with 1.4 deg to spare at ff_hot and the worst crossing, extracted, and leaves the worst settle time at 0.71 us. With it ota1_loop gives p1 margins of 73.1 deg at tt, 87.6 at ss_cold and 72.1 at ss_hot (extracted), and OTA2 with its own resistor 10% longer (0.5 um by 165 um) gives 65.7 and 65.5 deg at ff_hot and ff_hot_lv in p1. The change is not made in this build. A 10% longer segment does not fit the drawn cell as it is, because each resistor's outer end would move from 79.1 um to about 86.6 um from the cell's centre, past the output trunks at 84 um and the cell's edge at 84.3 um. Segments 1.8 um wide in the same two rows would give about the same resistance inside the drawn area, but the width change was not simulated. The resistors of OTA1 and OTA2 are therefore changed with OTA1's redraw, followed by a new extraction and the loop and settling rows.
+
+## Layout: comparator and bias
+
+The first drawing of the bias failed the kit's metal1 area rule at the unwired gate pads of its single-finger switches. Asking the generator for one pad only (topc or botc off) shifts the device by 0.19 um from the centre that the script wires to, which opened six nets at LVS, so the lone pads are widened to 0.62 um instead. The mirror bench first printed errors near 200%, because its sense sources carry the copies' currents with a negative sign; it now takes magnitudes. The mirror error comes from the pmos mirrors' drains, about 0.6 V further from vdd than the diode's at tt, and the schematic and the extracted cell give the same figure (3.14% at tt, `signoff sim --schematic` and `signoff run` of the bias configuration on commit e91abb2).
+
+The comparator's first script named the input pair's fingers as the latch pmos were named, so the pair's wires were drawn from the pmos positions, and LVS found inp shorted to inn. Its gate helper then took the second finger of single-finger devices on the right side, which left the gates of rb and rdb open. The series nodes of the nand2 and a21oi stacks, wired to nothing, failed the metal2 area rule until their columns were widened.
+
+The first LVS-clean comparator decided 1 at every clock of the ±2 mV ramp at tt. A ±8 mV and a ±40 mV ramp on the same extraction put its trip near -5 mV. Every track ran the cell's full width, so outa carried 18.9 fF against 24.9 fF on outb; clk ran beside dib only (4.2 fF); and the one metal4 link between the two vdd straps ran beside outb's metal4 (3.0 fF to vdd against 1.4 fF on outa). Tracks now reach only their own vias, the a and b logic nets share heights each on its own side, clk runs between outa and outb, and vdd is linked at both ends, which left outa and outb within 0.3 fF and the trip near -2 mV. The rest came from the inner nodes. Adding 0.22 fF to dib alone moved the trip by about -2 mV (±8 mV ramp at tt), so each metal4 pair now spans the same heights on both sides, unwired pads on single fingers are widened sideways instead of towards the tracks, and dib's lower track runs as far as dia's. The extracted cell then reads +0.25 to +0.5 mV at the four corners, against 0 mV for the schematic at tt, ss_cold and ss_hot.
+
+The row's ramp runs ±2 mV in 0.5 mV steps over 18 clocks, about 21,000 Newton iterations a corner, where the models configuration's ramp takes 34 clocks at 0.25 mV. At ff_hot the schematic's decisions turn back and forth over 2.5 mV on the rising ramp, and the measurement refuses it, as the undecided band of that corner is known to do; the extracted cell reads a band of 0.5 mV there. The limit of 1.5 mV is the largest trip that the short ramp reads with settled decisions on both sides, so a drawing that is worse leaves the row unmeasured and fails.
