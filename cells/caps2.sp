@@ -17,11 +17,6 @@ xcin2 gn on cap_cmim w=12.85u l=12.85u
 xcin3 gn on cap_cmim w=12.85u l=12.85u
 xcin4 gn on cap_cmim w=12.85u l=12.85u
 
-* bottom-plate parasitics, 1% of the capacitance on each bottom plate
-xparap ap vss cparasitic c=2.5f
-xparan an vss cparasitic c=2.5f
-xpardp dp vss cparasitic c=2.5f
-xpardn dn vss cparasitic c=2.5f
-xparop op vss cparasitic c=10f
-xparon on vss cparasitic c=10f
+* vss ties only the ring of dummy units and the substrate tap ring in the layout, whose extraction carries the
+* bottom-plate parasitics that an estimate here stood for
 .ends caps2
