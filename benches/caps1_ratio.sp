@@ -26,6 +26,27 @@ rtn2 tn2 0 100
 rgn2 gn2 0 100
 xci bp2 tp2 gp2 op2 bn2 tn2 gn2 on2 0 caps1
 
+* p-to-n coupling: one p top-plate net driven in each of two more copies, every other port held by a source,
+* so that the current into an n source is the coupling between the two nets alone
+vbp3 bp3 0 dc 0
+vtp3 tp3 0 dc 0
+vgp3 gp3 0 dc 0 ac 1
+vop3 op3 0 dc 0
+vbn3 bn3 0 dc 0
+vtn3 tn3 0 dc 0
+vgn3 gn3 0 dc 0
+von3 on3 0 dc 0
+xgp bp3 tp3 gp3 op3 bn3 tn3 gn3 on3 0 caps1
+vbp4 bp4 0 dc 0
+vtp4 tp4 0 dc 0 ac 1
+vgp4 gp4 0 dc 0
+vop4 op4 0 dc 0
+vbn4 bn4 0 dc 0
+vtn4 tn4 0 dc 0
+vgn4 gn4 0 dc 0
+von4 on4 0 dc 0
+xtp bp4 tp4 gp4 op4 bn4 tn4 gn4 on4 0 caps1
+
 * in p2 tp joins gp through its switch, so each summing node's charge is the sum of both sense currents
 * 100 kHz puts 800 kohm of cs1 against the 100 ohm senses
 .control
@@ -41,5 +62,12 @@ let error_p = 100 * abs(ratio_p / 2 - 1)
 let error_n = 100 * abs(ratio_n / 2 - 1)
 let ratio_error_pct = (error_p + error_n + abs(error_p - error_n)) / 2
 print ratio_p ratio_n ratio_error_pct
+
+* summing nodes gp to gn, top plates tp to tn, and the whole p2 coupling of tp and gp to tn and gn
+let scale = 1e15 / (2 * pi * 100k)
+let summing_coupling_ff = scale * mag(i(vgn3))
+let top_coupling_ff = scale * mag(i(vtn4))
+let p2_coupling_ff = scale * (mag(i(vgn3)) + mag(i(vtn3)) + mag(i(vgn4)) + mag(i(vtn4)))
+print summing_coupling_ff top_coupling_ff p2_coupling_ff
 .endc
 .end
