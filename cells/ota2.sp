@@ -27,8 +27,8 @@ xsrcp outp vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=8 $ k x 32 fingers
 xsrcn outn vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=8 $ k x 32 fingers
 
 * miller compensation, cc2 = 0.5 pF as one unit
-xrzp d1p czp vss rppd w=0.5u l=150u b=0 $ 1/k x resistance, a quarter of ota1's width
-xrzn d1n czn vss rppd w=0.5u l=150u b=0 $ 1/k x resistance, a quarter of ota1's width
+xrzp d1p czp vss rppd w=0.5u l=165u b=0 $ 1/k x resistance, a quarter of ota1's width
+xrzn d1n czn vss rppd w=0.5u l=165u b=0 $ 1/k x resistance, a quarter of ota1's width
 xccp czp outp cap_cmim w=18.2u l=18.2u $ k x 4 units
 xccn czn outn cap_cmim w=18.2u l=18.2u $ k x 4 units
 

@@ -177,30 +177,40 @@ proc columns {fingers} {
 }
 
 # fingers of two matched devices of n fingers each: units of two fingers round a shared drain when each device
-# has an even number of them, or else single fingers, in abba order
+# has an even number of them, in abba-baab order where the count allows it and otherwise abba, or else single
+# fingers in abba order
 proc matched {n} {
-    set order {p n n p}
     set r {}
     if {$n % 4 == 0} {
+        set order [expr {$n % 8 == 0 ? {p n n p n p p n} : {p n n p}}]
         for {set u 0} {$u < $n} {incr u} {
-            set side [lindex $order [expr {$u % 4}]]
+            set side [lindex $order [expr {$u % [llength $order]}]]
             lappend r $side $side
         }
     } else {
+        set order {p n n p}
         for {set f 0} {$f < 2*$n} {incr f} {lappend r [lindex $order [expr {$f % 4}]]}
     }
     return $r
 }
 
-# a matched row with a dummy finger at each end: in the row where its end columns are sources, or else as
-# devices of their own beside it
+# dummy fingers a side, two where both ends of the row belong to one device, so that the two devices see
+# the same ends
+proc dummies {fingers} {
+    expr {[lindex $fingers 0] eq [lindex $fingers end] ? 2 : 1}
+}
+
+# a matched row with its dummy fingers: in the row where its end columns are sources, or else as devices of
+# their own beside it
 proc matchedrow {name kind x y w l n params} {
     global row
     set fingers [matched $n]
     set nets [columns $fingers]
+    set m [dummies $fingers]
     if {[lindex $nets 0] eq "s" && [lindex $nets end] eq "s"} {
-        set fingers [concat d $fingers d]
-        set nets [concat s $nets s]
+        set ends [lrepeat $m d]
+        set fingers [concat $ends $fingers $ends]
+        set nets [concat [lrepeat $m s] $nets [lrepeat $m s]]
         mos $name $kind $x $y $w $l [llength $fingers] $params
         set row($name) [list $fingers $nets {}]
     } else {
@@ -208,22 +218,38 @@ proc matchedrow {name kind x y w l n params} {
         set edge [half $kind $l [llength $fingers]]
         set dummies {}
         foreach s {-1 1} end {left right} {
-            set xd [expr {$x + $s*($edge + 0.4 + [half $kind $l 1])}]
-            mos ${name}_$end $kind $xd $y $w $l 1 $params
+            set xd [expr {$x + $s*($edge + 0.4 + [half $kind $l $m])}]
+            mos ${name}_$end $kind $xd $y $w $l $m $params
             lappend dummies ${name}_$end
         }
         set row($name) [list $fingers $nets $dummies]
     }
 }
 
+# dummy gates tied to their source columns, one tie a side from the outer column to the innermost dummy's
+# column: the row's own dummies, or else each dummy device
+proc ties {name} {
+    global row dev
+    lassign $row($name) fingers nets dummies
+    set n [llength $fingers]
+    set m [dummies [lsearch -all -inline -not $fingers d]]
+    if {[lindex $fingers 0] eq "d"} {
+        return [list $name 0 [expr {$m - 1}] 1 $name $n [expr {$n - $m + 1}] -1]
+    }
+    set r {}
+    foreach d $dummies {lappend r $d 0 [expr {[lindex $dev($d) 4] - 1}] 1}
+    return $r
+}
+
 # half the width of a matched row with its dummies
 proc matchedhalf {kind l n} {
-    set nets [columns [matched $n]]
-    set edge [half $kind $l [expr {2*$n}]]
+    set fingers [matched $n]
+    set nets [columns $fingers]
+    set m [dummies $fingers]
     if {[lindex $nets 0] eq "s" && [lindex $nets end] eq "s"} {
-        return [half $kind $l [expr {2*$n + 2}]]
+        return [half $kind $l [expr {2*$n + 2*$m}]]
     }
-    expr {[half $kind $l [expr {2*$n}]] + 0.4 + 2*[half $kind $l 1]}
+    expr {[half $kind $l [expr {2*$n}]] + 0.4 + 2*[half $kind $l $m]}
 }
 
 # columns of a matched row that carry net, counting in-row dummies as sources
@@ -239,7 +265,7 @@ proc colsof {name net} {
 }
 
 # scaled sizes
-set rz_l 150.0
+set rz_l 165.0
 set rz_w [expr {2.0*$k}]
 set units_cc [expr {round(4*$k)}]
 set units_cm [expr {round(4*$k)}]
@@ -266,7 +292,9 @@ set x_nsw [expr {max(-$x_tailcm + $half_tailcm, $x_cmctl + $half_cmctl) + 3.1}]
 set x_psw [expr {$x_nsw + 4*$pitch_n + 1.0}]
 set units_caps [expr {4*$units_cm}]
 proc capx {i} {global units_caps; expr {($i - ($units_caps - 1)/2.0)*8.8}}
-set x_cc [expr {11 + 20*($units_cc - 1) + 9.7}]
+# the summing-node lane between the two halves: vss, inp, vss, inn, vss on metal4
+set x_lane 3.0
+set x_cc [expr {11 + $x_lane + 20*($units_cc - 1) + 9.7}]
 
 # output trunks outside every row, and the vss trunk outside them
 set x_out [expr {max($x_cc + 3.3, $x_drv + $half_drv + 2.75, $x_src + $half_src + 2.0, [capx [expr {$units_caps - 1}]] + 6.1,
@@ -275,7 +303,7 @@ set x_vss [expr {$x_out + 3.0}]
 
 # nulling resistors folded into an even number of segments that fit between the centre and the trunk
 set segments 2
-while {$rz_l/$segments > $x_out - 5.3} {incr segments 2}
+while {$rz_l/$segments > $x_out - 5.3 - $x_lane} {incr segments 2}
 set seg_l [expr {$rz_l/$segments}]
 set rz_pitch [expr {$rz_w + 1.0}]
 
@@ -284,8 +312,8 @@ set y(cc) 0.0
 for {set j 0} {$j < $segments} {incr j} {set y(r$j) [expr {14.5 + $j*$rz_pitch}]}
 set y(rtop) $y(r[expr {$segments - 1}])
 set y(nmos) [expr {$y(rtop) + $rz_w/2.0 + 4.7}]
-set y(pair) [expr {$y(nmos) + 15.6}]
-set y(pmos) [expr {$y(pair) + 15.7}]
+set y(pair) [expr {$y(nmos) + 18.5}]
+set y(pmos) [expr {$y(pair) + 17.5}]
 set y(pswitch) [expr {$y(pmos) + 4.8}]
 set y(nswitch) [expr {$y(pmos) + 16.5}]
 set y(caps) [expr {$y(pmos) + 25.0}]
@@ -295,25 +323,26 @@ set t(vss) [expr {$y(nmos) - 2.7}]
 set t(d1p) [expr {$y(nmos) + 1.8}]
 set t(d1n) [expr {$y(nmos) + 2.8}]
 set t(out_nmos) [expr {$y(nmos) + 3.8}]
-set t(inn) [expr {$y(nmos) + 4.85}]
+set t(inn) [expr {$y(pair) - 11.0}]
 set t(d1n_pair) [expr {$y(pair) - 6.5}]
 set t(d1p_pair) [expr {$y(pair) - 3.0}]
 set t(tail_pair) [expr {$y(pair) + 6.5}]
-set t(inp) [expr {$y(pair) + 10.75}]
+set t(inp) [expr {$y(pair) + 11.0}]
 set t(pmos) [expr {$y(pmos) - 2.6}]
 set t(vdd) [expr {$y(pmos) + 2.4}]
-foreach {track dy} {sa 6.9 out 7.7 vcmo 8.5 tail 9.3 ph1b 10.1 ph2b 10.9 ph1 11.7 ph2 12.5 vctl 13.3 vcmn 14.1 sb 14.9} {
+# vctl lies two quiet tracks away from the nearest clock
+foreach {track dy} {sa 6.9 out 7.7 vcmo 8.5 ph1b 9.3 ph2b 10.1 ph1 10.9 ph2 11.7 vcmn 12.5 tail 13.3 vctl 14.1 sb 14.9} {
     set t($track) [expr {$y(pmos) + $dy}]
 }
 set t(vss_top) [expr {$y(pmos) + 18.3}]
 
 # miller capacitors, 0.5 pF units
 for {set i 0} {$i < $units_cc} {incr i} {
-    foreach s {-1 1} {place cap_cmim {w 18.2 l 18.2} [expr {$s*(11 + 20*$i)}] $y(cc)}
+    foreach s {-1 1} {place cap_cmim {w 18.2 l 18.2} [expr {$s*(11 + $x_lane + 20*$i)}] $y(cc)}
 }
 
 # nulling resistors, each a series of straight segments
-set x_seg [expr {3.5 + $seg_l/2.0}]
+set x_seg [expr {3.5 + $x_lane + $seg_l/2.0}]
 for {set j 0} {$j < $segments} {incr j} {
     foreach s {-1 1} {place rppd [list w $rz_w l $seg_l bar 0 guard 0] [expr {$s*$x_seg}] $y(r$j) 1}
 }
@@ -361,12 +390,12 @@ select clear
 
 # miller plates joined, bottoms out to the output trunks, tops to the resistors
 foreach s {-1 1} net {outp outn} {
-    rect m5 [expr {$s*1.3}] -9.7 [expr {$s*$x_cc}] 9.7
+    rect m5 [expr {$s*(1.3 + $x_lane)}] -9.7 [expr {$s*$x_cc}] 9.7
     for {set i 0} {$i < $units_cc - 1} {incr i} {
-        set x [expr {$s*(21 + 20*$i)}]
+        set x [expr {$s*(21 + $x_lane + 20*$i)}]
         rect m6 [expr {$x - 1.1}] -8.9 [expr {$x + 1.1}] 8.9
     }
-    set xc [expr {$s*3.26}]
+    set xc [expr {$s*(3.26 + $x_lane)}]
     rect m6 [expr {$xc - 0.82}] 8.0 [expr {$xc + 0.82}] 12.2
     stack $xc 11.4 4 6
     vwire m4 $xc 11.25 $y(r0)
@@ -378,8 +407,8 @@ foreach s {-1 1} net {outp outn} {
 
 # resistor segments joined in turn at their outer and inner ends, the first inner end to the miller tops and
 # the last to d1
-set x_in 3.26
-set x_outer [expr {3.5 + $seg_l + 0.24}]
+set x_in [expr {3.26 + $x_lane}]
+set x_outer [expr {3.5 + $x_lane + $seg_l + 0.24}]
 foreach s {-1 1} {
     for {set j 0} {$j < $segments - 1} {incr j} {
         set x [expr {$s*($j % 2 ? $x_in : $x_outer)}]
@@ -405,7 +434,10 @@ lassign $row(loads) fingers nets dummies
 col loads [colsof loads s] vss vss 0
 col loads [colsof loads p] d1p d1p
 col loads [colsof loads n] d1n d1n
-foreach name $dummies {col $name {0 1} vss vss 0}
+foreach name $dummies {
+    set n [lindex $dev($name) 4]
+    col $name [lsort -integer [concat [evens $n] [odds $n]]] vss vss 0
+}
 foreach name {drvp drvn} net {outp outn} {
     col $name [evens $nf(drv)] vss vss 0
     col $name [odds $nf(drv)] out_nmos $net
@@ -422,24 +454,21 @@ set yg [expr {$y(nmos) + 0.97}]
 set first [lsearch -not $fingers d]
 set last [expr {[llength $fingers] - 1 - [lsearch -not [lreverse $fingers] d]}]
 rect m1 [expr {[colx loads $first] + 0.21}] [expr {$yg - 0.08}] [expr {[colx loads [expr {$last + 1}]] - 0.21}] [expr {$yg + 0.08}]
-set ties {}
-if {[lindex $fingers 0] eq "d"} {
-    lappend ties loads 0 1 loads [llength $fingers] -1
-}
-foreach name $dummies {lappend ties $name 0 1}
-foreach {name kcol d} $ties {
-    set c [colx $name $kcol]
-    rect m1 [expr {$c - $d*0.15}] [expr {$y(nmos) + 0.5}] [expr {$c + $d*1.0}] [expr {$yg + 0.08}]
+foreach {name k0 k1 d} [ties loads] {
+    rect m1 [expr {[colx $name $k0] - $d*0.15}] [expr {$y(nmos) + 0.5}] [expr {[colx $name $k1] + $d*1.0}] [expr {$yg + 0.08}]
 }
 
 # input pair, sources and drains on metal3 straps across the fingers
 lassign $row(pair) fingers nets dummies
-set x_well [expr {[matchedhalf sg13_lv_pmos 1.6 $nf(pair)] + 1.0}]
+set x_well [expr {[matchedhalf sg13_lv_pmos 1.6 $nf(pair)] + 2.0}]
+set y_well 12.4
 foreach k [colsof pair s] {
     vwire via2 [colx pair $k] [expr {$t(tail_pair) - 0.5}] [expr {$t(tail_pair) + 0.5}] 0.2
 }
 foreach name $dummies {
-    foreach k {0 1} {vwire via2 [colx $name $k] [expr {$t(tail_pair) - 0.5}] [expr {$t(tail_pair) + 0.5}] 0.2}
+    for {set k 0} {$k <= [lindex $dev($name) 4]} {incr k} {
+        vwire via2 [colx $name $k] [expr {$t(tail_pair) - 0.5}] [expr {$t(tail_pair) + 0.5}] 0.2
+    }
 }
 foreach side {p n} {
     foreach k [colsof pair $side] {
@@ -469,23 +498,39 @@ foreach side $fingers {
 }
 hwire m2 $t(inp) [tcl::mathfunc::min {*}$reach_inp] [tcl::mathfunc::max {*}$reach_inp] 0.3
 hwire m2 $t(inn) [tcl::mathfunc::min {*}$reach_inn] [tcl::mathfunc::max {*}$reach_inn] 0.3
-set ties {}
-if {[lindex $fingers 0] eq "d"} {
-    lappend ties pair 0 1 pair [llength $fingers] -1
-}
-foreach name $dummies {lappend ties $name 0 1}
-foreach {name kcol d} $ties {
-    set c [colx $name $kcol]
-    rect m2 [expr {$c - $d*0.1}] [expr {$ytop - 0.5}] [expr {$c + $d*1.0}] [expr {$ytop + 0.365}]
+foreach {name k0 k1 d} [ties pair] {
+    rect m2 [expr {[colx $name $k0] - $d*0.1}] [expr {$ytop - 0.5}] [expr {[colx $name $k1] + $d*1.0}] [expr {$ytop + 0.365}]
 }
 
-# pair well tied to the tail
+# pair well, an n+ ring inside it on the tail and a p+ ring outside it on vss
+set xr [expr {$x_well - 0.6}]
+set yr [expr {$y_well - 0.6}]
 foreach s {-1 1} {
-    set xt [expr {$s*($x_well - 0.6)}]
-    tap n [expr {$xt - 0.15}] [expr {$y(pair) - 9.5}] [expr {$xt + 0.15}] [expr {$y(pair) + 9.5}]
-    stack $xt $t(tail_pair) 1 3
+    tap n [expr {$s*$xr - 0.15}] [expr {$y(pair) - $yr - 0.15}] [expr {$s*$xr + 0.15}] [expr {$y(pair) + $yr + 0.15}]
+    tap n [expr {-$xr + 0.15}] [expr {$y(pair) + $s*$yr - 0.15}] [expr {$xr - 0.15}] [expr {$y(pair) + $s*$yr + 0.15}]
+    stack [expr {$s*$xr}] $t(tail_pair) 1 3
 }
-rect nwell -$x_well [expr {$y(pair) - 10.4}] $x_well [expr {$y(pair) + 10.4}]
+rect nwell -$x_well [expr {$y(pair) - $y_well}] $x_well [expr {$y(pair) + $y_well}]
+set xr [expr {$x_well + 1.0}]
+set yr [expr {$y_well + 1.0}]
+foreach s {-1 1} {
+    tap p [expr {$s*$xr - 0.15}] [expr {$y(pair) - $yr - 0.15}] [expr {$s*$xr + 0.15}] [expr {$y(pair) + $yr + 0.15}]
+    tap p [expr {-$xr + 0.15}] [expr {$y(pair) + $s*$yr - 0.15}] [expr {$xr - 0.15}] [expr {$y(pair) + $s*$yr + 0.15}]
+}
+set y_ring [expr {$y(pair) - $yr}]
+
+# summing nodes down the lane to the bottom edge, which faces caps1, between vss shields tied to the strap
+# and to the p+ ring
+set y_edge -9.7
+stack [expr {-$x_lane/2.5}] $t(inp) 2 4
+vwire m4 [expr {-$x_lane/2.5}] $y_edge [expr {$t(inp) + 0.2}]
+stack [expr {$x_lane/2.5}] $t(inn) 2 4
+vwire m4 [expr {$x_lane/2.5}] $y_edge [expr {$t(inn) + 0.2}]
+foreach x [list [expr {-0.8*$x_lane}] 0 [expr {0.8*$x_lane}]] {
+    vwire m4 $x $y_edge [expr {$t(inp) + 0.4}]
+    stack $x $t(vss) 2 4
+    stack $x $y_ring 1 4
+}
 
 # pmos rows in one vdd well, sources to the vdd strap over the well tap
 set x_pwell [expr {max($x_src + $half_src, $x_psw + $pitch_p + $half_sw) + 0.5}]
@@ -603,8 +648,8 @@ foreach net {vcmo ph1b ph2b ph1 ph2 vctl vcmn} {
 tracks
 
 # ports in the order of the schematic
-name inp m2 0 $t(inp) 1
-name inn m2 0 $t(inn) 1
+name inp m4 [expr {-$x_lane/2.5}] [expr {$y_edge + 0.3}] 1
+name inn m4 [expr {$x_lane/2.5}] [expr {$y_edge + 0.3}] 1
 name outp m4 -$x_out $y(pair) 1
 name outn m4 $x_out $y(pair) 1
 name vbp m1 [expr {([colx srcp $nf(src)] + [colx tail 0])/2.0}] [expr {$y(pmos) - 1.22}] 1
@@ -638,10 +683,11 @@ save $here/$cell
 # magic leaves the rppd implant block (EXTBlock) out of its gds and drops mask-hint values on save,
 # so the hint over the resistors is written into the saved file, in its 5 nm units
 set hint "string MASKHINTS_EXTBLOCK"
-set x_end [expr {3.5 + $seg_l + 0.43 + 0.18}]
+set x_end [expr {3.5 + $x_lane + $seg_l + 0.43 + 0.18}]
+set x_start [expr {2.89 + $x_lane}]
 set y_low [expr {$y(r0) - $rz_w/2.0 - 0.2}]
 set y_high [expr {$y(rtop) + $rz_w/2.0 + 0.2}]
-foreach v [list -$x_end $y_low -2.89 $y_high 2.89 $y_low $x_end $y_high] {
+foreach v [list -$x_end $y_low -$x_start $y_high $x_start $y_low $x_end $y_high] {
     append hint " " [expr {round($v*200)}]
 }
 set f [open $here/$cell.mag]
