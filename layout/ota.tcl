@@ -645,6 +645,10 @@ foreach net {vcmo ph1b ph2b ph1 ph2 vctl vcmn} {
     link $net $net -$r
     link $net $net $r
 }
+# references and phases out to the right edge, with vdd beside them
+set x_edge [expr {$x_vss + 0.25}]
+foreach net {vcmo ph1b ph2b ph1 ph2 vcmn} {link $net $net [expr {$x_edge - 0.3}]}
+rect m2 [expr {$x_pwell - 0.5}] [expr {$t(vdd) - 0.7}] $x_edge [expr {$t(vdd) + 0.7}]
 tracks
 
 # ports in the order of the schematic
@@ -654,27 +658,29 @@ name outp m4 -$x_out $y(pair) 1
 name outn m4 $x_out $y(pair) 1
 name vbp m1 [expr {([colx srcp $nf(src)] + [colx tail 0])/2.0}] [expr {$y(pmos) - 1.22}] 1
 name vbn m1 0 $yg 1
-name vcmn m3 0 $t(vcmn) 1
-name vcmo m3 0 $t(vcmo) 1
-name ph1 m3 0 $t(ph1) 1
-name ph1b m3 0 $t(ph1b) 1
-name ph2 m3 0 $t(ph2) 1
-name ph2b m3 0 $t(ph2b) 1
-name vdd m2 0 $t(vdd) 1
-name vss m2 0 $t(vss) 1
+name vcmn m3 [expr {$x_edge - 0.3}] $t(vcmn) 1
+name vcmo m3 [expr {$x_edge - 0.3}] $t(vcmo) 1
+name ph1 m3 [expr {$x_edge - 0.3}] $t(ph1) 1
+name ph1b m3 [expr {$x_edge - 0.3}] $t(ph1b) 1
+name ph2 m3 [expr {$x_edge - 0.3}] $t(ph2) 1
+name ph2b m3 [expr {$x_edge - 0.3}] $t(ph2b) 1
+name vdd m2 [expr {$x_edge - 0.3}] $t(vdd) 1
+name vss m2 [expr {-$x_edge + 0.3}] $t(vss) 1
 
-# inner nets under their schematic names, for the benches' probes
+# inner nets under their schematic names, for the benches' probes, on a track between two of its vias
+proc between {track net} {
+    global reach
+    set xs [lsort -real -unique $reach($track,$net)]
+    expr {([lindex $xs 0] + [lindex $xs 1])/2.0}
+}
 name tail m3 0 $t(pmos)
 name d1p m3 0 $t(d1p)
 name d1n m3 0 $t(d1n)
-name ncm m3 $xn $t(tail)
-name vctl m3 $x_vctl $t(vctl)
+name ncm m3 [between tail ncm] $t(tail)
+name vctl m3 [between vctl vctl] $t(vctl)
 name czp m4 -$x_in 12.5
 name czn m4 $x_in 12.5
-name sap m3 $x_sa $t(sa)
-name san m3 [expr {-$x_sa}] $t(sa)
-name sbp m3 $x_sb $t(sb)
-name sbn m3 [expr {-$x_sb}] $t(sb)
+foreach {track net} {sa sap sa san sb sbp sb sbn} {name $net m3 [between $track $net] $t($track)}
 
 property FIXED_BBOX {}
 property generator "layout/$cell.tcl through layout/ota.tcl with the kit's sg13g2 device generators"

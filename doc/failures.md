@@ -320,3 +320,30 @@ Copies of the tree were run with the nulling resistors lengthened (each rppd seg
 Doubling Cc halves the GBW (3.0 MHz at ff_hot) and the settling row is missed at ss_cold, so Cc stays at 2 pF. A longer resistor lowers the overshoot at every corner, but from +33% on the zero comes close enough to the crossover that the recovery after the slew grows at the slow corners (0.28 us at ss_cold without the change, 0.49 us at +67%, 0.59 us at +100%), which is the slow doublet. Settle times to 0.1% jump as a ringing lobe enters or leaves the band (at tt 0.59, 0.58, 0.51, 0.53 and 0.59 us from no change to +33%), so small differences between rows are not a trend.
 
 The resistor +10% (about 21.5 kohm in place of 19.5 kohm) reaches 60 deg in p1 with 1.4 deg to spare at ff_hot and the worst crossing, extracted, and leaves the worst settle time at 0.71 us. With it ota1_loop gives p1 margins of 73.1 deg at tt, 87.6 at ss_cold and 72.1 at ss_hot (extracted), and OTA2 with its own resistor 10% longer (0.5 um by 165 um) gives 65.7 and 65.5 deg at ff_hot and ff_hot_lv in p1. The change is not made in this build. A 10% longer segment does not fit the drawn cell as it is, because each resistor's outer end would move from 79.1 um to about 86.6 um from the cell's centre, past the output trunks at 84 um and the cell's edge at 84.3 um. Segments 1.8 um wide in the same two rows would give about the same resistance inside the drawn area, but the width change was not simulated. The resistors of OTA1 and OTA2 are therefore changed with OTA1's redraw, followed by a new extraction and the loop and settling rows.
+
+## Layout: OTA1 and OTA2
+
+OTA1 and OTA2 are drawn by layout/ota.tcl with k = 1 and k = 1/4. The faults below were met while the script was made general and the cells were redrawn. Each was found by the sign-off's DRC or LVS of the cell or by the extraction, and each was fixed in the script.
+
+| fault | cause | fix |
+|---|---|---|
+| LVS found varicaps and every port shorted to the substrate | the switches' and the cmfb control's widths were scaled with k, but the generator's w is the width of one finger, so 4 um fingers overlapped the neighbouring rows | finger widths stay those of OTA1 and only the finger counts scale |
+| LVS found four resistors and open nets | the outer contact of each segment was placed 0.48 um inside the head | the contact sits 0.24 um past the body, as the generator draws it |
+| LVS found half the width in the pair and the loads | the common-centroid order held n/2 units of two fingers for n fingers a device | n units |
+| NW.b1, NBL.d and LU.a in OTA2 | the vdd well was sized from the second-stage sources alone, and OTA2's p switches lie outside them | the well covers the p switches too |
+| M1.d in OTA2 | a single-finger switch has a gate contact on its unused side with too little Metal1; the generator's topc and botc switch the diffusion contacts, not the gate's, and setting them broke every switch | a short Metal1 strap on the unused contact |
+| OTA2's pair has no source at its ends | with two fingers a device in ABBA order the end columns are the drains of one device, so a dummy finger in the row would join a drain to the tail | the dummies are devices of their own, 0.4 um beside the row, with every terminal on the tail |
+| M1.b and M2.b at the dummies | with two dummy fingers a side, one tie a finger left a notch between a tie and the next gate contact | one tie from the outer column over every dummy of that side |
+| M2.b in OTA2 | the via stack that takes inp to the lane sat 0.2 um from an n finger's unused top gate pad | inp and inn lines 11.0 um from the pair's centre in place of 10.75 um |
+| inner net labels on via3 | a label over a tab's via takes the via's layer | labels between two vias of their track |
+
+The nulling resistors are 10% longer (165 um), which does not fit two segments between the centre and the output trunks, so OTA1's resistor is drawn as four 41.25 um segments and OTA2's as ten 16.5 um segments. Each added pair of contact heads adds the head resistance of the kit's rppd model to the extracted netlist; this was not measured apart from the loop figures below.
+
+The repairs of the redraw were checked on the extracted cells. vctl now lies two quiet tracks (vcmn and tail) from ph2, and the extraction gives 0.24 fF from vctl to ph2 and 0.64 fF to ph1 in OTA1 (6.7 fF to ph2 before). The summing nodes leave the bottom edge on Metal4 between vss shields, and no output net couples to inp or inn in either extraction. The pair's farthest p+ is now about 10 um from the tail-tied n+ ring. The loop figures come from `signoff sim signoff/olive_loop.toml ota1_loop` and `ota1_step` on the finger-joined extracted OTA1 (make extracted).
+
+| figure, OTA1 extracted | before | after |
+|---|---|---|
+| p1 phase margin, ff_hot (deg) | 58.0 | 61.8 |
+| p2 phase margin, ff_hot (deg) | 63.1 | 66.0 |
+| p1 phase margin, tt, ss_cold, ss_hot (deg) | 68.9, 83.3, 67.8 | 73.4, 87.9, 72.3 |
+| ota1_settle, ss_hot (us) | 0.72 | 0.72 |
