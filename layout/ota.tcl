@@ -292,8 +292,11 @@ set x_nsw [expr {max(-$x_tailcm + $half_tailcm, $x_cmctl + $half_cmctl) + 3.1}]
 set x_psw [expr {$x_nsw + 4*$pitch_n + 1.0}]
 set units_caps [expr {4*$units_cm}]
 proc capx {i} {global units_caps; expr {($i - ($units_caps - 1)/2.0)*8.8}}
+
 # the summing-node lane between the two halves: vss, inp, vss, inn, vss on metal4
 set x_lane 3.0
+set x_pin 1.2
+set x_shield 2.4
 set x_cc [expr {11 + $x_lane + 20*($units_cc - 1) + 9.7}]
 
 # output trunks outside every row, and the vss trunk outside them
@@ -522,11 +525,11 @@ set y_ring [expr {$y(pair) - $yr}]
 # summing nodes down the lane to the bottom edge, which faces caps1, between vss shields tied to the strap
 # and to the p+ ring
 set y_edge -9.7
-stack [expr {-$x_lane/2.5}] $t(inp) 2 4
-vwire m4 [expr {-$x_lane/2.5}] $y_edge [expr {$t(inp) + 0.2}]
-stack [expr {$x_lane/2.5}] $t(inn) 2 4
-vwire m4 [expr {$x_lane/2.5}] $y_edge [expr {$t(inn) + 0.2}]
-foreach x [list [expr {-0.8*$x_lane}] 0 [expr {0.8*$x_lane}]] {
+stack -$x_pin $t(inp) 2 4
+vwire m4 -$x_pin $y_edge [expr {$t(inp) + 0.2}]
+stack $x_pin $t(inn) 2 4
+vwire m4 $x_pin $y_edge [expr {$t(inn) + 0.2}]
+foreach x [list -$x_shield 0 $x_shield] {
     vwire m4 $x $y_edge [expr {$t(inp) + 0.4}]
     stack $x $t(vss) 2 4
     stack $x $y_ring 1 4
@@ -652,8 +655,8 @@ rect m2 [expr {$x_pwell - 0.5}] [expr {$t(vdd) - 0.7}] $x_edge [expr {$t(vdd) + 
 tracks
 
 # ports in the order of the schematic
-name inp m4 [expr {-$x_lane/2.5}] [expr {$y_edge + 0.3}] 1
-name inn m4 [expr {$x_lane/2.5}] [expr {$y_edge + 0.3}] 1
+name inp m4 -$x_pin [expr {$y_edge + 0.3}] 1
+name inn m4 $x_pin [expr {$y_edge + 0.3}] 1
 name outp m4 -$x_out $y(pair) 1
 name outn m4 $x_out $y(pair) 1
 name vbp m1 [expr {([colx srcp $nf(src)] + [colx tail 0])/2.0}] [expr {$y(pmos) - 1.22}] 1

@@ -339,7 +339,7 @@ OTA1 and OTA2 are drawn by layout/ota.tcl with k = 1 and k = 1/4. The faults bel
 
 The nulling resistors are 10% longer (165 um), which does not fit two segments between the centre and the output trunks, so OTA1's resistor is drawn as four 41.25 um segments and OTA2's as ten 16.5 um segments. Each added pair of contact heads adds the head resistance of the kit's rppd model to the extracted netlist; this was not measured apart from the loop figures below.
 
-The repairs of the redraw were checked on the extracted cells. vctl now lies two quiet tracks (vcmn and tail) from ph2, and the extraction gives 0.24 fF from vctl to ph2 and 0.64 fF to ph1 in OTA1 (6.7 fF to ph2 before). The summing nodes leave the bottom edge on Metal4 between vss shields, and no output net couples to inp or inn in either extraction. The pair's farthest p+ is now about 10 um from the tail-tied n+ ring. The loop figures come from `signoff sim signoff/olive_loop.toml ota1_loop` and `ota1_step` on the finger-joined extracted OTA1 (make extracted).
+The repairs of the redraw were checked on the extracted cells. vctl now lies two quiet tracks (vcmn and tail) from ph2, and the extraction gives 0.24 fF from vctl to ph2 and 0.64 fF to ph1 in OTA1 (6.7 fF to ph2 before). The summing nodes leave the bottom edge on Metal4 between vss shields, and no output net couples to inp or inn in either extraction. An n+ ring on the tail now surrounds the pair inside its well and a vss p+ ring surrounds the well, so no p+ of the pair lies more than about 10 um (half its 20 um finger) from a well tie. The loop figures come from `signoff sim signoff/olive_loop.toml ota1_loop` and `ota1_step` on the finger-joined extracted OTA1 (make extracted).
 
 | figure, OTA1 extracted | before | after |
 |---|---|---|
