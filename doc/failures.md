@@ -332,3 +332,30 @@ The comparator's first script named the input pair's fingers as the latch pmos w
 The first LVS-clean comparator decided 1 at every clock of the ±2 mV ramp at tt. A ±8 mV and a ±40 mV ramp on the same extraction put its trip near -5 mV. Every track ran the cell's full width, so outa carried 18.9 fF against 24.9 fF on outb; clk ran beside dib only (4.2 fF); and the one metal4 link between the two vdd straps ran beside outb's metal4 (3.0 fF to vdd against 1.4 fF on outa). Tracks now reach only their own vias, the a and b logic nets share heights each on its own side, clk runs between outa and outb, and vdd is linked at both ends, which left outa and outb within 0.3 fF and the trip near -2 mV. The rest came from the inner nodes. Adding 0.22 fF to dib alone moved the trip by about -2 mV (±8 mV ramp at tt), so each metal4 pair now spans the same heights on both sides, unwired pads on single fingers are widened sideways instead of towards the tracks, and dib's lower track runs as far as dia's. The extracted cell then reads +0.25 to +0.5 mV at the four corners, against 0 mV for the schematic at tt, ss_cold and ss_hot.
 
 The row's ramp runs ±2 mV in 0.5 mV steps over 18 clocks, about 21,000 Newton iterations a corner, where the models configuration's ramp takes 34 clocks at 0.25 mV. At ff_hot the schematic's decisions turn back and forth over 2.5 mV on the rising ramp, and the measurement refuses it, as the undecided band of that corner is known to do; the extracted cell reads a band of 0.5 mV there. The limit of 1.5 mV is the largest trip that the short ramp reads with settled decisions on both sides, so a drawing that is worse leaves the row unmeasured and fails.
+
+## Layout: OTA1 and OTA2
+
+OTA1 and OTA2 are drawn by layout/ota.tcl with k = 1 and k = 1/4. The faults below were met while the script was made general and the cells were redrawn. Each was found by the sign-off's DRC or LVS of the cell or by the extraction, and each was fixed in the script.
+
+| fault | cause | fix |
+|---|---|---|
+| LVS found varicaps and every port shorted to the substrate | the switches' and the cmfb control's widths were scaled with k, but the generator's w is the width of one finger, so 4 um fingers overlapped the neighbouring rows | finger widths stay those of OTA1 and only the finger counts scale |
+| LVS found four resistors and open nets | the outer contact of each segment was placed 0.48 um inside the head | the contact sits 0.24 um past the body, as the generator draws it |
+| LVS found half the width in the pair and the loads | the common-centroid order held n/2 units of two fingers for n fingers a device | n units |
+| NW.b1, NBL.d and LU.a in OTA2 | the vdd well was sized from the second-stage sources alone, and OTA2's p switches lie outside them | the well covers the p switches too |
+| M1.d in OTA2 | a single-finger switch has a gate contact on its unused side with too little Metal1; the generator's topc and botc switch the diffusion contacts, not the gate's, and setting them broke every switch | a short Metal1 strap on the unused contact |
+| OTA2's pair has no source at its ends | with two fingers a device in ABBA order the end columns are the drains of one device, so a dummy finger in the row would join a drain to the tail | the dummies are devices of their own, 0.4 um beside the row, with every terminal on the tail |
+| M1.b and M2.b at the dummies | with two dummy fingers a side, one tie a finger left a notch between a tie and the next gate contact | one tie from the outer column over every dummy of that side |
+| M2.b in OTA2 | the via stack that takes inp to the lane sat 0.2 um from an n finger's unused top gate pad | inp and inn lines 11.0 um from the pair's centre in place of 10.75 um |
+| inner net labels on via3 | a label over a tab's via takes the via's layer | labels between two vias of their track |
+
+The nulling resistors are 10% longer (165 um), which does not fit two segments between the centre and the output trunks, so OTA1's resistor is drawn as four 41.25 um segments and OTA2's as ten 16.5 um segments. Each added pair of contact heads adds the head resistance of the kit's rppd model to the extracted netlist; this was not measured apart from the loop figures below.
+
+The repairs of the redraw were checked on the extracted cells. vctl now lies two quiet tracks (vcmn and tail) from ph2, and the extraction gives 0.24 fF from vctl to ph2 and 0.64 fF to ph1 in OTA1 (6.7 fF to ph2 before). The summing nodes leave the bottom edge on Metal4 between vss shields, and no output net couples to inp or inn in either extraction. An n+ ring on the tail now surrounds the pair inside its well and a vss p+ ring surrounds the well, so no p+ of the pair lies more than about 10 um (half its 20 um finger) from a well tie. The loop figures come from `signoff sim signoff/olive_loop.toml ota1_loop` and `ota1_step` on the finger-joined extracted OTA1 (make extracted).
+
+| figure, OTA1 extracted | before | after |
+|---|---|---|
+| p1 phase margin, ff_hot (deg) | 58.0 | 61.8 |
+| p2 phase margin, ff_hot (deg) | 63.1 | 66.0 |
+| p1 phase margin, tt, ss_cold, ss_hot (deg) | 68.9, 83.3, 67.8 | 73.4, 87.9, 72.3 |
+| ota1_settle, ss_hot (us) | 0.72 | 0.72 |
