@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DEMO_RUN := build/signoff/olive_loop.sim.dc_pos/spec/dc_pos/tt
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # drawn cells, and those among them whose extraction splits devices into fingers
-DRAWN := ota1 caps1 caps2 sw1
+DRAWN := ota1 caps1 caps2 sw1 sw2
 JOINED := ota1
 
 .PHONY: setup loop demo cost count test check lock clean layout plots crossings extracted startup \
