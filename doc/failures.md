@@ -320,3 +320,11 @@ Copies of the tree were run with the nulling resistors lengthened (each rppd seg
 Doubling Cc halves the GBW (3.0 MHz at ff_hot) and the settling row is missed at ss_cold, so Cc stays at 2 pF. A longer resistor lowers the overshoot at every corner, but from +33% on the zero comes close enough to the crossover that the recovery after the slew grows at the slow corners (0.28 us at ss_cold without the change, 0.49 us at +67%, 0.59 us at +100%), which is the slow doublet. Settle times to 0.1% jump as a ringing lobe enters or leaves the band (at tt 0.59, 0.58, 0.51, 0.53 and 0.59 us from no change to +33%), so small differences between rows are not a trend.
 
 The resistor +10% (about 21.5 kohm in place of 19.5 kohm) reaches 60 deg in p1 with 1.4 deg to spare at ff_hot and the worst crossing, extracted, and leaves the worst settle time at 0.71 us. With it ota1_loop gives p1 margins of 73.1 deg at tt, 87.6 at ss_cold and 72.1 at ss_hot (extracted), and OTA2 with its own resistor 10% longer (0.5 um by 165 um) gives 65.7 and 65.5 deg at ff_hot and ff_hot_lv in p1. The change is not made in this build. A 10% longer segment does not fit the drawn cell as it is, because each resistor's outer end would move from 79.1 um to about 86.6 um from the cell's centre, past the output trunks at 84 um and the cell's edge at 84.3 um. Segments 1.8 um wide in the same two rows would give about the same resistance inside the drawn area, but the width change was not simulated. The resistors of OTA1 and OTA2 are therefore changed with OTA1's redraw, followed by a new extraction and the loop and settling rows.
+
+## Layout: capacitor arrays and switches
+
+caps1 was redrawn so that each column of the array holds one side's units, four columns a side in the order p n n p n p p n, with Cs1 in the middle row of each column. The four kinds of unit share one centroid, and a top-plate strap over its column passes only over plates of its own side. The top-plate and bottom-plate buses now have a vss lane between the p and n buses, and a substrate tap ring under the vss frame ties the substrate to vss, so the extraction has no untied substrate node. In the extracted array (`signoff run -j 1 signoff/caps1.toml`) the coupling between the summing nodes fell from 49 fF to 6.6 fF, the Cs1 top plates' from tp to tn is 3.9 fF, and the whole p-to-n coupling in p2 fell from 79 fF to 13.2 fF. The ratio error rose from 0.003 to 0.004% to 0.067 to 0.081%, which is still well inside the 0.5% row. The bottom plates of the two sides now meet in the column gaps between a p and an n column, which gives 16.3 fF from bp to on and 16.8 fF from bn to op. Both nets are driven in every phase, so this coupling was left in place.
+
+caps2 came out of its first extraction with an and vss shorted. The script placed the outer vss shield from a bus counter that the top-plate buses had reset by then, so the shield lay on the an bus. The shields are now placed from the outer bus of each group. The same first drawing had 52 TopMetal1 notch errors, because the tabs from the dummy top plates to the frame were narrower than the plates. The tabs are now full width, with the frame's corners filled. The schematic's bottom-plate parasitic estimates were ideal elements that LVS refuses, so they were taken out of caps2, whose extraction now carries them.
+
+In the first sw1 drawing every net was shorted to refp. Each device is drawn at the origin and moved out with a selection of the whole area, and that selection also took the wiring already drawn. All devices are now placed before any wire is drawn. The unused gate contact above each single-finger switch is smaller than the Metal1 area rule (0.087 against 0.09 um2). Dropping it with the generator's topc 0 changed the devices so that LVS found every diffusion open and the on-resistance bench read about 4,000 kohm. The contacts were kept and padded upwards with Metal1 instead.
