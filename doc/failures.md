@@ -359,3 +359,11 @@ The repairs of the redraw were checked on the extracted cells. vctl now lies two
 | p2 phase margin, ff_hot (deg) | 63.1 | 66.0 |
 | p1 phase margin, tt, ss_cold, ss_hot (deg) | 68.9, 83.3, 67.8 | 73.4, 87.9, 72.3 |
 | ota1_settle, ss_hot (us) | 0.72 | 0.72 |
+
+## Layout: capacitor arrays and switches
+
+caps1 was redrawn so that each column of the array holds one side's units, four columns a side in the order p n n p n p p n, with Cs1 in the middle row of each column. The four kinds of unit share one centroid, and a top-plate strap over its column passes only over plates of its own side. The top-plate and bottom-plate buses now have a vss lane between the p and n buses, and a substrate tap ring under the vss frame ties the substrate to vss, so the extraction has no untied substrate node. In the extracted array (`signoff run -j 1 signoff/caps1.toml`) the coupling between the summing nodes fell from 49 fF to 6.6 fF, the Cs1 top plates' from tp to tn is 3.9 fF, and the whole p-to-n coupling in p2 fell from 79 fF to 13.2 fF. The ratio error rose from 0.003 to 0.004% to 0.067 to 0.081%, which is still well inside the 0.5% row. The bottom plates of the two sides now meet in the column gaps between a p and an n column, which gives 16.3 fF from bp to on and 16.8 fF from bn to op. Both nets are driven in every phase, so this coupling was left in place.
+
+caps2 came out of its first extraction with an and vss shorted. The script placed the outer vss shield from a bus counter that the top-plate buses had reset by then, so the shield lay on the an bus. The shields are now placed from the outer bus of each group. The same first drawing had 52 TopMetal1 notch errors, because the tabs from the dummy top plates to the frame were narrower than the plates. The tabs are now full width, with the frame's corners filled. The schematic's bottom-plate parasitic estimates were ideal elements that LVS refuses, so they were taken out of caps2, whose extraction now carries them.
+
+In the first sw1 drawing every net was shorted to refp. Each device is drawn at the origin and moved out with a selection of the whole area, and that selection also took the wiring already drawn. All devices are now placed before any wire is drawn. The unused gate contact above each single-finger switch is smaller than the Metal1 area rule (0.087 against 0.09 um2). Dropping it with the generator's topc 0 changed the devices so that LVS found every diffusion open and the on-resistance bench read about 4,000 kohm. The contacts were kept and padded upwards with Metal1 instead.
