@@ -6,7 +6,7 @@ Each entry below is a failing case that the review showed by hand arithmetic or 
 loop equations, with the fix taken into the plan and the bench or run of this project that covers
 it. No limit was eased for any of them. Entries DR1 to DR10 come from the first review and DR11 from a
 second reading of the plan. DR12 to DR16 come from a review of the plan for drawing, the model and
-the decimator, after the first build, and DR17 from building the model. DR18 to DR28 come from the review of the built design and of the plan for its next stages. The repairs that followed
+the decimator, after the first build, and DR17 from building the model. DR18 to DR28 come from the review of the built design and of the plan for its next stages. DR24a to DR24c come from the layout review of the cells drawn after DR24. The repairs that followed
 the review of the first build are listed after them.
 
 .. list-table::
@@ -286,6 +286,49 @@ the review of the first build are listed after them.
        same tone over 524,288 clocks from 0.98 Hz.
      - noise at the four corners with noise_summing_inband, _folded and _total; tests/test_noise.py
        on synthetic densities. Design failures, "noise: terms that cancelled".
+   * - DR24
+     - Layout: caps1's p and n top-plate straps crossed the other side's plates (gp-gn 49 fF, 79 fF of
+       p-to-n coupling in p2), OTA1's summing-node pins sat beside the output tracks, vctl ran 61 um
+       beside ph2 (6.7 fF, about 11 mV of common-mode kick each edge), the input pair had no guard
+       ring (its farthest p+ 19.1 um from a well tie against LU.a's 20 um), caps1 had no substrate
+       tie, and OTA1's p1 phase margin was 58.0 deg at ff_hot.
+     - moderate
+     - caps1 holds one side's units to a column, with vss lanes between the p and n buses and a
+       substrate tap ring (gp-gn 6.6 fF, 13.2 fF of p-to-n coupling in p2, extracted). OTA1 and
+       OTA2 come from one script, layout/ota.tcl, with k = 1 and 1/4: the summing nodes leave the
+       edge that faces caps1 between vss shields, vctl lies two quiet tracks from ph2 (0.24 fF),
+       a tail-tied n+ ring and a vss p+ ring surround the pair, the pair and loads end alike, and
+       the nulling resistors are 165 um long (p1 phase margin 61.8 deg at ff_hot, extracted).
+     - caps1_ratio with its coupling figures, ota1_gain and ota2_gain, DRC and LVS of each cell;
+       ota1_loop and ota2_loop on the extracted cells. Design failures, "Layout: OTA1 and OTA2"
+       and "Layout: capacitor arrays and switches".
+   * - DR24a
+     - Layout review of the comparator: the first LVS-clean drawing tripped near -5 mV, because
+       full-width tracks left outa and outb 6 fF apart, clk ran beside dib only and one vdd link
+       ran beside outb. 0.22 fF on dib alone moves the trip by about 2 mV.
+     - moderate
+     - Tracks reach only their own vias, clk runs between outa and outb, vdd is linked at both
+       ends, and the inner nodes' metal spans the same heights on both sides (outa and outb within
+       0.1 fF, trip +0.25 to +0.5 mV extracted).
+     - cmp_offset on the extracted cell at the four corners (1.5 mV max).
+   * - DR24b
+     - Layout review of the bias: a mirror drawn apart from its diode takes the gradient as error,
+       and the end fingers of a row see other edges than the inner ones.
+     - minor
+     - The diode and both mirrors share one row of common-centroid fingers between vdd dummies,
+       and each nmos diode has a vss dummy at both ends.
+     - bias_mirror on the extracted cell at the four corners (5% max; 2.2 to 3.5%, the same as the
+       schematic, set by the mirrors' drain voltages).
+   * - DR24c
+     - Layout review of caps2, sw1 and sw2: the schematic's bottom-plate estimates of caps2 were
+       ideal elements that LVS refuses, and unequal drain areas or wiring at the summing-node
+       switches would make their charge injection differential.
+     - minor
+     - caps2 is a common centroid inside a dummy ring and a tap ring, whose extraction carries the
+       bottom-plate parasitics. sw1 and sw2 mirror their p and n sides with equal drain areas (gp
+       1.61 against gn 1.48 fF of wiring to vss in sw1, 1.08 against 1.05 fF in sw2).
+     - caps2_ratio, sw1_ron and sw2_ron on the extracted cells at the four corners, and every
+       modulator row with all eight cells extracted.
    * - DR25
      - The flow replaced the kit's make_tracks.tcl and fastroute.tcl and dropped decap cells while
        the docs called it the stock flow, its slacks came from an own report that reads no maximum

@@ -26,26 +26,43 @@ Each block is one subcircuit in `cells/`. The counts are from `make count` on th
 | sw1, sw2 | NMOS switches below 0.45 V, transmission gates at x1 and at the OTA outputs | 14, 20 |
 | cmp | StrongARM latch with NMOS inputs, buffers and a NAND SR latch cleared by rst | 29 |
 | clkgen | kit gates: non-overlapping phases with cap_cmim-loaded delays, two static flip-flops of its own that synchronise en and count the 2-clock reset, DAC select and an 8-MOSFET bs latch | 92 |
-| modulator | top cell with estimated wire loads (cparasitic) | 213 in all |
+| modulator | top cell with estimated wire loads between the cells (cparasitic) | 213 in all |
 
 While en is low, every latch is reset, p1 is held and the bias is off. The first clock edge after en raises ens and starts the bias, and rst ties the summing nodes to vcm and shorts each OTA's outputs until the second edge. The reset length was chosen from the start-up rows: with one clock the OTAs are not yet biased when the summing nodes are released, and at both slow corners they rose above 1 V with the tail at vdd, while two clocks and more held both rows at every corner (Design failures, "clkgen: the reset length"). The earlier counter of the project's own, let rst rise again in two runs through a numerical flip of a latch in one time step, and clkgen_reset now runs the clock generator 42 clocks past the count at every corner to catch such a flip.
 
 ## Layout
 
-OTA1 with its CMFB and the first-integrator array caps1 are drawn in Magic, each by one Tcl script in `layout/` that places the kit's device generators and draws straight wires (`make layout` writes the `.mag` files, which are committed). Every bench of the models configuration simulates both cells from their extracted netlists (capacitance only), and the estimated wire loads inside them are gone. Those on the nets between cells stay in `cells/modulator.sp`.
+Every analog cell is drawn in Magic by one Tcl script in `layout/` that places the kit's device generators and draws straight wires (`make layout` writes the `.mag` files, which are committed). OTA1 and OTA2 come from one script, `layout/ota.tcl`, which `layout/ota1.tcl` and `layout/ota2.tcl` call with k = 1 and k = 1/4: finger counts, Miller and CMFB capacitor units scale by k, every finger width and length is kept, and the nulling resistor keeps its length at k times the width. Every bench of the models configuration simulates all eight analog cells from their extracted netlists (capacitance only), and the estimated loads inside them are gone. Those on the nets between cells stay in `cells/modulator.sp`, and clkgen is simulated from its schematic of kit gates.
 
-The extraction writes every finger of OTA1 as its own device, and `make extracted` joins the fingers of each device again into `build/extracted/ota1_fingers.spice`. That joined netlist is the canonical OTA1 of the models configuration, and every modulator, loop, step and noise bench simulates it. The ota1 configuration simulates signoff's own finger-by-finger extraction for its gain row. The two are not identical, because the kit's overlap capacitance depends on the finger count: ota1_loop at tt read 3.10 MHz of loop crossover, 6.45 MHz of GBW and 71.9 degrees on the joined netlist, and 3.06 MHz, 6.44 MHz and 71.2 degrees finger by finger.
+The extraction writes every finger as its own device, and `make extracted` joins the fingers of each device of ota1, ota2, bias and cmp again into `build/extracted/CELL_fingers.spice`, leaving out dummies whose terminals are all on one net. Those joined netlists are the cells of the models configuration. Each cell's own configuration simulates signoff's finger-by-finger extraction for its row. The two differ a little, because the kit's overlap capacitance depends on the finger count.
 
 | cell | arrangement | area |
 |---|---|---|
-| ota1 | rows from the bottom: Miller units, nulling resistors (two straight 75 um rppd segments each), NMOS loads and second stage, input pair, PMOS tail and sources, CMFB switches, CMFB capacitors. The pair is an ABBA-ABBA row of two-finger units with a dummy finger at each end tied to tail, the loads repeat the pattern with dummies on vss, the CMFB mirror sits beside the tail, and the n half mirrors the p half | 16,010 um2 |
-| caps1 | 4 rows of 6 units of 0.5 pF (`C D A B C D` over `D C B A D C`, A and B Cs1, C and D Ci1), so every capacitor's centroid is the array's centre, inside a ring of 24 dummies with both plates on vss. Top plates run on TopMetal2 and TopMetal1, bottom plates on Metal5 and Metal4, and the two never cross | 31,813 um2 |
+| ota1 | rows from the bottom: Miller units, nulling resistors (four 41.25 um rppd segments each), NMOS loads and second stage, input pair, PMOS tail and sources, CMFB switches, CMFB capacitors. The pair is an ABBA-BAAB row of two-finger units with a dummy finger at each end, inside a tail-tied n+ ring and a vss p+ ring. The loads repeat the pattern with two dummies a side. The summing nodes leave the bottom edge between vss shields, vctl lies two quiet tracks from the clocks, and the n half mirrors the p half | AREA_OTA1 um2 |
+| ota2 | the same floorplan at k = 1/4: a pair of two fingers a device in ABBA order with separate dummy devices on the tail, loads ABBAAB, one Miller unit and ten 16.5 um resistor segments a side | AREA_OTA2 um2 |
+| caps1 | one side's units to a column, four columns a side in the order p n n p n p p n, with Cs1 in the middle row of each column, so that every capacitor's centroid is the array's centre and a top-plate strap passes only over its own side. A ring of dummies on vss and a substrate tap ring surround it. Top-plate buses leave the north edge and bottom-plate buses the south edge, with a vss lane between the p and n buses | AREA_CAPS1 um2 |
+| caps2 | the c1, a2 and Ci2 units of both sides in the same manner, inside a dummy ring and a tap ring | AREA_CAPS2 um2 |
+| sw1, sw2 | one row of switches with the p side mirrored into the n side, equal drain areas at the summing-node switches and transmission gates drawn as pairs. The nets to the array leave the north edge and the inputs, references, clocks and supply the south edge | AREA_SW1, AREA_SW2 um2 |
+| cmp | input and cross-coupled pairs in ABBA rows of single fingers mirrored about the centre, each latch NMOS under its PMOS, precharge devices outside, and the buffers and SR latch mirrored below | AREA_CMP um2 |
+| bias | the reference diode and both PMOS mirrors in one common-centroid row between vdd dummies, the NMOS diodes with a vss dummy at each end, and the enable switches beside them | AREA_BIAS um2 |
 
-Every port and every internal net that a bench probes (tail, d1p, d1n, ncm, vctl, czp, czn, sap, san, sbp, sbn) is labelled in the top cell, so that the benches reach them by name on the extracted netlist. `tests/test_probes.py` checks this against the `.mag` files. `make plots` draws the two pictures below from the `.mag` files.
+Every port and every internal net that a bench probes is labelled in the top cell, so that the benches reach them by name on the extracted netlist. `tests/test_probes.py` checks this against the `.mag` files of every cell with a layout key in the models configuration. `make plots` draws the pictures below from the `.mag` files.
 
 ![OTA1 layout](ota1_layout.png)
 
+![OTA2 layout](ota2_layout.png)
+
 ![caps1 layout](caps1_layout.png)
+
+![caps2 layout](caps2_layout.png)
+
+![sw1 layout](sw1_layout.png)
+
+![sw2 layout](sw2_layout.png)
+
+![comparator layout](cmp_layout.png)
+
+![bias layout](bias_layout.png)
 
 ## Ports
 
