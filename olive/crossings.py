@@ -51,6 +51,12 @@ def number(value):
     return f"{value:g}"
 
 
+def drawn_text(config_path):
+    """The drawn cells of a configuration and its includes, as a phrase for the generated reports."""
+    drawn = sorted(cell["name"] for cell in read_config(config_path).get("cell", []) if "layout" in cell)
+    return f"{', '.join(drawn)} extracted, the other cells from their schematics" if drawn else "every cell from its schematic"
+
+
 def read_config(path, seen=None):
     """The tables of a configuration with those of its includes, which add up."""
     path = Path(path)

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from olive import bitstream, model, modulator_post, spectrum, transient
+from olive.crossings import drawn_text
 from olive.model_bench import ModelLog, block_figures, run_folder
 from olive.waves import MeasurementError, logic_at, print_figures, read_wrdata, sample, swing
 
@@ -202,7 +203,7 @@ def report(folder, target, config):
     lines = ["# Model and modulator runs outside CI", "",
              f"This file is written by `python3 -m olive.model_runs report`, which `make model-runs` calls after "
              f"it has run the benches of `{config}` with `signoff sim`, each at one corner. Every transistor run "
-             f"simulates OTA1 and caps1 from their extracted layouts and every other cell from its schematic, and "
+             f"simulates {drawn_text(config)}, and "
              f"the model takes its block figures from the block benches of the same run and corner. The data for "
              f"the datasheet's plots stays in each run's folder under `build/model_runs` (`recovery_states.csv`, "
              f"`dc_states.csv`, `sndr_vs_level.csv` and `spectrum_m6dbfs.csv`).", ""]

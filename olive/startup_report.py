@@ -3,7 +3,7 @@ import re
 import sys
 from pathlib import Path
 
-from olive.crossings import FIGURE_ITEM, read_config, spec_rows
+from olive.crossings import FIGURE_ITEM, drawn_text, read_config, spec_rows
 from olive.waves import MeasurementError
 
 GENERATOR = "olive/startup_report.py"
@@ -98,7 +98,7 @@ def main(argv=None):
         "",
         "The modulator was started with en rising at several phases of clk, as a fraction of the period after a "
         "rising edge, and converted +0.15 V from enable. Each run is the transistor modulator of the cm_start row "
-        "(OTA1 and caps1 extracted, the other cells from their schematics), simulated by `signoff sim` on "
+        f"({drawn_text(args.config)}), simulated by `signoff sim` on "
         f"`{args.config}` through `make startup`, outside CI. The figures are those of cm_start: the common mode "
         "of OTA1's summing nodes and the headroom of its tail at the end of the first p2 after rst, and the "
         "largest output common-mode error from clock 20 to clock 40. Limits are those of the project's rows.",

@@ -3,7 +3,7 @@
 # Crossings of the supply and temperature ranges
 
 The locked corners pair the slow process with 1.08 V and the fast one with 1.32 V. `make crossings` runs each block bench (clkgen_timing, noise, ota1_loop, ota1_step, ota2_loop, switches) once at each crossing below, and the modulator's dc_pos run at ff_hot_lv, outside CI, through `signoff sim` on tests/cases/crossings.toml, which adds these corners to the project's configuration.
-The drawn cells (caps1, ota1) were simulated from their extracted layouts, as their layout keys in the project's configuration ask, and every other cell from its schematic (bias, caps2, clkgen, cmp, ota2, sg13g2_dfrbpq_1, sw1, sw2, as the runs printed).
+The drawn cells (bias, caps1, caps2, cmp, ota1, ota2, sw1, sw2) were simulated from their extracted layouts, as their layout keys in the project's configuration ask, and every other cell from its schematic (clkgen, sg13g2_dfrbpq_1, as the runs printed).
 Each limit is the row's limit in the project's configuration or its locked limits. Rows that the configuration holds at fewer corners, such as the switch rows at ss_cold, are compared here at every crossing with the same limit. A stretch row gates nothing.
 
 | crossing | process, supply, temperature, passives |
@@ -32,145 +32,231 @@ Each limit is the row's limit in the project's configuration or its locked limit
 | switches | ss_cold_bcs | ron_transfer_max_kohm | 3.86 | at most 10 kohm | met |
 | switches | ff_hot_wcs | ron_max_kohm | 2.41 | at most 50 kohm | met |
 | switches | ff_hot_wcs | ron_transfer_max_kohm | 0.531 | at most 10 kohm | met |
-| clkgen_timing | ss_cold_hv | nonoverlap_ns | 6.823 | at least 3 ns | met |
-| clkgen_timing | ss_cold_hv | p1d_delay_ns | 6.836 | at least 2 ns | met |
-| clkgen_timing | ss_cold_hv | p2d_delay_ns | 6.699 | at least 2 ns | met |
-| clkgen_timing | ss_cold_hv | rst_clocks | 4 | exactly 4 clocks | met |
-| clkgen_timing | ff_hot_lv | nonoverlap_ns | 5.166 | at least 3 ns | met |
-| clkgen_timing | ff_hot_lv | p1d_delay_ns | 5.276 | at least 2 ns | met |
-| clkgen_timing | ff_hot_lv | p2d_delay_ns | 5.16 | at least 2 ns | met |
-| clkgen_timing | ff_hot_lv | rst_clocks | 4 | exactly 4 clocks | met |
-| clkgen_timing | ff_cold_hv | nonoverlap_ns | 3.498 | at least 3 ns | met |
-| clkgen_timing | ff_cold_hv | p1d_delay_ns | 3.567 | at least 2 ns | met |
-| clkgen_timing | ff_cold_hv | p2d_delay_ns | 3.483 | at least 2 ns | met |
-| clkgen_timing | ff_cold_hv | rst_clocks | 4 | exactly 4 clocks | met |
-| clkgen_timing | sf_cold | nonoverlap_ns | 7.461 | at least 3 ns | met |
-| clkgen_timing | sf_cold | p1d_delay_ns | 7.544 | at least 2 ns | met |
-| clkgen_timing | sf_cold | p2d_delay_ns | 7.379 | at least 2 ns | met |
-| clkgen_timing | sf_cold | rst_clocks | 4 | exactly 4 clocks | met |
-| clkgen_timing | fs_cold | nonoverlap_ns | 8.733 | at least 3 ns | met |
-| clkgen_timing | fs_cold | p1d_delay_ns | 8.664 | at least 2 ns | met |
-| clkgen_timing | fs_cold | p2d_delay_ns | 8.465 | at least 2 ns | met |
-| clkgen_timing | fs_cold | rst_clocks | 4 | exactly 4 clocks | met |
-| clkgen_timing | ss_cold_bcs | nonoverlap_ns | 10.049 | at least 3 ns | met |
-| clkgen_timing | ss_cold_bcs | p1d_delay_ns | 9.967 | at least 2 ns | met |
-| clkgen_timing | ss_cold_bcs | p2d_delay_ns | 9.736 | at least 2 ns | met |
-| clkgen_timing | ss_cold_bcs | rst_clocks | 4 | exactly 4 clocks | met |
-| clkgen_timing | ff_hot_wcs | nonoverlap_ns | 4.354 | at least 3 ns | met |
-| clkgen_timing | ff_hot_wcs | p1d_delay_ns | 4.453 | at least 2 ns | met |
-| clkgen_timing | ff_hot_wcs | p2d_delay_ns | 4.368 | at least 2 ns | met |
-| clkgen_timing | ff_hot_wcs | rst_clocks | 4 | exactly 4 clocks | met |
-| ota1_loop | ss_cold_hv | pm_deg | 80.786 | at least 55 deg | met |
-| ota1_loop | ss_cold_hv | cm_pm_deg | 83.076 | at least 55 deg | met |
-| ota1_loop | ff_hot_lv | pm_deg | 62.812 | at least 55 deg | met |
-| ota1_loop | ff_hot_lv | cm_pm_deg | 74.975 | at least 55 deg | met |
-| ota1_loop | ff_cold_hv | pm_deg | 71.424 | at least 55 deg | met |
-| ota1_loop | ff_cold_hv | cm_pm_deg | 77.655 | at least 55 deg | met |
-| ota1_loop | sf_cold | pm_deg | 77.377 | at least 55 deg | met |
-| ota1_loop | sf_cold | cm_pm_deg | 80.319 | at least 55 deg | met |
-| ota1_loop | fs_cold | pm_deg | 76.988 | at least 55 deg | met |
-| ota1_loop | fs_cold | cm_pm_deg | 80.561 | at least 55 deg | met |
-| ota1_loop | ss_cold_bcs | pm_deg | 72.346 | at least 55 deg | met |
-| ota1_loop | ss_cold_bcs | cm_pm_deg | 77.874 | at least 55 deg | met |
-| ota1_loop | ff_hot_wcs | pm_deg | 70.611 | at least 55 deg | met |
-| ota1_loop | ff_hot_wcs | cm_pm_deg | 79.121 | at least 55 deg | met |
-| ota2_loop | ss_cold_hv | pm_deg | 81.057 | at least 55 deg | met |
-| ota2_loop | ss_cold_hv | cm_pm_deg | 85.526 | at least 55 deg | met |
-| ota2_loop | ff_hot_lv | pm_deg | 63.097 | at least 55 deg | met |
-| ota2_loop | ff_hot_lv | cm_pm_deg | 76.663 | at least 55 deg | met |
-| ota2_loop | ff_cold_hv | pm_deg | 72.003 | at least 55 deg | met |
-| ota2_loop | ff_cold_hv | cm_pm_deg | 79.607 | at least 55 deg | met |
-| ota2_loop | sf_cold | pm_deg | 76.788 | at least 55 deg | met |
-| ota2_loop | sf_cold | cm_pm_deg | 82.299 | at least 55 deg | met |
-| ota2_loop | fs_cold | pm_deg | 76.97 | at least 55 deg | met |
-| ota2_loop | fs_cold | cm_pm_deg | 82.488 | at least 55 deg | met |
-| ota2_loop | ss_cold_bcs | pm_deg | 72.217 | at least 55 deg | met |
-| ota2_loop | ss_cold_bcs | cm_pm_deg | 79.411 | at least 55 deg | met |
-| ota2_loop | ff_hot_wcs | pm_deg | 71.031 | at least 55 deg | met |
-| ota2_loop | ff_hot_wcs | cm_pm_deg | 81.273 | at least 55 deg | met |
-| ota1_step | ss_cold_hv | settle_us | 0.64565 | at most 1 us | met |
-| ota1_step | ff_hot_lv | settle_us | 0.57002 | at most 1 us | met |
-| ota1_step | ff_cold_hv | settle_us | 0.49385 | at most 1 us | met |
-| ota1_step | sf_cold | settle_us | 0.52352 | at most 1 us | met |
-| ota1_step | fs_cold | settle_us | 0.50859 | at most 1 us | met |
-| ota1_step | ss_cold_bcs | settle_us | 0.5853 | at most 1 us | met |
-| ota1_step | ff_hot_wcs | settle_us | 0.65071 | at most 1 us | met |
-| noise | ss_cold_hv | inband_uvrms | 12.265 | at most 20 uVrms | met |
-| noise | ss_cold_hv | inband_uvrms | 12.265 | at most 14 uVrms, stretch | met |
-| noise | ff_hot_lv | inband_uvrms | 15.069 | at most 20 uVrms | met |
-| noise | ff_hot_lv | inband_uvrms | 15.069 | at most 14 uVrms, stretch | missed |
-| noise | ff_cold_hv | inband_uvrms | 13.175 | at most 20 uVrms | met |
-| noise | ff_cold_hv | inband_uvrms | 13.175 | at most 14 uVrms, stretch | met |
-| noise | sf_cold | inband_uvrms | 12.604 | at most 20 uVrms | met |
-| noise | sf_cold | inband_uvrms | 12.604 | at most 14 uVrms, stretch | met |
-| noise | fs_cold | inband_uvrms | 12.598 | at most 20 uVrms | met |
-| noise | fs_cold | inband_uvrms | 12.598 | at most 14 uVrms, stretch | met |
-| noise | ss_cold_bcs | inband_uvrms | 13.234 | at most 20 uVrms | met |
-| noise | ss_cold_bcs | inband_uvrms | 13.234 | at most 14 uVrms, stretch | met |
-| noise | ff_hot_wcs | inband_uvrms | 13.931 | at most 20 uVrms | met |
-| noise | ff_hot_wcs | inband_uvrms | 13.931 | at most 14 uVrms, stretch | met |
+| clkgen_timing | ss_cold_hv | nonoverlap_ns | 6.929 | at least 3 ns | met |
+| clkgen_timing | ss_cold_hv | p1d_delay_ns | 7.08 | at least 2 ns | met |
+| clkgen_timing | ss_cold_hv | p2d_delay_ns | 6.739 | at least 2 ns | met |
+| clkgen_timing | ss_cold_hv | rst_clocks | 2 | exactly 2 clocks | met |
+| clkgen_timing | ss_cold_hv | bs_errors | 0 | at most 0 clocks | met |
+| clkgen_timing | ff_hot_lv | nonoverlap_ns | 7.002 | at least 3 ns | met |
+| clkgen_timing | ff_hot_lv | p1d_delay_ns | 7.299 | at least 2 ns | met |
+| clkgen_timing | ff_hot_lv | p2d_delay_ns | 6.954 | at least 2 ns | met |
+| clkgen_timing | ff_hot_lv | rst_clocks | 2 | exactly 2 clocks | met |
+| clkgen_timing | ff_hot_lv | bs_errors | 0 | at most 0 clocks | met |
+| clkgen_timing | ff_cold_hv | nonoverlap_ns | 4.436 | at least 3 ns | met |
+| clkgen_timing | ff_cold_hv | p1d_delay_ns | 4.612 | at least 2 ns | met |
+| clkgen_timing | ff_cold_hv | p2d_delay_ns | 4.391 | at least 2 ns | met |
+| clkgen_timing | ff_cold_hv | rst_clocks | 2 | exactly 2 clocks | met |
+| clkgen_timing | ff_cold_hv | bs_errors | 0 | at most 0 clocks | met |
+| clkgen_timing | sf_cold | nonoverlap_ns | 8.284 | at least 3 ns | met |
+| clkgen_timing | sf_cold | p1d_delay_ns | 8.577 | at least 2 ns | met |
+| clkgen_timing | sf_cold | p2d_delay_ns | 8.131 | at least 2 ns | met |
+| clkgen_timing | sf_cold | rst_clocks | 2 | exactly 2 clocks | met |
+| clkgen_timing | sf_cold | bs_errors | 0 | at most 0 clocks | met |
+| clkgen_timing | fs_cold | nonoverlap_ns | 8.656 | at least 3 ns | met |
+| clkgen_timing | fs_cold | p1d_delay_ns | 8.746 | at least 2 ns | met |
+| clkgen_timing | fs_cold | p2d_delay_ns | 8.283 | at least 2 ns | met |
+| clkgen_timing | fs_cold | rst_clocks | 2 | exactly 2 clocks | met |
+| clkgen_timing | fs_cold | bs_errors | 0 | at most 0 clocks | met |
+| clkgen_timing | ss_cold_bcs | nonoverlap_ns | 9.439 | at least 3 ns | met |
+| clkgen_timing | ss_cold_bcs | p1d_delay_ns | 9.57 | at least 2 ns | met |
+| clkgen_timing | ss_cold_bcs | p2d_delay_ns | 9.049 | at least 2 ns | met |
+| clkgen_timing | ss_cold_bcs | rst_clocks | 2 | exactly 2 clocks | met |
+| clkgen_timing | ss_cold_bcs | bs_errors | 0 | at most 0 clocks | met |
+| clkgen_timing | ff_hot_wcs | nonoverlap_ns | 6.198 | at least 3 ns | met |
+| clkgen_timing | ff_hot_wcs | p1d_delay_ns | 6.435 | at least 2 ns | met |
+| clkgen_timing | ff_hot_wcs | p2d_delay_ns | 6.189 | at least 2 ns | met |
+| clkgen_timing | ff_hot_wcs | rst_clocks | 2 | exactly 2 clocks | met |
+| clkgen_timing | ff_hot_wcs | bs_errors | 0 | at most 0 clocks | met |
+| ota1_loop | ss_cold_hv | pm_deg | 86.38 | at least 55 deg | met |
+| ota1_loop | ss_cold_hv | cm_pm_deg | 85.143 | at least 55 deg | met |
+| ota1_loop | ss_cold_hv | p1_pm_deg | 84.332 | at least 55 deg | met |
+| ota1_loop | ss_cold_hv | p1_cm_pm_deg | 89.965 | at least 55 deg | met |
+| ota1_loop | ff_hot_lv | pm_deg | 66.602 | at least 55 deg | met |
+| ota1_loop | ff_hot_lv | cm_pm_deg | 75.917 | at least 55 deg | met |
+| ota1_loop | ff_hot_lv | p1_pm_deg | 61.539 | at least 55 deg | met |
+| ota1_loop | ff_hot_lv | p1_cm_pm_deg | 79.388 | at least 55 deg | met |
+| ota1_loop | ff_cold_hv | pm_deg | 76.333 | at least 55 deg | met |
+| ota1_loop | ff_cold_hv | cm_pm_deg | 79.195 | at least 55 deg | met |
+| ota1_loop | ff_cold_hv | p1_pm_deg | 73.105 | at least 55 deg | met |
+| ota1_loop | ff_cold_hv | p1_cm_pm_deg | 83.256 | at least 55 deg | met |
+| ota1_loop | sf_cold | pm_deg | 82.858 | at least 55 deg | met |
+| ota1_loop | sf_cold | cm_pm_deg | 82.088 | at least 55 deg | met |
+| ota1_loop | sf_cold | p1_pm_deg | 79.012 | at least 55 deg | met |
+| ota1_loop | sf_cold | p1_cm_pm_deg | 86.264 | at least 55 deg | met |
+| ota1_loop | fs_cold | pm_deg | 82.397 | at least 55 deg | met |
+| ota1_loop | fs_cold | cm_pm_deg | 82.314 | at least 55 deg | met |
+| ota1_loop | fs_cold | p1_pm_deg | 79.684 | at least 55 deg | met |
+| ota1_loop | fs_cold | p1_cm_pm_deg | 86.467 | at least 55 deg | met |
+| ota1_loop | ss_cold_bcs | pm_deg | 77.462 | at least 55 deg | met |
+| ota1_loop | ss_cold_bcs | cm_pm_deg | 79.288 | at least 55 deg | met |
+| ota1_loop | ss_cold_bcs | p1_pm_deg | 74.75 | at least 55 deg | met |
+| ota1_loop | ss_cold_bcs | p1_cm_pm_deg | 82.593 | at least 55 deg | met |
+| ota1_loop | ff_hot_wcs | pm_deg | 75.177 | at least 55 deg | met |
+| ota1_loop | ff_hot_wcs | cm_pm_deg | 80.518 | at least 55 deg | met |
+| ota1_loop | ff_hot_wcs | p1_pm_deg | 73.293 | at least 55 deg | met |
+| ota1_loop | ff_hot_wcs | p1_cm_pm_deg | 84.704 | at least 55 deg | met |
+| ota2_loop | ss_cold_hv | pm_deg | 81.052 | at least 55 deg | met |
+| ota2_loop | ss_cold_hv | cm_pm_deg | 85.977 | at least 55 deg | met |
+| ota2_loop | ss_cold_hv | p1_pm_deg | 83.018 | at least 55 deg | met |
+| ota2_loop | ss_cold_hv | p1_cm_pm_deg | 89.603 | at least 55 deg | met |
+| ota2_loop | ff_hot_lv | pm_deg | 62.516 | at least 55 deg | met |
+| ota2_loop | ff_hot_lv | cm_pm_deg | 76.333 | at least 55 deg | met |
+| ota2_loop | ff_hot_lv | p1_pm_deg | 60.58 | at least 55 deg | met |
+| ota2_loop | ff_hot_lv | p1_cm_pm_deg | 78.65 | at least 55 deg | met |
+| ota2_loop | ff_cold_hv | pm_deg | 71.612 | at least 55 deg | met |
+| ota2_loop | ff_cold_hv | cm_pm_deg | 79.625 | at least 55 deg | met |
+| ota2_loop | ff_cold_hv | p1_pm_deg | 71.801 | at least 55 deg | met |
+| ota2_loop | ff_cold_hv | p1_cm_pm_deg | 82.447 | at least 55 deg | met |
+| ota2_loop | sf_cold | pm_deg | 76.727 | at least 55 deg | met |
+| ota2_loop | sf_cold | cm_pm_deg | 82.568 | at least 55 deg | met |
+| ota2_loop | sf_cold | p1_pm_deg | 77.52 | at least 55 deg | met |
+| ota2_loop | sf_cold | p1_cm_pm_deg | 85.613 | at least 55 deg | met |
+| ota2_loop | fs_cold | pm_deg | 76.818 | at least 55 deg | met |
+| ota2_loop | fs_cold | cm_pm_deg | 82.736 | at least 55 deg | met |
+| ota2_loop | fs_cold | p1_pm_deg | 78.084 | at least 55 deg | met |
+| ota2_loop | fs_cold | p1_cm_pm_deg | 85.722 | at least 55 deg | met |
+| ota2_loop | ss_cold_bcs | pm_deg | 71.747 | at least 55 deg | met |
+| ota2_loop | ss_cold_bcs | cm_pm_deg | 79.336 | at least 55 deg | met |
+| ota2_loop | ss_cold_bcs | p1_pm_deg | 72.547 | at least 55 deg | met |
+| ota2_loop | ss_cold_bcs | p1_cm_pm_deg | 81.323 | at least 55 deg | met |
+| ota2_loop | ff_hot_wcs | pm_deg | 71.136 | at least 55 deg | met |
+| ota2_loop | ff_hot_wcs | cm_pm_deg | 81.372 | at least 55 deg | met |
+| ota2_loop | ff_hot_wcs | p1_pm_deg | 72.468 | at least 55 deg | met |
+| ota2_loop | ff_hot_wcs | p1_cm_pm_deg | 84.394 | at least 55 deg | met |
+| ota1_step | ss_cold_hv | settle_us | 0.68727 | at most 1 us | met |
+| ota1_step | ff_hot_lv | settle_us | 0.5695 | at most 1 us | met |
+| ota1_step | ff_cold_hv | settle_us | 0.44772 | at most 1 us | met |
+| ota1_step | sf_cold | settle_us | 0.56693 | at most 1 us | met |
+| ota1_step | fs_cold | settle_us | 0.55326 | at most 1 us | met |
+| ota1_step | ss_cold_bcs | settle_us | 0.58654 | at most 1 us | met |
+| ota1_step | ff_hot_wcs | settle_us | 0.54362 | at most 1 us | met |
+| noise | ss_cold_hv | inband_uvrms | 12.356 | at most 20 uVrms | met |
+| noise | ss_cold_hv | inband_uvrms | 12.356 | at most 14 uVrms, stretch | met |
+| noise | ss_cold_hv | summing_inband_diff_pct | 0.00098076 | at most 5 % | met |
+| noise | ss_cold_hv | summing_folded_diff_pct | 0.813 | at most 5 % | met |
+| noise | ss_cold_hv | summing_diff_pct | 0.20308 | at most 5 % | met |
+| noise | ff_hot_lv | inband_uvrms | 14.287 | at most 20 uVrms | met |
+| noise | ff_hot_lv | inband_uvrms | 14.287 | at most 14 uVrms, stretch | missed |
+| noise | ff_hot_lv | summing_inband_diff_pct | 0.054427 | at most 5 % | met |
+| noise | ff_hot_lv | summing_folded_diff_pct | 2.2998 | at most 5 % | met |
+| noise | ff_hot_lv | summing_diff_pct | 0.66961 | at most 5 % | met |
+| noise | ff_cold_hv | inband_uvrms | 12.843 | at most 20 uVrms | met |
+| noise | ff_cold_hv | inband_uvrms | 12.843 | at most 14 uVrms, stretch | met |
+| noise | ff_cold_hv | summing_inband_diff_pct | 0.0011829 | at most 5 % | met |
+| noise | ff_cold_hv | summing_folded_diff_pct | 1.2228 | at most 5 % | met |
+| noise | ff_cold_hv | summing_diff_pct | 0.29483 | at most 5 % | met |
+| noise | sf_cold | inband_uvrms | 12.731 | at most 20 uVrms | met |
+| noise | sf_cold | inband_uvrms | 12.731 | at most 14 uVrms, stretch | met |
+| noise | sf_cold | summing_inband_diff_pct | 0.0011397 | at most 5 % | met |
+| noise | sf_cold | summing_folded_diff_pct | 0.38183 | at most 5 % | met |
+| noise | sf_cold | summing_diff_pct | 0.10291 | at most 5 % | met |
+| noise | fs_cold | inband_uvrms | 12.684 | at most 20 uVrms | met |
+| noise | fs_cold | inband_uvrms | 12.684 | at most 14 uVrms, stretch | met |
+| noise | fs_cold | summing_inband_diff_pct | 0.0011977 | at most 5 % | met |
+| noise | fs_cold | summing_folded_diff_pct | 0.72918 | at most 5 % | met |
+| noise | fs_cold | summing_diff_pct | 0.18836 | at most 5 % | met |
+| noise | ss_cold_bcs | inband_uvrms | 13.282 | at most 20 uVrms | met |
+| noise | ss_cold_bcs | inband_uvrms | 13.282 | at most 14 uVrms, stretch | met |
+| noise | ss_cold_bcs | summing_inband_diff_pct | 0.0014698 | at most 5 % | met |
+| noise | ss_cold_bcs | summing_folded_diff_pct | 0.35938 | at most 5 % | met |
+| noise | ss_cold_bcs | summing_diff_pct | 0.094757 | at most 5 % | met |
+| noise | ff_hot_wcs | inband_uvrms | 13.396 | at most 20 uVrms | met |
+| noise | ff_hot_wcs | inband_uvrms | 13.396 | at most 14 uVrms, stretch | met |
+| noise | ff_hot_wcs | summing_inband_diff_pct | 0.02414 | at most 5 % | met |
+| noise | ff_hot_wcs | summing_folded_diff_pct | 1.4322 | at most 5 % | met |
+| noise | ff_hot_wcs | summing_diff_pct | 0.40451 | at most 5 % | met |
 | dc_pos | ff_hot_lv | error_pct_fs | 0.036337 | at most 1 % FS | met |
+| dc_pos | ff_hot_lv | word_error_pct_fs | 0.085449 | at most 1 % FS | met |
+| dc_pos | ff_hot_lv | first_valid_clocks | 130 | exactly 130 clocks | met |
 
 ## Misses and failures
 
-- noise at ff_hot_lv: inband_uvrms = 15.069, limit at most 14 uVrms, stretch.
+- noise at ff_hot_lv: inband_uvrms = 14.287, limit at most 14 uVrms, stretch.
 
 ## Figures without a row
 
 | bench | figure | ss_cold_hv | ff_hot_lv | ff_cold_hv | sf_cold | fs_cold | ss_cold_bcs | ff_hot_wcs |
 |---|---|---|---|---|---|---|---|---|
 | clkgen_timing | ens_clocks | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| clkgen_timing | slew_max_ns | 1.733 | 1.596 | 1.006 | 2.037 | 2.361 | 2.602 | 1.389 |
-| clkgen_timing | clkgen_mosfets | 174 | 174 | 174 | 174 | 174 | 174 | 174 |
-| ota1_loop | ugf_mhz | 3.5982 | 2.6996 | 3.9597 | 3.6858 | 3.6984 | 3.8723 | 2.3831 |
+| clkgen_timing | slew_max_ns | 2.253 | 2.598 | 1.567 | 2.881 | 2.918 | 3.079 | 2.27 |
+| clkgen_timing | clkgen_mosfets | 92 | 92 | 92 | 92 | 92 | 92 | 92 |
+| ota1_loop | ugf_mhz | 3.9043 | 2.7976 | 4.1872 | 3.933 | 3.9494 | 4.0856 | 2.4895 |
 | ota1_loop | dc_gain_db | 64.734 | 60.782 | 64.707 | 64.379 | 64.569 | 64.532 | 60.932 |
-| ota1_loop | gbw_mhz | 6.9702 | 5.9272 | 8.54 | 7.6133 | 7.5845 | 8.4022 | 4.8988 |
-| ota1_loop | cm_ugf_mhz | 1.2964 | 1.0351 | 1.5566 | 1.3739 | 1.375 | 1.4832 | 0.88647 |
-| ota1_loop | loop_peak_db | 56.531 | 52.625 | 55.75 | 55.789 | 56.102 | 55.575 | 53.414 |
+| ota1_loop | gbw_mhz | 6.9795 | 5.9371 | 8.5526 | 7.6237 | 7.5948 | 8.4144 | 4.9054 |
+| ota1_loop | cm_ugf_mhz | 1.3326 | 1.0568 | 1.5959 | 1.4096 | 1.4114 | 1.5217 | 0.90453 |
+| ota1_loop | loop_peak_db | 57.251 | 53.303 | 56.52 | 56.528 | 56.849 | 56.384 | 54.011 |
+| ota1_loop | beta | 0.55387 | 0.53767 | 0.53093 | 0.54239 | 0.54457 | 0.53423 | 0.55705 |
 | ota1_loop | vocm_v | 0.54261 | 0.53425 | 0.5372 | 0.54505 | 0.54526 | 0.5485 | 0.52919 |
-| ota1_loop | headroom_tail_v | 0.52272 | 0.42715 | 0.6169 | 0.35307 | 0.30635 | 0.28305 | 0.66689 |
-| ota1_loop | headroom_tailcm_v | 0.5217 | 0.42665 | 0.61623 | 0.3521 | 0.30531 | 0.28183 | 0.66645 |
-| ota1_loop | headroom_loadp_v | 0.25039 | 0.045248 | 0.15586 | 0.22562 | 0.17802 | 0.24974 | 0.04584 |
-| ota1_loop | headroom_loadn_v | 0.25039 | 0.045248 | 0.15586 | 0.22562 | 0.17802 | 0.24974 | 0.04584 |
+| ota1_loop | headroom_tail_v | 0.52272 | 0.42715 | 0.61691 | 0.35307 | 0.30635 | 0.28305 | 0.66689 |
+| ota1_loop | headroom_tailcm_v | 0.5217 | 0.42665 | 0.61623 | 0.3521 | 0.30531 | 0.28183 | 0.66646 |
+| ota1_loop | headroom_loadp_v | 0.25039 | 0.045247 | 0.15586 | 0.22562 | 0.17802 | 0.24974 | 0.045839 |
+| ota1_loop | headroom_loadn_v | 0.25039 | 0.045247 | 0.15586 | 0.22562 | 0.17802 | 0.24974 | 0.045839 |
 | ota1_loop | headroom_srcp_v | 0.68392 | 0.41646 | 0.68882 | 0.44108 | 0.44113 | 0.43804 | 0.66151 |
 | ota1_loop | headroom_srcn_v | 0.68392 | 0.41646 | 0.68882 | 0.44108 | 0.44113 | 0.43804 | 0.66151 |
-| ota1_loop | headroom_cmctl_v | 0.80081 | 0.69926 | 0.89913 | 0.63169 | 0.58293 | 0.55847 | 0.94065 |
-| ota1_loop | idd_ota_ua | 15.698 | 15.458 | 15.733 | 15.6 | 15.525 | 15.548 | 15.558 |
-| ota2_loop | ugf_mhz | 3.817 | 2.872 | 4.2153 | 3.9069 | 3.9272 | 4.1123 | 2.5138 |
-| ota2_loop | dc_gain_db | 64.734 | 60.781 | 64.707 | 64.379 | 64.568 | 64.532 | 60.93 |
-| ota2_loop | gbw_mhz | 7.0153 | 5.9798 | 8.6082 | 7.668 | 7.6388 | 8.4687 | 4.934 |
-| ota2_loop | cm_ugf_mhz | 1.3944 | 1.1145 | 1.6777 | 1.4824 | 1.4841 | 1.6073 | 0.94835 |
-| ota2_loop | loop_peak_db | 56.497 | 52.625 | 55.654 | 55.709 | 56.069 | 55.537 | 53.394 |
+| ota1_loop | headroom_cmctl_v | 0.80081 | 0.69927 | 0.89913 | 0.63169 | 0.58293 | 0.55847 | 0.94066 |
+| ota1_loop | idd_ota_ua | 15.698 | 15.458 | 15.733 | 15.6 | 15.525 | 15.548 | 15.557 |
+| ota1_loop | p1_ugf_mhz | 5.8261 | 3.6965 | 5.6793 | 5.5103 | 5.5481 | 5.4096 | 3.4475 |
+| ota1_loop | p1_dc_gain_db | 64.734 | 60.781 | 64.706 | 64.379 | 64.568 | 64.532 | 60.929 |
+| ota1_loop | p1_gbw_mhz | 7.371 | 5.9826 | 8.6054 | 7.6719 | 7.6425 | 8.4642 | 4.9449 |
+| ota1_loop | p1_cm_ugf_mhz | 1.412 | 1.1236 | 1.701 | 1.501 | 1.5024 | 1.6225 | 0.95465 |
+| ota1_loop | p1_loop_peak_db | 59.337 | 55.398 | 58.441 | 58.517 | 58.874 | 58.301 | 56.282 |
+| ota1_loop | p1_beta | 0.76541 | 0.73419 | 0.72181 | 0.74325 | 0.74753 | 0.72799 | 0.7711 |
+| ota1_loop | p1_vocm_v | 0.54261 | 0.53426 | 0.53721 | 0.54505 | 0.54526 | 0.5485 | 0.52923 |
+| ota2_loop | ugf_mhz | 3.7225 | 2.6801 | 3.9969 | 3.7535 | 3.7707 | 3.8868 | 2.3958 |
+| ota2_loop | dc_gain_db | 64.734 | 60.782 | 64.707 | 64.379 | 64.569 | 64.532 | 60.931 |
+| ota2_loop | gbw_mhz | 6.9609 | 5.9139 | 8.5255 | 7.6017 | 7.573 | 8.3874 | 4.8896 |
+| ota2_loop | cm_ugf_mhz | 1.3347 | 1.0471 | 1.5831 | 1.4094 | 1.4108 | 1.5161 | 0.9022 |
+| ota2_loop | loop_peak_db | 56.941 | 52.991 | 56.185 | 56.21 | 56.528 | 56.039 | 53.717 |
+| ota2_loop | beta | 0.54458 | 0.52716 | 0.52062 | 0.53262 | 0.53476 | 0.5237 | 0.54775 |
 | ota2_loop | vocm_v | 0.54261 | 0.53426 | 0.53721 | 0.54505 | 0.54526 | 0.5485 | 0.52923 |
-| ota2_loop | headroom_tail_v | 0.52273 | 0.42715 | 0.61691 | 0.35308 | 0.30636 | 0.28305 | 0.6669 |
+| ota2_loop | headroom_tail_v | 0.52273 | 0.42716 | 0.61691 | 0.35308 | 0.30636 | 0.28305 | 0.6669 |
 | ota2_loop | headroom_tailcm_v | 0.52171 | 0.42665 | 0.61623 | 0.3521 | 0.30532 | 0.28183 | 0.66646 |
-| ota2_loop | headroom_loadp_v | 0.25039 | 0.045249 | 0.15586 | 0.22562 | 0.17802 | 0.24974 | 0.04584 |
-| ota2_loop | headroom_loadn_v | 0.25039 | 0.045249 | 0.15586 | 0.22562 | 0.17802 | 0.24974 | 0.04584 |
-| ota2_loop | headroom_srcp_v | 0.68393 | 0.41645 | 0.68881 | 0.44108 | 0.44113 | 0.43804 | 0.66148 |
-| ota2_loop | headroom_srcn_v | 0.68393 | 0.41645 | 0.68881 | 0.44108 | 0.44113 | 0.43804 | 0.66148 |
-| ota2_loop | headroom_cmctl_v | 0.80081 | 0.69926 | 0.89913 | 0.63169 | 0.58293 | 0.55847 | 0.94065 |
-| ota2_loop | idd_ota_ua | 3.9245 | 3.8645 | 3.9335 | 3.9001 | 3.8813 | 3.8871 | 3.8891 |
-| ota1_step | kick_us | 0.091646 | 0.054024 | 0.057852 | 0.077521 | 0.072591 | 0.069303 | 0.064707 |
-| ota1_step | kick_v | 0.21879 | 0.20015 | 0.20441 | 0.18026 | 0.19127 | 0.16968 | 0.23142 |
-| ota1_step | slew_rate_v_per_us | 1.2196 | 1.5814 | 1.5227 | 1.3245 | 1.3511 | 1.3905 | 1.3214 |
-| ota1_step | slew_us | 0.24563 | 0.18928 | 0.19675 | 0.22612 | 0.22168 | 0.21537 | 0.22676 |
-| ota1_step | recovery_us | 0.30837 | 0.32672 | 0.23925 | 0.21988 | 0.21432 | 0.30063 | 0.35924 |
-| ota1_step | overshoot_pct | 29.962 | 11.071 | 23.072 | 29.43 | 24.136 | 33.743 | 8.5851 |
-| ota1_step | step_v | 0.29957 | 0.29932 | 0.2996 | 0.29949 | 0.29951 | 0.29947 | 0.29966 |
-| ota1_step | vocm_end_v | 0.54321 | 0.5308 | 0.53439 | 0.54268 | 0.54489 | 0.54511 | 0.52638 |
+| ota2_loop | headroom_loadp_v | 0.25039 | 0.045248 | 0.15586 | 0.22562 | 0.17802 | 0.24974 | 0.045838 |
+| ota2_loop | headroom_loadn_v | 0.25039 | 0.045248 | 0.15586 | 0.22562 | 0.17802 | 0.24974 | 0.045837 |
+| ota2_loop | headroom_srcp_v | 0.68393 | 0.41646 | 0.68881 | 0.44108 | 0.44113 | 0.43804 | 0.66149 |
+| ota2_loop | headroom_srcn_v | 0.68393 | 0.41646 | 0.68881 | 0.44108 | 0.44113 | 0.43804 | 0.66149 |
+| ota2_loop | headroom_cmctl_v | 0.80081 | 0.69926 | 0.89914 | 0.6317 | 0.58293 | 0.55847 | 0.94066 |
+| ota2_loop | idd_ota_ua | 3.9245 | 3.8646 | 3.9334 | 3.9001 | 3.8813 | 3.8871 | 3.8892 |
+| ota2_loop | p1_ugf_mhz | 5.6876 | 3.5917 | 5.5054 | 5.3761 | 5.4135 | 5.2924 | 3.372 |
+| ota2_loop | p1_dc_gain_db | 64.734 | 60.778 | 64.705 | 64.379 | 64.568 | 64.532 | 60.928 |
+| ota2_loop | p1_gbw_mhz | 7.2449 | 5.9773 | 8.599 | 7.6681 | 7.6387 | 8.4569 | 4.9438 |
+| ota2_loop | p1_cm_ugf_mhz | 1.4174 | 1.1172 | 1.6928 | 1.5035 | 1.5058 | 1.6217 | 0.95457 |
+| ota2_loop | p1_loop_peak_db | 58.934 | 54.993 | 58.023 | 58.108 | 58.46 | 57.861 | 55.917 |
+| ota2_loop | p1_beta | 0.74767 | 0.71451 | 0.70269 | 0.72493 | 0.72901 | 0.70852 | 0.75317 |
+| ota2_loop | p1_vocm_v | 0.54261 | 0.53426 | 0.53721 | 0.54505 | 0.54526 | 0.5485 | 0.52924 |
+| ota1_step | kick_us | 0.09527 | 0.053502 | 0.057722 | 0.080925 | 0.073264 | 0.072535 | 0.063621 |
+| ota1_step | kick_v | 0.23036 | 0.21301 | 0.21643 | 0.18991 | 0.20158 | 0.17986 | 0.24285 |
+| ota1_step | slew_rate_v_per_us | 1.2275 | 1.5463 | 1.5168 | 1.3299 | 1.3477 | 1.4005 | 1.2967 |
+| ota1_step | slew_us | 0.24451 | 0.19415 | 0.19828 | 0.22562 | 0.22265 | 0.21428 | 0.23236 |
+| ota1_step | recovery_us | 0.34749 | 0.32185 | 0.19172 | 0.26038 | 0.25735 | 0.29972 | 0.24764 |
+| ota1_step | overshoot_pct | 28.445 | 9.8146 | 21.74 | 27.935 | 22.632 | 32.547 | 7.2981 |
+| ota1_step | step_v | 0.30013 | 0.30021 | 0.30075 | 0.30006 | 0.30007 | 0.3001 | 0.3013 |
+| ota1_step | vocm_end_v | 0.55885 | 0.5495 | 0.55754 | 0.55546 | 0.5589 | 0.55835 | 0.54722 |
 | noise | ktc_uvrms | 8.3828 | 9.2675 | 9.2675 | 8.7919 | 8.7919 | 9.2675 | 8.3828 |
-| noise | inband_ota_uvrms | 7.7063 | 9.9579 | 7.7854 | 7.6594 | 7.6298 | 7.9269 | 9.5884 |
-| noise | folded_uvrms | 4.558 | 6.4837 | 5.2042 | 4.7845 | 4.8176 | 5.1388 | 5.6459 |
-| noise | white_nv_rthz | 21.616 | 31.034 | 22.061 | 22.045 | 21.96 | 22.39 | 30.222 |
-| noise | held_leakage_uvrms | 68.831 | 129.43 | 92.913 | 129.5 | 81.112 | 76.883 | 82.264 |
-| noise | flicker_1hz_uv_rthz | 2.9085 | 3.7639 | 2.9415 | 2.8913 | 2.8793 | 2.9916 | 3.6231 |
-| noise | f_cl_mhz | 3.6233 | 3.5568 | 4.5347 | 3.8383 | 3.9219 | 4.2925 | 2.8438 |
+| noise | inband_ota_uvrms | 6.6308 | 7.6684 | 6.227 | 6.4058 | 6.4616 | 6.6337 | 7.6637 |
+| noise | folded_uvrms | 6.1991 | 7.7099 | 6.3471 | 6.6136 | 6.4672 | 6.8203 | 7.1029 |
+| noise | flicker_1hz_uv_rthz | 2.5135 | 2.9015 | 2.3594 | 2.4275 | 2.4488 | 2.5145 | 2.8997 |
+| noise | white_nv_rthz | 18.077 | 25.546 | 17.988 | 18.097 | 18.129 | 18.157 | 25.501 |
+| noise | held_leakage_uvrms | 33.291 | 51.188 | 48.647 | 37.288 | 36.396 | 33.441 | 51.139 |
+| noise | f_cl_mhz | 3.5619 | 3.4646 | 4.4258 | 3.7319 | 3.8161 | 4.172 | 2.7623 |
+| noise | noise_gain | 1.7612 | 1.8057 | 1.8279 | 1.7931 | 1.7879 | 1.8178 | 1.751 |
+| noise | series_source_gain | 1.5304 | 1.5363 | 1.5373 | 1.5334 | 1.5335 | 1.5373 | 1.5294 |
+| noise | pair_pf | 1.0149 | 0.96938 | 1.0454 | 1.0383 | 1.0172 | 1.0091 | 0.97418 |
 | noise | cs1_pf | 2.199 | 1.7992 | 1.7992 | 1.9991 | 1.9991 | 1.7992 | 2.199 |
+| noise | ci1_pf | 4.398 | 3.5984 | 3.5984 | 3.9982 | 3.9982 | 3.5984 | 4.398 |
+| noise | summing_inband_ota_uvrms | 6.6307 | 7.6643 | 6.227 | 6.4057 | 6.4615 | 6.6336 | 7.6618 |
+| noise | summing_folded_uvrms | 6.1491 | 7.5366 | 6.2704 | 6.5884 | 6.4204 | 6.7959 | 7.0027 |
+| noise | summing_uvrms | 12.331 | 14.193 | 12.805 | 12.718 | 12.66 | 13.269 | 13.342 |
 | noise | vocm_v | 0.54261 | 0.53425 | 0.5372 | 0.54505 | 0.54526 | 0.5485 | 0.52919 |
 | dc_pos | restarts |  | 0 |  |  |  |  |  |
-| dc_pos | newton_iterations |  | 3.96e+05 |  |  |  |  |  |
-| dc_pos | time_points |  | 1.0585e+05 |  |  |  |  |  |
+| dc_pos | newton_iterations |  | 4.481e+05 |  |  |  |  |  |
+| dc_pos | time_points |  | 1.2877e+05 |  |  |  |  |  |
 | dc_pos | simulated_us |  | 1137.7 |  |  |  |  |  |
 | dc_pos | mean_fs |  | 0.49964 |  |  |  |  |  |
 | dc_pos | input_fs |  | 0.5 |  |  |  |  |  |
+| dc_pos | valid_words |  | 5 |  |  |  |  |  |
+| dc_pos | word_worst_fs |  | 0.49915 |  |  |  |  |  |
+| dc_pos | first_valid_after_rst_clocks |  | 128 |  |  |  |  |  |
+| dc_pos | bs_setup_ns |  | 1952.7 |  |  |  |  |  |
+| dc_pos | bs_hold_ns |  | 1953.5 |  |  |  |  |  |
 
