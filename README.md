@@ -75,13 +75,13 @@ The project needs `signoff`, the sign-off tool of this workplace, with ngspice 4
 | `make model-runs` | outside CI: overload recovery from 1.0 FS to 0.5 FS (model and transistors, tt), a 0.9 FS point at ss_cold (model and transistors) and the model's SNDR from -80 to 0 dBFS at tt, written to `doc/model_runs.md` |
 | `make datasheet` | outside CI, after `make model-runs`: the model at the four corners and both OTA loops, and the datasheet's plots in `doc/` |
 | `make demo` | installs the Python packages, runs dc_pos at tt (the modulator converting +0.15 V from enable) and writes `doc/dc_pos_tt.png` with the bitstream and both integrator outputs |
-| `make check` | installs the Python packages, runs pytest with a worker a core (listed misses are printed as xfail), extracts OTA1, and then `signoff run` on the models configuration with nine workers, beside the analog configurations on one, failing if any fails |
+| `make check` | installs the Python packages, runs pytest with a worker a core (listed misses are printed as xfail), extracts the drawn cells whose fingers it joins (`make extracted`), and then `signoff run` on the models configuration with nine workers, beside the analog configurations on one, failing if any fails |
 | `make loop` | the loop design: NTF, coefficients, capacitor values and integrator peaks |
 | `make count` | device count of the flattened modulator |
 | `make cost` | cost of one modulator clock at tt from a 35-clock run: time points and Newton iterations from ngspice's rusage, summed over every ngspice process of the run, the MOSFETs of the netlist that the run simulated, device evaluations a clock (MOSFETs times Newton iterations) and CPU seconds |
 | `make startup` | outside CI: the modulator from enable with en at five phases of clk at ss_cold and ff_hot, written to `doc/startup.md` |
-| `make layout` | draws `layout/ota1.mag` and `layout/caps1.mag` from their Tcl scripts in Magic |
-| `make plots` | draws `doc/ota1_layout.png` and `doc/caps1_layout.png` from the `.mag` files |
+| `make layout` | draws the `.mag` file of every analog cell (ota1, ota2, caps1, caps2, sw1, sw2, bias, cmp) from its Tcl script in Magic |
+| `make plots` | draws `doc/CELL_layout.png` of every drawn cell from its `.mag` file |
 | `make crossings` | the block benches and one dc_pos run at the crossings of the supply and temperature ranges, outside CI, and `doc/crossings.md` from their logs |
 | `make lock` | copies the locked limits into `signoff/` |
 
@@ -98,6 +98,6 @@ The project needs `signoff`, the sign-off tool of this workplace, with ngspice 4
 | `rtl/` | the sinc3 decimator, the real-number model of the modulator and the model's Verilator harness |
 | `flow/` | the decimator's configuration, constraints, track file and report scripts for the kit's OpenROAD flow. The flow takes every platform file of the kit except make_tracks.tcl, whose pitches are swapped between the layer directions against the kit's LEF and tripled the detailed routing time |
 | `layout/` | Magic scripts of the drawn cells, the `.mag` files that they write, and the plot script |
-| `signoff/` | the configuration, the copy of the locked limits and the pending list |
+| `signoff/` | the models configuration, one configuration of kind analog a drawn cell, the copy of the locked limits and the pending list |
 | `tests/` | pytest cases, planted faults in `tests/faults/`, the configurations of the crossings and the model runs in `tests/cases/` |
 | `doc/` | datasheet, design review, design failures, crossings, model runs outside CI, plots |

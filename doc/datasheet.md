@@ -216,8 +216,33 @@ The error of the sinc2-weighted mean against a DC input at tt, from the model ov
 
 The differential loop gain of each OTA in its integrator, held in the charge-transfer phase, at the four corners. OTA2 is OTA1 with widths, currents and capacitors scaled by 1/4 and the nulling resistors by 4, and its loop gain and phase follow OTA1's at every corner, which is the point of the scaling.
 
+## Layout
+
+Every analog cell is drawn in Magic by its script in `layout/` (`make layout`, pictured by `make plots`). OTA2 is drawn by OTA1's script with k = 1/4. Each cell passed the kit's DRC with no error and matched its schematic at LVS in its own configuration of kind analog, where one row holds the extracted cell at the four corners. The figures below are from the `.ci/run` named under Electrical characteristics.
+
+| cell | area | row on the extracted cell | tt | ss_cold | ss_hot | ff_hot | limit |
+|---|---|---|---|---|---|---|---|
+| ota1 | 18,777 um2 | DC gain into 2 pF a side | 62.9 dB | 64.5 dB | 60.9 dB | 60.9 dB | 55 dB min |
+| ota2 | 6,797 um2 | DC gain into 0.5 pF a side | 62.9 dB | 64.5 dB | 60.9 dB | 60.9 dB | 55 dB min |
+| caps1 | 36,863 um2 | Ci1 to Cs1 ratio error | 0.073% | 0.067% | 0.067% | 0.081% | 0.5% max |
+| caps2 | 14,936 um2 | worst charge-ratio error | 0.041% | 0.037% | 0.037% | 0.045% | 1% max |
+| sw1 | 1,250 um2 | worst p2 transfer or reference switch | 0.79 kohm | 3.86 kohm | 2.40 kohm | 0.53 kohm | 10 kohm max |
+| sw2 | 2,139 um2 | worst x1 sampling gate, 0.2 to 0.9 V | 1.71 kohm | 22.8 kohm | 5.27 kohm | 0.64 kohm | 50 kohm max |
+| cmp | 1,107 um2 | trip of a ±2 mV ramp | 0.50 mV | 0.25 mV | 0.50 mV | 0.50 mV | 1.5 mV max |
+| bias | 830 um2 | worst mirrored current error | 3.14% | 2.32% | 2.21% | 3.53% | 5% max |
+
 ![OTA1 layout](ota1_layout.png)
+
+![OTA2 layout](ota2_layout.png)
 
 ![caps1 layout](caps1_layout.png)
 
-OTA1 with its common-mode loop (16,010 um2) and the first integrator's capacitor array caps1 (31,813 um2), drawn in Magic by `make layout` and pictured by `make plots`.
+![caps2 layout](caps2_layout.png)
+
+![sw1 layout](sw1_layout.png)
+
+![sw2 layout](sw2_layout.png)
+
+![comparator layout](cmp_layout.png)
+
+![bias layout](bias_layout.png)

@@ -38,13 +38,13 @@ The extraction writes every finger as its own device, and `make extracted` joins
 
 | cell | arrangement | area |
 |---|---|---|
-| ota1 | rows from the bottom: Miller units, nulling resistors (four 41.25 um rppd segments each), NMOS loads and second stage, input pair, PMOS tail and sources, CMFB switches, CMFB capacitors. The pair is an ABBA-BAAB row of two-finger units with a dummy finger at each end, inside a tail-tied n+ ring and a vss p+ ring. The loads repeat the pattern with two dummies a side. The summing nodes leave the bottom edge between vss shields, vctl lies two quiet tracks from the clocks, and the n half mirrors the p half | AREA_OTA1 um2 |
-| ota2 | the same floorplan at k = 1/4: a pair of two fingers a device in ABBA order with separate dummy devices on the tail, loads ABBAAB, one Miller unit and ten 16.5 um resistor segments a side | AREA_OTA2 um2 |
-| caps1 | one side's units to a column, four columns a side in the order p n n p n p p n, with Cs1 in the middle row of each column, so that every capacitor's centroid is the array's centre and a top-plate strap passes only over its own side. A ring of dummies on vss and a substrate tap ring surround it. Top-plate buses leave the north edge and bottom-plate buses the south edge, with a vss lane between the p and n buses | AREA_CAPS1 um2 |
-| caps2 | the c1, a2 and Ci2 units of both sides in the same manner, inside a dummy ring and a tap ring | AREA_CAPS2 um2 |
-| sw1, sw2 | one row of switches with the p side mirrored into the n side, equal drain areas at the summing-node switches and transmission gates drawn as pairs. The nets to the array leave the north edge and the inputs, references, clocks and supply the south edge | AREA_SW1, AREA_SW2 um2 |
-| cmp | input and cross-coupled pairs in ABBA rows of single fingers mirrored about the centre, each latch NMOS under its PMOS, precharge devices outside, and the buffers and SR latch mirrored below | AREA_CMP um2 |
-| bias | the reference diode and both PMOS mirrors in one common-centroid row between vdd dummies, the NMOS diodes with a vss dummy at each end, and the enable switches beside them | AREA_BIAS um2 |
+| ota1 | rows from the bottom: Miller units, nulling resistors (four 41.25 um rppd segments each), NMOS loads and second stage, input pair, PMOS tail and sources, CMFB switches, CMFB capacitors. The pair is an ABBA-BAAB row of two-finger units with a dummy finger at each end, inside a tail-tied n+ ring and a vss p+ ring. The loads repeat the pattern with two dummies a side. The summing nodes leave the bottom edge between vss shields, vctl lies two quiet tracks from the clocks, and the n half mirrors the p half | 18,777 um2 |
+| ota2 | the same floorplan at k = 1/4: a pair of two fingers a device in ABBA order with separate dummy devices on the tail, loads ABBAAB, one Miller unit and ten 16.5 um resistor segments a side | 6,797 um2 |
+| caps1 | one side's units to a column, four columns a side in the order p n n p n p p n, with Cs1 in the middle row of each column, so that every capacitor's centroid is the array's centre and a top-plate strap passes only over its own side. A ring of dummies on vss and a substrate tap ring surround it. Top-plate buses leave the north edge and bottom-plate buses the south edge, with a vss lane between the p and n buses | 36,863 um2 |
+| caps2 | the c1, a2 and Ci2 units of both sides in the same manner, inside a dummy ring and a tap ring | 14,936 um2 |
+| sw1, sw2 | one row of switches with the p side mirrored into the n side, equal drain areas at the summing-node switches and transmission gates drawn as pairs. The nets to the array leave the north edge and the inputs, references, clocks and supply the south edge | 1,250 and 2,139 um2 |
+| cmp | input and cross-coupled pairs in ABBA rows of single fingers mirrored about the centre, each latch NMOS under its PMOS, precharge devices outside, and the buffers and SR latch mirrored below | 1,107 um2 |
+| bias | the reference diode and both PMOS mirrors in one common-centroid row between vdd dummies, the NMOS diodes with a vss dummy at each end, and the enable switches beside them | 830 um2 |
 
 Every port and every internal net that a bench probes is labelled in the top cell, so that the benches reach them by name on the extracted netlist. `tests/test_probes.py` checks this against the `.mag` files of every cell with a layout key in the models configuration. `make plots` draws the pictures below from the `.mag` files.
 

@@ -126,7 +126,7 @@ At tt the output first kicks 0.24 V against the step for 76 ns, then ramps at 1.
 
 ## ota benches: device probes on a drawn cell
 
-ota1_loop and noise took each current source's headroom from device parameters (@n.xota1.xtail...[vds] and [vdss]) and OTA1's current from device currents. A drawn and extracted OTA1 has renumbered devices split into fingers, so these probes would reach nothing. The benches now read labelled nets (tail, d1p, d1n, ncm, vctl) and take vdsat from replicas of the schematic's current sources placed in the bench, each fed its terminal voltages through a vcvs, and OTA1's current through a 0 V meter in its supply. A test checks that every OTA1 and caps1 net that a bench probes is labelled in the layout.
+ota1_loop and noise took each current source's headroom from device parameters (@n.xota1.xtail...[vds] and [vdss]) and OTA1's current from device currents. A drawn and extracted OTA1 has renumbered devices split into fingers, so these probes would reach nothing. The benches now read labelled nets (tail, d1p, d1n, ncm, vctl) and take vdsat from replicas of the schematic's current sources placed in the bench, each fed its terminal voltages through a vcvs, and OTA1's current through a 0 V meter in its supply. A test checks that every net that a bench probes inside a cell with a layout key in the models configuration is labelled in its layout. ota2_loop kept the device probes until OTA2 was drawn, and the test found them once OTA2's layout key was added. It now reads OTA2 the same way, with replicas at a quarter of OTA1's finger counts.
 
 ## caps1 layout
 
