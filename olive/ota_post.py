@@ -315,16 +315,32 @@ def noise_sources(folder, name, outputs=frozenset()):
     return columns
 
 
+def deck_netlist(deck):
+    """A deck's text with the text of every file it includes outside the kit, where the cells are."""
+    if not deck.is_file():
+        raise MeasurementError(f"{deck}: no such file")
+    text = deck.read_text()
+    parts = [text]
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include":
+            path = Path(words[1].strip("'\""))
+            path = path if path.is_absolute() else deck.parent / path
+            if "libs.tech" in path.parts:
+                continue
+            if not path.is_file():
+                raise MeasurementError(f"{deck}: its include {path} is not there")
+            parts.append(path.read_text())
+    return "\n".join(parts)
+
+
 def noise(folder):
     point = read_point(folder / "op_point.txt")
     check_operating_point(point)
 
     # sources whose current enters ota1's outputs go through the divider from the outputs, the rest through the
     # divider from the first-stage outputs
-    cells = folder / "cells.spice"
-    if not cells.is_file():
-        raise MeasurementError(f"{cells}: no such file")
-    stage_devices = noise_estimate.output_devices(cells.read_text())
+    stage_devices = noise_estimate.output_devices(deck_netlist(folder / "run.sp"))
     output = noise_sources(folder, "noise_density", stage_devices)
     summing = noise_sources(folder, "summing_density")
     dividers = {}

@@ -436,3 +436,12 @@ def test_output_stage_through_its_own_divider():
     assert doubled["folded_uvrms"] == pytest.approx(folded_expected() * math.sqrt(0.75 + 4 * 0.25), rel=0.01)
     with pytest.raises(MeasurementError, match="output stage"):
         noise.estimate(frequency, series_input, output, divider, 2e-12, CI, None, first, (stage[:-1], divider))
+
+
+def test_the_cells_come_from_the_deck_and_its_includes(tmp_path):
+    (tmp_path / "cells.spice").write_text(OTA1)
+    (tmp_path / "run.sp").write_text("noise deck\n.include cells.spice\n.end\n")
+    assert noise.output_devices(ota_post.deck_netlist(tmp_path / "run.sp")) == {"x5", "x9", "x12", "x23"}
+    (tmp_path / "run.sp").write_text(f"noise deck\n.include {tmp_path / 'elsewhere.spice'}\n.end\n")
+    with pytest.raises(MeasurementError, match="not there"):
+        ota_post.deck_netlist(tmp_path / "run.sp")
