@@ -16,51 +16,83 @@ Olive-Loop is the readout converter of a sensor-interface chip on IHP SG13G2: a 
 
 ## Results
 
-Every figure below comes from the sign-off run `signoff run signoff/olive_loop.toml` made by `.ci/run` on a clean clone of commit 3132083 (later commits change only docs), at the corners of the locked limits: tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C). OTA1 and caps1 were simulated from their extracted layouts (OTA1 with its fingers joined, see Layout) in every bench that uses them, and every other cell from its schematic. The source column says which rows depend on the drawn cells.
+Every figure below comes from `.ci/run` on a clean clone of commit 45a69b5 (later commits change only docs), at the corners of the locked limits: tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C). All eight analog cells were simulated from their extracted layouts in every bench, and clkgen from its schematic. The source column names the cells that each row simulates. That run took 2095 s (34.9 minutes) on 8 cores and 246.1 CPU-minutes, as its last two lines print, over the 30 minutes and 200 CPU-minutes aimed at (see Run cost and CI time in doc/verification.md).
 
 | row | limit | source | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| dc_pos, error at +0.15 V (% FS) | 1.0 max | extracted OTA1 and caps1 in the modulator | 0.012 | 0.036 | 0.048 | 0.024 |
+| dc_pos, error at +0.15 V (% FS) | 1.0 max | all eight analog cells extracted, in the modulator | 0.048 | 0.024 | 0.061 | 0.048 |
 | dc_neg, error at -0.09 V (% FS) | 1.0 max | as dc_pos | 0.022 | 0.010 | 0.022 | 0.034 |
-| transfer, worst of 0, +0.2, -0.2 V (% FS) | 1.0 max | as dc_pos | 0.032 | | | |
-| offset, worst of 10 mismatch samples (mV), 64-cycle window | 6.0 max | as dc_pos | 1.14 | | | |
-| cm_start, output common mode from clock 20 (mV) | 50 max | as dc_pos | 18.0 | 9.8 | 15.6 | 28.5 |
-| supply, vdd and vddd while converting (uA) | 25 max | as dc_pos | 22.5 | | | |
-| switches, largest on-resistance (kohm) | 50 max | schematic | | 22.8 | | |
-| ota1_pm (deg) | 55 min | extracted OTA1 and caps1 | 71.9 | 83.8 | 71.2 | 63.1 |
-| ota1_cm_pm (deg) | 55 min | extracted OTA1 and caps1 | 79.0 | 83.5 | 79.3 | 75.2 |
-| ota2_pm (deg) | 55 min | schematic | 71.6 | 82.4 | 70.4 | 63.1 |
-| ota2_cm_pm (deg) | 55 min | schematic | 80.7 | 85.1 | 81.0 | 76.7 |
-| ota1_settle, 0.3 V step to 0.1% (us) | 1.0 max | extracted OTA1 and caps1 | 0.59 | 0.63 | 0.72 | 0.56 |
-| noise, in-band estimate (uVrms) | 20 max, 14 stretch | extracted OTA1 and caps1, Cs1 from the design | 13.3 | 12.2 | 13.8 | 15.1 |
-| sndr, model, -6 dBFS tone (dB) | 72 min, 76 stretch at tt | model, block figures from extracted OTA1 and caps1 | 78.0 | 78.9 | 77.3 | 76.6 |
-| model_agree, model against transistors at +0.15 V (% FS) | 1.0 max | model and modulator as dc_pos | 0.048 | 0 | 0.048 | 0.048 |
-| sinc3_bench, mismatched words | 0 max | RTL in Verilator | 0 | | | |
-| sinc3_reset, unknown outputs | 0 max | RTL in Icarus | 0 | | | |
-| sinc3_route, violations after detailed routing | 0 max | the kit's OpenROAD flow | 0 | | | |
-| sinc3 setup and hold slack, slow corner (ns) | 0 min | the kit's OpenROAD flow, 5% derate | 46.27, 0.38 | | | |
-| sinc3 setup and hold slack, fast corner (ns) | 0 min | the kit's OpenROAD flow, 5% derate | 48.33, 0.13 | | | |
+| transfer, worst of 0, +0.2, -0.2 V (% FS) | 1.0 max | as dc_pos | 0.080 |  |  |  |
+| offset, worst of 10 mismatch samples (mV), 64-cycle window | 6.0 max | as dc_pos | 1.14 |  |  |  |
+| cm_start, output common mode from clock 20 (mV) | 50 max | as dc_pos | 8.1 | 7.1 | 4.9 | 8.1 |
+| supply, vdd and vddd while converting (uA) | 25 max | as dc_pos | 22.6 |  |  |  |
+| switches, largest on-resistance (kohm) | 50 max | extracted sw1 and sw2 |  | 22.8 |  |  |
+| ota1_pm (deg) | 55 min | extracted OTA1, caps1, sw1, sw2, caps2, bias | 76.0 | 88.9 | 75.3 | 66.3 |
+| ota1_cm_pm (deg) | 55 min | as ota1_pm | 80.1 | 85.1 | 80.3 | 75.9 |
+| ota2_pm (deg) | 55 min | extracted OTA2, caps2, sw2, cmp, bias | 71.4 | 82.5 | 70.4 | 62.5 |
+| ota2_cm_pm (deg) | 55 min | as ota2_pm | 80.7 | 85.6 | 81.0 | 76.4 |
+| ota1_settle, 0.3 V step to 0.1% (us) | 1.0 max | extracted cells as ota1_pm | 0.51 | 0.67 | 0.72 | 0.56 |
+| noise, in-band estimate (uVrms) | 20 max, 14 stretch | extracted cells as ota1_pm, Cs1 from the design | 13.2 | 12.6 | 13.9 | 14.2 |
+| sndr, model, -6 dBFS tone, band from 7.8 Hz (dB) | 72 min, 76 stretch at tt | model, block figures from the extracted cells | 78.0 | 78.5 | 77.6 | 76.8 |
+| model_agree, model against transistors at +0.15 V (% FS) | 1.0 max | model and modulator as dc_pos | 0.048 | 0.000 | 0.000 | 0.048 |
+| sinc3_bench, mismatched words | 0 max | RTL in Verilator | 0 |  |  |  |
+| sinc3_reset, unknown outputs | 0 max | RTL in Icarus | 0 |  |  |  |
+| sinc3_route, violations after detailed routing | 0 max | the kit's OpenROAD flow | 0 |  |  |  |
+| sinc3_setup_slow, setup slack, slow corner (ns) | 0 min | the kit's OpenROAD flow, 5% derate | 46.27 |  |  |  |
+| sinc3_hold_slow, hold slack, slow corner (ns) | 0 min | as sinc3_setup_slow | 0.38 |  |  |  |
+| sinc3_setup_fast, setup slack, fast corner (ns) | 0 min | as sinc3_setup_slow | 48.33 |  |  |  |
+| sinc3_hold_fast, hold slack, fast corner (ns) | 0 min | as sinc3_setup_slow | 0.13 |  |  |  |
 
 Rows of the project beside the specification's, from the same run:
 
 | row | limit | source | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| transfer_switches, p2 transfer and reference switches of sw1 (kohm) | 10 max | schematic | | 3.86 | | |
-| clock_nonoverlap, p1 to p2 at 10% of vddd (ns) | 3 min | schematic | 6.83 | 10.73 | 11.64 | 4.95 |
-| clock_p1d_delay (ns) | 2 min | schematic | 6.88 | 10.59 | 11.61 | 5.05 |
-| clock_p2d_delay (ns) | 2 min | schematic | 6.74 | 10.36 | 11.38 | 4.95 |
-| reset_clocks, clock edges from en to the end of rst | exactly 2 | schematic | 2 | 2 | 2 | 2 |
-| bitstream_polarity, clocks with bs unlike the decision | 0 max | schematic | 0 | 0 | 0 | 0 |
-| reset_once, rises of rst over 42 clocks past the count | 0 max | schematic | 0 | 0 | 0 | 0 |
-| reset_clocks_late_enable, as reset_clocks with en rising while clk is high | exactly 2 | schematic | 2 | 2 | 2 | 2 |
-| start_summing_cm, OTA1's summing nodes at the first p2 after rst (V) | 0.15 to 0.45 | as dc_pos | 0.350 | 0.366 | 0.352 | 0.404 |
-| start_tail_headroom, vdd less OTA1's tail there (V) | 0.1 min | as dc_pos | 0.527 | 0.310 | 0.408 | 0.692 |
-| model_range, model DC error at ±0.4 and ±0.8 FS (% FS) | 1.0 max | model, as sndr | 0.064 | | | |
-| model_states_bits, decisions matched of 63 | 16 min | model without noise, transistors as dc_neg | 47 | | | |
-| model_states_x1, x2, largest differences (reference units) | 0.01, 0.05 max | as model_states_bits | 0.0019, 0.0168 | | | |
-| model_states_x1_rms, x2_rms, RMS differences (%) | 2, 5 max | as model_states_bits | 0.13, 0.31 | | | |
+| ota1_p1_pm, in p1 (deg) | 55 min | as ota1_pm | 73.4 | 88.3 | 72.4 | 61.7 |
+| ota1_p1_cm_pm, in p1 (deg) | 55 min | as ota1_pm | 84.2 | 89.2 | 84.3 | 79.5 |
+| ota2_p1_pm, in p1 (deg) | 55 min | as ota2_pm | 72.2 | 85.8 | 71.3 | 60.8 |
+| ota2_p1_cm_pm, in p1 (deg) | 55 min | as ota2_pm | 83.6 | 88.5 | 83.9 | 78.8 |
+| transfer_switches, p2 transfer and reference switches of sw1 (kohm) | 10 max | extracted sw1 |  | 3.86 |  |  |
+| clock_nonoverlap, p1 to p2 at 10% of vddd (ns) | 3 min | schematic clkgen | 7.18 | 11.32 | 12.27 | 5.15 |
+| clock_p1d_delay (ns) | 2 min | schematic clkgen | 7.39 | 11.42 | 12.50 | 5.38 |
+| clock_p2d_delay (ns) | 2 min | schematic clkgen | 7.04 | 10.86 | 11.90 | 5.14 |
+| reset_clocks, clock edges from en to the end of rst | exactly 2 | schematic clkgen | 2 | 2 | 2 | 2 |
+| bitstream_polarity, clocks with bs unlike the decision | 0 max | schematic clkgen, extracted cmp | 0 | 0 | 0 | 0 |
+| reset_once, rises of rst over 42 clocks past the count | 0 max | schematic clkgen | 0 | 0 | 0 | 0 |
+| reset_clocks_late_enable, en rising while clk is high | exactly 2 | schematic clkgen | 2 | 2 | 2 | 2 |
+| start_summing_cm, OTA1's summing nodes at the first p2 after rst (V) | 0.15 to 0.45 | as dc_pos | 0.350 | 0.366 | 0.353 | 0.407 |
+| start_tail_headroom, vdd less OTA1's tail there (V) | 0.1 min | as dc_pos | 0.527 | 0.310 | 0.406 | 0.689 |
+| noise_summing_inband, estimate against the summing node (%) | 5 max | as noise | 0.001 | 0.001 | 0.001 | 0.042 |
+| noise_summing_folded (%) | 5 max | as noise | 1.32 | 0.28 | 1.20 | 2.16 |
+| noise_summing_total (%) | 5 max | as noise | 0.34 | 0.08 | 0.34 | 0.62 |
+| dc_pos_words, decimator words on the transistor bitstream (% FS) | 1.0 max | as dc_pos, RTL in Verilator | 0.085 | 0.067 | 0.140 | 0.116 |
+| dc_neg_words (% FS) | 1.0 max | as dc_neg, RTL in Verilator | 0.056 | 0.068 | 0.062 | 0.062 |
+| dc_pos_first_word, clocks from en to the first valid word | exactly 130 | as dc_pos_words | 130 | 130 | 130 | 130 |
+| dc_neg_first_word | exactly 130 | as dc_neg_words | 130 | 130 | 130 | 130 |
+| sndr_from_1hz, model, 524,288 clocks, band from 0.98 Hz (dB) | 72 min | as sndr | 77.5 | 78.0 | 76.8 | 76.5 |
+| model_range, model DC error at ±0.4 and ±0.8 FS (% FS) | 1.0 max | model, as sndr | 0.063 |  |  |  |
+| model_states_bits, decisions matched of 63 | 16 min | model without noise, transistors as dc_neg | 47 |  |  |  |
+| model_states_x1, largest x1 difference (reference units) | 0.01 max | as model_states_bits | 0.0016 |  |  |  |
+| model_states_x2, largest x2 difference (reference units) | 0.05 max | as model_states_bits | 0.0235 |  |  |  |
+| model_states_x1_rms, RMS x1 difference (%) | 2 max | as model_states_bits | 0.55 |  |  |  |
+| model_states_x2_rms, RMS x2 difference (%) | 5 max | as model_states_bits | 0.42 |  |  |  |
+| sinc3_lint, lint warnings | 0 max | RTL in Verilator | 0 |  |  |  |
+| sinc3_reset_clear, outputs not 0 during reset | 0 max | RTL in Icarus | 0 |  |  |  |
+| sinc3_max_slew, sinc3_max_cap, sinc3_max_fanout, flow violations | 0 max | the kit's OpenROAD flow | 0,0,0 |  |  |  |
 
-[doc/verification.md](doc/verification.md) has the notes on these figures (drawn cells, model, OTA scaling, noise, crossings, run cost and CI time), [doc/design.md](doc/design.md) the loop, the cells, the layout and the ports, and the [datasheet](doc/datasheet.md) the figures for users of the IP.
+Each drawn cell's own configuration, one row on the extracted cell alone, from the same run:
+
+| row | limit | source | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|
+| ota1_gain, DC gain into 2 pF a side (dB) | 55 min | extracted OTA1 alone | 62.9 | 64.5 | 60.9 | 60.9 |
+| ota2_gain, DC gain into 0.5 pF a side (dB) | 55 min | extracted OTA2 alone | 62.9 | 64.5 | 60.9 | 60.9 |
+| caps1_ratio, Ci1 to Cs1 ratio error (%) | 0.5 max | extracted caps1 | 0.073 | 0.067 | 0.067 | 0.081 |
+| caps2_ratio, worst charge-ratio error (%) | 1.0 max | extracted caps2 | 0.041 | 0.037 | 0.037 | 0.045 |
+| sw1_ron, worst p2 transfer or reference switch (kohm) | 10 max | extracted sw1 | 0.79 | 3.86 | 2.40 | 0.53 |
+| sw2_ron, worst x1 sampling gate over 0.2 to 0.9 V (kohm) | 50 max | extracted sw2 | 1.71 | 22.81 | 5.27 | 0.64 |
+| cmp_offset, trip of a ±2 mV ramp (mV) | 1.5 max | extracted cmp | 0.50 | 0.25 | 0.50 | 0.50 |
+| bias_mirror, worst mirrored current error (%) | 5 max | extracted bias | 3.14 | 2.32 | 2.21 | 3.53 |
+
+[doc/verification.md](doc/verification.md) has the notes on these figures (drawn cells and planted faults, model, OTA scaling, noise, crossings, run cost and CI time), [doc/design.md](doc/design.md) the loop, the cells, the layout and the ports, and the [datasheet](doc/datasheet.md) the figures for users of the IP.
 
 ## Sign-off
 

@@ -1,34 +1,63 @@
 # Olive-Loop verification notes
 
-These notes go with the results table of the README and name the run behind each figure.
+These notes go with the results table of the README and name the run behind each figure. Every figure here comes from `.ci/run` on a clean clone of commit 45a69b5, unless another run is named.
 
 ## Sources of the figures
 
-signoff's own table labels every row "schematic" in this configuration, although its run notes list only the undrawn cells as simulated from SPICE. The modulator rows are transistor-level transients of the whole modulator with its 92-MOSFET clock generator and gear integration, and the sndr rows come from the model with block figures that the same bench simulated at the same corner. The offset row's figure is quantised by its 64-cycle sinc2 window: the ten samples read 0, 0.57 or 1.14 mV, and in the ideal loop such a window misreads a DC input by up to 1.4 mV. The [datasheet](doc/datasheet.md) gathers the earlier build's figures with the decimator's and the plots, and has not been drawn again for this build.
+All eight analog cells (ota1, ota2, caps1, caps2, sw1, sw2, cmp, bias) are drawn, and every bench of the models configuration simulates them from their extracted layouts (capacitance only, with the fingers of ota1, ota2, cmp and bias joined by `make extracted`). clkgen, whose flip-flops and gates are the project's own transistors and kit gates, is simulated from its schematic, and the wire loads between cells are the estimates in `cells/modulator.sp`. signoff's own table labels every row of the models configuration "schematic", although its run notes list only clkgen as simulated from SPICE. The modulator rows are transistor-level transients of the whole 213-MOSFET modulator with gear integration, and the sndr rows come from the model with block figures that the same bench simulated at the same corner. The offset row's figure is quantised by its 64-cycle sinc2 window: the ten samples read 0, 0.57 or 1.14 mV, and in the ideal loop such a window misreads a DC input by up to 1.4 mV.
 
 ## Drawn cells and planted faults
 
-The drawn cells have their own configurations of kind analog, `signoff/ota1.toml` and `signoff/caps1.toml`, which ended SIGNOFF PASS in the same `.ci/run`: zero DRC errors in the kit's deck, an LVS match, and one row each on the extracted cell at the four corners (OTA1's DC gain into 2 pF, 55 dB min; the Ci1 to Cs1 ratio of caps1, within 0.5% of 2). `signoff/olive_loop.toml` ended SIGNOFF PASS, with one row on the pending list (the model fault below). Four planted faults, each a patch to a copy whose first lines say that it is a deliberate test bug, were caught in the same run, none of them by a modulator transient: a Cs1 unit's bottom plate on the other side's net (LVS of caps1), OTA2 without its nulling resistors (ota2_pm), the bitstream latch fed from the comparator's decision instead of its complement (bitstream_polarity in clkgen_timing), and the decimator's third integrator one bit narrow (sinc3_bench). No circuit slip was found that moves a figure the model takes from a block bench far enough to fail a model row at tt: OTA1, Cs1 and Ci1 are simulated from their layouts, and eight slips (seven in the schematic cells and one in the layout script of OTA1) are recorded in Design failures, "model: a planted slip for a model row at tt". That fault stays on the pending list.
+Each drawn cell has its own configuration of kind analog, `signoff/CELL.toml`, and all eight ended SIGNOFF PASS in the same `.ci/run`: zero DRC errors in the kit's deck, an LVS match, and one row on the extracted cell alone at the four corners. The rows and their figures are in the README's third table. `signoff/olive_loop.toml` ended SIGNOFF PASS, with the model fault below on the pending list.
+
+Seven planted faults of the models configuration and one of caps1's, each a patch to a copy whose first lines say that it is a deliberate test bug, were caught in the same run, none of them by a modulator transient.
+
+| fault | slip | caught by |
+|---|---|---|
+| caps1_bottom_plate_swapped | a Cs1 unit's bottom plate on the other side's net | LVS of caps1 |
+| nulling_resistor_shorted | the wire from the Miller tops drawn up to the first-stage outputs in the OTA script, shorting the nulling resistors of both OTAs, with the schematics alike | ota2_pm (27.2 deg at tt in a trial run) |
+| clkgen_bs_inverted | the bitstream latch fed from the decision instead of its complement | bitstream_polarity |
+| sinc3_narrow_integrator | the third integrator one bit narrow | sinc3_bench |
+| sinc3_narrow_integrator_lint | the same slip | sinc3_lint |
+| sinc3_comb_early | the combs loaded one phase early, with no lint warning | sinc3_bench |
+| sinc3_word_not_reset, sinc3_word_not_reset_clear | word left out of the asynchronous reset | sinc3_reset, sinc3_reset_clear |
+
+No circuit slip was found that moves a figure the model takes from a block bench far enough to fail a model row at tt. Eight slips were tried with OTA1, Cs1 and Ci1 extracted (Design failures, "model: a planted slip for a model row at tt"), and none was tried since every cell is drawn, when a slip must go into a layout script and its schematic alike. That fault stays on the pending list.
 
 ## Model
 
-The model, `rtl/modulator_model.sv`, runs the loop's difference equations in Verilator with settling, slew, finite gain and output limits for each OTA, the comparator's offset, and kT/C and OTA1 noise from seeded generators. model_tone and model_agree simulate its figures at their own corner (both OTA loops, a large-step swing bench for each OTA, the comparator on a slow ramp, the noise bench and the clock generator) and print every figure that the model used. At zero input the model's in-band noise came within 0.6 dB of the noise bench's total at every corner (12.9 against 13.3 uVrms at tt). model_states runs the model without its noise and the transistors at -0.09 V from the same enable, at tt, and compares them cycle by cycle (47 decisions matched, x1 and x2 within 0.0019 and 0.017 reference units). model_range holds the model's DC error at ±0.4 and ±0.8 FS to 1% FS at tt (0.064% FS). The loop design and its ideal SQNR are checked against pydsm's NTF synthesis and simulation in `tests/test_pydsm.py`. The decimator `rtl/sinc3.sv` is a third-order CIC with R = 32, giving 17-bit words at 8 kS/s, and went through the kit's OpenROAD flow at 1,244 cells. The [datasheet](datasheet.md) has the figures, the start-up sequence, the decimator's timing, overload recovery and the plots, and doc/model_runs.md the runs outside CI.
+The model, `rtl/modulator_model.sv`, runs the loop's difference equations in Verilator with settling, slew, finite gain and output limits for each OTA, the comparator's offset, and kT/C and OTA1 noise from seeded generators. model_tone and model_agree simulate its figures at their own corner (both OTA loops, a large-step swing bench for each OTA, the comparator on a slow ramp, the noise bench and the clock generator) and print every figure that the model used. At zero input the model's in-band noise came within 0.46 dB of the noise bench's total at every corner (12.83 against 13.20 uVrms at tt). model_states runs the model without its noise and the transistors at -0.09 V from the same enable, at tt, and compares them cycle by cycle. model_range holds the model's DC error at ±0.4 and ±0.8 FS to 1% FS at tt. The loop design and its ideal SQNR are checked against pydsm's NTF synthesis and simulation in `tests/test_pydsm.py`. The decimator `rtl/sinc3.sv` is a third-order CIC with R = 32, giving 17-bit words at 8 kS/s, and went through the kit's OpenROAD flow at 1,244 cells. dc_pos and dc_neg feed their transistor bitstream, taken at the clk edge at which the decimator samples bs, through `rtl/sinc3.sv` in Verilator and print the worst valid word's error and the clock of the first valid word.
 
 ## OTA scaling
 
-The scaling of OTA2 reads in the loop benches: OTA1 (extracted) and OTA2 (schematic) have 62.9 dB of DC gain at tt and 6.45 and 6.49 MHz of GBW (64.5 dB, 6.90 and 6.94 MHz at ss_cold, 60.9 dB, 4.86 and 4.89 MHz at ss_hot, 60.9 dB, 5.97 and 6.02 MHz at ff_hot), with 15.6 uA in OTA1 and 3.9 uA in OTA2. The first-stage loads keep only 46 mV of headroom at ff_hot. In ota1_step the output first kicks against the step, then slews at 1.42 V/us at tt (1.22 to 1.61 V/us over the corners) and overshoots by 22.5% at tt, 29.7% at ss_cold, 20.7% at ss_hot and 10.9% at ff_hot before it settles. Design failures, "ota1_step: 22% overshoot after the slew", gives the cause.
+OTA2 is drawn by OTA1's own script with k = 1/4. Both are extracted, and the loop benches show the technique at every corner in both phases (p2 holds the integrator in charge transfer, p1 through its integrating capacitor alone):
+
+| corner | OTA | DC gain (dB) | GBW (MHz) | p2 PM (deg) | p1 PM (deg) | cm PM p2 (deg) | cm PM p1 (deg) |
+|---|---|---|---|---|---|---|---|
+| tt | OTA1 | 62.88 | 6.45 | 76.0 | 73.4 | 80.1 | 84.2 |
+| tt | OTA2 | 62.88 | 6.43 | 71.4 | 72.2 | 80.7 | 83.6 |
+| ss_cold | OTA1 | 64.53 | 6.91 | 88.9 | 88.3 | 85.1 | 89.2 |
+| ss_cold | OTA2 | 64.53 | 6.89 | 82.5 | 85.8 | 85.6 | 88.5 |
+| ss_hot | OTA1 | 60.86 | 4.86 | 75.3 | 72.4 | 80.3 | 84.3 |
+| ss_hot | OTA2 | 60.86 | 4.85 | 70.4 | 71.3 | 81.0 | 83.9 |
+| ff_hot | OTA1 | 60.93 | 5.97 | 66.3 | 61.7 | 75.9 | 79.5 |
+| ff_hot | OTA2 | 60.93 | 5.95 | 62.5 | 60.8 | 76.4 | 78.8 |
+
+Both from ota1_loop and ota2_loop in that run, with both OTAs extracted; the DC gain is each OTA's own gain into its load, the GBW that of the loop in p2. OTA1 drew 15.57 uA and OTA2 3.89 uA at tt, a ratio of 4.00. The first-stage loads kept the least headroom, 46 mV, at ff_hot.
+
+The two OTAs have the same DC gain to four digits, the same GBW within about 1%, and phase margins within a few degrees of one another, OTA2's a little lower at ff_hot. The first-stage loads keep the least headroom at ff_hot. The nulling resistors are 165 um long, 10% longer than before the redraw, which lifted OTA1's p1 phase margin at ff_hot from 58.0 to 61.7 deg and left ota1_settle at 0.72 us at ss_hot (Design failures, "Layout: OTA1 and OTA2").
 
 ## Noise estimate
 
-The noise row is an estimate, not a transient figure: `.noise` of OTA1 in its integrator held in p2, integrated from 1 Hz to 1 kHz (8.4 uVrms at tt), the white density of the same run sampled over the closed-loop bandwidth and folded into the band (5.4 uVrms), and kT/C of Cs1 at 85 C (8.8 uVrms at tt, with the corner's MIM factor). The shot noise of the pair's gate leakage, which a held node integrates without limit in `.noise` (about 97 uVrms at tt), is printed apart and left out. In the clocked circuit it enters as a current into Ci1, and a hand estimate (2qI for the 76 pA that the loop bench gave at tt, referred to the input through Cs1 at 256 kHz) puts it near 0.3 uVrms in band. The stretch figure of 14 uVrms is missed at ff_hot.
+The noise row is an estimate, not a transient figure. OTA1's own sources are taken from a `.noise` of its integrator held in p2, at the output, and referred to the summing node through the divider for a current into the first-stage outputs, or into the outputs for the devices of the second stage. The in-band part is fitted with a b / f + c law from 30 Hz to 10 kHz and carried down to 1 Hz, and the part above half the clock rate is folded over the OSR. kT/C of Cs1 at 85 C is added (8.8 uVrms at tt, with the corner's MIM factor). A second `.noise` of the summing node itself gives the same two terms, and the project rows noise_summing_inband, noise_summing_folded and noise_summing_total hold the estimate within 5% of it (0.001%, 1.3% and 0.34% at tt, at most 0.04%, 2.2% and 0.62% over the corners). The shot noise of the pair's gate leakage, which a held node integrates without limit in `.noise` (about 40 uVrms at tt), is printed apart and left out, since the clocked integrator resets it every period. The stretch figure of 14 uVrms is missed at ff_hot (14.2 uVrms).
 
 ## Crossings
 
-The corners were also crossed outside CI (`make crossings`, doc/crossings.md): every block bench at ss, -20 C, 1.32 V; ff, 85 C, 1.08 V; ff, -20 C, 1.32 V; sf and fs at -20 C, 1.08 V; and the passives against the transistors, and dc_pos at ff, 85 C, 1.08 V. Every row was met there except the noise stretch figure at ff, 85 C, 1.08 V (15.07 uVrms). The smallest non-overlap, 3.50 ns, came at ff, -20 C, 1.32 V. doc/crossings.md comes from the build with the 174-MOSFET clock generator and its 4-clock reset. The 92-MOSFET clock generator was run at the seven crossings in clkgen_timing alone, where every row was met (smallest non-overlap 4.24 ns at ff, -20 C, 1.32 V); the other benches were not run again there.
+The corners were also crossed outside CI (`make crossings`, doc/crossings.md, run on commit 1e27f40 with every analog cell extracted): every block bench at ss, -20 C, 1.32 V; ff, 85 C, 1.08 V; ff, -20 C, 1.32 V; sf and fs at -20 C, 1.08 V; and the passives against the transistors, and dc_pos at ff, 85 C, 1.08 V. Every row was met there except the noise stretch figure at ff, 85 C, 1.08 V (14.29 uVrms). The smallest non-overlap, 4.44 ns, came at ff, -20 C, 1.32 V, and the smallest p1 phase margin of OTA1, 61.5 deg, at ff, 85 C, 1.08 V.
 
 ## Run cost and CI time
 
-The modulator runs use gear integration with a 100 ns step cap and a breakpoint 10 ns ahead of every clock edge, and the bench loads bs with a kit inverter in place of the decimator's flip-flop, so a run holds 215 MOSFETs. One modulator clock at tt takes 473 time points and 1,667 Newton iterations (`make cost`, 35 clocks, no restart, OTA1 with joined fingers), 358,000 device evaluations (MOSFETs times Newton iterations), against 406,000 for the 297-MOSFET modulator with trapezoidal integration. The aim of 300,000 is missed. Trapezoidal integration gave 1,290 Newton iterations a clock with the new clock generator (277,000 device evaluations), but its ringing flipped the enable synchroniser in one mismatch sample of the offset run, and a latch that flips in the integration could as well turn a decision unseen, so the runs went back to gear (Design failures, "clkgen: a flip in the offset run, and gear integration"). Clock edges of four and two pieces were tried and dropped (Design failures, "modulator: fewer breakpoints a clock, tried and dropped"). Gear at trtol 20 took a clock to 297,000 device evaluations, but in `.ci/run` every modulator run at tt reset the loop again, so the runs keep the default trtol (Design failures, "modulator: the truncation-error tolerance"). The whole `.ci/run` of that sign-off run took 1733 s (28.9 minutes) on 8 cores and 206.3 CPU-minutes of user and system time, as its last two lines print, against the 3136 s and 262 CPU-minutes of the build with the kit flip-flops. The wall time is within the 30 minutes aimed at, and the CPU time is 6.3 minutes over the 200 aimed at, so a 2-core machine would need about 103 minutes, within its 120-minute limit. Each modulator run goes on in one ngspice process through `olive/transient.py`, with a snapshot every 4 clocks; only an abort starts a new process, from the last snapshot, and each run prints its restart count.
+The modulator runs use gear integration with a 100 ns step cap and a breakpoint 10 ns ahead of every clock edge, and the bench loads bs with a kit inverter in place of the decimator's flip-flop, so a run holds 215 MOSFETs. With every cell extracted, one modulator clock at tt takes 463 time points and 1,605 Newton iterations (`make cost` on commit b6c0bb0, 35 clocks, no restart), 345,000 device evaluations (MOSFETs times Newton iterations), against 358,000 with only OTA1 and caps1 extracted and 406,000 for the 297-MOSFET modulator with trapezoidal integration. The aim of 300,000 is missed. Trapezoidal integration gave 1,290 Newton iterations a clock (277,000 device evaluations), but its ringing flipped the enable synchroniser in one mismatch sample of the offset run, so the runs went back to gear (Design failures, "clkgen: a flip in the offset run, and gear integration"). Clock edges of four and two pieces were tried and dropped (Design failures, "modulator: fewer breakpoints a clock, tried and dropped"), and gear at trtol 20 (297,000 device evaluations) reset the loop again in every modulator run at tt in `.ci/run` (Design failures, "modulator: the truncation-error tolerance"). That `.ci/run` on a clean clone of commit 45a69b5 took 2095 s (34.9 minutes) on 8 cores and 246.1 CPU-minutes, over the 30 minutes and 200 CPU-minutes aimed at; on a 2-core machine the same work would take about 123 minutes, past the 120-minute limit on a CI run. The modulator transients dominate it: each dc run took about 0.45 to 0.51 million Newton iterations, transfer 0.80 million, the ten offset samples about 0.165 million each, model_agree about 0.27 million a corner, supply 0.16 million, model_states 0.12 million and cm_start about 0.07 million a corner. The CPU time of an iteration rose with every cell extracted, and no change to bring the run back under its aim was tried in that build. Each modulator run goes on in one ngspice process through `olive/transient.py`, with a snapshot every 4 clocks; only an abort starts a new process, from the last snapshot, and each run prints its restart count.
 
 ## Bitstream at tt
 
