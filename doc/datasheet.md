@@ -1,6 +1,6 @@
 # Olive-Loop datasheet
 
-Olive-Loop is a one-bit, second-order, fully differential switched-capacitor delta-sigma modulator with a third-order sinc decimator, built on the 1.2 V sg13_lv devices of IHP SG13G2. It digitises bridge and photodiode signals over a 1 kHz band. The modulator runs at 256 kHz (an oversampling ratio of 128) from a 1.08 to 1.32 V supply between -20 and 85 C and takes 22.5 uA at the typical corner. The decimator delivers 17-bit words at 8 kS/s, which a later filter takes down to the band.
+Olive-Loop is a one-bit, second-order, fully differential switched-capacitor delta-sigma modulator with a third-order sinc decimator, built on the 1.2 V sg13_lv devices of IHP SG13G2. It digitises bridge and photodiode signals over a 1 kHz band. The modulator runs at 256 kHz (an oversampling ratio of 128) from a 1.08 to 1.32 V supply between -20 and 85 C and takes 22.6 uA at the typical corner. The decimator delivers 17-bit words at 8 kS/s, which a later filter takes down to the band.
 
 The loop is a chain of two delaying integrators with distributed feedback, carried from the synthesized modulator of M. S. Peng, *Circuit Level Synthesis for Delta-Sigma Converters* (S.M. thesis, MIT, 1999), chapters 3 to 5. Both integrators use the same two-stage Miller OTA with a switched-capacitor common-mode loop. OTA2 is OTA1 scaled by the ratio of their loads, k = 1/4, in widths, currents and capacitors, with the nulling resistor scaled by 4, so that gain, GBW and phase margin hold from one to the other.
 
@@ -68,35 +68,39 @@ The input common mode must equal vcm within 50 mV, because the difference enters
 
 ## Electrical characteristics
 
-The figures below come from the sign-off run of `.ci/run` on a clean clone of commit 887c791, at the four corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, slow passives), ss_hot (1.08 V, 85 C, slow passives) and ff_hot (1.32 V, 85 C, fast passives). The source column says what was simulated. "Transistors, extracted" is the whole modulator as transistors with OTA1 and caps1 from their extracted layouts and every other cell from its schematic. "Model" is the real-number model with block figures simulated at the same corner in the same bench. A limit marked (stretch) gates nothing.
+The figures below come from `.ci/run` on a clean clone of commit 45a69b5, at the four corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, slow passives), ss_hot (1.08 V, 85 C, slow passives) and ff_hot (1.32 V, 85 C, fast passives). The source column says what was simulated. "Transistors, extracted" is the whole modulator as transistors with all eight analog cells (ota1, ota2, caps1, caps2, sw1, sw2, cmp, bias) from their extracted layouts and the clock generator from its schematic. "Extracted cells" in a block bench means that every analog cell the bench holds was extracted. "Model" is the real-number model with block figures simulated at the same corner in the same bench. A limit marked (stretch) gates nothing.
 
 | parameter | condition | tt | ss_cold | ss_hot | ff_hot | limit | source |
 |---|---|---|---|---|---|---|---|
-| SNDR | -6 dBFS tone at 105.5 Hz, 65536 clocks, 1 kHz band | 78.0 dB | 78.9 dB | 77.3 dB | 76.9 dB | 72 dB min, 76 dB at tt (stretch) | model |
-| peak SNDR, dynamic range | tone at -5 dBFS, and the level where SNDR would reach 0 dB, from 3.6 dB at -80 dBFS | 78.6 dB, 83.6 dB | | | | | model, `make model-runs` |
-| in-band input noise | estimate from .noise, folded white noise and kT/C at 85 C | 13.3 uVrms | 12.2 uVrms | 13.8 uVrms | 15.1 uVrms | 20 max, 14 max (stretch) | noise bench, OTA1 and caps1 extracted |
-| model's in-band noise at zero input | kT/C at the corner's temperature | 12.9 uVrms | 11.4 uVrms | 14.0 uVrms | 15.2 uVrms | within 1 dB of the estimate | model |
-| DC error at +0.15 V | sinc2-weighted mean of 256 cycles after 32 | 0.036% FS | 0.036% FS | 0.024% FS | 0.036% FS | 1% FS max | transistors, extracted |
-| DC error at -0.09 V | as above | 0.022% FS | 0.034% FS | 0.022% FS | 0.034% FS | 1% FS max | transistors, extracted |
-| transfer error | 0, +0.2 and -0.2 V, 128 cycles each | 0.032% FS | | | | 1% FS max | transistors, extracted |
-| model against transistors | +0.15 V, 128-cycle window | 0.048% FS | 0 | 0 | 0 | 1% FS max | model and transistors |
-| input-referred offset | worst of 10 mismatch samples, 64-cycle window | 1.70 mV | | | | 6 mV max | transistors, extracted, mismatch |
-| supply current | vdd and vddd, converting | 22.5 uA | | | | 25 uA max | transistors, extracted |
-| output common mode after enable | worst distance from vcmo, clocks 20 to 40 | 18.3 mV | 11.9 mV | 15.4 mV | 28.6 mV | 50 mV max | transistors, extracted |
-| OTA1 phase margin | in its integrator, charge-transfer phase | 71.9 deg | 83.8 deg | 71.2 deg | 63.1 deg | 55 deg min | OTA1 and caps1 extracted |
-| OTA1 common-mode phase margin | as above | 79.0 deg | 83.5 deg | 79.3 deg | 75.2 deg | 55 deg min | OTA1 and caps1 extracted |
-| OTA2 phase margin | in its integrator with the comparator | 71.6 deg | 82.4 deg | 70.4 deg | 63.1 deg | 55 deg min | schematic |
-| OTA2 common-mode phase margin | as above | 80.7 deg | 85.1 deg | 81.0 deg | 76.7 deg | 55 deg min | schematic |
-| OTA1 settling | 0.3 V step through Cs1 and its switches, to 0.1% | 0.59 us | 0.63 us | 0.72 us | 0.56 us | 1.0 us max | OTA1 and caps1 extracted |
-| OTA1 DC gain, GBW | loop bench | 62.9 dB, 6.45 MHz | 64.5 dB, 6.90 MHz | 60.9 dB, 4.86 MHz | 60.9 dB, 5.97 MHz | | OTA1 extracted |
-| OTA1 slew rate, output limit | swing bench, differential | 1.42 V/us, ±1.11 V | 1.22 V/us, ±1.08 V | 1.33 V/us, ±1.08 V | 1.60 V/us, ±1.09 V | | OTA1 and caps1 extracted |
-| largest switch on-resistance | every switch over its node's range | | 22.8 kohm | | | 50 kohm max | schematic |
-| p2 transfer switches of sw1 | as above | | 3.86 kohm | | | 10 kohm max | schematic |
-| phase non-overlap | p1 to p2, both orders, at 10% of vddd | 6.2 ns | 12.1 ns | 11.3 ns | 3.6 ns | 3 ns min | schematic |
+| SNDR | -6 dBFS tone at 105.5 Hz, 65536 clocks, band from 7.8 Hz to 1 kHz | 78.0 dB | 78.5 dB | 77.6 dB | 76.8 dB | 72 dB min, 76 dB at tt (stretch) | model |
+| SNDR from 1 Hz | the same tone over 524,288 clocks, band from 0.98 Hz to 1 kHz | 77.5 dB | 78.0 dB | 76.8 dB | 76.5 dB | 72 dB min | model |
+| peak SNDR, dynamic range | tone at -5 dBFS, and the level where SNDR would reach 0 dB, from 3.6 dB at -80 dBFS | 78.6 dB, 83.6 dB | | | | | model, `make model-runs` (an earlier build, see Plots) |
+| in-band input noise | estimate from .noise, folded white noise and kT/C at 85 C | 13.2 uVrms | 12.6 uVrms | 13.9 uVrms | 14.2 uVrms | 20 max, 14 max (stretch) | noise bench, extracted cells |
+| model's in-band noise at zero input | kT/C at the corner's temperature | 12.8 uVrms | 12.0 uVrms | 14.1 uVrms | 14.4 uVrms | within 1 dB of the estimate | model |
+| DC error at +0.15 V | sinc2-weighted mean of 256 cycles after 32 | 0.048% FS | 0.024% FS | 0.061% FS | 0.048% FS | 1% FS max | transistors, extracted |
+| DC error at -0.09 V | as above | 0.022% FS | 0.010% FS | 0.022% FS | 0.034% FS | 1% FS max | transistors, extracted |
+| transfer error | 0, +0.2 and -0.2 V, 128 cycles each | 0.080% FS | | | | 1% FS max | transistors, extracted |
+| model against transistors | +0.15 V, 128-cycle window | 0.048% FS | 0 | 0 | 0.048% FS | 1% FS max | model and transistors, extracted |
+| input-referred offset | worst of 10 mismatch samples, 64-cycle window | 1.14 mV | | | | 6 mV max | transistors, extracted, mismatch |
+| supply current | vdd and vddd, converting | 22.6 uA | | | | 25 uA max | transistors, extracted |
+| output common mode after enable | worst distance from vcmo, clocks 20 to 40 | 8.1 mV | 7.1 mV | 4.9 mV | 8.1 mV | 50 mV max | transistors, extracted |
+| OTA1 phase margin | in its integrator, charge-transfer phase (p2), and p1 | 76.0, 73.4 deg | 88.9, 88.3 deg | 75.3, 72.4 deg | 66.3, 61.7 deg | 55 deg min | extracted cells |
+| OTA1 common-mode phase margin | as above, p2 and p1 | 80.1, 84.2 deg | 85.1, 89.2 deg | 80.3, 84.3 deg | 75.9, 79.5 deg | 55 deg min | extracted cells |
+| OTA2 phase margin | in its integrator with the comparator, p2 and p1 | 71.4, 72.2 deg | 82.5, 85.8 deg | 70.4, 71.3 deg | 62.5, 60.8 deg | 55 deg min | extracted cells |
+| OTA2 common-mode phase margin | as above, p2 and p1 | 80.7, 83.6 deg | 85.6, 88.5 deg | 81.0, 83.9 deg | 76.4, 78.8 deg | 55 deg min | extracted cells |
+| OTA1 settling | 0.3 V step through Cs1 and its switches, to 0.1% | 0.51 us | 0.67 us | 0.72 us | 0.56 us | 1.0 us max | extracted cells |
+| OTA1 DC gain, GBW | loop bench | 62.9 dB, 6.45 MHz | 64.5 dB, 6.91 MHz | 60.9 dB, 4.86 MHz | 60.9 dB, 5.97 MHz | | extracted cells |
+| OTA2 DC gain, GBW | loop bench | 62.9 dB, 6.43 MHz | 64.5 dB, 6.89 MHz | 60.9 dB, 4.85 MHz | 60.9 dB, 5.95 MHz | | extracted cells |
+| OTA1 slew rate, output limit | swing bench, differential | 1.38 V/us, ±1.14 V | 1.20 V/us, ±1.08 V | 1.30 V/us, ±1.07 V | 1.55 V/us, ±1.14 V | | extracted cells |
+| OTA2 slew rate | swing bench, differential | 1.36 V/us | 1.16 V/us | 1.29 V/us | 1.51 V/us | | extracted cells |
+| comparator offset | slow ramp, 0.25 mV a clock | -0.375 mV | -0.25 mV | -0.375 mV | -0.375 mV | | extracted cells |
+| largest switch on-resistance | every switch over its node's range | | 22.8 kohm | | | 50 kohm max | extracted sw1 and sw2 |
+| p2 transfer switches of sw1 | as above | | 3.86 kohm | | | 10 kohm max | extracted sw1 |
+| phase non-overlap | p1 to p2, both orders, at 10% of vddd | 7.18 ns | 11.32 ns | 12.27 ns | 5.15 ns | 3 ns min | clock generator schematic |
 
-The model's figures at each corner (DC gain, GBW, feedback factor, slew rate and output limits of both OTAs, the comparator's offset and the noise densities) are printed by model_tone in the same run. The comparator's offset read 0 mV at tt, ss_cold and ss_hot, and 0.125 mV at ff_hot, on a ramp of 0.25 mV a clock. The noise estimate at ff_hot misses the stretch figure, and the crossings outside CI (doc/crossings.md) gave 15.07 uVrms at ff, 85 C, 1.08 V.
+The model's figures at each corner (DC gain, GBW, feedback factor, slew rate and output limits of both OTAs, the comparator's offset and the noise densities) are printed by model_tone in the same run; the slew rates, output limits and comparator offsets above are those prints, and `signoff sim` of model_tone at each corner on a later commit with the same circuits and benches printed the same figures. The comparator's offset is the middle of the band in which its decisions turn, on a ramp of 0.25 mV a clock. The noise estimate at ff_hot misses the stretch figure, and the crossings outside CI (doc/crossings.md) gave 14.29 uVrms at ff, 85 C, 1.08 V.
 
-The SNDR comes from the model over 65,536 clocks with a Hann window, so its band runs from 7.8 Hz to 1 kHz. It leaves out the noise between 1 and 7.8 Hz, mostly OTA1's flicker noise, which was 11.5 to 13.2% of the in-band noise over the four corners in model_tone's long record. That record holds the same tone over 524,288 clocks, whose band starts at 0.98 Hz, and the project row sndr_from_1hz holds it to the same 72 dB. Starting the band at 0.98 Hz rather than 7.8 Hz costs 0.53 to 0.61 dB on that record.
+The SNDR comes from the model over 65,536 clocks with a Hann window, so its band runs from 7.8 Hz to 1 kHz. It leaves out the noise between 1 and 7.8 Hz, mostly OTA1's flicker noise, which was 11.1 to 13.2% of the in-band noise over the four corners in model_tone's long record. That record holds the same tone over 524,288 clocks, whose band starts at 0.98 Hz, and the project row sndr_from_1hz holds it to the same 72 dB. Starting the band at 0.98 Hz rather than 7.8 Hz costs 0.51 to 0.61 dB on that record.
 
 ## Start-up and reset
 
@@ -142,12 +146,12 @@ The flow is the kit's OpenROAD flow with its own platform files, except the rout
 
 | part | supply current | power at 1.2 V | source |
 |---|---|---|---|
-| modulator, vdd and vddd while converting | 22.5 uA | 27.0 uW | supply at tt, transistors |
+| modulator, vdd and vddd while converting | 22.6 uA | 27.1 uW | supply at tt, transistors, extracted |
 | decimator, internal, switching and leakage | | 3.32, 0.99, 0.85 uW | `make power`, see below |
 | decimator | | 5.16 uW | as above |
-| whole IP | | 32.2 uW | sum |
+| whole IP | | 32.3 uW | sum |
 
-The whole IP at tt draws 32.2 uW, 2.2 uW over the 30 uW aimed at, and the decimator takes 16% of it. The decimator's figure is the flow's power report at the typical Liberty corner (1.2 V, 25 C) with the routed parasitics and a 3.906 us clock. Every pin takes its activity from a gate-level run of the routed netlist in Icarus, fed with the model's bitstream of the -6 dBFS tone at tt (16,384 clocks after 512, 0.59 changes of bs a clock). The clock tree takes 2.00 uW of it and the leakage 0.85 uW, which grows with temperature, so 85 C will read higher. The modulator's figure includes the switching charge of the capacitors and the clock generator.
+The whole IP at tt draws 32.3 uW, 2.3 uW over the 30 uW aimed at, and the decimator takes 16% of it. The modulator's figure is the supply row of the `.ci/run` named under Electrical characteristics. The decimator's figure comes from the `make power` run made when that target was added (commit 9006ad1); the decimator's RTL, the flow and the power script have not changed since, but the model's bitstream that set its activity came from that build's block figures, and it was not run again. It is the flow's power report at the typical Liberty corner (1.2 V, 25 C) with the routed parasitics and a 3.906 us clock. Every pin takes its activity from a gate-level run of the routed netlist in Icarus, fed with the model's bitstream of the -6 dBFS tone at tt (16,384 clocks after 512, 0.59 changes of bs a clock). The clock tree takes 2.00 uW of it and the leakage 0.85 uW, which grows with temperature, so 85 C will read higher. The modulator's figure includes the switching charge of the capacitors and the clock generator.
 
 ## Power-down
 
@@ -159,7 +163,7 @@ The supply current with en low has not been simulated. With the bias off, every 
 
 The input range is ±0.8 FS (±0.24 V differential). Up to that level the integrators stay inside the 0.35 V a side that each OTA has at 1.08 V. Beyond it x2 grows fast, to 2.39 reference units at a DC input of 0.9 FS in the ideal loop, and the loop relies on the OTAs' own output limits, about ±1.1 V differential. A one-bit loop uses only the sign of x2, so a limited x2 delays the loop and does not upset it.
 
-These figures come from `make model-runs` (doc/model_runs.md), which ran the transistor modulator (OTA1 and caps1 extracted, the other cells from their schematics) and the model with block figures from the same run.
+These figures come from `make model-runs` (doc/model_runs.md), which ran the transistor modulator and the model with block figures from the same run, on an earlier build in which only OTA1 and caps1 were drawn and extracted and the other cells were simulated from their schematics. They were not run again with every cell extracted.
 
 | case | transistors | model |
 |---|---|---|
@@ -183,7 +187,7 @@ The loop coefficients were also scaled for the swing that the OTAs allow at 1.08
 
 ## Model
 
-The SNDR figures come from `modulator_model` (rtl/modulator_model.sv), a real-number model run in Verilator that follows the loop's difference equations once a clock. Its figures come from block simulations that the same bench runs at the same corner (OTA1 and caps1 extracted, the other cells from their schematics), and the bench prints every figure that it used.
+The SNDR figures come from `modulator_model` (rtl/modulator_model.sv), a real-number model run in Verilator that follows the loop's difference equations once a clock. Its figures come from block simulations that the same bench runs at the same corner (every analog cell extracted, the clock generator from its schematic), and the bench prints every figure that it used.
 
 | effect | in the model | from |
 |---|---|---|
