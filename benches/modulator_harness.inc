@@ -3,9 +3,10 @@
 * gear integration, as in every bench
 * trapezoidal integration took about a fifth fewer newton iterations, but its ringing on the latches' small
 * nodes flipped a held flip-flop in one short step, and the loop was reset again
-* trtol stays at its default of 7. At 20 a clock took a sixth fewer newton iterations, but every run at tt
-* reset the loop again when the step before a phase edge grew to 2 ns
-.option method=gear
+* trtol 14 against the default of 7 takes about a seventh fewer newton iterations a clock. At 20, before the
+* clock generator carried wire loads on its inner nodes, every run at tt reset the loop again when the step
+* before a phase edge grew to 2 ns
+.option method=gear trtol=14
 .param period=3.90625u
 .param enable_time={2.7*period}
 

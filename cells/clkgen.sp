@@ -47,6 +47,14 @@ xsync ens vdd clkn clkp en enb vdd vss clkgen_flop
 xcount rstb ens clkn clkp en enb vdd vss clkgen_flop
 xensb ensb ens vdd vss sg13g2_inv_1
 xrst rst rstb vdd vss sg13g2_inv_1
+* estimated wire loads of the nets inside the clock generator; the phases, rst and rstb carry theirs in the modulator
+* the flip-flops and the phase gates sit in one row of kit cells about 40 um long
+xwckb ckb vss cparasitic c=2f $ nor2 output to the p1 gate and the ck inverter, a few um of metal1
+xwck ck vss cparasitic c=2f $ inverter output to the p2 gate, as ckb
+xwclkn clkn vss cparasitic c=3f $ runs the row to both flip-flops
+xwclkp clkp vss cparasitic c=3f $ as clkn
+xwenb enb vss cparasitic c=3f $ as clkn
+xwbsn bsn vss cparasitic c=1f $ local to the bs latch
 .ends clkgen
 
 * static flip-flop on the rising clock, cleared while en is low
@@ -69,4 +77,8 @@ xsfp sfp q vdd vdd sg13_lv_pmos w=0.42u l=0.13u ng=1 $ as the master
 xsfpc s clkp sfp vdd sg13_lv_pmos w=0.42u l=0.13u ng=1 $ as the master
 xsfnc s clkn sfn vss sg13_lv_nmos w=0.42u l=0.13u ng=1 $ as the master
 xsfn sfn q vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 $ as the master
+* estimated wire loads of the held nodes, local to one flip-flop about 10 um wide
+xwm m vss cparasitic c=1f $ master node, pass gates, nand input and feedback within the cell
+xwmb mb vss cparasitic c=1f $ as m
+xws s vss cparasitic c=1f $ slave node, as m
 .ends clkgen_flop

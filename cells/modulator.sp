@@ -44,4 +44,9 @@ xwrstb rstb vss cparasitic c=20f
 xwvbp vbp vss cparasitic c=20f
 xwvbn vbn vss cparasitic c=20f
 xwvcmn vcmn vss cparasitic c=20f
+* the enable lines run from the clock generator to the bias, the decision lines from the comparator beside it
+xwens ens vss cparasitic c=10f
+xwensb ensb vss cparasitic c=10f
+xwv v vss cparasitic c=5f
+xwvb vb vss cparasitic c=5f
 .ends modulator
