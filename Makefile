@@ -2,6 +2,10 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DEMO_RUN := build/signoff/olive_loop.sim.dc_pos/spec/dc_pos/tt
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+# every model build compiles the verilator runtime and the model's harness alike, and a build of parameters seen
+# before compiles nothing new; ccache keeps the objects under build, for the tests and the benches alike
+export OBJCACHE := ccache
+export CCACHE_DIR := $(CURDIR)/build/ccache
 # drawn cells, and those among them whose extraction splits devices into fingers
 DRAWN := ota1 ota2 caps1 caps2 sw1 sw2 bias cmp
 JOINED := ota1 ota2 bias cmp
@@ -59,11 +63,13 @@ extracted:
 
 # the analog configurations run one after the other on one worker, beside the models configuration, and their
 # logs are printed when the models run ends. signoff starts the runs in the order of the locked rows, so the
-# models configuration takes nine workers, which lets the 483-clock transfer run start with the eight dc runs;
-# the analog configurations end within minutes, after which eight simulations share the 8 cores
+# models configuration takes a worker more than the machine has cores: on 8 cores nine, which lets the 483-clock
+# transfer run start with the eight dc runs; the analog configurations end within minutes, after which eight
+# simulations share the 8 cores. On 2 cores three workers keep each run near the speed of a core of its own, so
+# that no run nears its time-out
 MODELS_CONFIG := signoff/olive_loop.toml
 ANALOG_CONFIGS := $(filter-out $(MODELS_CONFIG),$(CONFIGS))
-CHECK_JOBS := 9
+CHECK_JOBS := $(shell echo $$(( $$(nproc) + 1 )))
 ANALOG_JOBS := 1
 
 check: test extracted

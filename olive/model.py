@@ -251,9 +251,9 @@ def build(work, values):
                "--top-module", "modulator_model", "--Mdir", str(objects), "-o", EXECUTABLE]
     command += [f"-G{name}={verilog_value(value)}" for name, value in values.items()]
     command += [str(source) for source in SOURCES]
-    # no compiler cache, so that nothing of the build lands outside work
-    environment = {**os.environ, "OBJCACHE": ""}
-    result = subprocess.run(command, cwd=work, capture_output=True, text=True, env=environment)
+    # the compiler cache that OBJCACHE names, if any: the Makefile names ccache with its cache in build/ccache, so
+    # that the verilator runtime and the harness, which every build compiles alike, are compiled once
+    result = subprocess.run(command, cwd=work, capture_output=True, text=True)
     (work / "build.log").write_text(" ".join(command) + "\n" + result.stdout + result.stderr)
     executable = objects / EXECUTABLE
     if result.returncode != 0:

@@ -9,8 +9,10 @@ from olive import bitstream, blocks, model, modulator_post, transient
 from olive.waves import MeasurementError, logic_at, print_figures, read_wrdata, sample, swing
 
 NOISE_AGREEMENT_DB = 1.0
-AGREE_DECK = Path("benches/model_agree.sp")
-STATES_DECK = Path("benches/model_states.sp")
+# the transistor runs are the dc benches' own decks at the same input, so that a sign-off run simulates each once
+# at a corner and shares it between the two benches (olive.transient.simulate_shared)
+AGREE_DECK = Path("benches/dc_pos.sp")
+STATES_DECK = Path("benches/dc_neg.sp")
 STATES_COLUMNS = ["time", "clk", "en", "bs", "x1p", "x1n", "x2p", "x2n", "rst"]
 
 
@@ -83,7 +85,7 @@ def transistor_mean(folder, root, deck=AGREE_DECK, settling=modulator_post.SETTL
                     count=model.WINDOW_CYCLES):
     """Sinc2-weighted mean of the transistor modulator's bits over the window after enable."""
     folder.mkdir(parents=True, exist_ok=True)
-    transient.simulate(root / deck, folder, root)
+    transient.simulate_shared(root / deck, folder, root)
     waves = read_wrdata(folder / modulator_post.MODULATOR_DATA, modulator_post.BITSTREAM_COLUMNS)
     modulator_post.single_reset(waves)
     return modulator_post.window_mean(waves, settling, count)
@@ -127,7 +129,7 @@ def states(folder, root):
     figures, _ = block_figures(folder, root)
     run = folder / "modulator"
     run.mkdir(parents=True, exist_ok=True)
-    transient.simulate(root / STATES_DECK, run, root)
+    transient.simulate_shared(root / STATES_DECK, run, root)
     bits, x1, x2 = cycle_states(read_wrdata(run / modulator_post.MODULATOR_DATA, STATES_COLUMNS))
     log = ModelLog(folder / "model.log")
     found, model_bits, model_states, decisions, transistor_states = model.states_run(

@@ -1,5 +1,10 @@
 import argparse
+import contextlib
+import fcntl
+import hashlib
+import io
 import os
+import shutil
 import re
 import subprocess
 import sys
@@ -18,6 +23,9 @@ ABORTED = re.compile(r"timestep too small|simulation aborted|tran simulation\(s\
 REACHED = re.compile(r"^segment_end = ([-+0-9.eE]+)", re.MULTILINE)
 ITERATIONS = re.compile(r"^Transient iterations = (\d+)\s*$", re.MULTILINE)
 POINTS = re.compile(r"^Transient timepoints = (\d+)\s*$", re.MULTILINE)
+
+# folder, under a sign-off run's spec folder, of the runs that several benches share
+SHARED = "shared_transients"
 
 # step and largest step are kept as written, stop and start as numbers
 Tran = namedtuple("Tran", "step stop start largest")
@@ -292,13 +300,97 @@ def simulate(deck, folder, root):
     print(f"simulated_us = {stop_time * 1e6:.4f}")
 
 
+def run_key(deck, root):
+    """Digest of all that a run of the deck depends on: its text and includes, the header and cells that signoff
+    writes for the corner, and the corner's settings. Benches that share a run must list the same cells."""
+    digest = hashlib.sha256()
+
+    def add(label, data):
+        digest.update(f"\0{label}\0{len(data)}\0".encode() + data)
+
+    text = deck.read_text()
+    add("deck", text.encode())
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".include" and len(words) == 2:
+            add(words[1], (root / words[1]).read_bytes() if not os.path.isabs(words[1]) else
+                Path(words[1]).read_bytes())
+    # without their comment lines, since signoff names the bench in the first line of the cells
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = os.environ.get(name)
+        if not path:
+            raise MeasurementError(f"{name} must be set")
+        lines = [line for line in Path(path).read_text().splitlines() if not line.startswith("*")]
+        add(name, "\n".join(lines).encode())
+    for name in sorted(os.environ):
+        if name.startswith("SIGNOFF_") and name not in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+            add(name, os.environ[name].encode())
+    return digest.hexdigest()
+
+
+def shared_place(deck, root):
+    """The folder where the benches of one sign-off run share the run of this deck at this corner, or None.
+
+    signoff runs each bench at each corner in SIGNOFF_DIR = SPEC/BENCH/CORNER and empties its own tree at the start
+    of every run, so a folder under SPEC lives for one run. Outside a sign-off run, or in a folder of another
+    shape, nothing is shared.
+    """
+    run = os.environ.get("SIGNOFF_DIR")
+    if not run:
+        return None
+    run = Path(run).resolve()
+    if len(run.parents) < 3 or run.parents[1].name != "spec":
+        return None
+    return run.parents[1] / SHARED / f"{deck.stem}-{run_key(deck, root)[:20]}"
+
+
+def simulate_shared(deck, folder, root):
+    """Simulate the deck, or take the run of the same deck, cells and corner that another bench of this sign-off
+    run has made, and copy its data into folder.
+
+    dc_pos and model_agree run the same deck at each corner, as do dc_neg and model_states at tt. The first bench
+    to ask simulates the deck in the shared folder under a lock, and the others wait for it and then copy its data
+    and print its counts. A run that failed leaves no mark of completion, so the next bench simulates it again.
+    """
+    place = shared_place(deck, root)
+    if place is None:
+        simulate(deck, folder, root)
+        return
+    place.mkdir(parents=True, exist_ok=True)
+    done = place / "figures.txt"
+    with open(place / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if done.is_file():
+            print(f"note: {deck} at this corner was simulated for another bench of this sign-off run in {place}; "
+                  f"its data are copied and its counts printed")
+        else:
+            printed = io.StringIO()
+            with contextlib.redirect_stdout(printed):
+                simulate(deck, place, root)
+            (place / "bench.txt").write_text(f"{folder}\n")
+            done.write_text(printed.getvalue())
+            print(f"note: {deck} simulated in {place}, shared with any other bench of this sign-off run that runs "
+                  f"it at this corner")
+    _, _, _, after = split_deck(deck.read_text())
+    for line in after:
+        words = line.split()
+        if words[0].lower() == "wrdata":
+            shutil.copyfile(place / words[1], Path(folder) / words[1])
+    print(done.read_text(), end="")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="long modulator transient in restartable segments")
     parser.add_argument("deck", type=Path)
+    parser.add_argument("--shared", action="store_true",
+                        help="share the run with the other benches of a sign-off run that simulate the same deck")
     args = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR") or ".")
     try:
-        simulate(args.deck, folder, Path.cwd())
+        if args.shared:
+            simulate_shared(args.deck, folder, Path.cwd())
+        else:
+            simulate(args.deck, folder, Path.cwd())
     except (OSError, MeasurementError) as error:
         print(f"transient: {error}", file=sys.stderr)
         return 1

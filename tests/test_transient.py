@@ -1,3 +1,6 @@
+import threading
+from pathlib import Path
+
 import pytest
 
 from olive import transient
@@ -242,3 +245,146 @@ def test_simulate_fails_on_a_run_that_printed_no_time(deck, tmp_path, monkeypatc
     monkeypatch.setattr(transient, "run_ngspice", run)
     with pytest.raises(MeasurementError, match="stopped without printing the time"):
         transient.simulate(deck, tmp_path, tmp_path)
+
+
+@pytest.fixture
+def sign_off_run(tmp_path, monkeypatch):
+    """A project root with the deck and its include, and the spec folder of a sign-off run with the header and
+    cells that signoff writes for a corner."""
+    root = tmp_path / "project"
+    (root / "cells").mkdir(parents=True)
+    (root / "cells" / "modulator.sp").write_text(".subckt modulator\n.ends\n")
+    deck = root / "dc.sp"
+    deck.write_text(DECK.replace("tran 10n 0.1377m", "tran 10n 40u 0 100n"))
+    spec = tmp_path / "build" / "signoff" / "olive_loop" / "spec"
+    spec.mkdir(parents=True)
+    (spec / "header.spice").write_text(".lib tt\n.temp 27\n")
+    (spec / "cells.spice").write_text(".subckt ota1\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(spec / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(spec / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    return root, deck, spec
+
+
+def bench_folder(spec, bench, monkeypatch, corner="tt"):
+    folder = spec / bench / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    return folder
+
+
+def counting_simulate(monkeypatch, fail=False):
+    """A stand-in for simulate that writes the deck's data and prints its counts, and records each call."""
+    calls = []
+
+    def simulate(deck, folder, root):
+        calls.append(Path(folder))
+        if fail:
+            raise MeasurementError("transient failed 61 times")
+        (Path(folder) / "modulator.txt").write_text(f" time clk\n 0 {len(calls)}\n")
+        print(f"restarts = 0\nnewton_iterations = {1000 * len(calls)}")
+    monkeypatch.setattr(transient, "simulate", simulate)
+    return calls
+
+
+def test_the_run_key_follows_the_deck_its_include_the_header_cells_and_corner(sign_off_run, monkeypatch):
+    root, deck, spec = sign_off_run
+    key = transient.run_key(deck, root)
+    assert transient.run_key(deck, root) == key
+    changes = [
+        lambda: deck.write_text(deck.read_text().replace("0.15", "-0.09")),
+        lambda: (root / "cells" / "modulator.sp").write_text(".subckt modulator x\n.ends\n"),
+        lambda: (spec / "header.spice").write_text(".lib ss\n.temp -20\n"),
+        lambda: (spec / "cells.spice").write_text(".subckt ota2\n.ends\n"),
+        lambda: monkeypatch.setenv("SIGNOFF_SEED", "7"),
+    ]
+    keys = {key}
+    for change in changes:
+        change()
+        keys.add(transient.run_key(deck, root))
+    assert len(keys) == len(changes) + 1
+
+
+def test_the_run_key_ignores_the_bench_folder_and_the_comment_that_names_the_bench(sign_off_run, monkeypatch):
+    root, deck, spec = sign_off_run
+    bench_folder(spec, "dc_pos", monkeypatch)
+    (spec / "cells.spice").write_text("* The cells of bench dc_pos\n.subckt ota1\n.ends\n")
+    key = transient.run_key(deck, root)
+    bench_folder(spec, "model_agree", monkeypatch)
+    (spec / "cells.spice").write_text("* The cells of bench model_agree\n.subckt ota1\n.ends\n")
+    assert transient.run_key(deck, root) == key
+
+
+def test_nothing_is_shared_outside_a_sign_off_spec_folder(sign_off_run, tmp_path, monkeypatch):
+    root, deck, _ = sign_off_run
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert transient.shared_place(deck, root) is None
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "elsewhere" / "dc_pos" / "tt"))
+    assert transient.shared_place(deck, root) is None
+
+
+def test_two_benches_share_one_run_of_the_same_deck(sign_off_run, monkeypatch, capsys):
+    root, deck, spec = sign_off_run
+    calls = counting_simulate(monkeypatch)
+    first = bench_folder(spec, "dc_pos", monkeypatch)
+    transient.simulate_shared(deck, first, root)
+    first_out = capsys.readouterr().out
+    second = bench_folder(spec, "model_agree", monkeypatch) / "modulator"
+    second.mkdir()
+    transient.simulate_shared(deck, second, root)
+    second_out = capsys.readouterr().out
+    assert len(calls) == 1 and calls[0].parent.name == transient.SHARED
+    assert (first / "modulator.txt").read_text() == (second / "modulator.txt").read_text()
+    assert "newton_iterations = 1000" in first_out and "newton_iterations = 1000" in second_out
+    assert "simulated for another bench" in second_out
+
+
+def test_another_corner_is_simulated_again(sign_off_run, monkeypatch):
+    root, deck, spec = sign_off_run
+    calls = counting_simulate(monkeypatch)
+    transient.simulate_shared(deck, bench_folder(spec, "dc_pos", monkeypatch), root)
+    (spec / "header.spice").write_text(".lib ff\n.temp 85\n")
+    monkeypatch.setenv("SIGNOFF_CORNER", "ff_hot")
+    transient.simulate_shared(deck, bench_folder(spec, "model_agree", monkeypatch, "ff_hot"), root)
+    assert len(calls) == 2 and calls[0] != calls[1]
+
+
+def test_a_failed_shared_run_is_simulated_again_by_the_next_bench(sign_off_run, monkeypatch):
+    root, deck, spec = sign_off_run
+    counting_simulate(monkeypatch, fail=True)
+    with pytest.raises(MeasurementError, match="61 times"):
+        transient.simulate_shared(deck, bench_folder(spec, "dc_pos", monkeypatch), root)
+    calls = counting_simulate(monkeypatch)
+    folder = bench_folder(spec, "model_agree", monkeypatch)
+    transient.simulate_shared(deck, folder, root)
+    assert len(calls) == 1 and (folder / "modulator.txt").is_file()
+
+
+def test_a_bench_waits_for_the_shared_run_that_another_is_making(sign_off_run, monkeypatch):
+    root, deck, spec = sign_off_run
+    started = threading.Event()
+    release = threading.Event()
+    calls = []
+
+    def slow_simulate(deck, folder, root):
+        calls.append(folder)
+        started.set()
+        release.wait(10)
+        (Path(folder) / "modulator.txt").write_text(" time clk\n 0 1\n")
+        print("newton_iterations = 1000")
+    monkeypatch.setattr(transient, "simulate", slow_simulate)
+    first = bench_folder(spec, "dc_pos", monkeypatch)
+    second = spec / "model_agree" / "tt"
+    second.mkdir(parents=True)
+    # both benches are one process here, so the folder that shared_place reads is the same for both
+    worker = threading.Thread(target=transient.simulate_shared, args=(deck, first, root))
+    worker.start()
+    assert started.wait(10)
+    waiter = threading.Thread(target=transient.simulate_shared, args=(deck, second, root))
+    waiter.start()
+    waiter.join(0.5)
+    assert waiter.is_alive() and not (second / "modulator.txt").exists()
+    release.set()
+    worker.join(10)
+    waiter.join(10)
+    assert len(calls) == 1 and (second / "modulator.txt").read_text() == " time clk\n 0 1\n"

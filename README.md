@@ -107,7 +107,7 @@ The project needs `signoff`, the sign-off tool of this workplace, with ngspice 4
 | `make model-runs` | outside CI: overload recovery from 1.0 FS to 0.5 FS (model and transistors, tt), a 0.9 FS point at ss_cold (model and transistors) and the model's SNDR from -80 to 0 dBFS at tt, written to `doc/model_runs.md` |
 | `make datasheet` | outside CI, after `make model-runs`: the model at the four corners and both OTA loops, and the datasheet's plots in `doc/` |
 | `make demo` | installs the Python packages, runs dc_pos at tt (the modulator converting +0.15 V from enable) and writes `doc/dc_pos_tt.png` with the bitstream and both integrator outputs |
-| `make check` | installs the Python packages, runs pytest with a worker a core (listed misses are printed as xfail), extracts the drawn cells whose fingers it joins (`make extracted`), and then `signoff run` on the models configuration with nine workers, beside the analog configurations on one, failing if any fails |
+| `make check` | installs the Python packages, runs pytest with a worker a core (listed misses are printed as xfail), extracts the drawn cells whose fingers it joins (`make extracted`), and then `signoff run` on the models configuration with a worker more than the machine has cores (nine on 8), beside the analog configurations on one, failing if any fails |
 | `make loop` | the loop design: NTF, coefficients, capacitor values and integrator peaks |
 | `make count` | device count of the flattened modulator |
 | `make cost` | cost of one modulator clock at tt from a 35-clock run: time points and Newton iterations from ngspice's rusage, summed over every ngspice process of the run, the MOSFETs of the netlist that the run simulated, device evaluations a clock (MOSFETs times Newton iterations) and CPU seconds |
@@ -117,7 +117,7 @@ The project needs `signoff`, the sign-off tool of this workplace, with ngspice 4
 | `make crossings` | the block benches and one dc_pos run at the crossings of the supply and temperature ranges, outside CI, and `doc/crossings.md` from their logs |
 | `make lock` | copies the locked limits into `signoff/` |
 
-`.ci/run` calls `make check`. Python 3 with numpy, scipy, matplotlib, pytest, pytest-xdist and pydsm is needed, and `make` installs them with pip. pydsm, a port of Schreier's Delta-Sigma Toolbox, comes as source only and compiles an extension against the cblas headers, so `.ci/run` installs libopenblas-dev (and make and a C compiler where they are missing) with apt. Verilator, Icarus Verilog, Yosys, OpenROAD with its flow in `$FLOW_HOME`, Magic and ngspice must be on PATH.
+`.ci/run` calls `make check`. Python 3 with numpy, scipy, matplotlib, pytest, pytest-xdist and pydsm is needed, and `make` installs them with pip. pydsm, a port of Schreier's Delta-Sigma Toolbox, comes as source only and compiles an extension against the cblas headers, so `.ci/run` installs libopenblas-dev (and make and a C compiler where they are missing) with apt. Every build of the model and of the decimator's bench compiles Verilator's runtime alike, so the Makefile names ccache as Verilator's compiler cache, kept in `build/ccache`, and `.ci/run` installs it with apt where it is missing. Verilator, Icarus Verilog, Yosys, OpenROAD with its flow in `$FLOW_HOME`, Magic and ngspice must be on PATH.
 
 ## Layout of the repository
 
