@@ -4,28 +4,7 @@ set here [file dirname [file normalize [info script]]]
 file delete -force $here/bias.mag
 load bias
 units microns
-
-proc at {x0 y0 x1 y1} {
-    box values [format %.4fum [expr {min($x0, $x1)}]] [format %.4fum [expr {min($y0, $y1)}]] \
-        [format %.4fum [expr {max($x0, $x1)}]] [format %.4fum [expr {max($y0, $y1)}]]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    at $x0 $y0 $x1 $y1
-    paint $layer
-}
-
-proc square {layer x y h} {
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-
-proc hwire {layer y x0 x1 {h 0.4}} {
-    rect $layer $x0 [expr {$y - $h/2.0}] $x1 [expr {$y + $h/2.0}]
-}
-
-proc vwire {layer x y0 y1 {w 0.3}} {
-    rect $layer [expr {$x - $w/2.0}] $y0 [expr {$x + $w/2.0}] $y1
-}
+source $here/draw.tcl
 
 # via n joins metal n to metal n+1
 proc cut {n x y} {
@@ -36,12 +15,6 @@ proc cut {n x y} {
 
 proc stack {x y from to} {
     for {set n $from} {$n < $to} {incr n} {cut $n $x $y}
-}
-
-proc tap {kind x0 y0 x1 y1} {
-    rect ${kind}sd [expr {$x0 - 0.07}] [expr {$y0 - 0.07}] [expr {$x1 + 0.07}] [expr {$y1 + 0.07}]
-    rect m1 [expr {$x0 - 0.05}] [expr {$y0 - 0.05}] [expr {$x1 + 0.05}] [expr {$y1 + 0.05}]
-    rect ${kind}sc $x0 $y0 $x1 $y1
 }
 
 proc name {net layer x y {port 0}} {
@@ -64,13 +37,7 @@ proc mos {name kind x y w l nf {params {}}} {
     select clear
 }
 
-# source and drain columns numbered from the left, fingers between columns k and k + 1
-proc colx {name k} {
-    global dev
-    lassign $dev($name) x y w l nf
-    expr {$x + ($k - $nf/2.0)*($l + 0.38)}
-}
-
+# centre of finger k, which lies between columns k and k + 1
 proc fingerx {name k} {
     expr {([colx $name $k] + [colx $name [expr {$k + 1}]])/2.0}
 }

@@ -1,6 +1,6 @@
 magic
 tech ihp-sg13g2
-timestamp 1798143855
+timestamp 1798164195
 << checkpaint >>
 rect -2270 -4470 23150 13270
 << psubdiff >>
@@ -1442,5 +1442,5 @@ port 8 nsew
 rlabel metal5 -1220 -1220 -1220 -1220 0 vss
 port 9 nsew
 << properties >>
-string generator layout/caps1.tcl with sg13g2::cap_cmim_draw
+string generator layout/caps1.tcl through layout/caps.tcl with sg13g2::cap_cmim_draw
 << end >>

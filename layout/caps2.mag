@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1798143585
+timestamp 1798164196
 << checkpaint >>
 rect -4005 -9605 21855 21725
 << psubdiff >>
@@ -883,5 +883,5 @@ port 10 nsew
 rlabel metal5 -1905 -1905 -1905 -1905 0 vss
 port 11 nsew
 << properties >>
-string generator layout/caps2.tcl with sg13g2::cap_cmim_draw
+string generator layout/caps2.tcl through layout/caps.tcl with sg13g2::cap_cmim_draw
 << end >>

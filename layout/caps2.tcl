@@ -1,40 +1,13 @@
-# common-centroid array of 12 cap_cmim units in a ring of dummy units on vss
-# every column holds one side's units, so a top-plate strap over its column crosses no plate of the other side;
-# top plates leave north on TopMetal2 and bottom plates south on metal5 in the column gaps
-set here [file dirname [file normalize [info script]]]
-file delete -force $here/caps2.mag
-load caps2
+# caps2: c1, a2 and Ci2 of both sides, 12 cap_cmim units in a common centroid, drawn by layout/caps.tcl
+set cell caps2
 
-proc rect {layer x0 y0 x1 y1} {
-    box values [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
-    paint $layer
-}
-
-proc square {layer x y h} {
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-
-proc pin {name layer x y index} {
-    box values [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
-    label $name c $layer
-    select area label
-    port make $index
-}
-
-# metal1 up to metal5 on 0.2 um cuts
-proc stack {x y} {
-    for {set n 1} {$n < 5} {incr n} {
-        square m$n $x $y [expr {$n == 1 ? 0.15 : 0.2}]
-        square m[expr {$n + 1}] $x $y 0.2
-        square via$n $x $y 0.1
-    }
-}
-
-# unit pitch: 14.05 um metal5 plates, a 3.8 um gap for two tracks between columns, 0.6 um between rows
+# unit pitch: 14.05 um metal5 plates around 12.85 um MIM plates, a 3.8 um gap for two tracks between columns,
+# 0.6 um between rows
+set plate 12.85
 set half 7.025
 set top_half 6.225
-proc X {c} { expr {($c + 1) * 17.85} }
-proc Y {r} { expr {($r + 1) * 14.65} }
+set pitch_x 17.85
+set pitch_y 14.65
 set columns 4
 set rows 3
 
@@ -53,160 +26,13 @@ set array {
 # bottom-plate tracks left and right of each column
 set tracks {{op ap} {an on} {on dn} {dp op}}
 
-# one unit from the kit's generator, copied to every site
-box values 0 0 0 0
-sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] {w 12.85 l 12.85 doports 0}]
-property FIXED_BBOX {}
-for {set r -1} {$r <= $rows} {incr r} {
-    for {set c -1} {$c <= $columns} {incr c} {
-        if {$r == -1 && $c == -1} continue
-        box values -${half}um -${half}um ${half}um ${half}um
-        select area
-        copy to [format %.3fum [expr {[X $c] - $half}]] [format %.3fum [expr {[Y $r] - $half}]]
-    }
-}
-select clear
+# bottom-plate buses from the frame down, with a vss lane between the p and n sides
+set bottom_buses {ap dp op vss on dn an}
 
-# vss frame of metal5 and TopMetal1 joined by TopVia1, touching every dummy
-set left [expr {[X -1] - $half}]
-set right [expr {[X $columns] + $half}]
-set bottom [expr {[Y -1] - $half}]
-set top [expr {[Y $rows] + $half}]
-foreach layer {metal5 metal6} {
-    rect $layer [expr {$left - 3}] [expr {$bottom - 3}] [expr {$right + 3}] $bottom
-    rect $layer [expr {$left - 3}] $top [expr {$right + 3}] [expr {$top + 3}]
-    rect $layer [expr {$left - 3}] $bottom $left $top
-    rect $layer $right $bottom [expr {$right + 3}] $top
-}
-rect via5 [expr {$left - 2}] [expr {$bottom - 2}] [expr {$right + 2}] [expr {$bottom - 1}]
-rect via5 [expr {$left - 2}] [expr {$top + 1}] [expr {$right + 2}] [expr {$top + 2}]
-rect via5 [expr {$left - 2}] [expr {$bottom - 1}] [expr {$left - 1}] [expr {$top + 1}]
-rect via5 [expr {$right + 1}] [expr {$bottom - 1}] [expr {$right + 2}] [expr {$top + 1}]
+# top-plate straps' offsets from the column's centre: the summing node's left, the other net's right
+set straps {-4.8 2.8}
 
-# dummy top plates out to the frame
-set inner $top_half
-for {set c -1} {$c <= $columns} {incr c} {
-    rect metal6 [expr {[X $c] - $inner}] $bottom [expr {[X $c] + $inner}] [expr {[Y -1] - $top_half}]
-    rect metal6 [expr {[X $c] - $inner}] [expr {[Y $rows] + $top_half}] [expr {[X $c] + $inner}] $top
-}
-for {set r -1} {$r <= $rows} {incr r} {
-    rect metal6 $left [expr {[Y $r] - $inner}] [expr {[X -1] - $top_half}] [expr {[Y $r] + $inner}]
-    rect metal6 [expr {[X $columns] + $top_half}] [expr {[Y $r] - $inner}] $right [expr {[Y $r] + $inner}]
-}
-foreach {x0 x1} [list $left [expr {[X -1] - $top_half}] [expr {[X $columns] + $top_half}] $right] {
-    rect metal6 $x0 $bottom $x1 [expr {[Y -1] - $top_half}]
-    rect metal6 $x0 [expr {[Y $rows] + $top_half}] $x1 $top
-}
+# ports in the order of the schematic, vss last
+set ports {ap dp tp gp op an dn tn gn on}
 
-# substrate tap ring under the frame, tied to it on the three sides that no bottom-plate track crosses
-set ring_left [expr {$left - 1.65}]
-set ring_right [expr {$right + 1.35}]
-set ring_bottom [expr {$bottom - 1.65}]
-set ring_top [expr {$top + 1.35}]
-foreach {x0 y0 x1 y1} [list $ring_left $ring_bottom $ring_right [expr {$ring_bottom + 0.3}] \
-                            $ring_left $ring_top $ring_right [expr {$ring_top + 0.3}] \
-                            $ring_left $ring_bottom [expr {$ring_left + 0.3}] [expr {$ring_top + 0.3}] \
-                            $ring_right $ring_bottom [expr {$ring_right + 0.3}] [expr {$ring_top + 0.3}]] {
-    rect psd [expr {$x0 - 0.07}] [expr {$y0 - 0.07}] [expr {$x1 + 0.07}] [expr {$y1 + 0.07}]
-    rect m1 [expr {$x0 - 0.05}] [expr {$y0 - 0.05}] [expr {$x1 + 0.05}] [expr {$y1 + 0.05}]
-    rect psc $x0 $y0 $x1 $y1
-}
-for {set ys [expr {$bottom + 4}]} {$ys < $top} {set ys [expr {$ys + 10}]} {
-    stack [expr {$ring_left + 0.15}] $ys
-    stack [expr {$ring_right + 0.15}] $ys
-}
-for {set xs [expr {$left + 4}]} {$xs < $right} {set xs [expr {$xs + 10}]} {
-    stack $xs [expr {$ring_top + 0.15}]
-}
-
-# buses: bottom plates on metal5 below the frame, top plates on TopMetal1 above it, with a vss lane
-# between the p and n buses of each group
-set bus_left [expr {[X 0] - $half - 2.6}]
-set bus_right [expr {[X [expr {$columns - 1}]] + $half + 2.6}]
-set index 0
-foreach net {ap dp op vss on dn an} {
-    set y($net) [expr {$bottom - 6 - 3 * $index}]
-    if {$net eq "vss"} {
-        rect metal5 [expr {$left - 3}] [expr {$y($net) - 2}] [expr {$right + 3}] $y($net)
-    } else {
-        rect metal5 $bus_left [expr {$y($net) - 2}] $bus_right $y($net)
-    }
-    incr index
-}
-set index 0
-foreach net {tp gp vss gn tn} {
-    set y($net) [expr {$top + 5 + 5 * $index}]
-    if {$net eq "vss"} {
-        rect metal6 [expr {$left - 3}] $y($net) [expr {$right + 3}] [expr {$y($net) + 3}]
-    } else {
-        rect metal6 $bus_left $y($net) $bus_right [expr {$y($net) + 3}]
-    }
-    incr index
-}
-
-# vss beyond the outer buses, joined to the frame and the lanes at both ends
-set shield_bottom [expr {$y(an) - 5}]
-rect metal5 [expr {$left - 3}] [expr {$shield_bottom - 2}] [expr {$right + 3}] $shield_bottom
-rect metal5 [expr {$left - 3}] $shield_bottom $left $bottom
-rect metal5 $right $shield_bottom [expr {$right + 3}] $bottom
-set shield_top [expr {$y(tn) + 5}]
-rect metal6 [expr {$left - 3}] $shield_top [expr {$right + 3}] [expr {$shield_top + 3}]
-rect metal6 [expr {$left - 3}] $top $left $shield_top
-rect metal6 $right $top [expr {$right + 3}] $shield_top
-
-for {set c 0} {$c < $columns} {incr c} {
-    set x [X $c]
-
-    # bottom plates: the track down to a via4 beside the bottom dummy, then metal4 under the frame
-    # to its bus, and a tab from each unit to the track on its side
-    foreach net [lindex $tracks $c] x0 [list [expr {$x - $half - 1.6}] [expr {$x + $half + 0.6}]] {
-        set x1 [expr {$x0 + 1.0}]
-        rect metal5 $x0 [expr {[Y -1] - $half + 0.6}] $x1 [expr {[Y [expr {$rows - 1}]] + $half}]
-        rect via4 $x0 [expr {[Y -1] - $half + 0.6}] $x1 [expr {[Y -1] - $half + 1.6}]
-        rect metal4 $x0 [expr {$y($net) - 1.5}] $x1 [expr {[Y -1] - $half + 1.6}]
-        rect via4 $x0 [expr {$y($net) - 1.5}] $x1 [expr {$y($net) - 0.5}]
-    }
-    set column {}
-    for {set r 0} {$r < $rows} {incr r} {
-        set unit [lindex $array $c $r]
-        lappend column [string index $unit 0]
-        if {[string index $unit 1] eq "<"} {
-            rect metal5 [expr {$x - $half - 1.6}] [expr {[Y $r] - $half}] [expr {$x - $half}] [expr {[Y $r] + $half}]
-        } else {
-            rect metal5 [expr {$x + $half}] [expr {[Y $r] - $half}] [expr {$x + $half + 1.6}] [expr {[Y $r] + $half}]
-        }
-    }
-
-    # top plates: a TopMetal2 strap for each net of the column, TopVia2 to its own units and bus;
-    # the summing-node strap runs left of the column's centre and the other right of it
-    foreach kind [lsort -unique $column] {
-        set net [lindex [dict get $nets $kind] 0]
-        set x0 [expr {[string index $net 0] eq "g" ? $x - 4.8 : $x + 2.8}]
-        set x1 [expr {$x0 + 2.0}]
-        set first [lsearch $column $kind]
-        rect metal7 $x0 [expr {[Y $first] - $top_half + 0.8}] $x1 [expr {$y($net) + 3}]
-        for {set r 0} {$r < $rows} {incr r} {
-            if {[lindex $column $r] eq $kind} {
-                rect via6 $x0 [expr {[Y $r] - $top_half + 0.8}] $x1 [expr {[Y $r] + $top_half - 0.8}]
-            }
-        }
-        rect via6 $x0 $y($net) $x1 [expr {$y($net) + 3}]
-    }
-}
-
-# ports in the order of the schematic
-set index 1
-foreach net {ap dp tp gp op an dn tn gn on} {
-    if {[string index $net 0] in {t g}} {
-        pin $net metal6 [expr {$bus_left + 1}] [expr {$y($net) + 1.5}] $index
-    } else {
-        pin $net metal5 [expr {$bus_left + 1}] [expr {$y($net) - 1}] $index
-    }
-    incr index
-}
-pin vss metal5 [expr {$left - 2.5}] [expr {$bottom - 2.5}] 11
-
-property generator "layout/caps2.tcl with sg13g2::cap_cmim_draw"
-select top cell
-save $here/caps2
-quit -noprompt
+source [file join [file dirname [file normalize [info script]]] caps.tcl]

@@ -32,7 +32,7 @@ While en is low, every latch is reset, p1 is held and the bias is off. The first
 
 ## Layout
 
-Every analog cell is drawn in Magic by one Tcl script in `layout/` that places the kit's device generators and draws straight wires (`make layout` writes the `.mag` files, which are committed). OTA1 and OTA2 come from one script, `layout/ota.tcl`, which `layout/ota1.tcl` and `layout/ota2.tcl` call with k = 1 and k = 1/4: finger counts, Miller and CMFB capacitor units scale by k, every finger width and length is kept, and the nulling resistor keeps its length at k times the width. Every bench of the models configuration simulates all eight analog cells from their extracted netlists (capacitance only), and the estimated loads inside them are gone. Those on the nets between cells stay in `cells/modulator.sp`, and clkgen is simulated from its schematic of kit gates.
+Every analog cell is drawn in Magic by one Tcl script in `layout/` that places the kit's device generators and draws straight wires (`make layout` writes the `.mag` files, which are committed). OTA1 and OTA2 come from one script, `layout/ota.tcl`, which `layout/ota1.tcl` and `layout/ota2.tcl` call with k = 1 and k = 1/4: finger counts, Miller and CMFB capacitor units scale by k, every finger width and length is kept, and the nulling resistor keeps its length at k times the width. caps1 and caps2 come in the same way from `layout/caps.tcl`, which `layout/caps1.tcl` and `layout/caps2.tcl` call with their unit size, array, tracks, buses and ports. The painting primitives (boxes, wires, vias and taps) that the transistor cells' scripts share are in `layout/draw.tcl`, and the device procs of the two switch networks in `layout/sw.tcl`; `make layout` gave the same `.mag` files before and after they were moved out, apart from their timestamps and the generator named in caps1 and caps2. Every bench of the models configuration simulates all eight analog cells from their extracted netlists (capacitance only), and the estimated loads inside them are gone. Those on the nets between cells stay in `cells/modulator.sp`, and clkgen is simulated from its schematic of kit gates, with estimated wire loads of 1 to 3 fF on its inner clock, enable and bs nodes and on each flip-flop's latch nodes.
 
 The extraction writes every finger as its own device, and `make extracted` joins the fingers of each device of ota1, ota2, bias and cmp again into `build/extracted/CELL_fingers.spice`, leaving out dummies whose terminals are all on one net. Those joined netlists are the cells of the models configuration. Each cell's own configuration simulates signoff's finger-by-finger extraction for its row. The two differ a little, because the kit's overlap capacitance depends on the finger count.
 
