@@ -194,12 +194,15 @@ the review of the first build are listed after them.
        four 160-clock modulator runs.
      - serious
      - clkgen has 92 MOSFETs on two static flip-flops of its own and a 2-clock reset (DR26), the
-       modulator 213. A clock at tt takes 1,667 Newton iterations with gear integration, 358,000
-       device evaluations with the bench's inverter on bs, over the 300,000 aimed at.
-       Trapezoidal integration (1,290 and 277,000) and gear at trtol 20 (1,384 and 297,000) each
-       flipped the clock generator's flip-flops in one step. No planted fault runs a modulator transient, the block
-       benches inside the model benches are shorter, and the analog configurations run beside the
-       models configuration.
+       modulator 213. Trapezoidal integration (1,290 Newton iterations a clock, 277,000 device
+       evaluations) and gear at trtol 20 (1,384 and 297,000) each flipped the clock generator's
+       flip-flops in one step. With estimated wire loads inside the clock generator and gear at
+       trtol 14, a clock at tt takes 1,368 Newton iterations, 294,000 device evaluations with the
+       bench's inverter on bs, within the 300,000 aimed at. No planted fault runs a modulator
+       transient, the block benches inside the model benches are shorter, model_agree and
+       model_states share the dc benches' runs, Verilator builds go through ccache, and the
+       analog configurations run beside the models configuration. `.ci/run` on commit 6130227
+       took 1444 s and 172.8 CPU-minutes.
      - `make cost` prints device evaluations a clock. `.ci/run` prints its wall and CPU time, and
        the README gives both from the run that made its figures.
    * - DR19

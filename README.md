@@ -16,15 +16,15 @@ Olive-Loop is the readout converter of a sensor-interface chip on IHP SG13G2: a 
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit 45a69b5 (later commits change only docs), at the corners of the locked limits: tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C). All eight analog cells were simulated from their extracted layouts in every bench, and clkgen from its schematic. The source column names the cells that each row simulates. That run took 2095 s (34.9 minutes) on 8 cores and 246.1 CPU-minutes, as its last two lines print, over the 30 minutes and 200 CPU-minutes aimed at (see Run cost and CI time in doc/verification.md).
+Every figure below comes from `.ci/run` on a clean clone of commit 6130227 (later commits change only docs), at the corners of the locked limits: tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C). All eight analog cells were simulated from their extracted layouts in every bench, and clkgen from its schematic. The source column names the cells that each row simulates. That run took 1444 s (24.1 minutes) on 8 cores and 172.8 CPU-minutes, as its last two lines print, within the 30 minutes and 200 CPU-minutes aimed at (see Run cost and CI time in doc/verification.md).
 
 | row | limit | source | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| dc_pos, error at +0.15 V (% FS) | 1.0 max | all eight analog cells extracted, in the modulator | 0.048 | 0.024 | 0.061 | 0.048 |
+| dc_pos, error at +0.15 V (% FS) | 1.0 max | all eight analog cells extracted, in the modulator | 0.048 | 0.024 | 0.048 | 0.048 |
 | dc_neg, error at -0.09 V (% FS) | 1.0 max | as dc_pos | 0.022 | 0.010 | 0.022 | 0.034 |
 | transfer, worst of 0, +0.2, -0.2 V (% FS) | 1.0 max | as dc_pos | 0.080 |  |  |  |
 | offset, worst of 10 mismatch samples (mV), 64-cycle window | 6.0 max | as dc_pos | 1.14 |  |  |  |
-| cm_start, output common mode from clock 20 (mV) | 50 max | as dc_pos | 8.1 | 7.1 | 4.9 | 8.1 |
+| cm_start, output common mode from clock 20 (mV) | 50 max | as dc_pos | 7.8 | 7.0 | 5.2 | 8.1 |
 | supply, vdd and vddd while converting (uA) | 25 max | as dc_pos | 22.6 |  |  |  |
 | switches, largest on-resistance (kohm) | 50 max | extracted sw1 and sw2 |  | 22.8 |  |  |
 | ota1_pm (deg) | 55 min | extracted OTA1, caps1, sw1, sw2, caps2, bias | 76.0 | 88.9 | 75.3 | 66.3 |
@@ -52,29 +52,29 @@ Rows of the project beside the specification's, from the same run:
 | ota2_p1_pm, in p1 (deg) | 55 min | as ota2_pm | 72.2 | 85.8 | 71.3 | 60.8 |
 | ota2_p1_cm_pm, in p1 (deg) | 55 min | as ota2_pm | 83.6 | 88.5 | 83.9 | 78.8 |
 | transfer_switches, p2 transfer and reference switches of sw1 (kohm) | 10 max | extracted sw1 |  | 3.86 |  |  |
-| clock_nonoverlap, p1 to p2 at 10% of vddd (ns) | 3 min | schematic clkgen | 7.18 | 11.32 | 12.27 | 5.15 |
+| clock_nonoverlap, p1 to p2 at 10% of vddd (ns) | 3 min | schematic clkgen | 7.18 | 11.33 | 12.26 | 5.15 |
 | clock_p1d_delay (ns) | 2 min | schematic clkgen | 7.39 | 11.42 | 12.50 | 5.38 |
-| clock_p2d_delay (ns) | 2 min | schematic clkgen | 7.04 | 10.86 | 11.90 | 5.14 |
+| clock_p2d_delay (ns) | 2 min | schematic clkgen | 7.04 | 10.86 | 11.91 | 5.14 |
 | reset_clocks, clock edges from en to the end of rst | exactly 2 | schematic clkgen | 2 | 2 | 2 | 2 |
 | bitstream_polarity, clocks with bs unlike the decision | 0 max | schematic clkgen, extracted cmp | 0 | 0 | 0 | 0 |
 | reset_once, rises of rst over 42 clocks past the count | 0 max | schematic clkgen | 0 | 0 | 0 | 0 |
 | reset_clocks_late_enable, en rising while clk is high | exactly 2 | schematic clkgen | 2 | 2 | 2 | 2 |
-| start_summing_cm, OTA1's summing nodes at the first p2 after rst (V) | 0.15 to 0.45 | as dc_pos | 0.350 | 0.366 | 0.353 | 0.407 |
-| start_tail_headroom, vdd less OTA1's tail there (V) | 0.1 min | as dc_pos | 0.527 | 0.310 | 0.406 | 0.689 |
+| start_summing_cm, OTA1's summing nodes at the first p2 after rst (V) | 0.15 to 0.45 | as dc_pos | 0.352 | 0.366 | 0.354 | 0.407 |
+| start_tail_headroom, vdd less OTA1's tail there (V) | 0.1 min | as dc_pos | 0.525 | 0.310 | 0.406 | 0.689 |
 | noise_summing_inband, estimate against the summing node (%) | 5 max | as noise | 0.001 | 0.001 | 0.001 | 0.042 |
 | noise_summing_folded (%) | 5 max | as noise | 1.32 | 0.28 | 1.20 | 2.16 |
 | noise_summing_total (%) | 5 max | as noise | 0.34 | 0.08 | 0.34 | 0.62 |
-| dc_pos_words, decimator words on the transistor bitstream (% FS) | 1.0 max | as dc_pos, RTL in Verilator | 0.085 | 0.067 | 0.140 | 0.116 |
-| dc_neg_words (% FS) | 1.0 max | as dc_neg, RTL in Verilator | 0.056 | 0.068 | 0.062 | 0.062 |
+| dc_pos_words, decimator words on the transistor bitstream (% FS) | 1.0 max | as dc_pos, RTL in Verilator | 0.092 | 0.043 | 0.134 | 0.085 |
+| dc_neg_words (% FS) | 1.0 max | as dc_neg, RTL in Verilator | 0.056 | 0.081 | 0.093 | 0.062 |
 | dc_pos_first_word, clocks from en to the first valid word | exactly 130 | as dc_pos_words | 130 | 130 | 130 | 130 |
 | dc_neg_first_word | exactly 130 | as dc_neg_words | 130 | 130 | 130 | 130 |
 | sndr_from_1hz, model, 524,288 clocks, band from 0.98 Hz (dB) | 72 min | as sndr | 77.5 | 78.0 | 76.8 | 76.5 |
 | model_range, model DC error at ±0.4 and ±0.8 FS (% FS) | 1.0 max | model, as sndr | 0.063 |  |  |  |
 | model_states_bits, decisions matched of 63 | 16 min | model without noise, transistors as dc_neg | 47 |  |  |  |
-| model_states_x1, largest x1 difference (reference units) | 0.01 max | as model_states_bits | 0.0016 |  |  |  |
-| model_states_x2, largest x2 difference (reference units) | 0.05 max | as model_states_bits | 0.0235 |  |  |  |
-| model_states_x1_rms, RMS x1 difference (%) | 2 max | as model_states_bits | 0.55 |  |  |  |
-| model_states_x2_rms, RMS x2 difference (%) | 5 max | as model_states_bits | 0.42 |  |  |  |
+| model_states_x1, largest x1 difference (reference units) | 0.01 max | as model_states_bits | 0.0017 |  |  |  |
+| model_states_x2, largest x2 difference (reference units) | 0.05 max | as model_states_bits | 0.0227 |  |  |  |
+| model_states_x1_rms, RMS x1 difference (%) | 2 max | as model_states_bits | 0.56 |  |  |  |
+| model_states_x2_rms, RMS x2 difference (%) | 5 max | as model_states_bits | 0.26 |  |  |  |
 | sinc3_lint, lint warnings | 0 max | RTL in Verilator | 0 |  |  |  |
 | sinc3_reset_clear, outputs not 0 during reset | 0 max | RTL in Icarus | 0 |  |  |  |
 | sinc3_max_slew, sinc3_max_cap, sinc3_max_fanout, flow violations | 0 max | the kit's OpenROAD flow | 0,0,0 |  |  |  |

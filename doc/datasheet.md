@@ -68,7 +68,7 @@ The input common mode must equal vcm within 50 mV, because the difference enters
 
 ## Electrical characteristics
 
-The figures below come from `.ci/run` on a clean clone of commit 45a69b5, at the four corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, slow passives), ss_hot (1.08 V, 85 C, slow passives) and ff_hot (1.32 V, 85 C, fast passives). The source column says what was simulated. "Transistors, extracted" is the whole modulator as transistors with all eight analog cells (ota1, ota2, caps1, caps2, sw1, sw2, cmp, bias) from their extracted layouts and the clock generator from its schematic. "Extracted cells" in a block bench means that every analog cell the bench holds was extracted. "Model" is the real-number model with block figures simulated at the same corner in the same bench. A limit marked (stretch) gates nothing.
+The figures below come from `.ci/run` on a clean clone of commit 6130227, at the four corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, slow passives), ss_hot (1.08 V, 85 C, slow passives) and ff_hot (1.32 V, 85 C, fast passives). The source column says what was simulated. "Transistors, extracted" is the whole modulator as transistors with all eight analog cells (ota1, ota2, caps1, caps2, sw1, sw2, cmp, bias) from their extracted layouts and the clock generator from its schematic. "Extracted cells" in a block bench means that every analog cell the bench holds was extracted. "Model" is the real-number model with block figures simulated at the same corner in the same bench. A limit marked (stretch) gates nothing.
 
 | parameter | condition | tt | ss_cold | ss_hot | ff_hot | limit | source |
 |---|---|---|---|---|---|---|---|
@@ -77,13 +77,13 @@ The figures below come from `.ci/run` on a clean clone of commit 45a69b5, at the
 | peak SNDR, dynamic range | tone at -5 dBFS, and the level where SNDR would reach 0 dB, from 3.6 dB at -80 dBFS | 78.6 dB, 83.6 dB | | | | | model, `make model-runs` (an earlier build, see Plots) |
 | in-band input noise | estimate from .noise, folded white noise and kT/C at 85 C | 13.2 uVrms | 12.6 uVrms | 13.9 uVrms | 14.2 uVrms | 20 max, 14 max (stretch) | noise bench, extracted cells |
 | model's in-band noise at zero input | kT/C at the corner's temperature | 12.8 uVrms | 12.0 uVrms | 14.1 uVrms | 14.4 uVrms | within 1 dB of the estimate | model |
-| DC error at +0.15 V | sinc2-weighted mean of 256 cycles after 32 | 0.048% FS | 0.024% FS | 0.061% FS | 0.048% FS | 1% FS max | transistors, extracted |
+| DC error at +0.15 V | sinc2-weighted mean of 256 cycles after 32 | 0.048% FS | 0.024% FS | 0.048% FS | 0.048% FS | 1% FS max | transistors, extracted |
 | DC error at -0.09 V | as above | 0.022% FS | 0.010% FS | 0.022% FS | 0.034% FS | 1% FS max | transistors, extracted |
 | transfer error | 0, +0.2 and -0.2 V, 128 cycles each | 0.080% FS | | | | 1% FS max | transistors, extracted |
 | model against transistors | +0.15 V, 128-cycle window | 0.048% FS | 0 | 0 | 0.048% FS | 1% FS max | model and transistors, extracted |
 | input-referred offset | worst of 10 mismatch samples, 64-cycle window | 1.14 mV | | | | 6 mV max | transistors, extracted, mismatch |
 | supply current | vdd and vddd, converting | 22.6 uA | | | | 25 uA max | transistors, extracted |
-| output common mode after enable | worst distance from vcmo, clocks 20 to 40 | 8.1 mV | 7.1 mV | 4.9 mV | 8.1 mV | 50 mV max | transistors, extracted |
+| output common mode after enable | worst distance from vcmo, clocks 20 to 40 | 7.8 mV | 7.0 mV | 5.2 mV | 8.1 mV | 50 mV max | transistors, extracted |
 | OTA1 phase margin | in its integrator, charge-transfer phase (p2), and p1 | 76.0, 73.4 deg | 88.9, 88.3 deg | 75.3, 72.4 deg | 66.3, 61.7 deg | 55 deg min | extracted cells |
 | OTA1 common-mode phase margin | as above, p2 and p1 | 80.1, 84.2 deg | 85.1, 89.2 deg | 80.3, 84.3 deg | 75.9, 79.5 deg | 55 deg min | extracted cells |
 | OTA2 phase margin | in its integrator with the comparator, p2 and p1 | 71.4, 72.2 deg | 82.5, 85.8 deg | 70.4, 71.3 deg | 62.5, 60.8 deg | 55 deg min | extracted cells |
@@ -96,9 +96,9 @@ The figures below come from `.ci/run` on a clean clone of commit 45a69b5, at the
 | comparator offset | slow ramp, 0.25 mV a clock | -0.375 mV | -0.25 mV | -0.375 mV | -0.375 mV | | extracted cells |
 | largest switch on-resistance | every switch over its node's range | | 22.8 kohm | | | 50 kohm max | extracted sw1 and sw2 |
 | p2 transfer switches of sw1 | as above | | 3.86 kohm | | | 10 kohm max | extracted sw1 |
-| phase non-overlap | p1 to p2, both orders, at 10% of vddd | 7.18 ns | 11.32 ns | 12.27 ns | 5.15 ns | 3 ns min | clock generator schematic |
+| phase non-overlap | p1 to p2, both orders, at 10% of vddd | 7.18 ns | 11.33 ns | 12.26 ns | 5.15 ns | 3 ns min | clock generator schematic |
 
-The model's figures at each corner (DC gain, GBW, feedback factor, slew rate and output limits of both OTAs, the comparator's offset and the noise densities) are printed by model_tone in the same run; the slew rates, output limits and comparator offsets above are those prints, and `signoff sim` of model_tone at each corner on a later commit with the same circuits and benches printed the same figures. The comparator's offset is the middle of the band in which its decisions turn, on a ramp of 0.25 mV a clock. The noise estimate at ff_hot misses the stretch figure, and the crossings outside CI (doc/crossings.md) gave 14.29 uVrms at ff, 85 C, 1.08 V.
+The model's figures at each corner (DC gain, GBW, feedback factor, slew rate and output limits of both OTAs, the comparator's offset and the noise densities) are printed by model_tone in the same run; the slew rates, output limits and comparator offsets above are those prints. The comparator's offset is the middle of the band in which its decisions turn, on a ramp of 0.25 mV a clock. The noise estimate at ff_hot misses the stretch figure, and the crossings outside CI (doc/crossings.md) gave 14.29 uVrms at ff, 85 C, 1.08 V.
 
 The SNDR comes from the model over 65,536 clocks with a Hann window, so its band runs from 7.8 Hz to 1 kHz. It leaves out the noise between 1 and 7.8 Hz, mostly OTA1's flicker noise, which was 11.1 to 13.2% of the in-band noise over the four corners in model_tone's long record. That record holds the same tone over 524,288 clocks, whose band starts at 0.98 Hz, and the project row sndr_from_1hz holds it to the same 72 dB. Starting the band at 0.98 Hz rather than 7.8 Hz costs 0.51 to 0.61 dB on that record.
 

@@ -222,6 +222,22 @@ CI aims at 30 minutes on 8 cores. The transfer staircase is 483 clocks in one ng
 
 With the 92-MOSFET clock generator, gear integration, no planted fault on a modulator run and shorter block benches in the model benches, `.ci/run` on a clean clone of commit 3132083 took 1733 s and 206.3 CPU-minutes, within the 30 minutes and 6.3 CPU-minutes over the 200 aimed at. A clock costs 358,000 device evaluations against the 300,000 aimed at. Four attempts at the cost of a clock are recorded: the clock generator on two flip-flops of its own (277,000 with trapezoidal integration, lost again with the move to gear), clock edges of four and two pieces (dropped), trapezoidal integration at xmu = 0.4 (more Newton iterations than gear over the run that had flipped), and gear at trtol 20 (297,000, but rst rose again in every modulator run at tt, see "modulator: the truncation-error tolerance").
 
+## CI: the 200 CPU-minutes
+
+With the clock generator's wire loads and trtol 14, `.ci/run` on a clean clone of commit 4877327 passed in 1750 s but took 205.5 CPU-minutes, 5.5 over the 200 aimed at. The parts were measured one at a time on this machine, outside CI:
+
+| part | CPU-seconds | what was tried | result |
+|---|---|---|---|
+| a Verilator build of the model | 12.2 (its runtime verilated.cpp 5.2, verilated_threads.cpp 2.0, the harness 1.25) | ccache as Verilator's OBJCACHE | 2.55 for a build with other parameters |
+| a build of the decimator's bench | 9.2 | the same | 0.48 |
+| pytest, 708 tests on 8 workers | 455 | the same | 251 |
+| model_tone at tt | 134 | a copy of each build kept in the process, for the same parameters | 118; dropped for ccache, which does the same across processes |
+| sinc3_flow | 227 on 2 threads | 1 thread | 230; kept at 2 |
+| a modulator clock at tt | 1.72 (Sparse 1.3) | KLU | the same 1,368 iterations and 1.90 s with other work on the machine; dropped |
+| model_agree at each corner and model_states at tt | about 1,240 in all, 723 modulator clocks | the dc benches' own runs, shared | none simulated again |
+
+model_agree simulated the first 163 clocks of the dc_pos circuit at the same +0.15 V, and model_states the first 71 of dc_neg's at -0.09 V, with decks that differed from the dc benches' only in their title, saved vectors and end time. They now run the dc benches' decks, and `olive/transient.py --shared` lets the first bench of a sign-off run that asks for a deck at a corner simulate it in a folder beside the benches' own, under a lock, while the others wait and copy its data and counts. The key is a digest of the deck and its includes, the header and cells that signoff writes without their comment lines, and the corner's settings, so the dc benches list the kit flip-flop that the model benches need, unused. In the `.ci/run` of commit 6130227 the four model_agree runs and model_states took their data from the dc runs, model_agree read 0.048, 0, 0 and 0.048% FS as before, and model_states matched 47 decisions. That run took 1444 s and 172.8 CPU-minutes.
+
 ## modulator: the truncation-error tolerance
 
 With gear integration a modulator clock at tt took 473 time points and 1,667 Newton iterations (`make cost`), 358,000 device evaluations against the 300,000 aimed at. Most steps between edges are set by the truncation-error estimate, which ngspice scales by trtol (7 by default), while reltol at 1e-4 holds the Newton solution. The 35-clock cost run was repeated with trtol at 14, 20, 30 and 50, one corner at a time.
@@ -238,9 +254,11 @@ At trtol 20, model_states at tt (71 clocks at -0.09 V) gave every decision of tr
 
 The supply run at tt was repeated to 214 us with the clock generator's inner nodes saved, and rst rose at 210.944 us as in CI. clk had risen 4 ns before and p2 had fallen. After a step of 1.96 ns, with every input flat and vddd at 1.200 V, both flip-flops changed state in the next step of 0.28 ns: the held master node of the enable synchroniser fell from 1.20 to 0.13 V and ens from 1.20 to 0.10 V. This happened where p2d begins to fall, as its inverter discharges 0.56 pF. Nothing in the circuit drives a held master while clk is high, so the flip is numerical. A few femtofarads against a step of a few hundred picoseconds hold a latch's node only weakly in the integration, and a Newton solve through a large current step elsewhere can settle in the other state of every latch. The bs latch, which is closed while clk is high, moved in the same way in those runs: bs changed 5 to 9 ns after a rising clk edge in 18 clocks of dc_pos and 19 of dc_neg at tt, 6 of dc_neg at ss_hot and 1 of dc_pos at ss_cold, read by the decimator's post on the saved data, and in none of the dc_pos and dc_neg runs at tt with the default trtol. At trtol 7 the steps before the phase edges stay short, and the modulator runs keep the default.
 
+Later the clock generator's inner nodes got estimated wire loads (1 to 3 fF on ck, ckb, clkn, clkp, enb, bsn and each flip-flop's master, slave and its complement, `cells/clkgen.sp`) and the top cell 10 fF on the enable lines and 5 fF on the decision lines. Over 12 clocks at tt from power-up, against 17,397 Newton iterations at trtol 7, the options moved the count by: abstol = 1e-10 -5.6%, vntol = 1e-5 about 0, newtrunc none, reltol = 2e-4 -15.6%, trtol 10 -8.8%, trtol 14 -14.3%, trtol 20 -19.1%; a tanh-shaped clock edge aborted without breakpoints and took 18% more with them, and the wire loads themselves 17,250. The states at trtol 14 stayed within a few uV of trtol 7 in x1 and 31 uV in x2, with the same bits. A clock's time points gather at the edges: about 55 in the 2 ns clk edge and 65 to 70 in the 8 to 15 ns after each edge, where the phase logic switches, about one a 98 ns bin between, and about a fifth of all steps rejected by the truncation-error test. A 55-clock canary at tt and the supply run at trtol 20 to 214 us with today's netlist did not show the flip at 210.944 us, but trtol 20 was not run again in CI. The harness now runs at trtol 14: `make cost` on commit 4877327 gave 388 time points and 1,368 Newton iterations a clock, 294,000 device evaluations with 215 MOSFETs, within the 300,000 aimed at, and `.ci/run` on a clean clone of that commit ended SIGNOFF PASS on every configuration with no restart and no second rise of rst in any modulator run, in 1750 s and 205.5 CPU-minutes (the log of that run was lost with the machine's work folder; the figures are from the notes taken when it ended).
+
 ## CI: idle cores around the sign-off runs
 
-`make check` ran pytest on one core and the three configurations one after another, each `signoff run` with 9 workers, so seven cores idled through the tests and the two analog configurations queued behind the models run. The setup was measured once on this machine while other simulations shared it. `make test` on a Python without the project's packages took 239 s (312 CPU-seconds), of which pip took about 55 s, most of it compiling pydsm, and pytest 184 s for 494 tests. A second `make setup` took 2.6 s and `make extracted` 2.2 s. The slowest tests are the model's, which build it in Verilator for each case (5 to 19 s each). pytest now runs one worker a core through pytest-xdist, and 494 tests passed with 4 workers in 108 s (323 CPU-seconds). The analog configurations now run on one worker beside the models configuration, and `make check` fails when any of them fails. A first cut gave the models configuration seven workers so that the whole stayed on 8 cores, but signoff starts the runs in the order of the locked rows, and the 483-clock transfer run, the longest, would then wait for the first of the eight dc runs to end. The models configuration keeps nine workers, so that transfer starts with the dc runs, and the two analog configurations share the cores for their first minutes. `.ci/run` prints its wall time and the CPU time of everything it ran as its last two lines.
+`make check` ran pytest on one core and the three configurations one after another, each `signoff run` with 9 workers, so seven cores idled through the tests and the two analog configurations queued behind the models run. The setup was measured once on this machine while other simulations shared it. `make test` on a Python without the project's packages took 239 s (312 CPU-seconds), of which pip took about 55 s, most of it compiling pydsm, and pytest 184 s for 494 tests. A second `make setup` took 2.6 s and `make extracted` 2.2 s. The slowest tests are the model's, which build it in Verilator for each case (5 to 19 s each). pytest now runs one worker a core through pytest-xdist, and 494 tests passed with 4 workers in 108 s (323 CPU-seconds). The analog configurations now run on one worker beside the models configuration, and `make check` fails when any of them fails. A first cut gave the models configuration seven workers so that the whole stayed on 8 cores, but signoff starts the runs in the order of the locked rows, and the 483-clock transfer run, the longest, would then wait for the first of the eight dc runs to end. The models configuration keeps nine workers, so that transfer starts with the dc runs, and the two analog configurations share the cores for their first minutes. The number of workers is now one more than the machine's cores (nine on 8 cores), since nine workers on a 2-core machine would stretch each dc run about fourfold, towards its 45-minute time-out. `.ci/run` prints its wall time and the CPU time of everything it ran as its last two lines.
 
 
 ## model_states: lining up the cycles

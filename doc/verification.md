@@ -1,6 +1,6 @@
 # Olive-Loop verification notes
 
-These notes go with the results table of the README and name the run behind each figure. Every figure here comes from `.ci/run` on a clean clone of commit 45a69b5, unless another run is named.
+These notes go with the results table of the README and name the run behind each figure. Every figure here comes from `.ci/run` on a clean clone of commit 6130227, unless another run is named.
 
 ## Sources of the figures
 
@@ -57,7 +57,11 @@ The corners were also crossed outside CI (`make crossings`, doc/crossings.md, ru
 
 ## Run cost and CI time
 
-The modulator runs use gear integration with a 100 ns step cap and a breakpoint 10 ns ahead of every clock edge, and the bench loads bs with a kit inverter in place of the decimator's flip-flop, so a run holds 215 MOSFETs. With every cell extracted, one modulator clock at tt takes 463 time points and 1,605 Newton iterations (`make cost` on commit b6c0bb0, 35 clocks, no restart), 345,000 device evaluations (MOSFETs times Newton iterations), against 358,000 with only OTA1 and caps1 extracted and 406,000 for the 297-MOSFET modulator with trapezoidal integration. The aim of 300,000 is missed. Trapezoidal integration gave 1,290 Newton iterations a clock (277,000 device evaluations), but its ringing flipped the enable synchroniser in one mismatch sample of the offset run, so the runs went back to gear (Design failures, "clkgen: a flip in the offset run, and gear integration"). Clock edges of four and two pieces were tried and dropped (Design failures, "modulator: fewer breakpoints a clock, tried and dropped"), and gear at trtol 20 (297,000 device evaluations) reset the loop again in every modulator run at tt in `.ci/run` (Design failures, "modulator: the truncation-error tolerance"). That `.ci/run` on a clean clone of commit 45a69b5 took 2095 s (34.9 minutes) on 8 cores and 246.1 CPU-minutes, over the 30 minutes and 200 CPU-minutes aimed at; on a 2-core machine the same work would take about 123 minutes, past the 120-minute limit on a CI run. The modulator transients dominate it: each dc run took about 0.45 to 0.51 million Newton iterations, transfer 0.80 million, the ten offset samples about 0.165 million each, model_agree about 0.27 million a corner, supply 0.16 million, model_states 0.12 million and cm_start about 0.07 million a corner. The CPU time of an iteration rose with every cell extracted, and no change to bring the run back under its aim was tried in that build. Each modulator run goes on in one ngspice process through `olive/transient.py`, with a snapshot every 4 clocks; only an abort starts a new process, from the last snapshot, and each run prints its restart count.
+The modulator runs use gear integration at trtol 14 with a 100 ns step cap and a breakpoint 10 ns ahead of every clock edge, the clock generator carries estimated wire loads on its inner nodes, and the bench loads bs with a kit inverter in place of the decimator's flip-flop, so a run holds 215 MOSFETs. With every analog cell extracted, one modulator clock at tt takes 388 time points and 1,368 Newton iterations (`make cost` on commit 4877327, 35 clocks, no restart), 294,000 device evaluations (MOSFETs times Newton iterations), within the 300,000 aimed at, against 345,000 at ngspice's default trtol of 7 and 406,000 for the first build's 297-MOSFET modulator. Gear at trtol 20 reset the loop again in every modulator run at tt in an earlier `.ci/run`, before the clock generator's wire loads (Design failures, "modulator: the truncation-error tolerance").
+
+In the `.ci/run` of commit 6130227 the dc runs took 1,366 to 1,511 Newton iterations a clock over the 291 clocks from power-up (dc_pos 397,722 at ff_hot to 433,342 at ss_cold, dc_neg 405,624 to 440,132), transfer 675,926 over 483 clocks with one restart, the ten offset samples 141,000 to 146,000 each, supply 137,821 and cm_start 59,000 to 65,000 a corner; no other run restarted. These modulator transients, about 5.9 million Newton iterations, would take about 7,400 CPU-seconds at the 1.26 ms an iteration of `make cost`, about 70% of the CPU time of the whole run. model_agree and model_states run the dc benches' own decks at the same inputs, and in a sign-off run each of those runs is simulated once at a corner and shared (`olive/transient.py`, `--shared`): in that run all four model_agree runs and the model_states run at tt copied the data of the dc_pos and dc_neg runs, which saves about 720 modulator clocks. Verilator's builds of the model and of the decimator's bench go through ccache in `build/ccache`, so that its runtime, which every build compiles alike, is compiled once; pytest's 715 tests then took 51 s on 8 workers.
+
+That `.ci/run` on a clean clone of commit 6130227 ended SIGNOFF PASS on every configuration in 1444 s (24.1 minutes) on 8 cores and 172.8 CPU-minutes, as its last two lines print, within the 30 minutes and 200 CPU-minutes aimed at. On a 2-core machine the same work would take about 86 minutes at full use of both cores; `make check` gives the models configuration a worker more than the machine has cores, three there, so that each run keeps most of a core and stays far from its time-out. The 2-core run itself was not made. Each modulator run goes on in one ngspice process through `olive/transient.py`, with a snapshot every 4 clocks; only an abort starts a new process, from the last snapshot, and each run prints its restart count.
 
 ## Bitstream at tt
 
