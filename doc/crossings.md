@@ -32,38 +32,38 @@ Each limit is the row's limit in the project's configuration or its locked limit
 | switches | ss_cold_bcs | ron_transfer_max_kohm | 3.86 | at most 10 kohm | met |
 | switches | ff_hot_wcs | ron_max_kohm | 2.41 | at most 50 kohm | met |
 | switches | ff_hot_wcs | ron_transfer_max_kohm | 0.531 | at most 10 kohm | met |
-| clkgen_timing | ss_cold_hv | nonoverlap_ns | 6.929 | at least 3 ns | met |
-| clkgen_timing | ss_cold_hv | p1d_delay_ns | 7.08 | at least 2 ns | met |
-| clkgen_timing | ss_cold_hv | p2d_delay_ns | 6.739 | at least 2 ns | met |
+| clkgen_timing | ss_cold_hv | nonoverlap_ns | 6.926 | at least 3 ns | met |
+| clkgen_timing | ss_cold_hv | p1d_delay_ns | 7.082 | at least 2 ns | met |
+| clkgen_timing | ss_cold_hv | p2d_delay_ns | 6.738 | at least 2 ns | met |
 | clkgen_timing | ss_cold_hv | rst_clocks | 2 | exactly 2 clocks | met |
 | clkgen_timing | ss_cold_hv | bs_errors | 0 | at most 0 clocks | met |
 | clkgen_timing | ff_hot_lv | nonoverlap_ns | 7.002 | at least 3 ns | met |
 | clkgen_timing | ff_hot_lv | p1d_delay_ns | 7.299 | at least 2 ns | met |
-| clkgen_timing | ff_hot_lv | p2d_delay_ns | 6.954 | at least 2 ns | met |
+| clkgen_timing | ff_hot_lv | p2d_delay_ns | 6.953 | at least 2 ns | met |
 | clkgen_timing | ff_hot_lv | rst_clocks | 2 | exactly 2 clocks | met |
 | clkgen_timing | ff_hot_lv | bs_errors | 0 | at most 0 clocks | met |
-| clkgen_timing | ff_cold_hv | nonoverlap_ns | 4.436 | at least 3 ns | met |
-| clkgen_timing | ff_cold_hv | p1d_delay_ns | 4.612 | at least 2 ns | met |
+| clkgen_timing | ff_cold_hv | nonoverlap_ns | 4.435 | at least 3 ns | met |
+| clkgen_timing | ff_cold_hv | p1d_delay_ns | 4.613 | at least 2 ns | met |
 | clkgen_timing | ff_cold_hv | p2d_delay_ns | 4.391 | at least 2 ns | met |
 | clkgen_timing | ff_cold_hv | rst_clocks | 2 | exactly 2 clocks | met |
 | clkgen_timing | ff_cold_hv | bs_errors | 0 | at most 0 clocks | met |
-| clkgen_timing | sf_cold | nonoverlap_ns | 8.284 | at least 3 ns | met |
-| clkgen_timing | sf_cold | p1d_delay_ns | 8.577 | at least 2 ns | met |
-| clkgen_timing | sf_cold | p2d_delay_ns | 8.131 | at least 2 ns | met |
+| clkgen_timing | sf_cold | nonoverlap_ns | 8.286 | at least 3 ns | met |
+| clkgen_timing | sf_cold | p1d_delay_ns | 8.582 | at least 2 ns | met |
+| clkgen_timing | sf_cold | p2d_delay_ns | 8.13 | at least 2 ns | met |
 | clkgen_timing | sf_cold | rst_clocks | 2 | exactly 2 clocks | met |
 | clkgen_timing | sf_cold | bs_errors | 0 | at most 0 clocks | met |
-| clkgen_timing | fs_cold | nonoverlap_ns | 8.656 | at least 3 ns | met |
-| clkgen_timing | fs_cold | p1d_delay_ns | 8.746 | at least 2 ns | met |
-| clkgen_timing | fs_cold | p2d_delay_ns | 8.283 | at least 2 ns | met |
+| clkgen_timing | fs_cold | nonoverlap_ns | 8.659 | at least 3 ns | met |
+| clkgen_timing | fs_cold | p1d_delay_ns | 8.741 | at least 2 ns | met |
+| clkgen_timing | fs_cold | p2d_delay_ns | 8.285 | at least 2 ns | met |
 | clkgen_timing | fs_cold | rst_clocks | 2 | exactly 2 clocks | met |
 | clkgen_timing | fs_cold | bs_errors | 0 | at most 0 clocks | met |
-| clkgen_timing | ss_cold_bcs | nonoverlap_ns | 9.439 | at least 3 ns | met |
-| clkgen_timing | ss_cold_bcs | p1d_delay_ns | 9.57 | at least 2 ns | met |
-| clkgen_timing | ss_cold_bcs | p2d_delay_ns | 9.049 | at least 2 ns | met |
+| clkgen_timing | ss_cold_bcs | nonoverlap_ns | 9.451 | at least 3 ns | met |
+| clkgen_timing | ss_cold_bcs | p1d_delay_ns | 9.567 | at least 2 ns | met |
+| clkgen_timing | ss_cold_bcs | p2d_delay_ns | 9.052 | at least 2 ns | met |
 | clkgen_timing | ss_cold_bcs | rst_clocks | 2 | exactly 2 clocks | met |
 | clkgen_timing | ss_cold_bcs | bs_errors | 0 | at most 0 clocks | met |
-| clkgen_timing | ff_hot_wcs | nonoverlap_ns | 6.198 | at least 3 ns | met |
-| clkgen_timing | ff_hot_wcs | p1d_delay_ns | 6.435 | at least 2 ns | met |
+| clkgen_timing | ff_hot_wcs | nonoverlap_ns | 6.199 | at least 3 ns | met |
+| clkgen_timing | ff_hot_wcs | p1d_delay_ns | 6.434 | at least 2 ns | met |
 | clkgen_timing | ff_hot_wcs | p2d_delay_ns | 6.189 | at least 2 ns | met |
 | clkgen_timing | ff_hot_wcs | rst_clocks | 2 | exactly 2 clocks | met |
 | clkgen_timing | ff_hot_wcs | bs_errors | 0 | at most 0 clocks | met |
@@ -166,7 +166,7 @@ Each limit is the row's limit in the project's configuration or its locked limit
 | noise | ff_hot_wcs | summing_folded_diff_pct | 1.4322 | at most 5 % | met |
 | noise | ff_hot_wcs | summing_diff_pct | 0.40451 | at most 5 % | met |
 | dc_pos | ff_hot_lv | error_pct_fs | 0.036337 | at most 1 % FS | met |
-| dc_pos | ff_hot_lv | word_error_pct_fs | 0.085449 | at most 1 % FS | met |
+| dc_pos | ff_hot_lv | word_error_pct_fs | 0.097656 | at most 1 % FS | met |
 | dc_pos | ff_hot_lv | first_valid_clocks | 130 | exactly 130 clocks | met |
 
 ## Misses and failures
@@ -178,7 +178,7 @@ Each limit is the row's limit in the project's configuration or its locked limit
 | bench | figure | ss_cold_hv | ff_hot_lv | ff_cold_hv | sf_cold | fs_cold | ss_cold_bcs | ff_hot_wcs |
 |---|---|---|---|---|---|---|---|---|
 | clkgen_timing | ens_clocks | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| clkgen_timing | slew_max_ns | 2.253 | 2.598 | 1.567 | 2.881 | 2.918 | 3.079 | 2.27 |
+| clkgen_timing | slew_max_ns | 2.248 | 2.598 | 1.57 | 2.873 | 2.945 | 3.076 | 2.259 |
 | clkgen_timing | clkgen_mosfets | 92 | 92 | 92 | 92 | 92 | 92 | 92 |
 | ota1_loop | ugf_mhz | 3.9043 | 2.7976 | 4.1872 | 3.933 | 3.9494 | 4.0856 | 2.4895 |
 | ota1_loop | dc_gain_db | 64.734 | 60.782 | 64.707 | 64.379 | 64.569 | 64.532 | 60.932 |
@@ -249,13 +249,13 @@ Each limit is the row's limit in the project's configuration or its locked limit
 | noise | summing_uvrms | 12.331 | 14.193 | 12.805 | 12.718 | 12.66 | 13.269 | 13.342 |
 | noise | vocm_v | 0.54261 | 0.53425 | 0.5372 | 0.54505 | 0.54526 | 0.5485 | 0.52919 |
 | dc_pos | restarts |  | 0 |  |  |  |  |  |
-| dc_pos | newton_iterations |  | 4.481e+05 |  |  |  |  |  |
-| dc_pos | time_points |  | 1.2877e+05 |  |  |  |  |  |
+| dc_pos | newton_iterations |  | 3.9091e+05 |  |  |  |  |  |
+| dc_pos | time_points |  | 1.0926e+05 |  |  |  |  |  |
 | dc_pos | simulated_us |  | 1137.7 |  |  |  |  |  |
 | dc_pos | mean_fs |  | 0.49964 |  |  |  |  |  |
 | dc_pos | input_fs |  | 0.5 |  |  |  |  |  |
 | dc_pos | valid_words |  | 5 |  |  |  |  |  |
-| dc_pos | word_worst_fs |  | 0.49915 |  |  |  |  |  |
+| dc_pos | word_worst_fs |  | 0.49902 |  |  |  |  |  |
 | dc_pos | first_valid_after_rst_clocks |  | 128 |  |  |  |  |  |
 | dc_pos | bs_setup_ns |  | 1952.7 |  |  |  |  |  |
 | dc_pos | bs_hold_ns |  | 1953.5 |  |  |  |  |  |

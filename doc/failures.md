@@ -58,7 +58,7 @@ The 4-clock reset was set for the start-up of the bias and the CMFB, not by the 
 
 With one clock, rst ends at the edge that starts the bias, the OTAs are not yet biased while the summing nodes are released, and at both ss corners the summing nodes rise above 1 V with the tail 1.3 mV from vdd, the latch-up of DR3 in the design review. From two clocks on, every corner holds both rows, the output common mode from clock 20 is the same to 0.1 mV, and the tail keeps at least 0.42 V. Two clocks were chosen. Their smallest margin is at ff_hot, 48 mV under the 0.45 V limit of the summing nodes.
 
-With the 92-MOSFET clock generator and its 2-clock reset, cm_start gave 0.350, 0.339, 0.352 and 0.403 V on the summing nodes and 0.527, 0.371, 0.407 and 0.693 V of tail headroom at tt, ss_cold, ss_hot and ff_hot, and 18.0, 12.0, 15.5 and 28.6 mV of output common-mode error from clock 20. The start-up runs with en at five phases of clk (doc/startup.md) gave the same figures to four digits at each phase, since en acts only through the synchroniser at the next rising clk edge: 0.366 V and 0.310 V at ss_cold, 0.403 V and 0.693 V at ff_hot.
+With the 92-MOSFET clock generator and its 2-clock reset, cm_start gave 0.350, 0.339, 0.352 and 0.403 V on the summing nodes and 0.527, 0.371, 0.407 and 0.693 V of tail headroom at tt, ss_cold, ss_hot and ff_hot, and 18.0, 12.0, 15.5 and 28.6 mV of output common-mode error from clock 20. The start-up runs with en at five phases of clk (doc/startup.md) gave the same figures to four digits at each phase, since en acts only through the synchroniser at the next rising clk edge: 0.366 V and 0.310 V at ss_cold, 0.403 V and 0.693 V at ff_hot. Run again on commit 6130227 with every analog cell extracted and the clock generator's wire loads, the five phases agreed within 0.1 mV on the summing nodes at ss_cold (0.366 V, 0.310 V of headroom) and exactly at ff_hot (0.407 V, 0.689 V), with 7.0 and 8.1 mV of output common-mode error.
 
 ## clkgen: 92 MOSFETs on two flip-flops of its own
 

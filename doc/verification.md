@@ -53,7 +53,7 @@ The noise row is an estimate, not a transient figure. OTA1's own sources are tak
 
 ## Crossings
 
-The corners were also crossed outside CI (`make crossings`, doc/crossings.md, run on commit 1e27f40 with every analog cell extracted): every block bench at ss, -20 C, 1.32 V; ff, 85 C, 1.08 V; ff, -20 C, 1.32 V; sf and fs at -20 C, 1.08 V; and the passives against the transistors, and dc_pos at ff, 85 C, 1.08 V. Every row was met there except the noise stretch figure at ff, 85 C, 1.08 V (14.29 uVrms). The smallest non-overlap, 4.44 ns, came at ff, -20 C, 1.32 V, and the smallest p1 phase margin of OTA1, 61.5 deg, at ff, 85 C, 1.08 V.
+The corners were also crossed outside CI (`make crossings`, doc/crossings.md, run on commit 6130227 with every analog cell extracted and the clock generator's wire loads): every block bench at ss, -20 C, 1.32 V; ff, 85 C, 1.08 V; ff, -20 C, 1.32 V; sf and fs at -20 C, 1.08 V; and the passives against the transistors, and dc_pos at ff, 85 C, 1.08 V. Every row was met there except the noise stretch figure at ff, 85 C, 1.08 V (14.29 uVrms). The smallest non-overlap, 4.44 ns, came at ff, -20 C, 1.32 V, and the smallest p1 phase margin of OTA1, 61.5 deg, at ff, 85 C, 1.08 V.
 
 ## Run cost and CI time
 
