@@ -123,7 +123,7 @@ def transfer_plot(runs, model_runs, work, out):
 
 def loop_plot(runs, out):
     figure, axes = plt.subplots(2, 2, sharex=True, figsize=(9, 5))
-    titles = {"ota1_loop": "OTA1, extracted, in its integrator", "ota2_loop": "OTA2 (OTA1 scaled by 1/4), schematic"}
+    titles = {"ota1_loop": "OTA1, extracted, in its integrator", "ota2_loop": "OTA2 (OTA1 scaled by 1/4), extracted"}
     for column, bench in enumerate(titles):
         for corner in CORNERS:
             frequency, loop_gain, _ = ota_post.differential_responses(corner_folder(runs, bench, corner))

@@ -133,6 +133,25 @@ def dc(folder, root, input_v, deck):
     })
 
 
+def first_decision(bits, x1_v, x2_v, reset_clocks=model.RESET_CLOCKS, tie_units=model.TIE_UNITS):
+    """The transistors' first decision after rst, on the tie at zero that rst leaves, as 0 or 1.
+
+    The state read at cycle reset_clocks - 1 is the tie, and the decision on it is read a cycle later, as in
+    model.transistor_decisions, which also asks x1 to leave zero; at 1.0 FS a first decision of +1 leaves it there.
+    """
+    if len(bits) <= reset_clocks or len(x1_v) < reset_clocks or len(x2_v) < reset_clocks:
+        raise MeasurementError(f"the run has {len(bits)} cycles after enable, {reset_clocks + 1} are needed")
+    tie = reset_clocks - 1
+    x1, x2 = (float(model.reference_units(values[tie])) for values in (x1_v, x2_v))
+    if abs(x1) > tie_units or abs(x2) > tie_units:
+        raise MeasurementError(f"x1 and x2 read {x1:.4g} and {x2:.4g} units at cycle {tie}, where rst leaves the "
+                               f"tie at zero")
+    bit = int(bits[reset_clocks])
+    if bit not in (0, 1):
+        raise MeasurementError(f"the first decision {bits[reset_clocks]!r} is neither 0 nor 1")
+    return bit
+
+
 def recovery_run(folder, root, deck):
     """The same overload and step on the model, with its measured output limits, and on the transistors."""
     figures, _ = block_figures(folder, root)
@@ -140,10 +159,14 @@ def recovery_run(folder, root, deck):
     _, (bits, x1, x2) = transistor_run(folder / "modulator", root, deck)
     write_table(folder / "recovery_states.csv", ["cycle", "bit", "x1_v", "x2_v"], zip(range(len(bits)), bits, x1, x2))
 
-    # the model starts where rst ends, so its clocks run that much behind the transistor cycles
+    # the model starts where rst ends, so its clocks run that much behind the transistor cycles. It takes the
+    # transistors' first decision, on the tie at x2 = 0 that rst leaves, as model_states does: at 1.0 FS the loop
+    # either overloads or rests at x1 = 1 unit with v = +1 every clock, and which it does follows from its first
+    # decisions, where x2 lies at zero
     step_clock = RECOVERY_STEP_CYCLE - model.RESET_CLOCKS
     model_bits, traces = model.run(figures, folder / "model_recovery", len(bits) - model.RESET_CLOCKS, dc=1.0,
-                                   step=(step_clock, RECOVERY_TARGET_FS), traces=True, log=log)
+                                   step=(step_clock, RECOVERY_TARGET_FS), traces=True,
+                                   first_bit=first_decision(bits, x1, x2), log=log)
     write_table(folder / "recovery_model_states.csv", ["cycle", "bit", "x1_v", "x2_v"],
                 zip(range(model.RESET_CLOCKS, len(bits)), model_bits, traces["x1"], traces["x2"]))
     found = recovery(bits, x1, x2, RECOVERY_STEP_CYCLE, RECOVERY_TARGET_FS)
@@ -213,7 +236,10 @@ def report(folder, target, config):
         found = figures["model_recovery"]
         lines += [f"The transistor modulator converts 1.0 FS from enable for {RECOVERY_STEP_CYCLE} cycles and then "
                   f"0.5 FS, at tt (`model_recovery`), and the model takes the same input from the end of rst with "
-                  f"the block figures of the same run, its output limits among them. An integrator is back in range "
+                  f"the block figures of the same run, its output limits among them, and the transistors' first "
+                  f"decision, on the tie that rst leaves: at 1.0 FS the loop either overloads or rests at x1 = 1 "
+                  f"unit with v = +1 every clock, and which it does follows from its first decisions, where x2 lies "
+                  f"at zero. An integrator is back in range "
                   f"when both differential outputs stay within {ROOM_V:g} V, the OTAs' output room in the loop "
                   f"design, and the mean is right when every later {RECOVERY_WINDOW}-cycle sinc2-weighted mean is "
                   f"within {100 * RECOVERY_TOLERANCE_FS:g}% FS of 0.5 FS.", "",

@@ -104,3 +104,18 @@ def test_report_lists_runs_that_gave_nothing_and_fails(tmp_path):
     assert "model_recovery at tt: " in text
     assert "model_dc09 at ss_cold: no mean_model_fs" in text
     assert "| -6 | 74.0 |" in text and "| -80 | 0.0 |" in text
+
+
+def test_the_first_decision_is_the_transistors_at_the_tie_after_rst():
+    # cycle 1 holds the tie that rst leaves, and the decision on it is read at cycle 2
+    bits = [1, 0, 1, 0, 0, 1]
+    x1 = [0.0, 0.0004, 0.0, 0.3, 0.6, 0.6]
+    x2 = [0.0, 0.0, -0.076, -0.0005, 0.15, 0.22]
+    assert model_runs.first_decision(bits, x1, x2) == 1
+    assert model_runs.first_decision([1, 0, 0, 1, 1, 1], x1, [0.0, 0.0, 0.076, 0.0005, 0.15, 0.22]) == 0
+
+
+def test_the_first_decision_needs_the_tie():
+    with pytest.raises(MeasurementError, match="tie at zero"):
+        model_runs.first_decision([1, 0, 1, 0, 0, 1], [0.0, 0.3, 0.0, 0.3, 0.6, 0.6],
+                                  [0.0, 0.1, -0.076, -0.0005, 0.15, 0.22])

@@ -74,7 +74,7 @@ The figures below come from `.ci/run` on a clean clone of commit 926fed9, at the
 |---|---|---|---|---|---|---|---|
 | SNDR | -6 dBFS tone at 105.5 Hz, 65536 clocks, band from 7.8 Hz to 1 kHz | 78.0 dB | 78.5 dB | 77.6 dB | 76.8 dB | 72 dB min, 76 dB at tt (stretch) | model |
 | SNDR from 1 Hz | the same tone over 524,288 clocks, band from 0.98 Hz to 1 kHz | 77.5 dB | 78.0 dB | 76.8 dB | 76.5 dB | 72 dB min | model |
-| peak SNDR, dynamic range | tone at -5 dBFS, and the level where SNDR would reach 0 dB, from 3.6 dB at -80 dBFS | 78.6 dB, 83.6 dB | | | | | model, `make model-runs` (an earlier build, see Plots) |
+| peak SNDR, dynamic range | tone at -5 dBFS, and the level where SNDR would reach 0 dB, from 4.0 dB at -80 dBFS | 78.8 dB, 84.0 dB | | | | | model, `make model-runs` (see Plots) |
 | in-band input noise | estimate from .noise, folded white noise and kT/C at 85 C | 13.2 uVrms | 12.6 uVrms | 13.9 uVrms | 14.2 uVrms | 20 max, 14 max (stretch) | noise bench, extracted cells |
 | model's in-band noise at zero input | kT/C at the corner's temperature | 12.8 uVrms | 12.0 uVrms | 14.1 uVrms | 14.4 uVrms | within 1 dB of the estimate | model |
 | DC error at +0.15 V | sinc2-weighted mean of 256 cycles after 32 | 0.048% FS | 0.024% FS | 0.048% FS | 0.048% FS | 1% FS max | transistors, extracted |
@@ -163,17 +163,17 @@ The supply current with en low has not been simulated. With the bias off, every 
 
 The input range is ±0.8 FS (±0.24 V differential). Up to that level the integrators stay inside the 0.35 V a side that each OTA has at 1.08 V. Beyond it x2 grows fast, to 2.39 reference units at a DC input of 0.9 FS in the ideal loop, and the loop relies on the OTAs' own output limits, about ±1.1 V differential. A one-bit loop uses only the sign of x2, so a limited x2 delays the loop and does not upset it.
 
-These figures come from `make model-runs` (doc/model_runs.md), which ran the transistor modulator and the model with block figures from the same run, on an earlier build in which only OTA1 and caps1 were drawn and extracted and the other cells were simulated from their schematics. They were not run again with every cell extracted.
+These figures come from `make model-runs` (doc/model_runs.md) on commit c8bfc08 and its recovery run again with the change below, which ran the transistor modulator, with every analog cell extracted and the clock generator from its schematic, and the model with block figures from the same run.
 
 | case | transistors | model |
 |---|---|---|
-| 1.0 FS for 64 clocks from enable, then 0.5 FS, at tt: x1 and x2 peaks during overload | 0.598 V, 1.114 V | 0.599 V, 1.123 V |
+| 1.0 FS for 64 clocks from enable, then 0.5 FS, at tt: x1 and x2 peaks during overload | 0.599 V, 1.131 V | 0.599 V, 1.135 V |
 | clocks after the step until both integrators stay within ±0.7 V | 12 | 12 |
-| clocks after the step until every later 64-cycle mean is within 1% FS of 0.5 FS | 17 | 15 |
-| 0.9 FS DC at ss_cold, sinc2-weighted mean over cycles 32 to 159 | 0.8976 FS | 0.8986 FS |
-| 0.9 FS DC at ss_cold, x1 and x2 peaks in that window | 0.483 V, 0.544 V | 0.491 V, 0.589 V |
+| clocks after the step until every later 64-cycle mean is within 1% FS of 0.5 FS | 17 | 16 |
+| 0.9 FS DC at ss_cold, sinc2-weighted mean over cycles 32 to 159 | 0.8990 FS | 0.8990 FS |
+| 0.9 FS DC at ss_cold, x1 and x2 peaks in that window | 0.493 V, 0.481 V | 0.445 V, 0.298 V |
 
-The converter comes back from a full-scale overload within 17 clocks (66 us), well inside one decimator word's span of 94 clocks.
+The converter comes back from a full-scale overload within 17 clocks (66 us), well inside one decimator word's span of 94 clocks. At exactly 1.0 FS the loop can also rest: with v = +1 every clock, x1 keeps its value and x2 gains c1 x1 - a2, which is zero at x1 = 1 reference unit. Whether it rests or overloads follows from its first decisions after rst, where x2 lies at zero. The transistors decided +1 on the tie that rst leaves and then -1 twice, the second time on x2 = -0.46 mV, and overloaded. The model first decided that tie by its comparator's measured offset of -0.375 mV, as -1, and came to rest at x1 = 1 unit, with no overload at all (x1 and x2 peaks of 0.300 and 0.075 V in that run, before the change). The model of the recovery run now takes the transistors' first decision, as model_states does, and then follows them into overload. The 0.9 FS case has no such tie, and its model run was not changed.
 
 ## Changes from the carried design
 
@@ -202,7 +202,7 @@ The finite gain does not vary over the output swing, so the model has no distort
 
 ## Plots
 
-The plots are drawn by `make datasheet` (olive/datasheet_plots.py) from `signoff sim` runs of model_tone and the two OTA loop benches at the four corners, and from the runs of `make model-runs`. Every cell, bench and script that these runs used was as in commit 887c791, except that the recovery and 0.9 FS runs of `make model-runs` were made before the comparator bench took its 2 ns step cap (Design failures, "cmp_offset"). They took a comparator offset of 0 mV from it, as the later runs did at the same corners.
+The plots are drawn by `make datasheet` (olive/datasheet_plots.py) from `signoff sim` runs of model_tone and the two OTA loop benches at the four corners, and from the runs of `make model-runs`, all on commit c8bfc08 with every analog cell extracted and the clock generator from its schematic.
 
 ![model output spectrum at tt and at the worst corner](datasheet_spectrum.png)
 

@@ -385,3 +385,8 @@ caps1 was redrawn so that each column of the array holds one side's units, four 
 caps2 came out of its first extraction with an and vss shorted. The script placed the outer vss shield from a bus counter that the top-plate buses had reset by then, so the shield lay on the an bus. The shields are now placed from the outer bus of each group. The same first drawing had 52 TopMetal1 notch errors, because the tabs from the dummy top plates to the frame were narrower than the plates. The tabs are now full width, with the frame's corners filled. The schematic's bottom-plate parasitic estimates were ideal elements that LVS refuses, so they were taken out of caps2, whose extraction now carries them.
 
 In the first sw1 drawing every net was shorted to refp. Each device is drawn at the origin and moved out with a selection of the whole area, and that selection also took the wiring already drawn. All devices are now placed before any wire is drawn. The unused gate contact above each single-finger switch is smaller than the Metal1 area rule (0.087 against 0.09 um2). Dropping it with the generator's topc 0 changed the devices so that LVS found every diffusion open and the on-resistance bench read about 4,000 kohm. The contacts were kept and padded upwards with Metal1 instead.
+
+## model-runs: an overload case that came to rest
+
+`make model-runs` on commit c8bfc08, the first with every analog cell extracted, gave the model of the overload case x1 and x2 peaks of 0.300 and 0.075 V against the transistors' 0.599 and 1.131 V, and no clock out of range, where the earlier build's model had followed the transistors into overload. At exactly 1.0 FS the loop can rest: with v = +1 every clock x1 keeps its value and x2 gains c1 x1 - a2, which is zero at x1 = 1 reference unit. The transistors decided +1 on the tie at zero that rst leaves, then -1 on x2 = -0.25 units, then -1 again on x2 = -0.46 mV, and x1 went on to 2 units while x2 ramped up. The model decided the first tie by its comparator offset, now -0.375 mV where the earlier build's bench gave 0 mV, as -1, and after one more clock it rested at x1 = 1 unit. The recovery run's model now takes the transistors' first decision, as model_states does, and gave peaks of 0.599 and 1.135 V, 12 clocks back in range and 16 until the mean stays right, against 12 and 17 for the transistors.
+
