@@ -68,7 +68,7 @@ The input common mode must equal vcm within 50 mV, because the difference enters
 
 ## Electrical characteristics
 
-The figures below come from `.ci/run` on a clean clone of commit 926fed9, at the four corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, slow passives), ss_hot (1.08 V, 85 C, slow passives) and ff_hot (1.32 V, 85 C, fast passives). The source column says what was simulated. "Transistors, extracted" is the whole modulator as transistors with all eight analog cells (ota1, ota2, caps1, caps2, sw1, sw2, cmp, bias) from their extracted layouts and the clock generator from its schematic. "Extracted cells" in a block bench means that every analog cell the bench holds was extracted. "Model" is the real-number model with block figures simulated at the same corner in the same bench. A limit marked (stretch) gates nothing.
+The figures below come from `.ci/run` on a clean clone of commit 5907448, at the four corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, slow passives), ss_hot (1.08 V, 85 C, slow passives) and ff_hot (1.32 V, 85 C, fast passives). The source column says what was simulated. "Transistors, extracted" is the whole modulator as transistors with all eight analog cells (ota1, ota2, caps1, caps2, sw1, sw2, cmp, bias) from their extracted layouts and the clock generator from its schematic. "Extracted cells" in a block bench means that every analog cell the bench holds was extracted. "Model" is the real-number model with block figures simulated at the same corner in the same bench. A limit marked (stretch) gates nothing.
 
 | parameter | condition | tt | ss_cold | ss_hot | ff_hot | limit | source |
 |---|---|---|---|---|---|---|---|
@@ -163,7 +163,7 @@ The supply current with en low has not been simulated. With the bias off, every 
 
 The input range is ±0.8 FS (±0.24 V differential). Up to that level the integrators stay inside the 0.35 V a side that each OTA has at 1.08 V. Beyond it x2 grows fast, to 2.39 reference units at a DC input of 0.9 FS in the ideal loop, and the loop relies on the OTAs' own output limits, about ±1.1 V differential. A one-bit loop uses only the sign of x2, so a limited x2 delays the loop and does not upset it.
 
-These figures come from `make model-runs` (doc/model_runs.md) on commit c8bfc08 and its recovery run again with the change below, which ran the transistor modulator, with every analog cell extracted and the clock generator from its schematic, and the model with block figures from the same run.
+These figures come from `make model-runs` (doc/model_runs.md) on commit c8bfc08, with its recovery run made again on commit 5907448 with the change below, which ran the transistor modulator, with every analog cell extracted and the clock generator from its schematic, and the model with block figures from the same run.
 
 | case | transistors | model |
 |---|---|---|
@@ -202,7 +202,7 @@ The finite gain does not vary over the output swing, so the model has no distort
 
 ## Plots
 
-The plots are drawn by `make datasheet` (olive/datasheet_plots.py) from `signoff sim` runs of model_tone and the two OTA loop benches at the four corners, and from the runs of `make model-runs`, all on commit c8bfc08 with every analog cell extracted and the clock generator from its schematic.
+The plots are drawn by `make datasheet` (olive/datasheet_plots.py) from `signoff sim` runs of model_tone and the two OTA loop benches at the four corners, and from the runs of `make model-runs`, on commit c8bfc08 (the recovery run on commit 5907448), with every analog cell extracted and the clock generator from its schematic.
 
 ![model output spectrum at tt and at the worst corner](datasheet_spectrum.png)
 
