@@ -283,6 +283,7 @@ A slip in a schematic cell was looked for that moves a figure which the model ta
 | OTA2's compensation capacitors at OTA1's 2 pF, not scaled by 1/4 | OTA2 GBW 1.73 MHz against 6.49, slew 0.86 V/us, 97.7 degrees | SNDR 78.04 dB and range error 0.064% FS, every bit as without the slip |
 | comparator input device on inn at w=0.5u in place of 1u | the decisions never changed on the comparator's ramp, refused | none |
 | OTA1's input pair at l=0.16u in place of 1.6u in the layout script, for ten times the flicker power | the extraction refused the cell, since the gate straps drawn for 1.6 um fingers short inp to inn | none |
+| the second-stage drivers of both OTAs at l=0.13u in place of 1 um, schematics alone (`signoff sim --schematic` of model_tone at tt on commit b5df3f7) | both OTAs' DC gain 58.7 dB against 62.9, OTA1 slew 1.34 V/us and output limit 1.14 V | none: the comparator's ramp bench aborted in that schematic run, and the change is far from the 30 dB or the slew of 0.12 V/us that the model needs |
 
 The noise bench moved by 5% at most, because OTA1's in-band noise is the flicker noise of its drawn input pair and the folded white noise scales as kT over the compensation capacitor whatever the current. The model alone, with the block figures of tt and one figure changed, shows how far a figure must move: the range error passes 1% FS only for an OTA1 slew rate of 0.12 V/us (2.8% FS), or 0.15 V/us with a GBW of 0.7 MHz (1.03% FS), against 0.30 V/us for a bias diode ten times wide (the entry above); OTA2's output limits must fall to 0.1 V differential before the SNDR falls under 72 dB (71.7 dB), and at 0.2 V it was 78.1 dB; an OTA2 slew rate of 0.1 V/us, an OTA2 gain of 30 dB and a comparator offset of 50 mV left the SNDR of a -1.9 dBFS tone within 0.6 dB of 80.3 dB. No planted slip for the model is in the configuration, and model_range stays as a row that holds the model's accuracy to the ends of the input range.
 
