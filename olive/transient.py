@@ -364,6 +364,12 @@ def simulate_shared(deck, folder, root):
             print(f"note: {deck} at this corner was simulated for another bench of this sign-off run in {place}; "
                   f"its data are copied and its counts printed")
         else:
+            # a run that failed here before leaves its parts and snapshots, which must not mix with the new ones
+            for entry in place.iterdir():
+                if entry.is_dir():
+                    shutil.rmtree(entry)
+                elif entry.name != "lock":
+                    entry.unlink()
             printed = io.StringIO()
             with contextlib.redirect_stdout(printed):
                 simulate(deck, place, root)

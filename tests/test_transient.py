@@ -354,10 +354,13 @@ def test_a_failed_shared_run_is_simulated_again_by_the_next_bench(sign_off_run, 
     counting_simulate(monkeypatch, fail=True)
     with pytest.raises(MeasurementError, match="61 times"):
         transient.simulate_shared(deck, bench_folder(spec, "dc_pos", monkeypatch), root)
+    place = transient.shared_place(deck, root)
+    (place / "part_7_modulator.txt").write_text(" time clk\n 0 7\n")
     calls = counting_simulate(monkeypatch)
     folder = bench_folder(spec, "model_agree", monkeypatch)
     transient.simulate_shared(deck, folder, root)
     assert len(calls) == 1 and (folder / "modulator.txt").is_file()
+    assert not (place / "part_7_modulator.txt").exists()
 
 
 def test_a_bench_waits_for_the_shared_run_that_another_is_making(sign_off_run, monkeypatch):
