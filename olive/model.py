@@ -3,7 +3,6 @@ import functools
 import importlib.util
 import json
 import math
-import os
 import shutil
 import subprocess
 import sys

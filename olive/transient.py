@@ -4,8 +4,8 @@ import fcntl
 import hashlib
 import io
 import os
-import shutil
 import re
+import shutil
 import subprocess
 import sys
 from collections import namedtuple
@@ -301,8 +301,9 @@ def simulate(deck, folder, root):
 
 
 def run_key(deck, root):
-    """Digest of all that a run of the deck depends on: its text and includes, the header and cells that signoff
-    writes for the corner, and the corner's settings. Benches that share a run must list the same cells."""
+    """Digest of all that a run of the deck depends on: its text and the files that it includes, the header and
+    cells that signoff writes for the corner, and the corner's settings. Benches that share a run must list the
+    same cells."""
     digest = hashlib.sha256()
 
     def add(label, data):
@@ -310,11 +311,10 @@ def run_key(deck, root):
 
     text = deck.read_text()
     add("deck", text.encode())
-    for line in text.splitlines():
+    for line in resolve_includes(text.splitlines(), root):
         words = line.split()
         if words and words[0].lower() == ".include" and len(words) == 2:
-            add(words[1], (root / words[1]).read_bytes() if not os.path.isabs(words[1]) else
-                Path(words[1]).read_bytes())
+            add(words[1], Path(words[1]).read_bytes())
     # without their comment lines, since signoff names the bench in the first line of the cells
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         path = os.environ.get(name)
