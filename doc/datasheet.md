@@ -173,7 +173,7 @@ These figures come from `make model-runs` (doc/model_runs.md) on commit c8bfc08,
 | 0.9 FS DC at ss_cold, sinc2-weighted mean over cycles 32 to 159 | 0.8990 FS | 0.8990 FS |
 | 0.9 FS DC at ss_cold, x1 and x2 peaks in that window | 0.493 V, 0.481 V | 0.445 V, 0.298 V |
 
-The converter comes back from a full-scale overload within 17 clocks (66 us), well inside one decimator word's span of 94 clocks. At exactly 1.0 FS the loop can also rest: with v = +1 every clock, x1 keeps its value and x2 gains c1 x1 - a2, which is zero at x1 = 1 reference unit. Whether it rests or overloads follows from its first decisions after rst, where x2 lies at zero. The transistors decided +1 on the tie that rst leaves and then -1 twice, the second time on x2 = -0.46 mV, and overloaded. The model first decided that tie by its comparator's measured offset of -0.375 mV, as -1, and came to rest at x1 = 1 unit, with no overload at all (x1 and x2 peaks of 0.300 and 0.075 V in that run, before the change). The model of the recovery run now takes the transistors' first decision, as model_states does, and then follows them into overload. The 0.9 FS case has no such tie, and its model run was not changed.
+The converter comes back from a full-scale overload within 17 clocks (66 us), well inside one decimator word's span of 94 clocks. At exactly 1.0 FS the loop can also rest: with v = +1 every clock, x1 keeps its value and x2 gains c1 x1 - a2, which is zero at x1 = 1 reference unit. Whether it rests or overloads follows from its first decisions after rst, where x2 lies at zero. The transistors decided +1 on the tie that rst leaves and then -1 twice, the second time on x2 = -0.46 mV, and overloaded. The model first decided that tie by its comparator's measured offset of -0.375 mV, as -1, and came to rest at x1 = 1 unit, with no overload at all (x1 and x2 peaks of 0.300 and 0.075 V in that run, before the change). The model of the recovery run now takes the transistors' first decision, as model_states does, and then follows them into overload. At 0.9 FS the loop has no resting state; its model run was not changed and still decides the tie after rst by its own comparator. The two means agree there while the x2 peaks in the window differ (0.298 V against 0.481 V), which was not looked into further.
 
 ## Changes from the carried design
 
