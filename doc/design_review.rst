@@ -201,8 +201,8 @@ the review of the first build are listed after them.
        bench's inverter on bs, within the 300,000 aimed at. No planted fault runs a modulator
        transient, the block benches inside the model benches are shorter, model_agree and
        model_states share the dc benches' runs, Verilator builds go through ccache, and the
-       analog configurations run beside the models configuration. `.ci/run` on commit 34c7adc
-       took 1398 s and 166.5 CPU-minutes (1444 s and 172.8 on commit 6130227, with the same work).
+       analog configurations run beside the models configuration. `.ci/run` on commit f985b2e
+       took 1359 s and 162.1 CPU-minutes (1444 s and 172.8 on commit 6130227, with the same work).
      - `make cost` prints device evaluations a clock. `.ci/run` prints its wall and CPU time, and
        the README gives both from the run that made its figures.
    * - DR19

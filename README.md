@@ -16,7 +16,7 @@ Olive-Loop is the readout converter of a sensor-interface chip on IHP SG13G2: a 
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit 34c7adc (later commits change only docs), at the corners of the locked limits: tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C). All eight analog cells were simulated from their extracted layouts in every bench, and clkgen from its schematic. The source column names the cells that each row simulates. That run took 1398 s (23.3 minutes) on 8 cores and 166.5 CPU-minutes, as its last two lines print, within the 30 minutes and 200 CPU-minutes aimed at; the same run on commits 6130227, 926fed9 and 5907448, whose circuits, benches and figures are the same, took 1444 s and 172.8, 1251 s and 147.8, and 1334 s and 157.4 CPU-minutes on this shared machine (see Run cost and CI time in doc/verification.md). `make cost` on commit 86cdbea gave 388 time points and 1,368 Newton iterations a modulator clock at tt, 294,098 device evaluations (215 MOSFETs times the iterations), within the 300,000 aimed at, and the CI's own dc runs took 1,366 to 1,511 Newton iterations a clock.
+Every figure below comes from `.ci/run` on a clean clone of commit f985b2e (later commits change only docs), at the corners of the locked limits: tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C). All eight analog cells were simulated from their extracted layouts in every bench, and clkgen from its schematic. The source column names the cells that each row simulates. That run took 1359 s (22.7 minutes) on 8 cores and 162.1 CPU-minutes, as its last two lines print, within the 30 minutes and 200 CPU-minutes aimed at; the same run on commits 6130227, 926fed9, 5907448 and 34c7adc, whose circuits, benches and figures are the same, took 1444 s and 172.8, 1251 s and 147.8, 1334 s and 157.4, and 1398 s and 166.5 CPU-minutes on this shared machine (see Run cost and CI time in doc/verification.md). `make cost` on commit 86cdbea gave 388 time points and 1,368 Newton iterations a modulator clock at tt, 294,098 device evaluations (215 MOSFETs times the iterations), within the 300,000 aimed at, and the CI's own dc runs took 1,366 to 1,511 Newton iterations a clock.
 
 | row | limit | source | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|

@@ -68,7 +68,7 @@ The input common mode must equal vcm within 50 mV, because the difference enters
 
 ## Electrical characteristics
 
-The figures below come from `.ci/run` on a clean clone of commit 34c7adc, at the four corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, slow passives), ss_hot (1.08 V, 85 C, slow passives) and ff_hot (1.32 V, 85 C, fast passives). The source column says what was simulated. "Transistors, extracted" is the whole modulator as transistors with all eight analog cells (ota1, ota2, caps1, caps2, sw1, sw2, cmp, bias) from their extracted layouts and the clock generator from its schematic. "Extracted cells" in a block bench means that every analog cell the bench holds was extracted. "Model" is the real-number model with block figures simulated at the same corner in the same bench. A limit marked (stretch) gates nothing.
+The figures below come from `.ci/run` on a clean clone of commit f985b2e, at the four corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, slow passives), ss_hot (1.08 V, 85 C, slow passives) and ff_hot (1.32 V, 85 C, fast passives). The source column says what was simulated. "Transistors, extracted" is the whole modulator as transistors with all eight analog cells (ota1, ota2, caps1, caps2, sw1, sw2, cmp, bias) from their extracted layouts and the clock generator from its schematic. "Extracted cells" in a block bench means that every analog cell the bench holds was extracted. "Model" is the real-number model with block figures simulated at the same corner in the same bench. A limit marked (stretch) gates nothing.
 
 | parameter | condition | tt | ss_cold | ss_hot | ff_hot | limit | source |
 |---|---|---|---|---|---|---|---|

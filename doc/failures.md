@@ -236,7 +236,7 @@ With the clock generator's wire loads and trtol 14, `.ci/run` on a clean clone o
 | a modulator clock at tt | 1.72 (Sparse 1.3) | KLU | the same 1,368 iterations and 1.90 s with other work on the machine; dropped |
 | model_agree at each corner and model_states at tt | about 1,240 in all, 723 modulator clocks | the dc benches' own runs, shared | none simulated again |
 
-model_agree simulated the first 163 clocks of the dc_pos circuit at the same +0.15 V, and model_states the first 71 of dc_neg's at -0.09 V, with decks that differed from the dc benches' only in their title, saved vectors and end time. They now run the dc benches' decks, and `olive/transient.py --shared` lets the first bench of a sign-off run that asks for a deck at a corner simulate it in a folder beside the benches' own, under a lock, while the others wait and copy its data and counts. The key is a digest of the deck and its includes, the header and cells that signoff writes without their comment lines, and the corner's settings, so the dc benches list the kit flip-flop that the model benches need, unused. In the `.ci/run` of commit 6130227 the four model_agree runs and model_states took their data from the dc runs, model_agree read 0.048, 0, 0 and 0.048% FS as before, and model_states matched 47 decisions. That run took 1444 s and 172.8 CPU-minutes, and the same run on commits 926fed9, 5907448 and 34c7adc, with the same figures and Newton iterations, 1251 s and 147.8, 1334 s and 157.4, and 1398 s and 166.5 CPU-minutes, so the CPU time of the same work varied by about 15% on this shared machine.
+model_agree simulated the first 163 clocks of the dc_pos circuit at the same +0.15 V, and model_states the first 71 of dc_neg's at -0.09 V, with decks that differed from the dc benches' only in their title, saved vectors and end time. They now run the dc benches' decks, and `olive/transient.py --shared` lets the first bench of a sign-off run that asks for a deck at a corner simulate it in a folder beside the benches' own, under a lock, while the others wait and copy its data and counts. The key is a digest of the deck and its includes, the header and cells that signoff writes without their comment lines, and the corner's settings, so the dc benches list the kit flip-flop that the model benches need, unused. In the `.ci/run` of commit 6130227 the four model_agree runs and model_states took their data from the dc runs, model_agree read 0.048, 0, 0 and 0.048% FS as before, and model_states matched 47 decisions. That run took 1444 s and 172.8 CPU-minutes, and the same run on commits 926fed9, 5907448, 34c7adc and f985b2e, with the same figures and Newton iterations, 1251 s and 147.8, 1334 s and 157.4, 1398 s and 166.5, and 1359 s and 162.1 CPU-minutes, so the CPU time of the same work varied by about 15% on this shared machine.
 
 ## modulator: the truncation-error tolerance
 

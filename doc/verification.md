@@ -1,6 +1,6 @@
 # Olive-Loop verification notes
 
-These notes go with the results table of the README and name the run behind each figure. Every figure here comes from `.ci/run` on a clean clone of commit 34c7adc, unless another run is named.
+These notes go with the results table of the README and name the run behind each figure. Every figure here comes from `.ci/run` on a clean clone of commit f985b2e, unless another run is named.
 
 ## Sources of the figures
 
@@ -59,9 +59,9 @@ The corners were also crossed outside CI (`make crossings`, doc/crossings.md, ru
 
 The modulator runs use gear integration at trtol 14 with a 100 ns step cap and a breakpoint 10 ns ahead of every clock edge, the clock generator carries estimated wire loads on its inner nodes, and the bench loads bs with a kit inverter in place of the decimator's flip-flop, so a run holds 215 MOSFETs. With every analog cell extracted, one modulator clock at tt takes 388 time points and 1,368 Newton iterations (`make cost` on commits 4877327 and 86cdbea, 35 clocks, no restart), 294,000 device evaluations (MOSFETs times Newton iterations), within the 300,000 aimed at, against 345,000 at ngspice's default trtol of 7 and 406,000 for the first build's 297-MOSFET modulator. Gear at trtol 20 reset the loop again in every modulator run at tt in an earlier `.ci/run`, before the clock generator's wire loads (Design failures, "modulator: the truncation-error tolerance").
 
-In the `.ci/run` of commit 34c7adc the dc runs took 1,366 to 1,511 Newton iterations a clock over the 291 clocks from power-up (dc_pos 397,722 at ff_hot to 433,342 at ss_cold, dc_neg 405,624 to 440,132), transfer 675,926 over 483 clocks with one restart, the ten offset samples 141,000 to 146,000 each, supply 137,821 and cm_start 59,000 to 65,000 a corner; no other run restarted. These modulator transients, about 5.9 million Newton iterations, are the bulk of the run's CPU time: at the 1.26 ms an iteration of `make cost` they come to about 7,400 CPU-seconds. model_agree and model_states run the dc benches' own decks at the same inputs, and in a sign-off run each of those runs is simulated once at a corner and shared (`olive/transient.py`, `--shared`): in that run all four model_agree runs and the model_states run at tt copied the data of the dc_pos and dc_neg runs, which saves about 720 modulator clocks. Verilator's builds of the model and of the decimator's bench go through ccache in `build/ccache`, so that its runtime, which every build compiles alike, is compiled once; pytest's 717 tests then took 56 s on 8 workers in that run.
+In the `.ci/run` of commit f985b2e the dc runs took 1,366 to 1,511 Newton iterations a clock over the 291 clocks from power-up (dc_pos 397,722 at ff_hot to 433,342 at ss_cold, dc_neg 405,624 to 440,132), transfer 675,926 over 483 clocks with one restart, the ten offset samples 141,000 to 146,000 each, supply 137,821 and cm_start 59,000 to 65,000 a corner; no other run restarted. These modulator transients, about 5.9 million Newton iterations, are the bulk of the run's CPU time: at the 1.26 ms an iteration of `make cost` they come to about 7,400 CPU-seconds. model_agree and model_states run the dc benches' own decks at the same inputs, and in a sign-off run each of those runs is simulated once at a corner and shared (`olive/transient.py`, `--shared`): in that run all four model_agree runs and the model_states run at tt copied the data of the dc_pos and dc_neg runs, which saves about 720 modulator clocks. Verilator's builds of the model and of the decimator's bench go through ccache in `build/ccache`, so that its runtime, which every build compiles alike, is compiled once; pytest's 717 tests then took 59 s on 8 workers in that run.
 
-That `.ci/run` on a clean clone of commit 34c7adc ended SIGNOFF PASS on every configuration in 1398 s (23.3 minutes) on 8 cores and 166.5 CPU-minutes, as its last two lines print, within the 30 minutes and 200 CPU-minutes aimed at. The same run on commits 6130227, 926fed9 and 5907448, with the same circuits and benches, gave the same figures and the same Newton iteration counts in 1444 s and 172.8 CPU-minutes, 1251 s and 147.8, and 1334 s and 157.4: the CPU time of the same work varied by about 15% between runs on this shared machine, and the largest figure is the one to hold against the aim. On a 2-core machine that work would take about 86 minutes at full use of both cores; `make check` gives the models configuration a worker more than the machine has cores, three there, so that each run keeps most of a core and stays far from its time-out. The 2-core run itself was not made. Each modulator run goes on in one ngspice process through `olive/transient.py`, with a snapshot every 4 clocks; only an abort starts a new process, from the last snapshot, and each run prints its restart count.
+That `.ci/run` on a clean clone of commit f985b2e ended SIGNOFF PASS on every configuration in 1359 s (22.7 minutes) on 8 cores and 162.1 CPU-minutes, as its last two lines print, within the 30 minutes and 200 CPU-minutes aimed at. The same run on commits 6130227, 926fed9, 5907448 and 34c7adc, with the same circuits and benches, gave the same figures and the same Newton iteration counts in 1444 s and 172.8 CPU-minutes, 1251 s and 147.8, 1334 s and 157.4, and 1398 s and 166.5: the CPU time of the same work varied by about 15% between runs on this shared machine, and the largest figure is the one to hold against the aim. On a 2-core machine that work would take about 86 minutes at full use of both cores; `make check` gives the models configuration a worker more than the machine has cores, three there, so that each run keeps most of a core and stays far from its time-out. The 2-core run itself was not made. Each modulator run goes on in one ngspice process through `olive/transient.py`, with a snapshot every 4 clocks; only an abort starts a new process, from the last snapshot, and each run prints its restart count.
 
 ## Bitstream at tt
 
